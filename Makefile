@@ -1,0 +1,41 @@
+# Glevo build, tests and benches
+
+PYTHON ?= python3
+CORNER ?= typical
+JOBS ?= $(shell nproc)
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+ENCODER_LIB := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIG := signoff/glevo.toml
+BENCHES := sndr sndr_400 ramp wake powerdown offset_tail offset_mc
+
+.PHONY: all build encoder test signoff ramp-source blocks $(addprefix bench-,$(BENCHES))
+
+all: build
+
+build: encoder
+
+# encoder as kit cells
+encoder: build/encoder/glevo_encoder.spice
+
+build/encoder/glevo_encoder.json: rtl/glevo_encoder.sv synth/encoder.tcl
+	mkdir -p build/encoder
+	ENCODER_LIB=$(ENCODER_LIB) ENCODER_OUT=build/encoder TMPDIR=/tmp yosys -q -l build/encoder/yosys.log -c synth/encoder.tcl
+
+build/encoder/glevo_encoder.spice: build/encoder/glevo_encoder.json scripts/encoder_spice.py
+	$(PYTHON) scripts/encoder_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# generated staircase of the ramp bench, committed
+ramp-source:
+	$(PYTHON) scripts/write_ramp_source.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner, for example: make bench-sndr CORNER=slow_cold
+$(addprefix bench-,$(BENCHES)): bench-%: build
+	signoff sim $(CONFIG) $* --corner $(CORNER) --out build/bench/$*/$(CORNER)
+
+signoff: build
+	signoff run -j $(JOBS) $(CONFIG)
+
+-include mk/*.mk

@@ -1,0 +1,24 @@
+Glevo static ramp, 0.92 to 1.48 V in 1/16 LSB steps
+.include ../cells/glevo_adc.spice
+.include ../build/encoder/glevo_encoder.spice
+.include harness.sp
+.include ramp_source.sp
+
+* 240 levels from sampling edge 6, read two edges later
+.param period=4n
+.param stop={clock_delay+250*period}
+
+ven en 0 pwl(0 0 {clock_delay+2*period+0.25n} 0 {clock_delay+2*period+0.35n} {dvdd})
+
+.save v(clk) v(d3) v(d2) v(d1) v(d0) v(vsrc)
+.tran 50p {stop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(vsrc)
+rusage time
+.endc
+
+.end

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases
+by hand and with operating points in the PDK's models. Each fault found is listed below with the
+fix taken and the test or run that covers it. A later part that has not been built yet is marked
+as such, and its row stays in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A plain transmission gate at slow_cold (ss, 1.62 V, -40 C) has 80 kohm at 0.9 V and 16 kohm
+       at 1.0 V, so the bottom codes never settle in a 1.8 ns track window.
+     - Serious
+     - The nfet gate is bootstrapped so that its Vgs stays near avdd, and the small pfet stays in
+       parallel. No device of the bootstrap sees more than 1.98 V.
+     - Track-and-hold block bench (``make track-hold``) at typical and slow_cold, and the sndr
+       and dnl rows at slow_cold.
+   * - A plain gate sized for 150 ohm puts up to 71 mV of channel charge on the hold node at
+       1.5 V and under 5 mV below 1.0 V, which costs about 1.3 dB of SNDR.
+     - Serious
+     - The bootstrapped nfet's charge hardly depends on vin and the pfet is small. The SNDR budget
+       is split into a static part (at most 0.2 LSB) and a noise-like part (at most 0.2 LSB rms).
+     - Pedestal and gain against vin from the track-and-hold block bench, and the sndr row.
+   * - A model with only thresholds, offset sigma and a linear sampler reads about 1.4 dB above
+       the transistors, and misses the 1.5 dB agreement in 43% of cases.
+     - Serious
+     - The model takes the sampler's transfer and time constant from its block bench, and
+       thresholds measured on the comparator bank driven through the sampler.
+     - Not built yet: the model_sndr row, the model_sndr_error_db goal and a model test with a
+       known sampler nonlinearity.
+   * - With the post-wake input at code 14, a dead ladder or bias still reads within 1 LSB, so
+       the wake bench cannot fail. Recharging the tail gates from 20 uA would take 30 to 85 ns.
+     - Serious
+     - Wake to mid-scale (code 7, 1.181 V) from code 1 after 150 ns of power-down, en raised just
+       after a sampling edge, every later code within 1 LSB of code 7. Tail gates stay on vbn and
+       pfet headers open the preamp loads.
+     - The wake row at every corner. The run with the ladder switch held open is a planted fault
+       that is not built yet.
+   * - With scales 2 to 4 and 300 samples a scale, a three-parameter fit of the scaled-sigma data
+       is refused in 46% of seeds, and 22% of the rest read above 1e-4 for a true 2e-9.
+     - Serious
+     - Scales from a pilot sigma for at least 15 expected failures, a probit line against 1/s, a
+       bootstrap upper bound, refusals of empty, garbled and unscaled runs, and at least 3000 plain
+       samples in the cross-check.
+     - Estimator tests in ``tests/``, and the offset_tail and sss_against_mc rows.
+   * - In power-down both StrongARM outputs are high, so an operating point can park the NAND SR
+       latches at mid-rail and read about 1 mA for a real leakage near 1 uA.
+     - Serious
+     - The SR latches are cleared in power-down. The bench converts first, lowers en with clk
+       running, waits 100 ns and averages over whole periods, and fails on a transient operating
+       point.
+     - The powerdown_current row.
+   * - An 8 um^2 lvt pair gives 2.73 mV, and the preamp gain falls to 3.8 at 125 C, so sigma
+       reaches 3.5 mV at fast_hot against a 3.0 mV target.
+     - Serious
+     - Pair W*L near 12 um^2, StrongARM offset at most 4 mV, preamp gain at least 5 at fast_hot,
+       load resistors at least 1.41 um wide.
+     - sigma_mv printed by offset_tail at every corner, the comparator block bench, and the
+       offset_tail and dnl rows.
+   * - About 950 transistors a deck make one ramp run cost 11 to 12.5 CPU minutes, so CI would take
+       171 to 207 CPU minutes against a 150-minute plan.
+     - Serious
+     - The ramp runs from 0.92 to 1.48 V (240 conversions), budgets follow devices times
+       timepoints, and the ramp runs go first.
+     - The CPU time of each bench, printed by CI.
+   * - At 400 MS/s a latch clock at 0.9 ns plus a 0.4 ns decision exceeds the half period, and the
+       encoder cannot finish within the period.
+     - Serious
+     - The StrongARMs decide until the next sampling edge, and the encoder register is clocked by
+       the latch clock.
+     - The sndr_400 stretch row. The flow's slack is not built yet.
+   * - The lvt pair's Vgs at slow_cold is near 0.70 V, not 0.60 V.
+     - Minor
+     - Tails are sized for a Vdsat of at most 0.15 V.
+     - The ramp at slow_cold, and the comparator block bench.
+   * - The latch clock delay spans 0.5 to 1.0 ns over the corners.
+     - Minor
+     - The encoder is timed to the slow_cold arrival.
+     - Not built yet: the flow's slack.
+   * - The SNDR allowance is 0.31 LSB rms, and one ideal 64-sample record reads 24.4 to 26.2 dB.
+     - Minor
+     - Budgets use these figures.
+     - The sndr rows, and the ideal-quantizer test of the SNDR measurement.
+   * - A 250 ohm res_high_po segment has about 0.7% sigma, not under 0.5%.
+     - Minor
+     - None needed, since its effect on DNL is near 0.01 LSB.
+     - The dnl row with fixed-seed mismatch.
+   * - A clk toggling avdd nodes ahead of the enable gate costs 0.5 uA per fF at fast_hot.
+     - Minor
+     - The enable gate is the first stage on clk, with clk on its top pfet.
+     - The powerdown_current row.
+   * - The ibias current keeps flowing in power-down.
+     - Minor
+     - It is bench current, not avdd current, and is stated beside the power-down figure.
+     - The datasheet.
+   * - Mismatch can be scaled only through the kit's combined library.
+     - Minor
+     - The estimator refuses a run whose spread does not grow with s.
+     - The unscaled-run test of the estimator.
+   * - The two-sided fit of Phi^-1(1 - P/2) against 1/s passes a comparator with a mean offset.
+       With 3 mV of mean and 4.2 mV of sigma the truth beyond 18 mV is 1.8e-4, but scales 2.1 and
+       3.5 give a line that reads 7.7e-5.
+     - Serious
+     - Failures at +18 mV and -18 mV are counted apart, each tail is fitted on its own and the two
+       are added at s = 1.
+     - The non-zero-mean estimator test in ``tests/``.
+   * - 800 samples a scale cannot recover the tail within a factor of 2. A free-intercept line
+       extrapolated from 1/s of 0.2 to 0.33 has a standard error of 0.39 at z = 6, a factor of 11.
+     - Serious
+     - The fitted lines go through the origin, each scale runs about 3000 samples, and the CPU
+       budget follows.
+     - The estimator test over many synthetic seeds, and the CPU time of offset_tail.
