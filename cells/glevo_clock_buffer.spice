@@ -22,24 +22,40 @@ xg1p nclk pdi gmid avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=17
 xg0n nclk clk avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xg1n nclk pdi avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* track drive
-* trkb is one stage from nclk and trk two, so the pfet opens ahead of the bootstrapped nfet
-* and the nfet alone sets the sampling instant
+* internal clock
 xc1p c1 nclk avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xc1n c1 nclk avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xtbp trkb nclk avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xtbn trkb nclk avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xtkp trk c1 avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xtkn trk c1 avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* sampling delay
+* The sampling instant is held back behind the latch's falling edge, so the StrongARM reset kick
+* reaches vhold while the gate still tracks and is absorbed there: about 0.3 ns after the latch
+* falls at typical. Each stage is slow on the edge that follows c1 rising, through a 0.42/0.35
+* device, and fast on the other, so track still starts at once on clk falling and the delay stays
+* below half a period at slow_cold and 400 MS/s.
+xs1p s1 c1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xs1n s1 c1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=2 ps=2
+xs2p s2 s1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=2 ps=2
+xs2n s2 s1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xs3p nd s2 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xs3n nd s2 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=2 ps=2
+
+* track drive
+* the sampler's own delay chain carries its heavy loads, so trk and trkb see under 20 fF with wire
+* trkb is one stage from nd and trk two, so the pfet opens ahead of the bootstrapped nfet
+xtbp trkb nd avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xtbn trkb nd avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xtqp ndq nd avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xtqn ndq nd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xtkp trk ndq avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xtkn trk ndq avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * latch delay
-* long channels set about 0.6 ns over three stages at typical
-xd1p d1 c1 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xd1n d1 c1 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=2.16 ps=2.16
-xd2p d2 d1 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xd2n d2 d1 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=2.16 ps=2.16
-xd3p dlyb d2 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xd3n dlyb d2 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=2.16 ps=2.16
+* two more one-sided stages after nd let the preamp settle on the held input for about 0.65 ns
+* at typical before the StrongARM is released
+xd1p d1 nd avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=2 ps=2
+xd1n d1 nd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xd2p dlyb d1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xd2n dlyb d1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=2 ps=2
 
 * reset window, low from the sampling edge until the delayed edge
 xw0p wb c1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
@@ -54,9 +70,14 @@ xe1p lg pdb0 avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=9.1
 xe0n lg wb emid avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xe1n emid pdb0 avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* latch drive, into the 15 StrongARM clock inputs and their wire
-xlp latch lg avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xln latch lg avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* latch drive
+* tapered by three into the 15 StrongARM tails and kickback caps, about 0.8 pF with wire
+xla1p la1 lg avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xla1n la1 lg avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xla2p la2 la1 avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xla2n la2 la1 avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xlp latch la2 avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4
+xln latch la2 avss avss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4
 
 * encoder clock
 xecp eclk lg avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=13.16 ps=13.16

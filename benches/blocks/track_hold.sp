@@ -1,0 +1,402 @@
+Glevo track-and-hold block testbench
+
+* corner.sp is written into the run folder: .lib section, .temp, supply, period and latch_delay
+.include corner.sp
+.include ../../cells/glevo_track_hold.spice
+.include ../../cells/glevo_comparator.spice
+.include track_hold_bank.sp
+
+.param h={period/2}
+.param change=0.55n
+.param ramp=0.1n
+.param lev0=0.9
+.param lev1=0.917
+.param lev2=1.0113
+.param lev3=1.1057
+.param lev4=1.2
+.param lev5=1.2943
+.param lev6=1.3887
+.param lev7=1.483
+.param lev8=1.5
+.param inject=100u
+.param probe=10u
+.csparam period={period}
+.csparam supply={supply}
+.csparam inject={inject}
+.csparam probe={probe}
+
+* supplies
+vavdd avdd 0 {supply}
+vavss avss 0 0
+vcell avdd avdd_cell 0
+
+* input through 50 ohm
+* Every change falls 0.55 ns into a hold phase, after the held value is read.
+vsource source 0 pwl(0 0.9
++ {3*period+h+change} 0.9 {3*period+h+change+ramp} 1.5
++ {6*period+h+change} 1.5 {6*period+h+change+ramp} 0.9
++ {11*period+h+change} {lev0} {11*period+h+change+ramp} {lev1}
++ {14*period+h+change} {lev1} {14*period+h+change+ramp} {lev2}
++ {17*period+h+change} {lev2} {17*period+h+change+ramp} {lev3}
++ {20*period+h+change} {lev3} {20*period+h+change+ramp} {lev4}
++ {23*period+h+change} {lev4} {23*period+h+change+ramp} {lev5}
++ {26*period+h+change} {lev5} {26*period+h+change+ramp} {lev6}
++ {29*period+h+change} {lev6} {29*period+h+change+ramp} {lev7}
++ {32*period+h+change} {lev7} {32*period+h+change+ramp} {lev8}
++ {35*period+h+change} {lev8} {35*period+h+change+ramp} {lev1}
++ {38*period+h+change} {lev1} {38*period+h+change+ramp} {lev7})
+rsource source vin 50
+
+* clock and track drive
+* clk is low while tracking. trkb is one stage from nclk and trk two, as in the clock buffer.
+vclock clock_source 0 pulse(0 {supply} {h} 100p 100p {h-100p} {period})
+rclock clock_source clk 50
+xckp nclk clk avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xckn nclk clk avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xc1p c1 nclk avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xc1n c1 nclk avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xtbp trkb_drive nclk avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtbn trkb_drive nclk avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xtkp trk_drive c1 avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xtkn trk_drive c1 avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+vtrk trk_drive trk 0
+vtrkb trkb_drive trkb 0
+
+* latch clock, low for latch_delay after each sampling edge
+vlatch latch_source 0 pulse(0 {supply} {h+latch_delay} 100p 100p {period-latch_delay-100p} {period})
+rlatch latch_source latch_in 50
+xl1p latchb latch_in avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xl1n latchb latch_in avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xl2p latch latchb avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xl2n latch latchb avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
+
+* device under test and its load
+xth vin vhold trk trkb avdd_cell avss glevo_track_hold
+xbank vhold latch avdd avss track_hold_bank
+
+* on-resistance probe, one pulse in the second track phase of each level
+ion1 0 vhold pulse(0 {inject} {10*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+ion2 0 vhold pulse(0 {inject} {13*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+ion3 0 vhold pulse(0 {inject} {16*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+ion4 0 vhold pulse(0 {inject} {19*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+ion5 0 vhold pulse(0 {inject} {22*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+ion6 0 vhold pulse(0 {inject} {25*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+ion7 0 vhold pulse(0 {inject} {28*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+ion8 0 vhold pulse(0 {inject} {31*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+ion9 0 vhold pulse(0 {inject} {34*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+
+* hold-node capacitance probe, in the hold phases of cycles 37 and 40
+icap1 0 vhold pulse(0 {probe} {37*period+h+0.7n} 20p 20p {h-0.8n-20p} 1)
+icap2 0 vhold pulse(0 {probe} {40*period+h+0.7n} 20p 20p {h-0.8n-20p} 1)
+
+.tran 2p {41*period} 0 5p
+
+.control
+set num_threads=1
+save v(source) v(vin) v(vhold) v(clk) v(trk) v(trkb) v(avdd) v(avdd_cell) v(avss) i(vtrk) i(vtrkb) i(vcell)
++ v(xth.gate) v(xth.top) v(xth.bot) v(xth.pass) v(xth.cas) v(xth.delay1) v(xth.delay2) v(xth.delay3) v(xth.delay4) v(xth.delay5) v(xth.trkd)
+run
+
+let failures = 0
+let lsb = 0.0375
+let h = period/2
+
+* held value early and late in every hold phase
+let cycles = 41
+let held = vector(cycles)
+let late = vector(cycles)
+let k = 0
+while k < cycles
+  let t = k*period + h + 0.45e-9
+  let value = -1e3
+  meas tran value find v(vhold) at=$&t
+  if value < -1e2
+    let failures = failures + 1
+  end
+  let held[k] = value
+  let t = (k+1)*period - 0.05e-9
+  let value = -1e3
+  meas tran value find v(vhold) at=$&t
+  if value < -1e2
+    let failures = failures + 1
+  end
+  let late[k] = value
+  let k = k + 1
+end
+
+* settling from 0.9 V to 1.5 V and back
+let settle_up = held[4] - held[6]
+let settle_down = held[7] - held[3]
+if abs(settle_down) > abs(settle_up)
+  let settle_worst = abs(settle_down)
+else
+  let settle_worst = abs(settle_up)
+end
+let mv_up = 1e3*settle_up
+let mv_down = 1e3*settle_down
+echo "settle_up_mv $&mv_up"
+echo "settle_down_mv $&mv_down"
+if settle_worst > lsb/16
+  let failures = failures + 1
+  echo "check settling failed"
+end
+
+* hold-mode feedthrough against a hold phase with vin still
+let feed_up = ((late[3] - held[3]) - (late[2] - held[2])) / 0.6
+let feed_down = ((late[6] - held[6]) - (late[5] - held[5])) / (-0.6)
+echo "feedthrough_up $&feed_up"
+echo "feedthrough_down $&feed_down"
+
+* on-resistance, pedestal and gain at each level
+let levels = vector(9)
+let levels[0] = 0.9
+let levels[1] = 0.917
+let levels[2] = 1.0113
+let levels[3] = 1.1057
+let levels[4] = 1.2
+let levels[5] = 1.2943
+let levels[6] = 1.3887
+let levels[7] = 1.483
+let levels[8] = 1.5
+let across = v(vhold) - v(vin)
+let ron = vector(9)
+let error = vector(9)
+let j = 0
+while j < 9
+  let t = (10 + 3*j)*period + 0.82*h
+  let probed = -1e3
+  meas tran probed find across at=$&t
+  let t = (11 + 3*j)*period + 0.82*h
+  let quiet = -1e3
+  meas tran quiet find across at=$&t
+  if probed < -1e2
+    let failures = failures + 1
+  end
+  if quiet < -1e2
+    let failures = failures + 1
+  end
+  let ron[j] = (probed - quiet) / inject
+  let error[j] = held[11 + 3*j] - levels[j]
+  let level = levels[j]
+  let r = ron[j]
+  let e = 1e3*error[j]
+  echo "level $&level ron_ohm $&r held_error_mv $&e"
+  if r > 200
+    let failures = failures + 1
+    echo "check ron failed at $&level"
+  end
+  let j = j + 1
+end
+let ron_max = vecmax(ron)
+echo "ron_max_ohm $&ron_max"
+
+* straight line over the seven levels of the sine range
+let x = vector(7)
+let y = vector(7)
+let j = 0
+while j < 7
+  let x[j] = levels[j+1]
+  let y[j] = error[j+1]
+  let j = j + 1
+end
+let xm = mean(x)
+let ym = mean(y)
+let slope = mean((x - xm)*(y - ym)) / mean((x - xm)*(x - xm))
+let gain = 1 + slope
+let pedestal = ym + slope*(1.2 - xm)
+let residual = y - (ym + slope*(x - xm))
+let residual_max = vecmax(abs(residual))
+let peak_low = pedestal + slope*(0.917 - 1.2)
+let peak_high = pedestal + slope*(1.483 - 1.2)
+let mv_pedestal = 1e3*pedestal
+let mv_low = 1e3*peak_low
+let mv_high = 1e3*peak_high
+let mv_residual = 1e3*residual_max
+echo "gain $&gain"
+echo "pedestal_mv_at_1v2 $&mv_pedestal"
+echo "static_error_mv_at_0v917 $&mv_low"
+echo "static_error_mv_at_1v483 $&mv_high"
+echo "fit_residual_max_mv $&mv_residual"
+if abs(peak_low) > 0.2*lsb
+  let failures = failures + 1
+  echo "check static error failed at 0.917 V"
+end
+if abs(peak_high) > 0.2*lsb
+  let failures = failures + 1
+  echo "check static error failed at 1.483 V"
+end
+
+* hold-node capacitance, from the probe current against a quiet hold phase
+let span = h - 0.8e-9
+let rise1 = (late[37] - held[37]) - (late[36] - held[36])
+let rise2 = (late[40] - held[40]) - (late[39] - held[39])
+let cap_low = 1e12*probe*span / rise1
+let cap_high = 1e12*probe*span / rise2
+echo "hold_node_pf_at_0v917 $&cap_low"
+echo "hold_node_pf_at_1v483 $&cap_high"
+
+* track drive, charge per rising edge of trk and trkb over a steady cycle
+let t1 = 5*period
+let t2 = 5*period + h
+let q_trk = 0
+meas tran q_trk integ i(vtrk) from=$&t1 to=$&t2
+let t1 = 5*period + h
+let t2 = 6*period
+let q_trkb = 0
+meas tran q_trkb integ i(vtrkb) from=$&t1 to=$&t2
+let c_trk = 1e15*q_trk / supply
+let c_trkb = 1e15*q_trkb / supply
+echo "trk_load_ff $&c_trk"
+echo "trkb_load_ff $&c_trkb"
+let t1 = 4*period
+let t2 = 6*period
+let i_cell = 0
+meas tran i_cell avg i(vcell) from=$&t1 to=$&t2
+let p_cell = 1e6*i_cell * supply
+echo "cell_supply_uw $&p_cell"
+
+* largest voltage across two terminals of one cell device
+* Pairs that touch an internal node are held to 1.98 V. Pairs of ports alone are printed
+* apart, since trk and trkb overshoot the rails by the drive inverters' own coupling.
+set first = ( )
+set second = ( )
+set port_first = ( )
+set port_second = ( )
+* xmain
+set first = ( $first vin vin xth.gate xth.gate vhold )
+set second = ( $second xth.gate xth.bot vhold xth.bot xth.bot )
+set port_first = ( $port_first vin )
+set port_second = ( $port_second vhold )
+* xside
+set port_first = ( $port_first vin vin vin trkb trkb vhold )
+set port_second = ( $port_second trkb vhold avdd_cell vhold avdd_cell avdd_cell )
+* xhold
+set port_first = ( $port_first vhold )
+set port_second = ( $port_second avss )
+* xboost
+set first = ( $first xth.top )
+set second = ( $second xth.bot )
+* xcharge
+set first = ( $first xth.top xth.top xth.gate xth.gate avdd_cell )
+set second = ( $second xth.gate avdd_cell avdd_cell xth.top xth.top )
+* xconnect
+set first = ( $first xth.gate xth.gate xth.gate xth.pass xth.pass )
+set second = ( $second xth.pass xth.top xth.top xth.top xth.top )
+* xlift
+set first = ( $first vin vin vin xth.gate xth.gate )
+set second = ( $second xth.gate xth.bot xth.bot xth.bot xth.bot )
+* xstart
+set first = ( $first xth.pass xth.pass xth.pass trk xth.bot )
+set second = ( $second trk xth.bot avss xth.bot avss )
+set port_first = ( $port_first trk )
+set port_second = ( $port_second avss )
+* xfollow
+set first = ( $first xth.pass xth.pass xth.pass xth.gate xth.gate )
+set second = ( $second xth.gate xth.bot xth.bot xth.bot xth.bot )
+* xstop
+set first = ( $first xth.pass xth.pass xth.pass )
+set second = ( $second trk avdd_cell avdd_cell )
+set port_first = ( $port_first trk trk )
+set port_second = ( $port_second avdd_cell avdd_cell )
+* xpassfilter
+set first = ( $first xth.pass )
+set second = ( $second avss )
+* xcascode
+set first = ( $first xth.gate xth.gate xth.gate avdd_cell avdd_cell )
+set second = ( $second avdd_cell xth.cas xth.cas xth.cas xth.cas )
+* xdischarge
+set first = ( $first xth.cas xth.cas xth.cas )
+set second = ( $second trkb avss avss )
+set port_first = ( $port_first trkb trkb )
+set port_second = ( $port_second avss avss )
+* xcaslift
+set first = ( $first xth.cas xth.cas xth.cas xth.trkd xth.trkd )
+set second = ( $second xth.trkd avdd_cell avdd_cell avdd_cell avdd_cell )
+* xcasfilter
+set first = ( $first xth.cas )
+set second = ( $second avss )
+* xfloor
+set first = ( $first xth.bot xth.bot xth.bot xth.trkd xth.trkd )
+set second = ( $second xth.trkd avss avss avss avss )
+* xdl1p
+set first = ( $first xth.delay1 xth.delay1 xth.delay1 )
+set second = ( $second trkb avdd_cell avdd_cell )
+set port_first = ( $port_first trkb trkb )
+set port_second = ( $port_second avdd_cell avdd_cell )
+* xdl1n
+set first = ( $first xth.delay1 xth.delay1 xth.delay1 )
+set second = ( $second trkb avss avss )
+set port_first = ( $port_first trkb trkb )
+set port_second = ( $port_second avss avss )
+* xdl2p
+set first = ( $first xth.delay2 xth.delay2 xth.delay2 xth.delay1 xth.delay1 )
+set second = ( $second xth.delay1 avdd_cell avdd_cell avdd_cell avdd_cell )
+* xdl2n
+set first = ( $first xth.delay2 xth.delay2 xth.delay2 xth.delay1 xth.delay1 )
+set second = ( $second xth.delay1 avss avss avss avss )
+* xdl3p
+set first = ( $first xth.delay3 xth.delay3 xth.delay3 xth.delay2 xth.delay2 )
+set second = ( $second xth.delay2 avdd_cell avdd_cell avdd_cell avdd_cell )
+* xdl3n
+set first = ( $first xth.delay3 xth.delay3 xth.delay3 xth.delay2 xth.delay2 )
+set second = ( $second xth.delay2 avss avss avss avss )
+* xdl4p
+set first = ( $first xth.delay4 xth.delay4 xth.delay4 xth.delay3 xth.delay3 )
+set second = ( $second xth.delay3 avdd_cell avdd_cell avdd_cell avdd_cell )
+* xdl4n
+set first = ( $first xth.delay4 xth.delay4 xth.delay4 xth.delay3 xth.delay3 )
+set second = ( $second xth.delay3 avss avss avss avss )
+* xdl5p
+set first = ( $first xth.delay5 xth.delay5 xth.delay5 xth.delay4 xth.delay4 )
+set second = ( $second xth.delay4 avdd_cell avdd_cell avdd_cell avdd_cell )
+* xdl5n
+set first = ( $first xth.delay5 xth.delay5 xth.delay5 xth.delay4 xth.delay4 )
+set second = ( $second xth.delay4 avss avss avss avss )
+* xdl6p
+set first = ( $first xth.trkd xth.trkd xth.trkd xth.delay5 xth.delay5 )
+set second = ( $second xth.delay5 avdd_cell avdd_cell avdd_cell avdd_cell )
+* xdl6n
+set first = ( $first xth.trkd xth.trkd xth.trkd xth.delay5 xth.delay5 )
+set second = ( $second xth.delay5 avss avss avss avss )
+
+let stress_max = 0
+set stress_pair = none
+let n = 1
+while n <= $#first
+  let stress = -1
+  let stress = vecmax(abs(v($first[$&n]) - v($second[$&n])))
+  if stress < 0
+    let failures = failures + 1
+  end
+  if stress > stress_max
+    let stress_max = stress
+    set stress_pair = "$first[$&n] $second[$&n]"
+  end
+  let n = n + 1
+end
+let port_max = 0
+set port_pair = none
+let n = 1
+while n <= $#port_first
+  let stress = -1
+  let stress = vecmax(abs(v($port_first[$&n]) - v($port_second[$&n])))
+  if stress < 0
+    let failures = failures + 1
+  end
+  if stress > port_max
+    let port_max = stress
+    set port_pair = "$port_first[$&n] $port_second[$&n]"
+  end
+  let n = n + 1
+end
+echo "stress_max_v $&stress_max across $stress_pair"
+echo "stress_ports_v $&port_max across $port_pair"
+if stress_max > 1.98
+  let failures = failures + 1
+  echo "check device voltage failed"
+end
+
+echo "failures $&failures"
+.endc
+
+.end

@@ -1,0 +1,72 @@
+* Glevo track-and-hold, bootstrapped CMOS gate onto a MIM hold capacitor
+
+.subckt glevo_track_hold vin vhold trk trkb avdd avss
+
+* sampling switch
+* The nfets with body node bot sit in one isolated p-well (deep n-well on avdd). bot follows vin
+* in track and goes to avss in hold, so the gate at vin + avdd never sees more than avdd to the
+* well, and the channel has no body effect while it conducts.
+* 8/0.15 gives about 100 ohm at typical and 120 ohm at fast_hot with the boosted Vgs
+xmain vin gate vhold bot sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* kept small, since its channel charge at 1.5 V is the one signal-dependent pedestal left
+xside vin trkb vhold avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* hold capacitor
+* 15.66 um square with the kit's 0.15 um edge growth gives 0.50 pF
+xhold vhold avss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* boost capacitor
+* 0.30 pF against about 45 fF on the gate node keeps 87% of avdd across the channel
+xboost top bot sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* the pfets on top share an n-well tied to top, which reaches vin + avdd
+xcharge top gate avdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xconnect gate pass top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* body on bot, in the isolated p-well
+xlift vin gate bot bot sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* connect pfet gate
+* xstart pulls pass to bot when track begins, then xfollow (body on bot, isolated p-well)
+* holds it there while bot rises with vin
+xstart pass trk bot avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xfollow pass gate bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xstop pass trk avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* 10 fF keeps the trk edge, coupled through xstart and xstop, from lifting pass above avdd
+xpassfilter pass avss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+* gate discharge
+* The cascode has its own isolated p-well with body on cas. xcaslift holds cas at avdd in
+* track, so the cascode sees only vin from drain to source and to body.
+* The cascode is wide and the switch below it narrow, so cas stays high while the gate falls
+* and the cascode drain-source voltage stays under 1.98 V.
+xcascode gate avdd cas cas sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xdischarge cas trkb avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+* on trkd, so it overlaps xdischarge briefly at the sampling edge and cannot charge the gate
+* from avdd before track begins
+xcaslift cas trkd avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* damps the step coupled from the gate through the cascode well
+xcasfilter cas avss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+* floor of bot in hold
+* on trkd, so bot is pulled down only after the gate is low and released only after the
+* boost charge has shared onto the gate node, which keeps bot from dipping below avss
+* 8 um holds bot near avss against the charge that top shares onto the gate at track start
+xfloor bot trkd avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* floor delay
+* six stages give about 0.2 ns at typical. Long channels were avoided here because
+* a weak stage driven by the fast trkb edge overshoots the rails.
+xdl1p delay1 trkb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+xdl1n delay1 trkb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
+xdl2p delay2 delay1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+xdl2n delay2 delay1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
+xdl3p delay3 delay2 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+xdl3n delay3 delay2 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
+xdl4p delay4 delay3 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+xdl4n delay4 delay3 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
+xdl5p delay5 delay4 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+xdl5n delay5 delay4 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
+* drives xfloor and xcaslift
+xdl6p trkd delay5 avdd avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.88 ps=7.88
+xdl6n trkd delay5 avss avss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+
+.ends glevo_track_hold

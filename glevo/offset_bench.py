@@ -1,0 +1,443 @@
+"""Offset-yield command benches of the comparator: offset_tail and offset_mc."""
+
+import csv
+import math
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from glevo import MeasureError, sss
+
+PERIOD = 4e-9
+LATCH_RISE = 0.75e-9
+EDGE = 100e-12
+INPUT_MOVE = 2.5e-9
+PRE_LEAD = 30e-12
+T_LEAD = 50e-12
+GROUP = 15
+LOW_TAP = 0.9375
+HIGH_TAP = 1.4625
+THRESHOLD_MV = 18.0
+MC_PROBABILITY = 1e-2
+
+RAMP_START_MV = -21.0
+RAMP_STEP_MV = 3.0
+RAMP_STEPS = 15
+
+PILOT_SAMPLES = 120
+TAIL_SCALES = 4
+TAIL_SAMPLES = 800
+MC_PLAIN_SAMPLES = 3000
+MC_SCALES = 2
+MC_SCALED_SAMPLES = 1000
+
+# Expansion of the kit's binned device cards costs about 9 ms a device and grows
+# faster than the deck, so small decks of 8 comparators run fastest.
+DECK_SAMPLES = 8
+
+TAIL_SEED = 1000
+MC_SEED = 5000
+
+
+@dataclass
+class Setting:
+    folder: str
+    header: str
+    netlist: str
+    vdd: float
+    corner: str
+
+
+def setting_from_environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number") from error
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise MeasureError(f"{name}={os.environ[name]} is not a file")
+    return Setting(folder=os.environ["SIGNOFF_DIR"], header=os.path.abspath(os.environ["SIGNOFF_HEADER"]),
+                   netlist=os.path.abspath(os.environ["SIGNOFF_NETLIST"]), vdd=vdd,
+                   corner=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+
+
+# deck
+
+def pwl(levels, start_level):
+    """PWL points for a level that moves at INPUT_MOVE into each cycle, over one EDGE."""
+    points = [f"0 {start_level:.6f}"]
+    previous = start_level
+    for cycle, level in enumerate(levels):
+        if level != previous:
+            time = cycle * PERIOD + INPUT_MOVE
+            points.append(f"{time:.4e} {previous:.6f} {time + EDGE:.4e} {level:.6f}")
+            previous = level
+    return " ".join(points)
+
+
+def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
+    """One deck of count comparators, each with its own mismatch, clocked through schedule.
+
+    schedule is a list of (tap volts, overdrive mV), one a cycle, and cycle 0 starts
+    from the operating point at its own levels.
+    """
+    taps = [tap for tap, _ in schedule]
+    inputs = [tap + 1e-3 * overdrive for tap, overdrive in schedule]
+    stop = len(schedule) * PERIOD + 2 * EDGE
+    lines = [
+        title,
+        f".option seed={seed}",
+        f".include {setting.header}",
+        ".param mc_mm_switch=1",
+        f".param mismatch_factor={scale}",
+        f".include {setting.netlist}",
+        "",
+        "* supplies and bias current",
+        "vavdd avdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "ibench vbench ibias 20u",
+        "xbias ibias vbn avdd 0 glevo_bias",
+        "",
+        "* tap and input",
+        f"vtap tap 0 pwl({pwl(taps[1:], taps[0])})",
+        f"vinput input 0 pwl({pwl(inputs[1:], inputs[0])})",
+        "",
+        "* clock, so that latch rises 0.75 ns into each cycle after two inverters",
+        f"vclock clock_source 0 pulse(0 {{vdd}} {LATCH_RISE - EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{PERIOD - LATCH_RISE - EDGE:.4e} {PERIOD:.4e})",
+        "rclock clock_source clock 50",
+    ]
+
+    groups = math.ceil(count / GROUP)
+    lines += ["", "* latch drivers, one for 15 comparators as in the converter"]
+    for group in range(groups):
+        lines += [
+            f"xdrive{group}_n1 clock_b{group} clock 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16",
+            f"xdrive{group}_p1 clock_b{group} clock avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16",
+            f"xdrive{group}_n2 latch{group} clock_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16",
+            f"xdrive{group}_p2 latch{group} clock_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16",
+        ]
+
+    lines += ["", "* comparators with the ladder tap's impedance, the hold node's and the encoder's load"]
+    saves = ["v(latch0)"]
+    for index in range(count):
+        lines += [
+            f"rref{index} tap ref{index} 250",
+            f"cref{index} ref{index} 0 1p",
+            f"rin{index} input in{index} 300",
+            f"x{index} in{index} ref{index} latch{index // GROUP} 0 avdd vbn t{index} avdd 0 glevo_comparator",
+            f"ct{index} t{index} 0 12f",
+        ]
+        saves.append(f"v(t{index})")
+        if save_preamp:
+            saves += [f"v(x{index}.pre_p)", f"v(x{index}.pre_n)"]
+
+    lines += [""]
+    lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran 20p {stop:.4e} 0 100p",
+        "write wave.raw",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# running and reading
+
+def read_raw(path):
+    """Real vectors of a binary ngspice raw file, by lower-case name without v()."""
+    try:
+        with open(path, "rb") as handle:
+            content = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = content[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            names = [entry.split()[1] for entry in header[number + 1:] if entry.strip()]
+            break
+    try:
+        variables = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: raw header lacks its counts") from error
+    if "complex" in fields.get("flags", "") or len(names) != variables:
+        raise MeasureError(f"{path}: unexpected raw layout")
+    data = np.frombuffer(content, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size != variables * points:
+        raise MeasureError(f"{path}: {data.size} values for {variables} x {points}")
+    data = data.reshape(points, variables)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite")
+
+    def plain(name):
+        name = name.lower()
+        return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+    return {plain(name): data[:, column] for column, name in enumerate(names)}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, text, cycles):
+    """Run one deck in its own folder and return its vectors; any failure raises."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(text)
+    raw = os.path.join(folder, "wave.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log"), errors="replace") as log:
+        text_log = log.read()
+    errors = [line for line in text_log.splitlines()
+              if line.lower().startswith("error") or "fatal" in line.lower()]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode}): {' | '.join(errors[:3])}")
+    if not os.path.exists(raw):
+        raise MeasureError(f"ngspice wrote no wave.raw in {folder}")
+    vectors = read_raw(raw)
+    if vectors["time"][-1] < cycles * PERIOD:
+        raise MeasureError(f"{folder}: the transient stopped at {vectors['time'][-1]:.3e} s")
+    return vectors, "Transient op started" in text_log
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def read_times(vectors, cycles, vdd):
+    """Times to read the preamp (just before latch rises) and t (just before latch falls)."""
+    time, latch = vectors["time"], vectors["latch0"]
+    rises = crossings(time, latch, vdd / 2, True)
+    falls = crossings(time, latch, vdd / 2, False)
+    if len(rises) != cycles:
+        raise MeasureError(f"latch rose {len(rises)} times in {cycles} cycles")
+    ends = [falls[falls > rise] for rise in rises]
+    if any(len(end) == 0 for end in ends):
+        raise MeasureError("latch did not fall after its last rise")
+    expected = LATCH_RISE + PERIOD * np.arange(cycles)
+    if np.max(np.abs(rises - expected)) > 0.2e-9:
+        raise MeasureError(f"latch rises up to {np.max(np.abs(rises - expected)) * 1e12:.0f} ps off 0.75 ns")
+    return rises - PRE_LEAD, np.array([end[0] for end in ends]) - T_LEAD
+
+
+def decisions(vectors, count, cycles, vdd):
+    """Decisions (count, cycles) as 0/1 and preamp outputs in mV if saved."""
+    pre_times, t_times = read_times(vectors, cycles, vdd)
+    time = vectors["time"]
+    result = np.zeros((count, cycles), dtype=int)
+    preamp = np.full((count, cycles), np.nan)
+    for index in range(count):
+        name = f"t{index}"
+        if name not in vectors:
+            raise MeasureError(f"vector {name} missing from the run")
+        result[index] = np.interp(t_times, time, vectors[name]) > vdd / 2
+        high, low = f"x{index}.pre_p", f"x{index}.pre_n"
+        if high in vectors and low in vectors:
+            preamp[index] = 1e3 * (np.interp(pre_times, time, vectors[high]) - np.interp(pre_times, time, vectors[low]))
+    return result, preamp
+
+
+class Runner:
+    """Runs decks one after another under one folder and keeps their CPU time."""
+
+    def __init__(self, setting):
+        self.setting = setting
+        self.cpu = {}
+        self.fallbacks = 0
+
+    def batch(self, label, seed, scale, schedule, samples, save_preamp):
+        decided, preamps = [], []
+        for deck, start in enumerate(range(0, samples, DECK_SAMPLES)):
+            count = min(DECK_SAMPLES, samples - start)
+            title = f"Glevo comparator offset, {label} deck {deck}, scale {scale}, {self.setting.corner}"
+            text = deck_text(title, self.setting, seed + deck, scale, schedule, count, save_preamp)
+            before = cpu_seconds()
+            vectors, fallback = simulate(os.path.join(self.setting.folder, f"{label}_{deck}"), text, len(schedule))
+            self.cpu[label] = self.cpu.get(label, 0.0) + cpu_seconds() - before
+            self.fallbacks += fallback
+            result, preamp = decisions(vectors, count, len(schedule), self.setting.vdd)
+            decided.append(result)
+            preamps.append(preamp)
+        return np.concatenate(decided), np.concatenate(preamps)
+
+
+# pilot
+
+def pilot(runner, seed):
+    """Offsets of PILOT_SAMPLES comparators at s = 1 from a ramp at each end tap.
+
+    The ramp passes through +/-18 mV, where the preamp outputs give the spread at s = 1.
+    """
+    ramp = [RAMP_START_MV + RAMP_STEP_MV * step for step in range(RAMP_STEPS)]
+    schedule = [(LOW_TAP, overdrive) for overdrive in ramp] + [(HIGH_TAP, overdrive) for overdrive in ramp]
+    decided, preamp = runner.batch("pilot", seed, 1, schedule, PILOT_SAMPLES, save_preamp=True)
+    taps, spreads = {}, {}
+    plus = ramp.index(THRESHOLD_MV)
+    minus = ramp.index(-THRESHOLD_MV)
+    for name, columns in (("low", slice(0, RAMP_STEPS)), ("high", slice(RAMP_STEPS, 2 * RAMP_STEPS))):
+        first = columns.start
+        spreads[name] = sss.preamp_spread(preamp[:, first + plus], preamp[:, first + minus], THRESHOLD_MV)
+        offsets = []
+        for sample, row in enumerate(decided[:, columns]):
+            try:
+                offsets.append(sss.ramp_offset(row, RAMP_START_MV, RAMP_STEP_MV))
+            except MeasureError as error:
+                raise MeasureError(f"pilot sample {sample} at the {name} tap: {error}") from error
+        taps[name] = sss.offset_statistics(offsets, RAMP_STEP_MV)
+    return taps, spreads
+
+
+def tap_volts(name):
+    return {"low": LOW_TAP, "high": HIGH_TAP}[name]
+
+
+# scaled runs
+
+def record_scale(rows, scale, decided, preamp):
+    for sample in range(len(decided)):
+        rows.append([scale, sample, decided[sample, 0], decided[sample, 1], preamp[sample, 0], preamp[sample, 1]])
+
+
+def write_run(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(sss.RUN_COLUMNS)
+        for row in rows:
+            writer.writerow([f"{row[0]:g}", row[1], row[2], row[3], f"{row[4]:.5f}", f"{row[5]:.5f}"])
+
+
+def scaled_runs(runner, label, seed, tap, threshold_mv, scales, samples):
+    rows = []
+    schedule = [(tap, threshold_mv), (tap, -threshold_mv)]
+    for number, scale in enumerate(scales):
+        decided, preamp = runner.batch(f"{label}_s{number}", seed + 100 * number, scale, schedule, samples,
+                                       save_preamp=True)
+        record_scale(rows, scale, decided, preamp)
+    path = os.path.join(runner.setting.folder, f"{label}_run.csv")
+    write_run(path, rows)
+    return sss.read_run(path, threshold_mv)
+
+
+def describe(tallies, reference, estimate):
+    lines = [f"{'scale':>7} {'samples':>7} {'high':>5} {'low':>5} {'spread_mv':>9}"]
+    lines += [f"{scale:7.3f} {'pilot':>7} {'':>5} {'':>5} {value:9.3f}" for scale, value in reference]
+    for item in tallies:
+        lines.append(f"{item.scale:7.3f} {item.samples:7d} {item.high_failures:5d} {item.low_failures:5d} "
+                     f"{item.spread_mv:9.3f}")
+    lines.append(f"probit through the origin: z_high {estimate.z_high:.3f} (P {estimate.p_high:.3e}), "
+                 f"z_low {estimate.z_low:.3f} (P {estimate.p_low:.3e})")
+    if estimate.p_sun is None:
+        lines.append("three-parameter check (Sun et al.): not fitted, it needs 3 scales with failures")
+    else:
+        lines.append(f"three-parameter check (Sun et al.): P(s=1) {estimate.p_sun:.3e}")
+    return lines
+
+
+def tail_bench(setting):
+    runner = Runner(setting)
+    taps, spreads = pilot(runner, TAIL_SEED)
+    worse = sss.worse_tap(taps, THRESHOLD_MV)
+    mean, sigma = taps[worse]
+    scales = sss.choose_scales(mean, sigma, THRESHOLD_MV, TAIL_SAMPLES, count=TAIL_SCALES)
+    notes = [f"pilot at {name} tap: mean {m:+.3f} mV, sigma {s:.3f} mV" for name, (m, s) in taps.items()]
+    notes.append(f"worse tap: {worse} ({tap_volts(worse)} V), scales {' '.join(f'{s:g}' for s in scales)}")
+
+    tallies = scaled_runs(runner, "tail", TAIL_SEED + 1000, tap_volts(worse), THRESHOLD_MV, scales, TAIL_SAMPLES)
+    reference = [(1.0, spreads[worse])]
+    estimate = sss.estimate(tallies, reference)
+    notes += describe(tallies, reference, estimate)
+    notes += cpu_notes(runner)
+    figures = {"p_fail": estimate.p_fail, "p_fail_upper": estimate.p_fail_upper, "sigma_mv": sigma}
+    return figures, notes
+
+
+def mc_bench(setting):
+    runner = Runner(setting)
+    taps, spreads = pilot(runner, MC_SEED)
+    worse = sss.worse_tap(taps, THRESHOLD_MV)
+    mean, sigma = taps[worse]
+    threshold = round(sss.threshold_for(mean, sigma, MC_PROBABILITY), 2)
+
+    # Scale as the offset_tail bench would at 18 mV, so the extrapolation spans the same range.
+    scales = sss.choose_scales(mean, sigma, THRESHOLD_MV, MC_SCALED_SAMPLES, count=MC_SCALES)
+    notes = [f"pilot at {name} tap: mean {m:+.3f} mV, sigma {s:.3f} mV" for name, (m, s) in taps.items()]
+    notes.append(f"worse tap: {worse}, threshold {threshold} mV, scales {' '.join(f'{s:g}' for s in scales)}")
+
+    tap = tap_volts(worse)
+    decided, _ = runner.batch("plain", MC_SEED + 500, 1, [(tap, threshold), (tap, -threshold)],
+                              MC_PLAIN_SAMPLES, save_preamp=False)
+    plain_failures = int(np.sum(decided[:, 0] == 0) + np.sum(decided[:, 1] == 1))
+    if plain_failures == 0:
+        raise MeasureError(f"plain Monte Carlo saw no failure in {MC_PLAIN_SAMPLES} samples at {threshold} mV")
+    plain = plain_failures / MC_PLAIN_SAMPLES
+    notes.append(f"plain Monte Carlo: {plain_failures} failures in {MC_PLAIN_SAMPLES} samples, P {plain:.3e}")
+
+    tallies = scaled_runs(runner, "mc", MC_SEED + 1000, tap, threshold, scales, MC_SCALED_SAMPLES)
+    reference = [(1.0, spreads[worse])]
+    estimate = sss.estimate(tallies, reference)
+    notes += describe(tallies, reference, estimate)
+    notes += cpu_notes(runner)
+    return {"ratio": estimate.p_fail / plain}, notes
+
+
+def cpu_notes(runner):
+    total = sum(runner.cpu.values())
+    parts = ", ".join(f"{label} {seconds:.0f}" for label, seconds in runner.cpu.items())
+    lines = [f"ngspice CPU seconds: {parts}; total {total:.0f}"]
+    if runner.fallbacks:
+        lines.append(f"{runner.fallbacks} deck(s) reached their operating point by the transient fallback")
+    return lines
+
+
+def main(argv):
+    benches = {"tail": tail_bench, "mc": mc_bench}
+    if len(argv) != 1 or argv[0] not in benches:
+        print("usage: python3 -m glevo.offset_bench tail|mc", file=sys.stderr)
+        return 2
+    try:
+        setting = setting_from_environment()
+        figures, notes = benches[argv[0]](setting)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as error:
+        print(f"glevo.offset_bench {argv[0]}: error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

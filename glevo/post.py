@@ -1,0 +1,296 @@
+"""Figures of the whole-circuit benches from wave.txt and run.log in $SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from glevo import MeasureError
+
+LATENCY = 2
+BITS = ("v(d3)", "v(d2)", "v(d1)", "v(d0)")
+LSB = 0.0375
+VREFN = 0.9
+SNDR_CODES = 64
+SNDR_CONVERSIONS = 72
+SIGNAL_BIN = 31
+WAKE_CODE = 7
+FALLBACK_TEXT = "Transient op started"
+
+
+# reading
+
+def read_wave(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            body = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header:
+        raise MeasureError(f"{path} has no header line")
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks column(s) {', '.join(missing)}; it has {' '.join(header)}")
+
+    rows = []
+    for number, line in enumerate(body.splitlines(), start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields under {len(header)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} row(s) of data")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    wave = {name: data[:, header.index(name)] for name in columns}
+    if np.any(np.diff(wave["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return wave
+
+
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_VDD={text!r} is not a number") from error
+    if not 0.5 < value < 3.0:
+        raise MeasureError(f"SIGNOFF_VDD={value} V is not a supply of this kit")
+    return value
+
+
+# edges and codes
+
+def crossings(time, values, level, rising=True):
+    """Times where values cross level in one direction, by linear interpolation."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(wave, name, times):
+    return np.interp(times, wave["time"], wave[name])
+
+
+def codes_at(wave, times, vdd):
+    code = np.zeros(len(times), dtype=int)
+    for name in BITS:
+        code = 2 * code + (value_at(wave, name, times) > vdd / 2).astype(int)
+    return code
+
+
+def clock_edges(wave, vdd):
+    edges = crossings(wave["time"], wave["v(clk)"], vdd / 2)
+    if len(edges) == 0:
+        raise MeasureError("v(clk) never rises through vdd/2")
+    return edges
+
+
+def time_average(wave, name, start, stop):
+    """Time-weighted mean of a column over [start, stop] on non-uniform timepoints."""
+    time = wave["time"]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"average over {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, wave[name])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+
+
+# sndr
+
+def sndr_db(codes, signal_bin=SIGNAL_BIN):
+    """SNDR of one coherent record, every bin but DC and the signal counted as noise and distortion."""
+    codes = np.asarray(codes, dtype=float)
+    spectrum = np.abs(np.fft.fft(codes - codes.mean())) ** 2
+    count = len(codes)
+    signal_bins = {signal_bin % count, (-signal_bin) % count}
+    signal = sum(spectrum[k] for k in signal_bins)
+    noise = sum(spectrum[k] for k in range(1, count) if k not in signal_bins)
+    if signal <= 0:
+        raise MeasureError("no power in the signal bin")
+    if noise <= 0:
+        raise MeasureError("no noise power at all, so the record cannot be a converter's")
+    return 10.0 * math.log10(signal / noise)
+
+
+def measure_sndr(wave, vdd, with_power):
+    edges = clock_edges(wave, vdd)
+    if len(edges) < SNDR_CONVERSIONS:
+        raise MeasureError(f"{len(edges)} rising clk edges, {SNDR_CONVERSIONS} conversions are needed")
+    reads = edges[-SNDR_CODES:]
+    figures = {"sndr_db": sndr_db(codes_at(wave, reads, vdd))}
+    if with_power:
+        first = len(edges) - SNDR_CODES - LATENCY
+        start, stop = edges[first], edges[first + SNDR_CODES]
+        figures["power_mw"] = 1e3 * time_average(wave, "psupply", start, stop)
+    return figures
+
+
+# ramp
+
+def transition_levels(levels, codes, count=16):
+    """Transition levels T(1)..T(count - 1) of a static ramp.
+
+    T(k) lies between the m-th and (m + 1)-th input level in ascending order, where m
+    is the number of samples that read a code below k. For a monotonic record this is
+    the midpoint of the step where the code first reaches k, and for a noisy or
+    non-monotonic one it is the code-density (histogram) transition.
+    """
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes)
+    order = np.sort(levels)
+    transitions = []
+    for k in range(1, count):
+        below = int(np.sum(codes < k))
+        if below == 0 or below == len(codes):
+            raise MeasureError(
+                f"transition to code {k} lies outside the ramp "
+                f"({below} of {len(codes)} samples read below {k})")
+        transitions.append(0.5 * (order[below - 1] + order[below]))
+    return np.array(transitions)
+
+
+def linearity(transitions):
+    """DNL of codes 1..14 and INL of codes 1..15, in LSB, against the line through T1 and T15."""
+    count = len(transitions)
+    lsb = (transitions[-1] - transitions[0]) / (count - 1)
+    if lsb <= 0:
+        raise MeasureError("T15 does not lie above T1")
+    dnl = np.diff(transitions) / lsb - 1.0
+    inl = (transitions - (transitions[0] + lsb * np.arange(count))) / lsb
+    return dnl, inl
+
+
+def measure_ramp(wave, vdd):
+    edges = clock_edges(wave, vdd)
+    if len(edges) <= LATENCY:
+        raise MeasureError(f"{len(edges)} rising clk edges hold no conversion")
+    codes = codes_at(wave, edges[LATENCY:], vdd)
+    levels = value_at(wave, "v(vsrc)", edges[:-LATENCY])
+    dnl, inl = linearity(transition_levels(levels, codes))
+    missing = [k for k in range(1, 15) if dnl[k - 1] <= -1.0 + 1e-9]
+    notes = [f"missing codes: {' '.join(str(k) for k in missing)}"] if missing else []
+    notes.append("dnl by code 1..14: " + " ".join(f"{value:+.3f}" for value in dnl))
+    return {"dnl_lsb": float(np.max(np.abs(dnl))), "inl_lsb": float(np.max(np.abs(inl)))}, notes
+
+
+# wake
+
+def measure_wake(wave, vdd):
+    enables = crossings(wave["time"], wave["v(en)"], vdd / 2)
+    if len(enables) == 0:
+        raise MeasureError("v(en) never rises through vdd/2")
+    enable = enables[-1]
+    edges = clock_edges(wave, vdd)
+    reads = edges[edges > enable]
+    if len(reads) == 0:
+        raise MeasureError("no code is read after en rises")
+    codes = codes_at(wave, reads, vdd)
+    good = np.abs(codes - WAKE_CODE) <= 1
+    if not good[-1]:
+        raise MeasureError(f"the last code read is {codes[-1]}, not within 1 LSB of {WAKE_CODE}")
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if len(bad) else 0
+    notes = ["codes after en: " + " ".join(str(code) for code in codes)]
+    return {"wake_ns": 1e9 * (reads[first] - enable)}, notes
+
+
+# powerdown
+
+def check_operating_point(log_path):
+    try:
+        with open(log_path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {log_path}: {error}") from error
+    if not text.strip():
+        raise MeasureError(f"{log_path} is empty")
+    if FALLBACK_TEXT in text:
+        raise MeasureError(f"{log_path}: the operating point fell back to a transient one ('{FALLBACK_TEXT}')")
+
+
+def measure_powerdown(wave, vdd, periods=25, wait=100e-9):
+    falls = crossings(wave["time"], wave["v(en)"], vdd / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("v(en) never falls through vdd/2")
+    edges = clock_edges(wave, vdd)
+    after = np.nonzero(edges >= falls[-1] + wait)[0]
+    if len(after) < periods + 1:
+        raise MeasureError(
+            f"{len(after)} rising clk edges from {wait * 1e9:g} ns after en falls, {periods + 1} are needed")
+    start, stop = edges[after[0]], edges[after[0] + periods]
+    return {"iavdd_ua": 1e6 * time_average(wave, "iavdd", start, stop)}
+
+
+# command
+
+BENCHES = {
+    "sndr": ("v(clk)",) + BITS + ("psupply",),
+    "sndr_400": ("v(clk)",) + BITS,
+    "ramp": ("v(clk)",) + BITS + ("v(vsrc)",),
+    "wake": ("v(clk)",) + BITS + ("v(en)",),
+    "powerdown": ("v(clk)",) + BITS + ("v(en)", "iavdd"),
+}
+
+
+def measure(bench, folder, vdd):
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench!r}; known: {', '.join(BENCHES)}")
+    wave = read_wave(os.path.join(folder, "wave.txt"), ("time",) + BENCHES[bench])
+    notes = []
+    if bench == "sndr":
+        figures = measure_sndr(wave, vdd, with_power=True)
+    elif bench == "sndr_400":
+        figures = measure_sndr(wave, vdd, with_power=False)
+    elif bench == "ramp":
+        figures, notes = measure_ramp(wave, vdd)
+    elif bench == "wake":
+        figures, notes = measure_wake(wave, vdd)
+    else:
+        check_operating_point(os.path.join(folder, "run.log"))
+        figures = measure_powerdown(wave, vdd)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return figures, notes
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m glevo.post BENCH", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if folder is None:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures, notes = measure(argv[0], folder, supply_voltage())
+    except MeasureError as error:
+        print(f"glevo.post {argv[0]}: error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,164 @@
+"""Decks, raw files and decision reading of the offset benches, without the kit."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from glevo import MeasureError, offset_bench as bench
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD = 1.8
+
+
+def setting(tmp_path):
+    return bench.Setting(folder=str(tmp_path), header="/kit/header.spice", netlist="/cells/cells.spice",
+                         vdd=VDD, corner="typical")
+
+
+# deck
+
+def test_deck_order_and_loads(tmp_path):
+    schedule = [(bench.LOW_TAP, 18.0), (bench.LOW_TAP, -18.0)]
+    text = bench.deck_text("Offset check", setting(tmp_path), 1234, 3.5, schedule, 20, True)
+    lines = text.splitlines()
+    assert lines[0] == "Offset check"
+    # ngspice keeps the first seed, and parameters after the header override it
+    seed = lines.index(".option seed=1234")
+    header = lines.index(".include /kit/header.spice")
+    assert seed < header < lines.index(".param mc_mm_switch=1") < lines.index(".include /cells/cells.spice")
+    assert header < lines.index(".param mismatch_factor=3.5")
+    assert "set num_threads=1" in lines
+    assert sum(line.endswith("glevo_comparator") for line in lines) == 20
+    assert sum(" glevo_bias" in line for line in lines) == 1
+    assert "x19 in19 ref19 latch1 0 avdd vbn t19 avdd 0 glevo_comparator" in lines
+    assert "ct19 t19 0 12f" in lines and "rref19 tap ref19 250" in lines and "cref19 ref19 0 1p" in lines
+    assert sum(line.startswith("xdrive") for line in lines) == 4 * 2
+    assert "v(x19.pre_p)" in text and "v(x19.pre_n)" in text
+
+
+def test_deck_input_levels():
+    text = bench.pwl([1.0, 1.0, 1.2], 0.9)
+    points = [float(value) for value in text.split()]
+    times, levels = points[0::2], points[1::2]
+    # cycle 1 takes its level 2.5 ns into cycle 0, after that cycle's decision
+    assert times[1] == pytest.approx(bench.INPUT_MOVE)
+    assert levels[:3] == [0.9, 0.9, 1.0]
+    assert times[3] == pytest.approx(2 * bench.PERIOD + bench.INPUT_MOVE)
+    assert levels[-1] == 1.2
+
+
+def test_overdrive_sign_in_deck(tmp_path):
+    schedule = [(1.4625, 18.0), (1.4625, -18.0)]
+    text = bench.deck_text("Sign check", setting(tmp_path), 1, 1, schedule, 1, False)
+    source = next(line for line in text.splitlines() if line.startswith("vinput"))
+    assert "0 1.480500" in source and "1.444500" in source
+
+
+# raw files
+
+def write_raw(path, names, data):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\nBinary:\n").encode())
+        handle.write(np.asarray(data, dtype="<f8").tobytes())
+    return path
+
+
+def cycle_vectors(decided, cycles, count, decide_after=0.3e-9, preamp=None):
+    """Latch and t waves: t takes decided[i][c] decide_after past latch rise c."""
+    time = np.linspace(0, cycles * bench.PERIOD + 2 * bench.EDGE, 20001)
+    vectors = {"time": time}
+    latch = np.zeros_like(time)
+    for cycle in range(cycles):
+        start = cycle * bench.PERIOD
+        latch = np.maximum(latch, np.interp(time, [start + 0.7e-9, start + 0.8e-9, start + 3.95e-9, start + 4.05e-9],
+                                            [0, VDD, VDD, 0], left=0, right=0))
+    vectors["latch0"] = latch
+    for index in range(count):
+        wave = np.zeros_like(time)
+        for cycle in range(cycles):
+            change = cycle * bench.PERIOD + bench.LATCH_RISE + decide_after
+            wave = np.where(time >= change, VDD * decided[index][cycle], wave)
+        vectors[f"t{index}"] = wave
+        if preamp is not None:
+            vectors[f"x{index}.pre_p"] = np.full_like(time, 0.9 + 1e-3 * preamp[index] / 2)
+            vectors[f"x{index}.pre_n"] = np.full_like(time, 0.9 - 1e-3 * preamp[index] / 2)
+    return vectors
+
+
+def test_raw_round_trip(tmp_path):
+    vectors = cycle_vectors([[1, 0], [0, 1]], 2, 2)
+    names = ["time", "v(latch0)", "v(t0)", "v(t1)"]
+    data = np.column_stack([vectors["time"], vectors["latch0"], vectors["t0"], vectors["t1"]])
+    read = bench.read_raw(write_raw(tmp_path / "wave.raw", names, data))
+    assert set(read) == {"time", "latch0", "t0", "t1"}
+    assert np.array_equal(read["t1"], vectors["t1"])
+
+
+def test_raw_refuses_truncated_and_text(tmp_path):
+    names = ["time", "v(t0)"]
+    path = write_raw(tmp_path / "wave.raw", names, np.ones((10, 2)))
+    content = path.read_bytes()
+    path.write_bytes(content[:-8])
+    with pytest.raises(MeasureError, match="values for"):
+        bench.read_raw(path)
+    path.write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(MeasureError, match="not a binary raw"):
+        bench.read_raw(path)
+    with pytest.raises(MeasureError, match="cannot read"):
+        bench.read_raw(tmp_path / "absent.raw")
+
+
+# decisions
+
+def test_decisions_are_read_before_latch_falls():
+    decided = [[1, 0], [0, 1], [1, 1]]
+    vectors = cycle_vectors(decided, 2, 3, preamp=[12.0, -7.0, 3.0])
+    result, preamp = bench.decisions(vectors, 3, 2, VDD)
+    assert result.tolist() == decided
+    assert preamp[:, 0] == pytest.approx([12.0, -7.0, 3.0])
+
+
+def test_late_decision_still_counts():
+    # a decision 2 ns after latch rises is still read
+    decided = [[1, 0]]
+    vectors = cycle_vectors(decided, 2, 1, decide_after=2.0e-9)
+    result, _ = bench.decisions(vectors, 1, 2, VDD)
+    assert result.tolist() == decided
+
+
+def test_decisions_refuse_wrong_latch():
+    vectors = cycle_vectors([[1, 0, 1]], 3, 1)
+    with pytest.raises(MeasureError, match="latch rose 3 times in 2 cycles"):
+        bench.decisions(vectors, 1, 2, VDD)
+    del vectors["t0"]
+    with pytest.raises(MeasureError, match="t0 missing"):
+        bench.decisions(vectors, 1, 3, VDD)
+
+
+# failures
+
+def test_failed_simulation_raises(tmp_path):
+    text = "Broken deck\nr1 a 0 1k\nxmissing a b no_such_cell\n.control\ntran 1n 10n\nwrite wave.raw\n.endc\n.end\n"
+    with pytest.raises(MeasureError, match="ngspice"):
+        bench.simulate(str(tmp_path / "broken"), text, 1)
+
+
+def test_command_needs_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = ROOT
+    done = subprocess.run([sys.executable, "-m", "glevo.offset_bench", "tail"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_command_refuses_unknown_kind():
+    done = subprocess.run([sys.executable, "-m", "glevo.offset_bench", "plain"], cwd=ROOT,
+                          env=dict(os.environ, PYTHONPATH=ROOT), capture_output=True, text=True)
+    assert done.returncode != 0

@@ -1,0 +1,382 @@
+"""Post scripts of the whole-circuit benches on synthetic waves with known answers."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from glevo import MeasureError, post
+
+VDD = 1.8
+PERIOD = 4e-9
+DELAY = 1e-9
+EDGE = 100e-12
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+# synthetic records
+
+class Wave:
+    """Piecewise-linear signals on ngspice-like non-uniform timepoints."""
+
+    def __init__(self, periods, seed=1):
+        self.periods = periods
+        self.stop = DELAY + periods * PERIOD
+        self.signals = {}
+        self.generator = np.random.default_rng(seed)
+        clock_t, clock_v = [0.0], [0.0]
+        for n in range(periods):
+            start = DELAY + n * PERIOD
+            clock_t += [start, start + EDGE, start + PERIOD / 2, start + PERIOD / 2 + EDGE]
+            clock_v += [0.0, VDD, VDD, 0.0]
+        self.signals["v(clk)"] = (clock_t, clock_v)
+
+    def sampling_edge(self, n):
+        return DELAY + n * PERIOD + EDGE / 2
+
+    def steps(self, name, times, values, initial, ramp=50e-12):
+        """A signal that moves to values[i] over ramp from times[i]."""
+        points_t, points_v = [0.0], [initial]
+        previous = initial
+        for time, value in zip(times, values):
+            points_t += [time, time + ramp]
+            points_v += [previous, value]
+            previous = value
+        self.signals[name] = (points_t, points_v)
+
+    def codes(self, read_codes, change=0.75):
+        """Bits that hold read_codes[n] at rising edge n; they change after the falling edge before it."""
+        times = [self.sampling_edge(n - 1) + change * PERIOD for n in range(1, len(read_codes))]
+        for bit, name in zip((8, 4, 2, 1), post.BITS):
+            levels = [VDD if code & bit else 0.0 for code in read_codes]
+            self.steps(name, times, levels[1:], levels[0])
+
+    def write(self, path, dense=None):
+        breaks = np.concatenate([np.asarray(t) for t, _ in self.signals.values()])
+        spacing = self.generator.uniform(2e-12, 60e-12, int(self.stop / 2e-12))
+        grid = np.cumsum(spacing)
+        grid = grid[grid < self.stop]
+        if dense is not None:
+            grid = np.concatenate([grid, dense])
+        time = np.unique(np.concatenate([[0.0], grid, breaks[breaks <= self.stop], [self.stop]]))
+        names = ["time"] + list(self.signals)
+        columns = [time] + [np.interp(time, *self.signals[name]) for name in self.signals]
+        with open(path, "w") as handle:
+            handle.write(" ".join(f"{name:<16}" for name in names) + "\n")
+            for row in zip(*columns):
+                handle.write(" ".join(f"{value: .8e}" for value in row) + "\n")
+        return path
+
+
+def quantize(vin):
+    return int(np.clip(np.floor((vin - post.VREFN) / post.LSB), 0, 15))
+
+
+def run_post(bench, folder, vdd="1.8"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=ROOT)
+    if vdd is None:
+        environment.pop("SIGNOFF_VDD", None)
+    else:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, "-m", "glevo.post", bench], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures_of(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+# sndr
+
+def sine_wave(phase, periods=80, power=None):
+    wave = Wave(periods)
+    amplitude = 0.3 * 10 ** (-0.5 / 20)
+    frequency = 31 / 64 / PERIOD
+    samples = [1.2 + amplitude * math.sin(2 * math.pi * frequency * wave.sampling_edge(n) + phase)
+               for n in range(periods)]
+    wave.codes([0] * post.LATENCY + [quantize(v) for v in samples[:-post.LATENCY]])
+    if power is not None:
+        wave.signals["psupply"] = power(wave)
+    return wave
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.4, 1.1, 2.3, 3.0, 4.4, 5.9])
+def test_ideal_quantizer_sndr(tmp_path, phase):
+    sine_wave(phase).write(tmp_path / "wave.txt")
+    result = run_post("sndr_400", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # an exact 4-bit quantizer peaks at 26.213 dB, so the range is held to 0.1 dB
+    assert 24.4 <= round(figures_of(result.stdout)["sndr_db"], 1) <= 26.2
+
+
+def test_sndr_known_tone():
+    n = np.arange(64)
+    codes = 7.5 + 7.0 * np.sin(2 * np.pi * 31 * n / 64 + 0.3) + 0.7 * np.sin(2 * np.pi * 5 * n / 64)
+    assert post.sndr_db(codes) == pytest.approx(20.0, abs=0.01)
+    codes = 7.5 + 7.0 * np.sin(2 * np.pi * 31 * n / 64) + 0.7 * np.sin(2 * np.pi * 32 * n / 64 + 0.5 * np.pi)
+    assert post.sndr_db(codes) == pytest.approx(20.0 - 3.01, abs=0.02)
+
+
+def test_sndr_refuses_short_record(tmp_path):
+    sine_wave(0.5, periods=60).write(tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="conversions"):
+        post.measure("sndr_400", tmp_path, VDD)
+
+
+def window_power(wave):
+    """5 mW with 2 mW more in the first quarter of every period, 100 mW outside the window."""
+    first = wave.periods - 64 - post.LATENCY
+    start, stop = wave.sampling_edge(first), wave.sampling_edge(first + 64)
+    times, values = [0.0, start - 1e-12], [0.1, 0.1]
+    for n in range(first, first + 64):
+        edge = wave.sampling_edge(n)
+        times += [edge, edge + 1e-12, edge + PERIOD / 4, edge + PERIOD / 4 + 1e-12]
+        values += [0.1 if n == first else 0.005, 0.007, 0.007, 0.005]
+    times += [stop, stop + 1e-12, wave.stop]
+    values += [0.005, 0.1, 0.1]
+    return times, values
+
+
+def test_power_is_time_weighted_over_the_window(tmp_path):
+    wave = sine_wave(1.0, power=window_power)
+    first = wave.periods - 64 - post.LATENCY
+    # crowd timepoints into the high quarters so a plain mean of rows reads high
+    dense = np.concatenate([wave.sampling_edge(n) + np.linspace(0.01, 0.99, 200) * PERIOD / 4
+                            for n in range(first, first + 64)])
+    wave.write(tmp_path / "wave.txt", dense=dense)
+    result = run_post("sndr", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["power_mw"] == pytest.approx(5.5, abs=0.02)
+    assert 24.4 <= round(figures["sndr_db"], 1) <= 26.2
+
+
+# ramp
+
+def ramp_wave(transitions, steps=240, start=0.92, flips=()):
+    wave = Wave(steps + post.LATENCY + 1)
+    step = post.LSB / 16
+    levels = [start + step * n for n in range(steps)]
+    level_times = [wave.sampling_edge(n) + 0.25 * PERIOD for n in range(steps)]
+    wave.steps("v(vsrc)", level_times[:-1], levels[1:], levels[0])
+    codes = [int(np.sum(np.asarray(transitions) <= level)) for level in levels]
+    for index, code in flips:
+        codes[index] = code
+    wave.codes([0] * post.LATENCY + codes + [codes[-1]])
+    return wave
+
+
+def on_midpoints(transitions, start=0.92):
+    """Move levels onto midpoints between ramp steps, where the measurement is exact."""
+    step = post.LSB / 16
+    transitions = np.asarray(transitions, dtype=float)
+    return start + (np.floor((transitions - start) / step) + 0.5) * step
+
+
+def ideal_transitions():
+    return on_midpoints(post.VREFN + post.LSB * np.arange(1, 16))
+
+
+def test_ramp_ideal_levels(tmp_path):
+    transitions = ideal_transitions()
+    wave = ramp_wave(transitions)
+    wave.write(tmp_path / "wave.txt")
+    edges = post.clock_edges(post.read_wave(tmp_path / "wave.txt", ("time", "v(clk)")), VDD)
+    assert len(edges) == 243
+    found = post.transition_levels(
+        post.value_at(post.read_wave(tmp_path / "wave.txt", ("time", "v(vsrc)")), "v(vsrc)",
+                      edges[:-post.LATENCY]),
+        post.codes_at(post.read_wave(tmp_path / "wave.txt", ("time",) + post.BITS),
+                      edges[post.LATENCY:], VDD))
+    # one ramp step of skew in the latency or the edge would move every level by 1/16 LSB
+    assert np.max(np.abs(found - transitions)) < post.LSB / 1000
+    result = run_post("ramp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["dnl_lsb"] < 0.07 and figures["inl_lsb"] < 0.07
+
+
+@pytest.mark.parametrize("wide, narrow", [(4, 9), (9, 4)])
+def test_ramp_picks_largest_dnl_either_order(tmp_path, wide, narrow):
+    transitions = ideal_transitions()
+    transitions[wide:] += 0.375 * post.LSB
+    transitions[narrow:] -= 0.25 * post.LSB
+    transitions[1:14] -= 0.125 * post.LSB * np.arange(1, 14) / 14
+    transitions = on_midpoints(transitions)
+    ramp_wave(transitions).write(tmp_path / "wave.txt")
+    figures, _ = post.measure("ramp", tmp_path, VDD)
+    lsb = (transitions[-1] - transitions[0]) / 14
+    dnl = np.diff(transitions) / lsb - 1
+    inl = (transitions - transitions[0] - lsb * np.arange(15)) / lsb
+    assert figures["dnl_lsb"] == pytest.approx(np.max(np.abs(dnl)), abs=1e-3)
+    assert figures["dnl_lsb"] > 0.3
+    assert figures["inl_lsb"] == pytest.approx(np.max(np.abs(inl)), abs=1e-3)
+
+
+def test_ramp_reports_missing_code(tmp_path):
+    transitions = ideal_transitions()
+    transitions[6] = transitions[5]
+    ramp_wave(transitions).write(tmp_path / "wave.txt")
+    result = run_post("ramp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "missing codes: 6" in result.stdout
+    assert figures_of(result.stdout)["dnl_lsb"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_ramp_non_monotonic_record_uses_code_density():
+    levels = np.arange(40) * 1.0
+    codes = np.array([0] * 10 + [1] * 10 + [2] * 20)
+    codes[12] = 0
+    codes[25] = 1
+    found = post.transition_levels(levels, codes, count=3)
+    # 11 samples below code 1 and 21 below code 2, whatever their order
+    assert found == pytest.approx([10.5, 20.5])
+
+
+def test_ramp_refuses_unreached_code(tmp_path):
+    transitions = ideal_transitions()
+    transitions[14] = 2.0
+    ramp_wave(transitions).write(tmp_path / "wave.txt")
+    result = run_post("ramp", tmp_path)
+    assert result.returncode != 0
+    assert "code 15" in result.stderr
+
+
+# wake
+
+def wake_wave(codes_after, enable_edge=10, periods=40):
+    wave = Wave(periods)
+    enable = wave.sampling_edge(enable_edge) + 0.2e-9
+    wave.steps("v(en)", [enable - 50e-12], [VDD], 0.0, ramp=100e-12)
+    reads = [1] * (enable_edge + 1) + list(codes_after)
+    reads += [reads[-1]] * (periods - len(reads))
+    wave.codes(reads[:periods])
+    return wave, enable
+
+
+def test_wake_time(tmp_path):
+    after = [0, 0, 15, 15, 3, 7, 8, 6, 7, 7]
+    wave, enable = wake_wave(after)
+    wave.write(tmp_path / "wave.txt")
+    result = run_post("wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # the first good read is the sixth edge after en, which rose 0.2 ns after an edge
+    assert figures_of(result.stdout)["wake_ns"] == pytest.approx(6 * 4 - 0.2, abs=0.01)
+
+
+def test_wake_late_excursion_counts(tmp_path):
+    wave, _ = wake_wave([0, 7, 7, 7, 9, 7, 7, 7, 7])
+    wave.write(tmp_path / "wave.txt")
+    figures, _ = post.measure("wake", tmp_path, VDD)
+    assert figures["wake_ns"] == pytest.approx(6 * 4 - 0.2, abs=0.01)
+
+
+def test_wake_dead_ladder_fails(tmp_path):
+    wave, _ = wake_wave([0, 15, 15, 15])
+    wave.write(tmp_path / "wave.txt")
+    result = run_post("wake", tmp_path)
+    assert result.returncode != 0
+    assert "last code read is 15" in result.stderr
+
+
+def test_wake_needs_a_read_after_enable(tmp_path):
+    wave, _ = wake_wave([7], enable_edge=39, periods=40)
+    wave.write(tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="no code is read"):
+        post.measure("wake", tmp_path, VDD)
+
+
+# powerdown
+
+def powerdown_wave(tmp_path, log_text="Initial Transient Solution\n"):
+    wave = Wave(120)
+    fall = wave.sampling_edge(10) + 1.3e-9
+    wave.steps("v(en)", [fall - 50e-12], [0.0], VDD, ramp=100e-12)
+    wave.codes([5] * 120)
+    start = wave.sampling_edge(10 + 26)
+    stop = wave.sampling_edge(10 + 26 + 25)
+    wave.signals["iavdd"] = ([0.0, start - 1e-12, start, stop, stop + 1e-12, wave.stop],
+                             [1e-3, 1e-3, 3e-6, 3e-6, 1e-3, 1e-3])
+    wave.write(tmp_path / "wave.txt")
+    (tmp_path / "run.log").write_text(log_text)
+    return start, fall
+
+
+def test_powerdown_current(tmp_path):
+    start, fall = powerdown_wave(tmp_path)
+    assert start - fall >= 100e-9
+    assert start - PERIOD - fall < 100e-9
+    result = run_post("powerdown", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["iavdd_ua"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_powerdown_refuses_transient_operating_point(tmp_path):
+    powerdown_wave(tmp_path, log_text="Warning: source stepping failed\nNote: Transient op started\n"
+                                      "Note: Transient op finished successfully\n")
+    result = run_post("powerdown", tmp_path)
+    assert result.returncode != 0
+    assert "transient" in result.stderr
+
+
+def test_powerdown_needs_run_log(tmp_path):
+    powerdown_wave(tmp_path)
+    os.remove(tmp_path / "run.log")
+    result = run_post("powerdown", tmp_path)
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
+
+
+# missing and garbled input
+
+def test_missing_wave(tmp_path):
+    result = run_post("sndr", tmp_path)
+    assert result.returncode != 0
+    assert "wave.txt" in result.stderr
+
+
+def test_missing_column(tmp_path):
+    sine_wave(0.5).write(tmp_path / "wave.txt")
+    result = run_post("sndr", tmp_path)
+    assert result.returncode != 0
+    assert "psupply" in result.stderr
+
+
+def test_unset_supply(tmp_path):
+    sine_wave(0.5).write(tmp_path / "wave.txt")
+    result = run_post("sndr_400", tmp_path, vdd=None)
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "text", "empty", "header"])
+def test_garbled_wave(tmp_path, damage):
+    path = sine_wave(0.5).write(tmp_path / "wave.txt")
+    lines = path.read_text().splitlines()
+    if damage == "nan":
+        lines[500] = lines[500].rsplit(" ", 1)[0] + " nan"
+    elif damage == "short":
+        lines[500] = lines[500].rsplit(" ", 1)[0]
+    elif damage == "text":
+        lines[500] = lines[500].replace("e", "x", 1)
+    elif damage == "empty":
+        lines = []
+    else:
+        lines = lines[1:]
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post("sndr_400", tmp_path)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+def test_unknown_bench(tmp_path):
+    result = run_post("noise", tmp_path)
+    assert result.returncode != 0

@@ -1,0 +1,92 @@
+# Comparator offset yield
+
+The specification asks how often an untrimmed comparator offset exceeds 18 mV, at rates far below what plain Monte Carlo can see. We find it by scaled-sigma sampling. The kit's mismatch deviations are multiplied by a factor s above 1, the failure rate P(s) is counted at several scales, and the count is extrapolated back to s = 1. The code is in `glevo/sss.py` (the estimator) and `glevo/offset_bench.py` (the two command benches `offset_tail` and `offset_mc`).
+
+## Testbench
+
+Each deck holds a few comparators, and every instance draws its own mismatch from the kit's models. The deck sets its own `.option seed` ahead of the corner header and sets `mc_mm_switch = 1` and `mismatch_factor = s` after it. Each instance is loaded as it is in the converter:
+
+| Node | Drive or load |
+|---|---|
+| vref | ideal tap source through 250 Ω, with 1 pF to ground |
+| vin | ideal source through 300 Ω (the hold node's impedance) |
+| latch | two kit inverters, one pair for every 15 comparators, from a clock with 100 ps edges |
+| vbn | one shared glevo_bias, 20 µA from a bench supply |
+| t | 12 fF |
+| pd, pdb | avss, avdd |
+
+The period is 4 ns. Latch rises 0.75 ns into each cycle and falls at the end of it. The input moves 2.5 ns into a cycle, after that cycle's decision, so the preamp has settled by the next one. The decision is read 50 ps before latch falls, and the preamp outputs v(pre_p) − v(pre_n) are read 30 ps before it rises.
+
+A deck holds only 8 comparators. ngspice copies the kit's whole set of binned model cards (about 5300 lines for nfet_01v8) into every device instance, and the time for that grows faster than the deck does. At 8 comparators a sample costs about 0.19 CPU seconds, nearly all of it in expansion. The transient adds about 27 ms a sample for each cycle. The number of samples, not the number of decisions, sets the cost.
+
+## Pilot and scales
+
+A pilot of 120 comparators at s = 1 ramps vin from −21 to +21 mV around the lowest tap (0.9375 V) and then the highest (1.4625 V), in 3 mV steps with one decision each. A sample's offset is placed after as many steps as it decided 0. For a monotonic record this is the usual transition midpoint, and for a non-monotonic one it is the code-density transition. The mean and sigma of the offsets follow at each tap, with the step's quantization (step²/12) taken out of the variance. The tap with the larger two-sided tail at 18 mV is the worse tap, and its sigma is printed as `sigma_mv`.
+
+The scales are set from the pilot so that the first one expects 30 failures in the nearer tail alone. That is twice the 15 that the fit needs, because the pilot's own sigma is uncertain by several percent. Four scales are spaced geometrically up to at least 1.5 times the first. Each scale runs 800 samples, with two decisions each, at +18 mV and −18 mV around the worse tap.
+
+## Estimator
+
+Failures are counted separately in each tail. A decision of 0 at +18 mV means an offset above +18 mV, and a decision of 1 at −18 mV means one below −18 mV. For a Gaussian offset of mean μ and sigma σ, Φ⁻¹(1 − P(s)) = (18 mV − μ)/(sσ) in the upper tail, which is a line through the origin in 1/s. We fit the slope z of that line by a one-parameter binomial maximum likelihood (probit), which weights each scale by its counts and handles small counts. The two tails are then added at s = 1, so p_fail = Q(z_high) + Q(z_low).
+
+The tails are kept apart because scaling widens the spread but does not move the mean. Take a mean of 3 mV and a sigma of 4.2 mV, where the true rate is Q(15/4.2) + Q(21/4.2) = 1.8e-4. A two-sided line of Φ⁻¹(1 − P/2) through scales 2.1 and 3.5 reads 7.7e-5 there. The line goes through the origin because a free intercept needs about 50 times the samples for the same error.
+
+`p_fail_upper` is the 95th percentile of 2000 bootstrap fits, in which each scale's samples are drawn again from its own counts with a fixed seed. The three-parameter model of Sun et al. (log P = α + β log s − γ/s²) is fitted to the summed counts and printed beside the result as a check. Over the narrow and distant range of scales used here it is poorly conditioned. In the typical run below it read 1.3e-21 where the probit line read 1.7e-13, and on an earlier version of the comparator it read 3.4e-2 against 5e-13, so only the probit figure is judged.
+
+The estimator refuses to give a figure in these cases:
+
+| Case | Reason |
+|---|---|
+| unreadable, empty or garbled run file (wrong header, short line, text, NaN, decision not 0 or 1, scale not positive) | the record cannot be trusted |
+| fewer than two scales, or scales spanning less than 1.3 times | nothing to extrapolate, or no range for the spread check |
+| a scale with no failure in either tail, or a tail with no failure at any scale | the fit has nothing to stand on |
+| more than 1% of a scale's samples decide 0 at +18 mV and 1 at −18 mV | the comparator's polarity is inverted |
+| a preamp whose output moves less than a tenth of the overdrive | the preamp is dead or unbiased |
+| spread growing as s^k with k outside 0.75 to 1.25 | mismatch is not scaled |
+
+The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)/(d₊ − d₋), where d₊ and d₋ are v(pre_p) − v(pre_n) at +18 and −18 mV. Each sample's own gain cancels in this ratio. The pilot's decisions at ±18 mV on the worse tap add a point at s = 1. The range then spans about 7 times rather than 1.5, which holds the slope's error near 0.03 at 800 samples a scale.
+
+## Cross-check against plain Monte Carlo
+
+`offset_mc` runs its own pilot and sets the threshold at which a Gaussian of the pilot's mean and sigma fails at 1e-2. It then runs 3000 plain samples at s = 1 and two scales of 1000 samples at that threshold. The scales are the ones that `offset_tail` would choose at 18 mV, so the extrapolation spans the same range of s. The bench prints `ratio`, the scaled-sigma estimate over the plain count.
+
+## Tests
+
+`tests/test_sss.py` runs the estimator on synthetic Gaussian offsets through the same pilot, quantization, scale choice and counts as the bench. A share is the fraction of seeds whose estimate lands within a factor of 2 of the true tail.
+
+| Offset (mean, sigma) | True P | Samples a scale | Seeds | Within 2x (required) | Upper bound covers the truth (required) |
+|---|---|---|---|---|---|
+| 3 mV, 4.2 mV | 1.8e-4 | 800 | 200 | at least 0.90 (0.945 measured) | at least 0.90 |
+| 0, 3.0 mV | 2.0e-9 | 800 | 200 | listed miss, 0.77 measured | at least 0.90 (0.995 measured) |
+| −1 mV, 3.6 mV and 0, 2.6 mV | 1.2e-6, 4.4e-12 | 800 | 200 | not required (0.83, 0.62 measured) | at least 0.90 |
+| 0, 3.0 mV; 3 mV, 4.2 mV; −1 mV, 3.6 mV | | 3000 | 100 | at least 0.93 | at least 0.90 |
+| cross-check flow, 0.3 mV, 2.6 mV | 1e-2 | 3000 plain, 2 × 1000 | 100 | ratio within 1/3 to 3 in at least 97 | |
+
+The deep-tail case at 800 samples a scale stays in as an expected failure (`test_recovers_deep_tail_at_bench_counts`). Recovering a 2e-9 tail within a factor of 2 in 9 runs of 10 needs about 3000 samples a scale, which would cost about 40 CPU minutes a corner. The factor of 2 matters near the limit of 1e-4, where the bench's counts meet it, and the upper bound covers the deep tails.
+
+Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error.
+
+## Results
+
+Every figure comes from the schematic comparator (cells/glevo_comparator.spice with cells/glevo_bias.spice).
+
+| Run | Corner | Figure | Value |
+|---|---|---|---|
+| `signoff sim signoff/glevo.toml offset_tail --corner typical` | typical | sigma_mv | 2.66 |
+| same | typical | p_fail | 1.7e-13 |
+| same | typical | p_fail_upper | 1.2e-12 |
+| `signoff sim signoff/glevo.toml offset_mc --corner typical` | typical | ratio | 0.78 |
+
+The pilot at typical read mean +1.58 mV and sigma 2.29 mV at both taps, because at 3 mV steps no sample's offset moved between the lowest and the highest tap. A tie goes to the lowest tap. The scaled runs were:
+
+| Scale | Samples | Failures above +18 mV | Failures below −18 mV | Preamp spread (mV) |
+|---|---|---|---|---|
+| 1 (pilot) | 120 | | | 2.32 |
+| 4.04 | 800 | 28 | 18 | 9.04 |
+| 4.82 | 800 | 56 | 31 | 10.57 |
+| 5.76 | 800 | 88 | 70 | 12.54 |
+| 6.88 | 800 | 105 | 94 | 15.39 |
+
+The probit lines give z = 7.27 above and 8.14 below, which matches the positive mean. The run took 675 ngspice CPU seconds on one thread (pilot 105 s, scales 125 to 164 s each).
+
+In the cross-check at typical the pilot set the threshold at 6.16 mV. Plain Monte Carlo counted 55 failures in 3000 samples (1.8e-2), and the scaled-sigma line through scales 4.01 and 6.19 (1000 samples each) read 1.4e-2, so the ratio is 0.78. The plain rate is above the 1e-2 aimed at, which suggests that the offset at s = 1 is a little wider than the pilot's 120 samples showed. With two scales the three-parameter check is not fitted. The run took 975 ngspice CPU seconds (pilot 101 s, plain samples 510 s, scales 182 s each).
