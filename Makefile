@@ -8,7 +8,7 @@ ENCODER_LIB := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/glevo.toml
 BENCHES := sndr sndr_400 ramp wake powerdown offset_tail offset_mc
 
-.PHONY: all build encoder test signoff ramp-source blocks $(addprefix bench-,$(BENCHES))
+.PHONY: all build encoder test signoff ramp-source blocks plots $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -39,3 +39,7 @@ signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
 
 -include mk/*.mk
+
+# datasheet plots from the last sign-off run (needs matplotlib), committed
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/glevo/spec

@@ -109,10 +109,50 @@ as such, and its row stays in ``signoff/pending`` until it exists.
      - Serious
      - Failures at +18 mV and -18 mV are counted apart, each tail is fitted on its own and the two
        are added at s = 1.
-     - The non-zero-mean estimator test in ``tests/``.
+     - The non-zero-mean estimator tests in ``tests/``, and the project's own row
+       sss_nonzero_mean (the offset_tail flow on 200 seeds of a synthetic 3 mV, 4.2 mV offset).
    * - 800 samples a scale cannot recover the tail within a factor of 2. A free-intercept line
        extrapolated from 1/s of 0.2 to 0.33 has a standard error of 0.39 at z = 6, a factor of 11.
      - Serious
      - The fitted lines go through the origin, each scale runs about 3000 samples, and the CPU
        budget follows.
-     - The estimator test over many synthetic seeds, and the CPU time of offset_tail.
+     - The estimator tests over 200 synthetic seeds in ``tests/``, the project's own rows
+       sss_deep_tail and sss_upper_bound, and the CPU time of offset_tail printed by CI.
+
+Sampling instant behind the latch reset
+---------------------------------------
+
+The plan took the sample on the rising clk edge and reset the StrongARMs just after it. That put
+the reset kick of all 15 comparators on the floating hold node, and the ramp found thresholds up
+to 43 mV high (doc/design_notes.md). The clock buffer now delays the sampling instant to about
+0.3 ns after the latch falls, and the latch rises about 0.65 ns after the sample. The cases below
+were worked for that change with the clock buffer's own deck and the whole-circuit benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A symmetric delay of the sampling edge longer than half a period (0.98 ns at slow_cold
+       against 1.25 ns at 400 MS/s, plus the falling edge) also delays the start of track and
+       can collapse the reset window.
+     - Serious
+     - One-sided delay stages, slow only on the edge that follows clk rising. Track still starts
+       0.35 ns after clk falls at typical and 0.53 ns at slow_cold.
+     - The sndr_400 stretch row at slow_cold, and the ramp and sndr rows at every corner.
+   * - At 400 MS/s and slow_cold the latch is high for 1.16 ns, against a worst decision time of
+       0.97 ns at 1 mV.
+     - Minor
+     - None needed. The margin is 0.19 ns, and only a comparator whose tap lies within a few mV
+       of the held input decides that slowly, so a late decision moves the code by one at most.
+     - The sndr_400 stretch row at slow_cold.
+   * - The encoder register is clocked by the latch clock, which now rises 1.34 ns after clk at
+       typical and 1.97 ns at slow_cold, so a code appears later against clk.
+     - Minor
+     - None needed. The pipeline latency in clk cycles is unchanged, and the encoder's inputs
+       still change one decision time after its clock.
+     - The sndr and ramp rows, which read codes two clk edges after the sample. The flow's
+       slack is not built yet.

@@ -30,7 +30,7 @@ RAMP_STEPS = 15
 
 PILOT_SAMPLES = 120
 TAIL_SCALES = 4
-TAIL_SAMPLES = 800
+TAIL_SAMPLES = 3000
 MC_PLAIN_SAMPLES = 3000
 MC_SCALES = 2
 MC_SCALED_SAMPLES = 1000
@@ -117,13 +117,15 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
     ]
 
     groups = math.ceil(count / GROUP)
+    # The last stage is the converter's own latch driver (72/36 for 15 comparators and their
+    # kickback caps), so the latch edges, and the kickback they cause, are as fast as there.
     lines += ["", "* latch drivers, one for 15 comparators as in the converter"]
     for group in range(groups):
         lines += [
-            f"xdrive{group}_n1 clock_b{group} clock 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16",
-            f"xdrive{group}_p1 clock_b{group} clock avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16",
-            f"xdrive{group}_n2 latch{group} clock_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16",
-            f"xdrive{group}_p2 latch{group} clock_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16",
+            f"xdrive{group}_n1 clock_b{group} clock 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16",
+            f"xdrive{group}_p1 clock_b{group} clock avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16",
+            f"xdrive{group}_n2 latch{group} clock_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4",
+            f"xdrive{group}_p2 latch{group} clock_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4",
         ]
 
     lines += ["", "* comparators with the ladder tap's impedance, the hold node's and the encoder's load"]

@@ -5,49 +5,18 @@ import csv
 import numpy as np
 import pytest
 
-from glevo import MeasureError, offset_bench, sss
+from glevo import MeasureError, offset_bench, sss, sss_synthetic
 
 THRESHOLD = 18.0
 
 
-# synthetic runs
+# synthetic runs, as the sss_synthetic bench makes them
 
-def preamp_rows(offsets, gain=6.0):
-    """Decisions and preamp outputs at +/-18 mV, with a preamp that holds 0.8 of the offset."""
-    return np.column_stack([offsets < THRESHOLD, offsets < -THRESHOLD,
-                            gain * (THRESHOLD - 0.8 * offsets), gain * (-THRESHOLD - 0.8 * offsets)]).astype(float)
-
-
-def synthetic_tallies(mean, sigma, scales, samples, generator, scaled=True):
-    return [sss.tally(scale, preamp_rows(generator.normal(mean, sigma * (scale if scaled else 1.0), samples)))
-            for scale in scales]
-
-
-def pilot_reference(sigma, generator, samples=offset_bench.PILOT_SAMPLES):
-    offsets = generator.normal(0.0, sigma, samples)
-    rows = preamp_rows(offsets)
-    return [(1.0, sss.preamp_spread(rows[:, 2], rows[:, 3]))]
-
-
-def bench_flow(mean, sigma, seed, samples=offset_bench.TAIL_SAMPLES, count=offset_bench.TAIL_SCALES):
-    """Pilot, scale choice and scaled runs as offset_tail does them, on Gaussian offsets."""
-    generator = np.random.default_rng(seed)
-    step = offset_bench.RAMP_STEP_MV
-    pilot = generator.normal(mean, sigma, offset_bench.PILOT_SAMPLES)
-    quantized = np.floor(pilot / step) * step + step / 2
-    pilot_mean, pilot_sigma = sss.offset_statistics(quantized, step)
-    scales = sss.choose_scales(pilot_mean, pilot_sigma, THRESHOLD, samples, count=count)
-    estimate = sss.estimate(synthetic_tallies(mean, sigma, scales, samples, generator),
-                            reference=pilot_reference(sigma, generator), replicates=300)
-    truth = sss.tail_probability(mean, sigma, THRESHOLD)
-    return estimate.p_fail / truth, estimate.p_fail_upper / truth
-
-
-def shares(mean, sigma, seeds, **options):
-    ratios = np.array([bench_flow(mean, sigma, seed, **options) for seed in range(seeds)])
-    within = np.mean((ratios[:, 0] >= 0.5) & (ratios[:, 0] <= 2.0))
-    covered = np.mean(ratios[:, 1] >= 1.0)
-    return within, covered
+preamp_rows = sss_synthetic.preamp_rows
+synthetic_tallies = sss_synthetic.synthetic_tallies
+pilot_reference = sss_synthetic.pilot_reference
+bench_flow = sss_synthetic.bench_flow
+shares = sss_synthetic.shares
 
 
 def write_run(path, rows, header=sss.RUN_COLUMNS):
@@ -188,7 +157,6 @@ def test_recovers_tail_at_3000_a_scale(mean, sigma):
     assert covered >= 0.9
 
 
-@pytest.mark.xfail(strict=True, reason="at 800 samples a scale a 2e-9 tail is within 2x in about 77% of seeds")
 def test_recovers_deep_tail_at_bench_counts():
     within, _ = shares(0.0, 3.0, 200)
     assert within >= 0.9

@@ -1,13 +1,21 @@
 Glevo track-and-hold block testbench
 
-* corner.sp is written into the run folder: .lib section, .temp, supply, period and latch_delay
+* corner.sp is written into the run folder: .lib section, .temp, supply and period
 .include corner.sp
 .include ../../cells/glevo_track_hold.spice
+.include ../../cells/glevo_clock_buffer.spice
 .include ../../cells/glevo_comparator.spice
 .include track_hold_bank.sp
 
 .param h={period/2}
-.param change=0.55n
+
+* clock buffer timing, from clk rising to the sampling instant and from clk falling to track
+* These are placeholders. The control block measures both in a short first run and reloads the
+* deck with the measured values, so every stimulus below follows the corner's real edges.
+.param sample_delay=0.7n
+.param track_delay=0.4n
+.param change={sample_delay+0.5n}
+.param probe_width={max(h+track_delay-sample_delay-0.6n, 40p)}
 .param ramp=0.1n
 .param lev0=0.9
 .param lev1=0.917
@@ -31,7 +39,7 @@ vavss avss 0 0
 vcell avdd avdd_cell 0
 
 * input through 50 ohm
-* Every change falls 0.55 ns into a hold phase, after the held value is read.
+* Every change falls 0.5 ns into a hold phase, after the held value is read.
 vsource source 0 pwl(0 0.9
 + {3*period+h+change} 0.9 {3*period+h+change+ramp} 1.5
 + {6*period+h+change} 1.5 {6*period+h+change+ramp} 0.9
@@ -47,74 +55,201 @@ vsource source 0 pwl(0 0.9
 + {38*period+h+change} {lev1} {38*period+h+change+ramp} {lev7})
 rsource source vin 50
 
-* clock and track drive
-* clk is low while tracking. trkb is one stage from nclk and trk two, as in the clock buffer.
+* clock buffer
+* en is tied high. Wire loads on the clock nets are the top level's, on the driver side of the
+* trk and trkb ammeters, so the load figures below are the cell's own.
 vclock clock_source 0 pulse(0 {supply} {h} 100p 100p {h-100p} {period})
 rclock clock_source clk 50
-xckp nclk clk avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xckn nclk clk avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xc1p c1 nclk avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xc1n c1 nclk avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xtbp trkb_drive nclk avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xtbn trkb_drive nclk avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xtkp trk_drive c1 avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xtkn trk_drive c1 avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xclocks clk avdd trk_drive trkb_drive latch eclk pd pdb avdd avss glevo_clock_buffer
 vtrk trk_drive trk 0
 vtrkb trkb_drive trkb 0
-
-* latch clock, low for latch_delay after each sampling edge
-vlatch latch_source 0 pulse(0 {supply} {h+latch_delay} 100p 100p {period-latch_delay-100p} {period})
-rlatch latch_source latch_in 50
-xl1p latchb latch_in avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xl1n latchb latch_in avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xl2p latch latchb avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xl2n latch latchb avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
+cwire_trk trk_drive avss 15f
+cwire_trkb trkb_drive avss 15f
+cwire_latch latch avss 60f
+cwire_pd pd avss 60f
+cwire_pdb pdb avss 60f
+cload_eclk eclk avss 20f
 
 * device under test and its load
 xth vin vhold trk trkb avdd_cell avss glevo_track_hold
-xbank vhold latch avdd avss track_hold_bank
+xbank vhold latch pd pdb avdd avss track_hold_bank
 
-* on-resistance probe, one pulse in the second track phase of each level
-ion1 0 vhold pulse(0 {inject} {10*period+0.4*h} 20p 20p {0.45*h-20p} 1)
-ion2 0 vhold pulse(0 {inject} {13*period+0.4*h} 20p 20p {0.45*h-20p} 1)
-ion3 0 vhold pulse(0 {inject} {16*period+0.4*h} 20p 20p {0.45*h-20p} 1)
-ion4 0 vhold pulse(0 {inject} {19*period+0.4*h} 20p 20p {0.45*h-20p} 1)
-ion5 0 vhold pulse(0 {inject} {22*period+0.4*h} 20p 20p {0.45*h-20p} 1)
-ion6 0 vhold pulse(0 {inject} {25*period+0.4*h} 20p 20p {0.45*h-20p} 1)
-ion7 0 vhold pulse(0 {inject} {28*period+0.4*h} 20p 20p {0.45*h-20p} 1)
-ion8 0 vhold pulse(0 {inject} {31*period+0.4*h} 20p 20p {0.45*h-20p} 1)
-ion9 0 vhold pulse(0 {inject} {34*period+0.4*h} 20p 20p {0.45*h-20p} 1)
+* on-resistance probe, one pulse early in the second track phase of each level
+ion1 0 vhold pulse(0 {inject} {10*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
+ion2 0 vhold pulse(0 {inject} {13*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
+ion3 0 vhold pulse(0 {inject} {16*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
+ion4 0 vhold pulse(0 {inject} {19*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
+ion5 0 vhold pulse(0 {inject} {22*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
+ion6 0 vhold pulse(0 {inject} {25*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
+ion7 0 vhold pulse(0 {inject} {28*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
+ion8 0 vhold pulse(0 {inject} {31*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
+ion9 0 vhold pulse(0 {inject} {34*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
 
 * hold-node capacitance probe, in the hold phases of cycles 37 and 40
-icap1 0 vhold pulse(0 {probe} {37*period+h+0.7n} 20p 20p {h-0.8n-20p} 1)
-icap2 0 vhold pulse(0 {probe} {40*period+h+0.7n} 20p 20p {h-0.8n-20p} 1)
+icap1 0 vhold pulse(0 {probe} {37*period+h+sample_delay+0.5n} 20p 20p {probe_width-20p} 1)
+icap2 0 vhold pulse(0 {probe} {40*period+h+sample_delay+0.5n} 20p 20p {probe_width-20p} 1)
 
-.tran 2p {41*period} 0 5p
+* Runs one half period past cycle 40, so that the hold phase of cycle 40 ends inside the run.
+.tran 2p {41*period+h} 0 5p
 
 .control
 set num_threads=1
-save v(source) v(vin) v(vhold) v(clk) v(trk) v(trkb) v(avdd) v(avdd_cell) v(avss) i(vtrk) i(vtrkb) i(vcell)
+save v(source) v(vin) v(vhold) v(clk) v(trk) v(trkb) v(latch) v(avdd) v(avdd_cell) v(avss) i(vtrk) i(vtrkb) i(vcell)
 + v(xth.gate) v(xth.top) v(xth.bot) v(xth.pass) v(xth.cas) v(xth.delay1) v(xth.delay2) v(xth.delay3) v(xth.delay4) v(xth.delay5) v(xth.trkd)
+
+* clock buffer timing from a short first run
+* Edges are taken at half the supply. The sampling instant is the later of trk falling and trkb
+* rising, and track starts at the earlier of trkb falling and trk rising.
+let threshold = supply/2
+let h = period/2
+let stop = 3*period
+tran 2p $&stop 0 5p
+let setup_failures = 0
+let t_rise = period + h
+let t_fall = 2*period
+let trk_down = -1
+let trkb_up = -1
+let trkb_down = -1
+let trk_up = -1
+meas tran trk_down when v(trk)=$&threshold fall=1 td=$&t_rise
+meas tran trkb_up when v(trkb)=$&threshold rise=1 td=$&t_rise
+meas tran trkb_down when v(trkb)=$&threshold fall=1 td=$&t_fall
+meas tran trk_up when v(trk)=$&threshold rise=1 td=$&t_fall
+let sample_delay = 0.7e-9
+let track_delay = 0.4e-9
+if trk_down < 0
+  let setup_failures = setup_failures + 1
+end
+if trkb_up < 0
+  let setup_failures = setup_failures + 1
+end
+if trkb_down < 0
+  let setup_failures = setup_failures + 1
+end
+if trk_up < 0
+  let setup_failures = setup_failures + 1
+end
+if setup_failures = 0
+  let sample_delay = trk_down - t_rise
+  if trkb_up > trk_down
+    let sample_delay = trkb_up - t_rise
+  end
+  let track_delay = trkb_down - t_fall
+  if trk_up < trkb_down
+    let track_delay = trk_up - t_fall
+  end
+else
+  echo "check clock timing not measured in the first run"
+end
+set setup_failures = "$&setup_failures"
+set sample_delay = "$&sample_delay"
+set track_delay = "$&track_delay"
+alterparam sample_delay = $sample_delay
+alterparam track_delay = $track_delay
+reset
 run
 
-let failures = 0
+let failures = $setup_failures
 let lsb = 0.0375
 let h = period/2
+let threshold = supply/2
+let sample_delay = $sample_delay
+let track_delay = $track_delay
+
+* sampling instant and track start in every cycle
+* start[k] is the track start that ends hold phase k-1, so hold phase k runs from sample[k]
+* to start[k+1].
+let cycles = 41
+let sample = vector(cycles)
+let start = vector(cycles + 1)
+let k = 0
+while k < cycles
+  let t = k*period + h
+  let edge_down = -1
+  let edge_up = -1
+  meas tran edge_down when v(trk)=$&threshold fall=1 td=$&t
+  meas tran edge_up when v(trkb)=$&threshold rise=1 td=$&t
+  if edge_down < 0
+    let failures = failures + 1
+  end
+  if edge_up < 0
+    let failures = failures + 1
+  end
+  let sample[k] = edge_down
+  if edge_up > edge_down
+    let sample[k] = edge_up
+  end
+  let t = (k+1)*period
+  let edge_down = -1
+  let edge_up = -1
+  meas tran edge_down when v(trkb)=$&threshold fall=1 td=$&t
+  meas tran edge_up when v(trk)=$&threshold rise=1 td=$&t
+  if edge_down < 0
+    let failures = failures + 1
+  end
+  if edge_up < 0
+    let failures = failures + 1
+  end
+  let start[k+1] = edge_down
+  if edge_up < edge_down
+    let start[k+1] = edge_up
+  end
+  let k = k + 1
+end
+
+* clock edges in cycle 5, from clk at half the supply
+let t = 5*period
+let clk_up = -1
+meas tran clk_up when v(clk)=$&threshold rise=1 td=$&t
+let t = 5*period + h
+let clk_down = -1
+meas tran clk_down when v(clk)=$&threshold fall=1 td=$&t
+let latch_down = -1
+meas tran latch_down when v(latch)=$&threshold fall=1 td=$&clk_up
+let latch_up = -1
+meas tran latch_up when v(latch)=$&threshold rise=1 td=$&latch_down
+if clk_up < 0
+  let failures = failures + 1
+end
+if clk_down < 0
+  let failures = failures + 1
+end
+if latch_down < 0
+  let failures = failures + 1
+end
+if latch_up < 0
+  let failures = failures + 1
+end
+let ns_latch_down = 1e9*(latch_down - clk_up)
+let ns_sample = 1e9*(sample[5] - clk_up)
+let ns_latch_up = 1e9*(latch_up - clk_up)
+let ns_track = 1e9*(start[6] - clk_down)
+let ns_hold = 1e9*(start[6] - sample[5])
+let ns_read = 1e9*(latch_up - sample[5] - 0.4e-9)
+echo "timing latch_fall_ns $&ns_latch_down sample_ns $&ns_sample latch_rise_ns $&ns_latch_up from clk rising"
+echo "timing track_ns $&ns_track from clk falling, hold_ns $&ns_hold"
+let ns_probe = 1e9*(latch_down - start[5] - 1.1e-9)
+echo "timing held_read_before_latch_rise_ns $&ns_read probe_read_before_latch_fall_ns $&ns_probe"
+let probe_lead = 1e9*(sample[5] - start[5] - 1.2e-9)
+if probe_lead < 0.2
+  let failures = failures + 1
+  echo "check on-resistance probe runs into the sampling instant"
+end
 
 * held value early and late in every hold phase
-let cycles = 41
+* Early is 0.4 ns after the sampling instant, late is 50 ps before track starts.
 let held = vector(cycles)
 let late = vector(cycles)
 let k = 0
 while k < cycles
-  let t = k*period + h + 0.45e-9
+  let t = sample[k] + 0.4e-9
   let value = -1e3
   meas tran value find v(vhold) at=$&t
   if value < -1e2
     let failures = failures + 1
   end
   let held[k] = value
-  let t = (k+1)*period - 0.05e-9
+  let t = start[k+1] - 0.05e-9
   let value = -1e3
   meas tran value find v(vhold) at=$&t
   if value < -1e2
@@ -122,6 +257,14 @@ while k < cycles
   end
   let late[k] = value
   let k = k + 1
+end
+
+* the input steps must fall between the two reads of their hold phase
+let step_lead = 1e9*(start[4] - (3*period + h + sample_delay + 0.6e-9))
+echo "timing step_done_before_track_ns $&step_lead"
+if step_lead < 0.05
+  let failures = failures + 1
+  echo "check input step runs into track"
 end
 
 * settling from 0.9 V to 1.5 V and back
@@ -148,6 +291,8 @@ echo "feedthrough_up $&feed_up"
 echo "feedthrough_down $&feed_down"
 
 * on-resistance, pedestal and gain at each level
+* The probe is read 1.1 ns after track starts, 0.1 ns before its pulse ends and before the
+* latch falls at every corner.
 let levels = vector(9)
 let levels[0] = 0.9
 let levels[1] = 0.917
@@ -163,10 +308,10 @@ let ron = vector(9)
 let error = vector(9)
 let j = 0
 while j < 9
-  let t = (10 + 3*j)*period + 0.82*h
+  let t = start[10 + 3*j] + 1.1e-9
   let probed = -1e3
   meas tran probed find across at=$&t
-  let t = (11 + 3*j)*period + 0.82*h
+  let t = start[11 + 3*j] + 1.1e-9
   let quiet = -1e3
   meas tran quiet find across at=$&t
   if probed < -1e2
@@ -227,7 +372,10 @@ if abs(peak_high) > 0.2*lsb
 end
 
 * hold-node capacitance, from the probe current against a quiet hold phase
-let span = h - 0.8e-9
+let span = h + track_delay - sample_delay - 0.6e-9
+if span < 40e-12
+  let span = 40e-12
+end
 let rise1 = (late[37] - held[37]) - (late[36] - held[36])
 let rise2 = (late[40] - held[40]) - (late[39] - held[39])
 let cap_low = 1e12*probe*span / rise1
@@ -235,13 +383,14 @@ let cap_high = 1e12*probe*span / rise2
 echo "hold_node_pf_at_0v917 $&cap_low"
 echo "hold_node_pf_at_1v483 $&cap_high"
 
-* track drive, charge per rising edge of trk and trkb over a steady cycle
-let t1 = 5*period
-let t2 = 5*period + h
+* track drive, charge per rising edge of trk and trkb in cycle 5
+* Each window runs between the midpoints of the hold and track phases around its edge.
+let t1 = (sample[4] + start[5])/2
+let t2 = (start[5] + sample[5])/2
 let q_trk = 0
 meas tran q_trk integ i(vtrk) from=$&t1 to=$&t2
-let t1 = 5*period + h
-let t2 = 6*period
+let t1 = (start[5] + sample[5])/2
+let t2 = (sample[5] + start[6])/2
 let q_trkb = 0
 meas tran q_trkb integ i(vtrkb) from=$&t1 to=$&t2
 let c_trk = 1e15*q_trk / supply

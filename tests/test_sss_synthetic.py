@@ -1,0 +1,46 @@
+"""The synthetic offset_tail flow behind the sss_synthetic bench."""
+
+import numpy as np
+import pytest
+
+from glevo import MeasureError, sss, sss_synthetic
+
+
+def test_preamp_rows_fail_on_the_right_side():
+    rows = sss_synthetic.preamp_rows([20.0, -20.0, 0.0])
+    # decision_high is 0 only above +18 mV, decision_low is 1 only below -18 mV
+    assert rows[:, 0].tolist() == [0.0, 1.0, 1.0]
+    assert rows[:, 1].tolist() == [0.0, 1.0, 0.0]
+    tallied = sss.tally(1.0, np.vstack([rows] * 4))
+    assert (tallied.high_failures, tallied.low_failures) == (4, 4)
+
+
+def test_preamp_rows_give_back_the_offset():
+    offsets = np.array([-5.0, 0.0, 2.0, 7.0, -1.0, 3.0, 4.0, -6.0])
+    rows = sss_synthetic.preamp_rows(offsets)
+    # 18 (d+ + d-)/(d+ - d-) is 0.8 of the offset, since the preamp holds 0.8 of it
+    spread = sss.preamp_spread(rows[:, 2], rows[:, 3])
+    assert spread == pytest.approx(0.8 * np.std(offsets, ddof=1), rel=1e-9)
+
+
+def test_one_seed_lands_near_the_truth_with_a_mean():
+    estimate, upper = sss_synthetic.bench_flow(3.0, 4.2, seed=7)
+    assert 0.5 <= estimate <= 2.0
+    assert upper >= estimate
+
+
+def test_mean_sign_does_not_matter():
+    plus = sss_synthetic.bench_flow(3.0, 4.2, seed=3)
+    minus = sss_synthetic.bench_flow(-3.0, 4.2, seed=3)
+    assert 0.5 <= plus[0] <= 2.0 and 0.5 <= minus[0] <= 2.0
+
+
+def test_refuses_no_seeds_and_no_spread():
+    with pytest.raises(MeasureError):
+        sss_synthetic.shares(0.0, 3.0, seeds=0)
+    with pytest.raises(MeasureError):
+        sss_synthetic.bench_flow(0.0, 0.0, seed=1)
+
+
+def test_refuses_arguments():
+    assert sss_synthetic.main(["extra"]) == 2

@@ -1,7 +1,8 @@
 # Design notes
 
 Failures met while building Glevo, each with its cause and the fix taken. Figures name the run
-that made them. All runs so far are on schematic transistors.
+that made them. All runs so far are on schematic transistors, and `signoff sim` means
+`signoff sim signoff/glevo.toml BENCH --corner CORNER`.
 
 ## Clock buffer
 
@@ -29,3 +30,106 @@ pfet_01v8 leaks about 0.18 uA/um at 0.15 um length at fast_hot (1.98 V, 125 C), 
 at 0.18 um and 85 pA/um at 0.2 um, and about 60 um of the buffer's pfets are off in power-down.
 Every pfet of the clock buffer is now 0.18 um long, and the block draws 0.42 uA in power-down at
 fast_hot. Its edges became slightly slower (latch rising 0.89 ns after the clk edge at typical).
+
+## Thresholds pulled up by the comparator kickback
+
+**Ramp codes out of range.** The first ramp run at typical stopped with "transition to code 15
+lies outside the ramp". The thresholds sat 20 to 43 mV above their taps, more toward the top
+(`signoff sim`, ramp at typical, sample 1). The sndr row still passed at 24.1 dB, because a
+smooth gain error costs little SNDR.
+
+The cause was kickback from the 15 StrongARMs onto the shared, floating hold node. When latch
+rises, the StrongARM tails pull the preamp outputs down by about 0.25 V in common mode, and
+through the input pairs' gate-drain capacitance that moved vhold by about -20 mV at the moment of
+decision. When latch falls (the reset, about 0.4 ns after the clk edge, during hold) the kick was
++10 mV and stayed on the held sample. We measured both in a whole-converter deck that saved vhold
+against time, at typical with vin held at 0.95, 1.21 and 1.45 V.
+
+We tried two fixes in turn.
+
+1. Cancellation caps. A 3 x 3 um MIM cap (about 19 fF) from latch to each preamp output pushes
+   both outputs back up by about as much as the StrongARM tail pulls them down. This brought vhold
+   at the decision within 3 mV at 0.95 V and 1.21 V, but it read +15 mV at 1.45 V, and the reset
+   kick now had the other sign (-46 to -90 mV), still landing on the held sample. The caps stay,
+   since they halve the evaluation kick, but alone they did not fix the ramp.
+2. Retiming. The sampling instant now trails the latch's falling edge, so the reset kick reaches
+   vhold while the switch still tracks, and the 50 ohm source and the switch absorb it before the
+   sample is taken. Three one-sided delay stages (each slow through a 0.42/0.35 device on the edge
+   that follows clk rising, and fast on the other) set the sampling instant, and two more set the
+   latch's rising edge. A symmetric delay longer than half a period broke the reset window at
+   slow_cold in an earlier version, because a symmetric stage delays the track edge too.
+
+With the retimed buffer (standalone deck with 800 fF on latch and 20 fF on trk and trkb) latch
+falls 0.39 ns after the clk edge, the sample is taken at 0.68 ns and latch rises at 1.34 ns at
+typical. At slow_cold the three edges come at 0.55, 0.98 and 1.97 ns, and at fast_hot at 0.32,
+0.54 and 1.06 ns. At 400 MS/s and slow_cold the latch-high time is still 1.16 ns, above the
+comparator's 0.97 ns worst decision time. The ramp at typical then gave DNL of 0.20 to 0.33 LSB
+and INL of 0.14 to 0.50 LSB over its three samples, and sndr at typical 25.0 dB at 4.87 mW
+(`signoff sim`, ramp and sndr at typical). The latch driver grew to a 8/4, 24/12, 72/36 taper for
+the caps, which added about 0.4 mW.
+
+**Offset bench latch too slow after the caps.** The first offset_tail run after the caps stopped
+with "latch did not fall after its last rise" (`signoff sim`, offset_tail at typical). The
+bench drove 8 comparators from an 8/4 inverter, and with the caps its falling edge ran past the
+end of the transient. The bench now uses the converter's own 72/36 stage, from a 24/12 inverter,
+so the latch edges in the offset runs are as fast as in the converter.
+
+## Comparator
+
+**StrongARM offset above its budget.** The StrongARM's own offset sigma is 7.8 mV at typical and
+8.7 mV at fast_hot, against the 4 mV of the offset budget (`make comparator`,
+benches/blocks/comparator_mismatch.sp, 45 samples). The input-referred sigma still meets 3 mV
+(2.49 mV at typical, 2.64 mV at fast_hot), because the preamp gain is 6 to 7 rather than 5. A
+StrongARM with a 12/0.5 input pair and 6/0.3 and 3/0.3 latch devices reached 3.6 mV on its own
+(30 samples, tt_mm), but in the comparator it doubled the kickback at vin, cost about 50 uW a
+comparator and moved the nominal threshold above +1 mV, so the small devices stay. This figure is
+on the pending list.
+
+**Hysteresis from the SR latch.** With the NAND SR latch driven straight from the StrongARM
+outputs, the load on each output depended on the latch state, which gave several mV of
+hysteresis. Both outputs now drive equal inverters ahead of the NAND gates.
+
+**Power-down leakage of the logic.** Logic pfets of 0.15 um leaked about 0.2 uA each at fast_hot
+in power-down. They are 0.25 um long in the comparator, which reads 1.3 nA in power-down at
+fast_hot (comparator block bench).
+
+## Track-and-hold
+
+**Settling and static error against the comparator bank.** Against a stand-in load of 15 bare
+lvt pairs the sampler settled within 0.6 mV at every corner. With the 15 real comparators as load
+it missed the 2.34 mV settling target (up to 4.7 mV at slow_cold) and the 7.5 mV static error
+target (up to 11.9 mV at slow_cold), from the StrongARM reset kick landing on the held sample
+(`make -f mk/track_hold.mk track-hold`, before the retiming). The clock retiming above is the
+fix. The block bench is being moved onto the converter's clock buffer, and its figures are in
+doc/track_hold.md.
+
+**Overshoot above 1.98 V at fast_hot.** The bench's largest voltage across a device is 2.11 V at
+fast_hot, from inverter overshoot of about 0.13 V above the rail on a node of the sampler's own
+delay chain and on trk. Inside the bootstrap the worst pair is the cascode's drain to source, at
+1.97 V at slow_cold. The overshoot stays on the pending list until its edges are slowed or the
+figure is shown to be a transient that the kit's rules allow.
+
+**Settling at 400 MS/s.** At slow_cold and a 2.5 ns period the settling error was -13.2 mV up
+and +15.5 mV down, because the six-stage floor delay and the cascode discharge take about 0.35 ns
+of the 1.25 ns track window. This is on the pending list with the sndr_400 stretch row.
+
+## Scaled-sigma sampling
+
+**Two-sided fit with a mean offset.** A first estimator fitted one line of the two-sided failure
+rate against 1/s. With a mean offset it reads low, because scaling widens the spread but does not
+move the mean: a 3 mV mean and 4.2 mV sigma read 7.7e-5 for a true 1.8e-4. Failures above +18 mV
+and below -18 mV are now counted and fitted apart, and added at s = 1.
+
+**Too few samples a scale.** At 800 samples a scale the estimate of a 2e-9 tail landed within a
+factor of 2 of the truth in only 77% of 200 synthetic seeds, and a 4.4e-12 tail in 62%. The
+probit lines now go through the origin and every scale runs 3000 samples, where the shares are
+97% and 90% (`python3 -m glevo.sss_synthetic`, and the sss_synthetic bench). This costs about
+40 ngspice CPU minutes a corner.
+
+**Three-parameter fit poorly conditioned.** The fit of log P = a + b log s - c/s^2 over the
+narrow and distant range of scales read 1.3e-21 where the probit line read 1.7e-13, and 3.4e-2
+on an earlier comparator. It is printed as a check and not judged.
+
+**Cost of a mismatch deck.** ngspice copies the kit's whole set of binned model cards into every
+device instance, about 9 ms a device, and this grows faster than the deck. Decks of 8 comparators
+run fastest, at about 0.19 CPU seconds a sample.

@@ -10,7 +10,7 @@ Each deck holds a few comparators, and every instance draws its own mismatch fro
 |---|---|
 | vref | ideal tap source through 250 Ω, with 1 pF to ground |
 | vin | ideal source through 300 Ω (the hold node's impedance) |
-| latch | two kit inverters, one pair for every 15 comparators, from a clock with 100 ps edges |
+| latch | two kit inverters (24/12, then the converter's 72/36 latch driver), one pair for every 15 comparators, from a clock with 100 ps edges |
 | vbn | one shared glevo_bias, 20 µA from a bench supply |
 | t | 12 fF |
 | pd, pdb | avss, avdd |
@@ -23,7 +23,7 @@ A deck holds only 8 comparators. ngspice copies the kit's whole set of binned mo
 
 A pilot of 120 comparators at s = 1 ramps vin from −21 to +21 mV around the lowest tap (0.9375 V) and then the highest (1.4625 V), in 3 mV steps with one decision each. A sample's offset is placed after as many steps as it decided 0. For a monotonic record this is the usual transition midpoint, and for a non-monotonic one it is the code-density transition. The mean and sigma of the offsets follow at each tap, with the step's quantization (step²/12) taken out of the variance. The tap with the larger two-sided tail at 18 mV is the worse tap, and its sigma is printed as `sigma_mv`.
 
-The scales are set from the pilot so that the first one expects 30 failures in the nearer tail alone. That is twice the 15 that the fit needs, because the pilot's own sigma is uncertain by several percent. Four scales are spaced geometrically up to at least 1.5 times the first. Each scale runs 800 samples, with two decisions each, at +18 mV and −18 mV around the worse tap.
+The scales are set from the pilot so that the first one expects 30 failures in the nearer tail alone. That is twice the 15 that the fit needs, because the pilot's own sigma is uncertain by several percent. Four scales are spaced geometrically up to at least 1.5 times the first. Each scale runs 3000 samples, with two decisions each, at +18 mV and −18 mV around the worse tap.
 
 ## Estimator
 
@@ -44,7 +44,7 @@ The estimator refuses to give a figure in these cases:
 | a preamp whose output moves less than a tenth of the overdrive | the preamp is dead or unbiased |
 | spread growing as s^k with k outside 0.75 to 1.25 | mismatch is not scaled |
 
-The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)/(d₊ − d₋), where d₊ and d₋ are v(pre_p) − v(pre_n) at +18 and −18 mV. Each sample's own gain cancels in this ratio. The pilot's decisions at ±18 mV on the worse tap add a point at s = 1. The range then spans about 7 times rather than 1.5, which holds the slope's error near 0.03 at 800 samples a scale.
+The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)/(d₊ − d₋), where d₊ and d₋ are v(pre_p) − v(pre_n) at +18 and −18 mV. Each sample's own gain cancels in this ratio. The pilot's decisions at ±18 mV on the worse tap add a point at s = 1. The range then spans about 7 times rather than 1.5, which held the slope's error near 0.03 at 800 samples a scale; at 3000 it is about half that, since the error goes as one over the square root of the count.
 
 ## Cross-check against plain Monte Carlo
 
@@ -56,19 +56,19 @@ The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)
 
 | Offset (mean, sigma) | True P | Samples a scale | Seeds | Within 2x (required) | Upper bound covers the truth (required) |
 |---|---|---|---|---|---|
-| 3 mV, 4.2 mV | 1.8e-4 | 800 | 200 | at least 0.90 (0.945 measured) | at least 0.90 |
-| 0, 3.0 mV | 2.0e-9 | 800 | 200 | listed miss, 0.77 measured | at least 0.90 (0.995 measured) |
-| −1 mV, 3.6 mV and 0, 2.6 mV | 1.2e-6, 4.4e-12 | 800 | 200 | not required (0.83, 0.62 measured) | at least 0.90 |
+| 3 mV, 4.2 mV | 1.8e-4 | 3000 | 200 | at least 0.90 (1.00 measured) | at least 0.90 (0.95 measured) |
+| 0, 3.0 mV | 2.0e-9 | 3000 | 200 | at least 0.90 (0.97 measured) | at least 0.90 (0.985 measured) |
+| −1 mV, 3.6 mV and 0, 2.6 mV | 1.2e-6, 4.4e-12 | 3000 | 200 | not required (0.99, 0.90 measured) | at least 0.90 (0.95, 0.985 measured) |
 | 0, 3.0 mV; 3 mV, 4.2 mV; −1 mV, 3.6 mV | | 3000 | 100 | at least 0.93 | at least 0.90 |
 | cross-check flow, 0.3 mV, 2.6 mV | 1e-2 | 3000 plain, 2 × 1000 | 100 | ratio within 1/3 to 3 in at least 97 | |
 
-The deep-tail case at 800 samples a scale stays in as an expected failure (`test_recovers_deep_tail_at_bench_counts`). Recovering a 2e-9 tail within a factor of 2 in 9 runs of 10 needs about 3000 samples a scale, which would cost about 40 CPU minutes a corner. The factor of 2 matters near the limit of 1e-4, where the bench's counts meet it, and the upper bound covers the deep tails.
+An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 40 ngspice CPU minutes a corner. The measured shares above come from one run of `tests/test_sss.py`'s `shares` over seeds 0 to 199.
 
 Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error.
 
 ## Results
 
-Every figure comes from the schematic comparator (cells/glevo_comparator.spice with cells/glevo_bias.spice).
+The figures below come from the schematic comparator (cells/glevo_comparator.spice with cells/glevo_bias.spice).
 
 | Run | Corner | Figure | Value |
 |---|---|---|---|
@@ -77,7 +77,7 @@ Every figure comes from the schematic comparator (cells/glevo_comparator.spice w
 | same | typical | p_fail_upper | 1.2e-12 |
 | `signoff sim signoff/glevo.toml offset_mc --corner typical` | typical | ratio | 0.78 |
 
-The pilot at typical read mean +1.58 mV and sigma 2.29 mV at both taps, because at 3 mV steps no sample's offset moved between the lowest and the highest tap. A tie goes to the lowest tap. The scaled runs were:
+The pilot at typical read mean +1.58 mV and sigma 2.29 mV at both taps, because at 3 mV steps no sample's offset moved between the lowest and the highest tap. A tie goes to the lowest tap. The scaled runs of that earlier run, at 800 samples a scale, were:
 
 | Scale | Samples | Failures above +18 mV | Failures below −18 mV | Preamp spread (mV) |
 |---|---|---|---|---|
