@@ -11,24 +11,24 @@ xsampler vin vhold trk trkb avdd avss glevo_track_hold
 
 * bias and clocks
 xbias ibias vbn avdd avss glevo_bias
-xclocks clk en trk trkb latch eclk pd pdb avdd avss glevo_clock_buffer
+xclocks clk en trk trkb latch cancel eclk pd pdb avdd avss glevo_clock_buffer
 
 * comparator bank
-xcomparator1 vhold r1 latch pd pdb vbn t1 avdd avss glevo_comparator
-xcomparator2 vhold r2 latch pd pdb vbn t2 avdd avss glevo_comparator
-xcomparator3 vhold r3 latch pd pdb vbn t3 avdd avss glevo_comparator
-xcomparator4 vhold r4 latch pd pdb vbn t4 avdd avss glevo_comparator
-xcomparator5 vhold r5 latch pd pdb vbn t5 avdd avss glevo_comparator
-xcomparator6 vhold r6 latch pd pdb vbn t6 avdd avss glevo_comparator
-xcomparator7 vhold r7 latch pd pdb vbn t7 avdd avss glevo_comparator
-xcomparator8 vhold r8 latch pd pdb vbn t8 avdd avss glevo_comparator
-xcomparator9 vhold r9 latch pd pdb vbn t9 avdd avss glevo_comparator
-xcomparator10 vhold r10 latch pd pdb vbn t10 avdd avss glevo_comparator
-xcomparator11 vhold r11 latch pd pdb vbn t11 avdd avss glevo_comparator
-xcomparator12 vhold r12 latch pd pdb vbn t12 avdd avss glevo_comparator
-xcomparator13 vhold r13 latch pd pdb vbn t13 avdd avss glevo_comparator
-xcomparator14 vhold r14 latch pd pdb vbn t14 avdd avss glevo_comparator
-xcomparator15 vhold r15 latch pd pdb vbn t15 avdd avss glevo_comparator
+xcomparator1 vhold r1 latch cancel pd pdb vbn t1 avdd avss glevo_comparator
+xcomparator2 vhold r2 latch cancel pd pdb vbn t2 avdd avss glevo_comparator
+xcomparator3 vhold r3 latch cancel pd pdb vbn t3 avdd avss glevo_comparator
+xcomparator4 vhold r4 latch cancel pd pdb vbn t4 avdd avss glevo_comparator
+xcomparator5 vhold r5 latch cancel pd pdb vbn t5 avdd avss glevo_comparator
+xcomparator6 vhold r6 latch cancel pd pdb vbn t6 avdd avss glevo_comparator
+xcomparator7 vhold r7 latch cancel pd pdb vbn t7 avdd avss glevo_comparator
+xcomparator8 vhold r8 latch cancel pd pdb vbn t8 avdd avss glevo_comparator
+xcomparator9 vhold r9 latch cancel pd pdb vbn t9 avdd avss glevo_comparator
+xcomparator10 vhold r10 latch cancel pd pdb vbn t10 avdd avss glevo_comparator
+xcomparator11 vhold r11 latch cancel pd pdb vbn t11 avdd avss glevo_comparator
+xcomparator12 vhold r12 latch cancel pd pdb vbn t12 avdd avss glevo_comparator
+xcomparator13 vhold r13 latch cancel pd pdb vbn t13 avdd avss glevo_comparator
+xcomparator14 vhold r14 latch cancel pd pdb vbn t14 avdd avss glevo_comparator
+xcomparator15 vhold r15 latch cancel pd pdb vbn t15 avdd avss glevo_comparator
 
 * encoder, sky130_fd_sc_hd cells on dvdd
 xencoder eclk en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d3 d2 d1 d0 dvdd dvss glevo_encoder
@@ -37,6 +37,7 @@ xencoder eclk en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d3 d2 d1 d0 
 * vhold and latch run along the 15-comparator column, about 300 um of metal 2 each
 cwire_vhold vhold avss 50f
 cwire_latch latch avss 60f
+cwire_cancel cancel avss 60f
 cwire_trk trk avss 15f
 cwire_trkb trkb avss 15f
 cwire_pd pd avss 60f

@@ -1,6 +1,6 @@
 * Glevo clock buffer
 
-.subckt glevo_clock_buffer clk en trk trkb latch eclk pd pdb avdd avss
+.subckt glevo_clock_buffer clk en trk trkb latch cancel eclk pd pdb avdd avss
 
 * power-down levels
 * Every pfet is 0.18 um long, because at 0.15 um the kit's pfet leaks about 0.2 uA/um at
@@ -78,6 +78,25 @@ xla2p la2 la1 avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=4
 xla2n la2 la1 avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xlp latch la2 avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4
 xln latch la2 avss avss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4
+
+* kickback cancel pulse
+* cancel rises with latch and falls 0.9 ns later at typical (1.35 ns at slow_cold), after the
+* decisions and well before the next sample. Its falling edge kicks the preamps as hard as the rising one, so it must not
+* come with the latch reset, which lies just ahead of the sampling instant.
+xk1p cd1 la1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xk1n cd1 la1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=2 ps=2
+xk2p cd2 cd1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=2 ps=2
+xk2n cd2 cd1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xkn0p knor lg kmid avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xkn1p kmid cd2 avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xkn0n knor lg avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xkn1n knor cd2 avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* cancel drive, the same taper as the latch drive into the 30 cancel caps
+xkb1p kb1 knor avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xkb1n kb1 knor avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xkbp cancel kb1 avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4
+xkbn cancel kb1 avss avss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4
 
 * encoder clock
 xecp eclk lg avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=13.16 ps=13.16

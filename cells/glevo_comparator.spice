@@ -1,6 +1,6 @@
 * Glevo comparator: preamp, StrongARM latch, SR latch
 
-.subckt glevo_comparator vin vref latch pd pdb vbn t avdd avss
+.subckt glevo_comparator vin vref latch cancel pd pdb vbn t avdd avss
 
 * preamp load header
 * one header for both loads keeps its own mismatch common mode
@@ -35,9 +35,9 @@ xcross_pn reset_b set_b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 * kickback cancellation
 * When latch rises the StrongARM tail pulls pre_p and pre_n down through the input devices, and
 * the 15 preamps carry that onto the shared vhold as about -20 mV at the decision. Equal caps
-* from latch push both nodes back up, which leaves the held voltage within 3 mV at typical.
-xcancel_p pre_p latch sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcancel_n pre_n latch sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* from cancel, which rises with latch, push both nodes back up.
+xcancel_p pre_p cancel sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcancel_n pre_n cancel sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * StrongARM reset
 xreset_sp set_b latch avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16

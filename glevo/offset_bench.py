@@ -15,6 +15,7 @@ from glevo import MeasureError, sss
 PERIOD = 4e-9
 LATCH_RISE = 0.75e-9
 EDGE = 100e-12
+CANCEL_WIDTH = 0.9e-9
 INPUT_MOVE = 2.5e-9
 PRE_LEAD = 30e-12
 T_LEAD = 50e-12
@@ -114,6 +115,11 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
         f"vclock clock_source 0 pulse(0 {{vdd}} {LATCH_RISE - EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
         f"{PERIOD - LATCH_RISE - EDGE:.4e} {PERIOD:.4e})",
         "rclock clock_source clock 50",
+        "",
+        "* cancel pulse, rising with latch and 0.9 ns long as at typical in the converter",
+        f"vcancel cancel_source 0 pulse(0 {{vdd}} {LATCH_RISE - EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{CANCEL_WIDTH:.4e} {PERIOD:.4e})",
+        "rcancel cancel_source cancel_clock 50",
     ]
 
     groups = math.ceil(count / GROUP)
@@ -126,6 +132,10 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
             f"xdrive{group}_p1 clock_b{group} clock avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16",
             f"xdrive{group}_n2 latch{group} clock_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4",
             f"xdrive{group}_p2 latch{group} clock_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4",
+            f"xcancel{group}_n1 cancel_b{group} cancel_clock 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16",
+            f"xcancel{group}_p1 cancel_b{group} cancel_clock avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16",
+            f"xcancel{group}_n2 cancel{group} cancel_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4",
+            f"xcancel{group}_p2 cancel{group} cancel_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4",
         ]
 
     lines += ["", "* comparators with the ladder tap's impedance, the hold node's and the encoder's load"]
@@ -135,7 +145,8 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
             f"rref{index} tap ref{index} 250",
             f"cref{index} ref{index} 0 1p",
             f"rin{index} input in{index} 300",
-            f"x{index} in{index} ref{index} latch{index // GROUP} 0 avdd vbn t{index} avdd 0 glevo_comparator",
+            f"x{index} in{index} ref{index} latch{index // GROUP} cancel{index // GROUP} 0 avdd vbn t{index} avdd 0 "
+            "glevo_comparator",
             f"ct{index} t{index} 0 12f",
         ]
         saves.append(f"v(t{index})")

@@ -16,6 +16,8 @@ SNDR_CODES = 64
 SNDR_CONVERSIONS = 72
 SIGNAL_BIN = 31
 WAKE_CODE = 7
+# the ramp bench's staircase holds its first level up to sampling edge 6 (scripts/write_ramp_source.py)
+RAMP_LEAD_EDGES = 6
 FALLBACK_TEXT = "Transient op started"
 
 
@@ -180,11 +182,13 @@ def linearity(transitions):
 
 
 def measure_ramp(wave, vdd):
+    # Conversions ahead of the staircase are dropped, since the encoder reads 0 there while it
+    # leaves reset, and those zeros would place T1 at the first level.
     edges = clock_edges(wave, vdd)
-    if len(edges) <= LATENCY:
-        raise MeasureError(f"{len(edges)} rising clk edges hold no conversion")
-    codes = codes_at(wave, edges[LATENCY:], vdd)
-    levels = value_at(wave, "v(vsrc)", edges[:-LATENCY])
+    if len(edges) <= RAMP_LEAD_EDGES + LATENCY:
+        raise MeasureError(f"{len(edges)} rising clk edges hold no conversion of the staircase")
+    codes = codes_at(wave, edges[RAMP_LEAD_EDGES + LATENCY:], vdd)
+    levels = value_at(wave, "v(vsrc)", edges[RAMP_LEAD_EDGES:-LATENCY])
     dnl, inl = linearity(transition_levels(levels, codes))
     missing = [k for k in range(1, 15) if dnl[k - 1] <= -1.0 + 1e-9]
     notes = [f"missing codes: {' '.join(str(k) for k in missing)}"] if missing else []

@@ -33,9 +33,10 @@ def test_deck_order_and_loads(tmp_path):
     assert "set num_threads=1" in lines
     assert sum(line.endswith("glevo_comparator") for line in lines) == 20
     assert sum(" glevo_bias" in line for line in lines) == 1
-    assert "x19 in19 ref19 latch1 0 avdd vbn t19 avdd 0 glevo_comparator" in lines
+    assert "x19 in19 ref19 latch1 cancel1 0 avdd vbn t19 avdd 0 glevo_comparator" in lines
     assert "ct19 t19 0 12f" in lines and "rref19 tap ref19 250" in lines and "cref19 ref19 0 1p" in lines
     assert sum(line.startswith("xdrive") for line in lines) == 4 * 2
+    assert sum(line.startswith("xcancel") for line in lines) == 4 * 2
     assert "v(x19.pre_p)" in text and "v(x19.pre_n)" in text
 
 

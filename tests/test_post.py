@@ -161,16 +161,21 @@ def test_power_is_time_weighted_over_the_window(tmp_path):
 
 # ramp
 
-def ramp_wave(transitions, steps=240, start=0.92, flips=()):
-    wave = Wave(steps + post.LATENCY + 1)
+def ramp_wave(transitions, steps=240, start=0.92, flips=(), reset_reads=4):
+    """The bench's record: the first level held up to sampling edge RAMP_LEAD_EDGES, then one step a
+    conversion, with the first reset_reads codes read as 0 while the encoder leaves reset."""
+    lead = post.RAMP_LEAD_EDGES
+    wave = Wave(lead + steps + post.LATENCY + 1)
     step = post.LSB / 16
-    levels = [start + step * n for n in range(steps)]
-    level_times = [wave.sampling_edge(n) + 0.25 * PERIOD for n in range(steps)]
+    levels = [start] * lead + [start + step * n for n in range(steps)]
+    level_times = [wave.sampling_edge(n) + 0.25 * PERIOD for n in range(len(levels))]
     wave.steps("v(vsrc)", level_times[:-1], levels[1:], levels[0])
     codes = [int(np.sum(np.asarray(transitions) <= level)) for level in levels]
     for index, code in flips:
-        codes[index] = code
-    wave.codes([0] * post.LATENCY + codes + [codes[-1]])
+        codes[lead + index] = code
+    read = [0] * post.LATENCY + codes + [codes[-1]]
+    read[:reset_reads] = [0] * reset_reads
+    wave.codes(read)
     return wave
 
 
@@ -190,12 +195,13 @@ def test_ramp_ideal_levels(tmp_path):
     wave = ramp_wave(transitions)
     wave.write(tmp_path / "wave.txt")
     edges = post.clock_edges(post.read_wave(tmp_path / "wave.txt", ("time", "v(clk)")), VDD)
-    assert len(edges) == 243
+    assert len(edges) == 249
+    lead = post.RAMP_LEAD_EDGES
     found = post.transition_levels(
         post.value_at(post.read_wave(tmp_path / "wave.txt", ("time", "v(vsrc)")), "v(vsrc)",
-                      edges[:-post.LATENCY]),
+                      edges[lead:-post.LATENCY]),
         post.codes_at(post.read_wave(tmp_path / "wave.txt", ("time",) + post.BITS),
-                      edges[post.LATENCY:], VDD))
+                      edges[lead + post.LATENCY:], VDD))
     # one ramp step of skew in the latency or the edge would move every level by 1/16 LSB
     assert np.max(np.abs(found - transitions)) < post.LSB / 1000
     result = run_post("ramp", tmp_path)
@@ -239,6 +245,16 @@ def test_ramp_non_monotonic_record_uses_code_density():
     found = post.transition_levels(levels, codes, count=3)
     # 11 samples below code 1 and 21 below code 2, whatever their order
     assert found == pytest.approx([10.5, 20.5])
+
+
+def test_ramp_refuses_first_transition_below_the_staircase(tmp_path):
+    # T1 below the first level: only the reset zeros ahead of the staircase read code 0
+    transitions = ideal_transitions()
+    transitions[0] = 0.91
+    ramp_wave(transitions).write(tmp_path / "wave.txt")
+    result = run_post("ramp", tmp_path)
+    assert result.returncode != 0
+    assert "code 1" in result.stderr
 
 
 def test_ramp_refuses_unreached_code(tmp_path):

@@ -35,8 +35,11 @@ vclock clock_source 0 dc 0 pulse(0 {supply} 40.75n 100p 100p 3.15n 4n)
 rclock clock_source clock 50
 xdriver clock latch_drive drive_vdd avss comparator_latch_driver drive=1
 vlatch_meter latch_drive latch dc 0
+vcancel cancel_source 0 dc 0 pulse(0 {supply} 40.75n 100p 100p 0.9n 4n)
+rcancel cancel_source cancel_clock 50
+xcancel_driver cancel_clock cancel drive_vdd avss comparator_latch_driver drive=1
 
-xcomp vin vref latch pd pdb vbn t avdd avss glevo_comparator
+xcomp vin vref latch cancel pd pdb vbn t avdd avss glevo_comparator
 cload t avss 12f
 
 .control

@@ -25,11 +25,14 @@ vpd pd 0 pwl(0 {supply} 10n {supply} 10.1n 0)
 vpdb pdb 0 pwl(0 0 10n 0 10.1n {supply})
 vclock clock_source 0 pulse(0 {supply} 20n 100p 100p 3.15n 4n)
 rclock clock_source clock 50
+* cancel rises with latch and lasts 0.9 ns, as at typical in the converter
+vcancel cancel_source 0 pulse(0 {supply} 20n 100p 100p 0.9n 4n)
+rcancel cancel_source cancel_clock 50
 
 * 45 comparators, each its own mismatch draw
-xbank1 vin_source common clock pd pdb avdd avss drive_vdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 comparator_bank
-xbank2 vin_source common clock pd pdb avdd avss drive_vdd t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 comparator_bank
-xbank3 vin_source common clock pd pdb avdd avss drive_vdd t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 comparator_bank
+xbank1 vin_source common clock cancel_clock pd pdb avdd avss drive_vdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 comparator_bank
+xbank2 vin_source common clock cancel_clock pd pdb avdd avss drive_vdd t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 comparator_bank
+xbank3 vin_source common clock cancel_clock pd pdb avdd avss drive_vdd t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 comparator_bank
 
 .control
 set num_threads=1

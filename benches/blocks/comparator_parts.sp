@@ -11,10 +11,10 @@ xlast_p latch mid vdd vdd sky130_fd_pr__pfet_01v8 w={6*drive} l=0.15 ad={1.74*dr
 
 * one comparator with its source impedances and load
 * vin sees a few hundred ohm, vref a ladder tap of 250 ohm with its 1 pF
-.subckt comparator_lane vin_source vref_source latch pd pdb vbn t avdd avss
+.subckt comparator_lane vin_source vref_source latch cancel pd pdb vbn t avdd avss
 rin vin_source vin 300
 rref vref_source vref 250
 cref vref avss 1p
-xcomp vin vref latch pd pdb vbn t avdd avss glevo_comparator
+xcomp vin vref latch cancel pd pdb vbn t avdd avss glevo_comparator
 cload t avss 12f
 .ends comparator_lane

@@ -60,19 +60,20 @@ rsource source vin 50
 * trk and trkb ammeters, so the load figures below are the cell's own.
 vclock clock_source 0 pulse(0 {supply} {h} 100p 100p {h-100p} {period})
 rclock clock_source clk 50
-xclocks clk avdd trk_drive trkb_drive latch eclk pd pdb avdd avss glevo_clock_buffer
+xclocks clk avdd trk_drive trkb_drive latch cancel eclk pd pdb avdd avss glevo_clock_buffer
 vtrk trk_drive trk 0
 vtrkb trkb_drive trkb 0
 cwire_trk trk_drive avss 15f
 cwire_trkb trkb_drive avss 15f
 cwire_latch latch avss 60f
+cwire_cancel cancel avss 60f
 cwire_pd pd avss 60f
 cwire_pdb pdb avss 60f
 cload_eclk eclk avss 20f
 
 * device under test and its load
 xth vin vhold trk trkb avdd_cell avss glevo_track_hold
-xbank vhold latch pd pdb avdd avss track_hold_bank
+xbank vhold latch cancel pd pdb avdd avss track_hold_bank
 
 * on-resistance probe, one pulse early in the second track phase of each level
 ion1 0 vhold pulse(0 {inject} {10*period+track_delay+0.5n} 20p 20p {0.7n-20p} 1)
@@ -225,9 +226,11 @@ let ns_sample = 1e9*(sample[5] - clk_up)
 let ns_latch_up = 1e9*(latch_up - clk_up)
 let ns_track = 1e9*(start[6] - clk_down)
 let ns_hold = 1e9*(start[6] - sample[5])
+let ns_decide = 1e9*(start[6] - latch_up)
 let ns_read = 1e9*(latch_up - sample[5] - 0.4e-9)
 echo "timing latch_fall_ns $&ns_latch_down sample_ns $&ns_sample latch_rise_ns $&ns_latch_up from clk rising"
 echo "timing track_ns $&ns_track from clk falling, hold_ns $&ns_hold"
+echo "timing latch_rise_before_track_ns $&ns_decide"
 let ns_probe = 1e9*(latch_down - start[5] - 1.1e-9)
 echo "timing held_read_before_latch_rise_ns $&ns_read probe_read_before_latch_fall_ns $&ns_probe"
 let probe_lead = 1e9*(sample[5] - start[5] - 1.2e-9)
@@ -293,6 +296,8 @@ echo "feedthrough_down $&feed_down"
 * on-resistance, pedestal and gain at each level
 * The probe is read 1.1 ns after track starts, 0.1 ns before its pulse ends and before the
 * latch falls at every corner.
+* The error at the decision is vhold 0.1 ns before latch crosses half the supply, ahead of the
+* evaluation kick. It is printed for reference and has no target.
 let levels = vector(9)
 let levels[0] = 0.9
 let levels[1] = 0.917
@@ -320,12 +325,22 @@ while j < 9
   if quiet < -1e2
     let failures = failures + 1
   end
+  let t = sample[11 + 3*j]
+  let decide = -1
+  meas tran decide when v(latch)=$&threshold rise=1 td=$&t
+  let t = decide - 0.1e-9
+  let decided = -1e3
+  meas tran decided find v(vhold) at=$&t
+  if decided < -1e2
+    let failures = failures + 1
+  end
   let ron[j] = (probed - quiet) / inject
   let error[j] = held[11 + 3*j] - levels[j]
   let level = levels[j]
   let r = ron[j]
   let e = 1e3*error[j]
-  echo "level $&level ron_ohm $&r held_error_mv $&e"
+  let e_decided = 1e3*(decided - levels[j])
+  echo "level $&level ron_ohm $&r held_error_mv $&e decision_error_mv $&e_decided"
   if r > 200
     let failures = failures + 1
     echo "check ron failed at $&level"

@@ -68,6 +68,44 @@ and INL of 0.14 to 0.50 LSB over its three samples, and sndr at typical 25.0 dB 
 (`signoff sim`, ramp and sndr at typical). The latch driver grew to a 8/4, 24/12, 72/36 taper for
 the caps, which added about 0.4 mW.
 
+**Reset kick through the cancellation caps.** With the caps tied to latch, the ramp passed at
+every corner, but a whole-converter deck that saved vhold at typical showed the held voltage
+climbing by up to +50 mV between the sample and the decision. The caps pulled both preamp outputs
+down by about 0.5 V at the latch's falling edge, 0.29 ns before the sample, and the outputs
+recovered through their 8.1 kohm loads after it, carrying vhold up through the input pairs. A
+ramp measurement fault (below) had hidden the result, and the comparator block bench decided
+wrongly at 1 mV. The caps now hang on their own pulse, `cancel`, which rises with latch and falls
+0.9 ns later at typical (1.35 ns at slow_cold), after the decisions and well before the next
+sample. With it the drift between sample and latch rise stayed within about 10 mV (same deck,
+typical and slow_cold), the ramps gave DNL of 0.19 to 0.20 LSB at typical and 0.18 LSB at
+slow_cold, and sndr at typical read 25.06 dB at 5.24 mW (`signoff sim`).
+
+**StrongARM offset raised by the cancellation.** The cancel step lifts the preamp outputs, the
+StrongARM's inputs, at the start of each decision, and the StrongARM's own offset sigma went from
+7.8 mV to 17.9 mV (benches/blocks/comparator_mismatch.sp, 45 samples, typical). The input-referred
+sigma went from 2.49 mV to 3.55 mV, above the 3.0 mV of the offset budget, with a mean of
+-0.66 mV. The offset rows still pass by a wide margin at that sigma, so the caps stay for now and
+the figure is on the pending list.
+
+**Thresholds moved by the sampler's pedestal.** After the cancel pulse, short whole-converter
+decks that step the input across taps 8 and 15 (one conversion a level, 3.1 mV apart) put both
+thresholds 11 mV high at typical and 14 to 17 mV high at fast_hot, close to the ramp's end at
+1.48 V. The track-and-hold block bench, with a plain 0.6 pF load, showed the cause: the held value
+sits 11 to 16 mV below vin at typical, from xmain's channel charge and gate feedthrough. The hold
+cap went from 0.5 pF to 1.0 pF, and a 7 fF cap from trkd, which rises 0.2 ns after the sample,
+puts charge back on vhold. The same decks then read +2 mV at typical and +5 mV at fast_hot on both
+taps. A 10 fF cap read -2 to +2 mV at typical and +5 mV at fast_hot, but would leave slow_cold
+further low.
+
+## Measurement benches
+
+**Reset codes counted as conversions.** The ramp post script took every conversion of the
+record, including the first ones, which read 0 while the encoder leaves reset and sit at the
+staircase's first level. When T1 lay below 0.92 V, those zeros still placed it at the first level,
+so a threshold outside the ramp was measured as a small DNL on code 1. At slow_cold, with the caps
+on latch, all three samples had this fault. The script now drops the conversions ahead of the
+staircase (sampling edge 6), and a test checks that a T1 below the first level fails the bench.
+
 **Offset bench latch too slow after the caps.** The first offset_tail run after the caps stopped
 with "latch did not fall after its last rise" (`signoff sim`, offset_tail at typical). The
 bench drove 8 comparators from an 8/4 inverter, and with the caps its falling edge ran past the

@@ -24,44 +24,69 @@ When hold begins, trkb rises. xdischarge pulls cas down and the cascode discharg
 
 The gate reaches vin + avdd, about 3.2 V at fast_hot, so no device may have that node against avss. The nfets xmain, xlift and xfollow have their body on bot, in one isolated p-well (deep n-well on avdd). Bot follows vin in track and sits on avss in hold, so the gate is never more than avdd from the well. The cascode has its own isolated p-well with its body on cas. xcaslift holds cas at avdd in track, so the cascode sees only vin between drain and source. It is wide (8 um) and xdischarge is narrow (0.84 um), so cas does not collapse ahead of the gate during the discharge. The pfets on top (xcharge, xconnect) share an n-well tied to top, and that well sits vin + avdd above the substrate. That voltage is across the n-well to substrate junction, not across any device terminal pair.
 
-The bench prints the largest voltage between any two terminals of any cell device, body included, as stress_max_v. Pairs made of ports alone are printed separately as stress_ports_v, since there the overshoot comes from the drive inverters. At fast_hot the largest figures are inverter overshoot of about 0.13 V above the rail, on a node of the delay chain and on trk. Any CMOS stage at 1.98 V with fast edges shows this. Inside the bootstrap the worst pair is the cascode's drain to source, at 1.97 V at slow_cold.
+The bench prints the largest voltage between any two terminals of any cell device, body included, as stress_max_v. Pairs made of ports alone are printed separately as stress_ports_v, since there the overshoot comes from the clock buffer's output stages. At fast_hot the largest figure is inverter overshoot of about 0.12 V above the rail on delay4, a node of the sampler's own delay chain, and trkb reaches 2.05 V against avss. Any CMOS stage at 1.98 V with fast edges shows this. Inside the bootstrap the worst pair is the cascode's drain to source, at 1.96 V at slow_cold.
 
 ## Testbench
 
-benches/blocks/track_hold.sp drives vin from an ideal source through 50 ohm. trk and trkb come from kit inverters sized like the clock buffer's, fed by a 250 MHz clock with 100 ps edges. vhold is loaded by 15 glevo_comparator cells (benches/blocks/track_hold_bank.sp). Their vref pins sit on ideal taps at 0.9 V + k x 37.5 mV through 250 ohm each, vbn comes from an 8/1 diode on 20 uA, and latch is low for the corner's latch delay after each sampling edge. The deck runs 41 periods.
+benches/blocks/track_hold.sp drives vin from an ideal source through 50 ohm. trk, trkb and latch come from the converter's own glevo_clock_buffer with en tied high, fed by a 250 MHz clock with 100 ps edges through 50 ohm. The clock nets carry the top level's wire loads (15 fF on trk and trkb, 60 fF on latch, cancel, pd and pdb), and eclk drives 20 fF. vhold is loaded by 15 glevo_comparator cells (benches/blocks/track_hold_bank.sp). Their vref pins sit on ideal taps at 0.9 V + k x 37.5 mV through 250 ohm each, vbn comes from an 8/1 diode on 20 uA, and cancel, pd and pdb come from the clock buffer, as at the top level.
+
+The stimulus has to follow the buffer's edges, which move by almost half a nanosecond between corners. The deck therefore first runs three periods on their own and measures two delays at half the supply: from clk rising to the sampling instant (the later of trk falling and trkb rising) and from clk falling to the start of track (the earlier of trkb falling and trk rising). It then reloads itself with those delays (alterparam and reset) and runs 41.5 periods. In that run both edges are measured again in every cycle, and every read is placed from them.
+
+| Read | Instant |
+|---|---|
+| Held value | 0.4 ns after the sampling instant |
+| End of hold | 50 ps before track starts |
+| On-resistance probe | 1.1 ns after track starts, inside a 100 uA pulse from 0.5 ns to 1.2 ns after track starts |
+| Value at the decision | 0.1 ns before latch crosses half the supply, ahead of the evaluation kick (printed for reference) |
+
+Each input step starts 0.5 ns after the sampling instant and takes 0.1 ns. The capacitance probe runs from 0.5 ns after the sampling instant to 0.1 ns before track starts. The deck counts a failure if a step is still moving 50 ps before track starts or if the on-resistance pulse ends less than 0.2 ns before the sampling instant.
 
 | Cycles | What they measure |
 |---|---|
 | 0 to 8 | Steps from 0.9 V to 1.5 V and back, each made in a hold phase, so the next track phase must settle the full step. Settling error is the held value after the step against the held value after two more periods at the same level. |
 | 2 to 6 | Hold-mode feedthrough, from the step of vin in a hold phase against a hold phase where vin stands still |
-| 9 to 35 | Nine levels, three periods each. A 100 uA probe into vhold in the second track phase gives the on-resistance, and the third period gives the held value. |
+| 9 to 35 | Nine levels, three periods each. The probe in the second track phase gives the on-resistance, and the third period gives the held value. |
 | 36 to 40 | Hold-node capacitance at 0.917 V and 1.483 V, from a 10 uA probe during a hold phase |
 
 Gain and pedestal come from a straight line through the held error at the seven levels from 0.917 V to 1.483 V (1.2 V +/- 0.283 V, the sine peaks at -0.5 dBFS). The static error is that line's value at the two peaks, and the residual is the largest distance of a level from the line. The targets are settling within 1/16 LSB (2.34 mV), on-resistance below 200 ohm, a static error below 0.2 LSB (7.5 mV) and stress_max_v at most 1.98 V. The deck counts every missed target and every failed measurement in its last line, failures N.
 
-Run it with `make -f mk/track_hold.mk track-hold`, which runs typical and slow_cold and writes build/blocks/track_hold/CORNER.log. TRACK_HOLD_CORNERS can also name fast_hot and slow_cold_400 (2.5 ns period). Runs go in /tmp/track_hold/CORNER. The slow_cold run uses the ss section, so the passive corner is not moved there. One run takes about 4.5 minutes, nearly all of it in the comparators.
+Run it with `make -f mk/track_hold.mk track-hold`, which runs typical and slow_cold and writes build/blocks/track_hold/CORNER.log. TRACK_HOLD_CORNERS can also name fast_hot and slow_cold_400 (2.5 ns period). Runs go in /tmp/track_hold/CORNER. The slow_cold run uses the ss section, so the passive corner is not moved there. One run takes about 6 minutes, nearly all of it in the comparators. The log also carries timing lines with the buffer's edges in cycle 5.
 
 ## Results
 
-All figures come from the schematic, with the deck benches/blocks/track_hold.sp at the corner named in each column and the bank of 15 glevo_comparator cells as load.
+The bench now uses the converter's own clock buffer instead of inverters and a latch pulse of its own, so these figures replace all earlier ones. They come from the schematic, with `make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS="typical slow_cold fast_hot slow_cold_400"` and the comparators' kickback caps on the buffer's cancel output.
 
-| Figure | typical | slow_cold | fast_hot | Target |
+| Clock edge | typical | slow_cold | fast_hot | slow_cold_400 |
 |---|---|---|---|---|
-| On-resistance, largest over 0.9 to 1.5 V | 106 ohm | 113 ohm | 121 ohm | below 200 ohm |
-| Settling error, 0.9 V to 1.5 V | +0.76 mV | -4.7 mV | +2.6 mV | within 2.34 mV |
-| Settling error, 1.5 V to 0.9 V | +2.8 mV | -2.5 mV | +3.5 mV | within 2.34 mV |
-| Gain | 0.974 | 0.995 | 0.978 | |
-| Pedestal at 1.2 V | +1.8 mV | +10.4 mV | -0.5 mV | |
-| Static error at 0.917 V | +9.1 mV | +11.9 mV | +5.8 mV | within 7.5 mV |
-| Static error at 1.483 V | -5.5 mV | +8.9 mV | -6.8 mV | within 7.5 mV |
-| Largest residual from the line | 2.3 mV | 2.4 mV | 1.5 mV | |
-| Hold-node capacitance at 0.917 V / 1.483 V | 1.08 / 1.15 pF | 1.94 / 1.00 pF | 1.06 / 1.09 pF | |
-| Hold feedthrough, 0.6 V step of vin | 7e-4 | 3e-3 | 1e-4 | |
-| stress_max_v | 1.97 V | 1.97 V | 2.11 V | at most 1.98 V |
-| stress_ports_v | 1.90 V | 1.77 V | 2.05 V | |
-| trk / trkb load | 2.7 / 3.8 fF | 2.5 / 3.6 fF | 3.1 / 4.1 fF | |
-| Cell supply power at 250 MS/s | 110 uW | 83 uW | 142 uW | |
+| latch falls, after clk rising | 0.38 ns | 0.53 ns | 0.31 ns | 0.55 ns |
+| Sampling instant, after clk rising | 0.68 ns | 0.97 ns | 0.54 ns | 0.97 ns |
+| latch rises, after clk rising | 1.30 ns | 1.88 ns | 1.04 ns | 1.81 ns |
+| Track starts, after clk falling | 0.29 ns | 0.42 ns | 0.22 ns | 0.42 ns |
+| Hold phase | 1.61 ns | 1.45 ns | 1.68 ns | 0.70 ns |
+| latch rises ahead of track | 0.99 ns | 0.54 ns | 1.18 ns | -0.13 ns |
 
-At 400 MS/s (slow_cold_400, slow_cold with a 2.5 ns period and 1.25 ns of track) the settling error is -13.2 mV up and +15.5 mV down, so the stretch row's track window is not met. The six-stage floor delay and the cascode discharge take about 0.35 ns of that window at slow_cold. The capacitance probe of that run falls into the comparator decisions and reads nonsense, so it is not quoted.
+| Figure | typical | slow_cold | fast_hot | slow_cold_400 | Target |
+|---|---|---|---|---|---|
+| On-resistance, largest over 0.9 to 1.5 V | 104 ohm | 109 ohm | 118 ohm | 129 ohm | below 200 ohm |
+| Settling error, 0.9 V to 1.5 V | -3.6 mV | -4.9 mV | -1.9 mV | -14.0 mV | within 2.34 mV |
+| Settling error, 1.5 V to 0.9 V | +0.8 mV | +0.4 mV | +1.5 mV | +9.8 mV | within 2.34 mV |
+| Gain | 0.994 | 1.007 | 0.992 | 1.008 | |
+| Pedestal at 1.2 V | -18.2 mV | -9.4 mV | -23.7 mV | +2.3 mV | |
+| Static error at 0.917 V | -16.5 mV | -11.3 mV | -21.5 mV | +0.04 mV | within 7.5 mV |
+| Static error at 1.483 V | -19.9 mV | -7.4 mV | -25.9 mV | +4.5 mV | within 7.5 mV |
+| Largest residual from the line | 0.8 mV | 1.5 mV | 1.3 mV | 2.9 mV | |
+| Error at the decision, 0.917 V / 1.483 V | -18.9 / -21.3 mV | -12.5 / -3.4 mV | -22.7 / -26.9 mV | +1.9 / +11.1 mV | |
+| Hold-node capacitance at 0.917 V / 1.483 V | 1.17 / 0.95 pF | 1.15 / 0.77 pF | 1.22 / 1.19 pF | not valid | |
+| Hold feedthrough, 0.6 V step of vin | 4e-3 | 3e-3 | 2e-3 | 8e-4 | |
+| stress_max_v | 1.95 V | 1.96 V | 2.10 V | 1.86 V | at most 1.98 V |
+| stress_ports_v | 1.87 V | 1.70 V | 2.05 V | 1.70 V | |
+| trk / trkb load | 2.8 / 3.8 fF | 2.5 / 3.6 fF | 3.1 / 4.1 fF | 2.3 / 3.4 fF | |
+| Cell supply power | 109 uW | 80 uW | 141 uW | 118 uW | |
 
-The switch itself meets its targets. The on-resistance has more than 40% margin at every corner, and in earlier runs against a stand-in load of 15 bare lvt input pairs the settling error stayed under 0.6 mV at typical, slow_cold and fast_hot. The comparator inputs set the remaining static error and most of the settling error. The latch falls at the sampling edge, so the StrongARM reset kicks the preamps while the switch is still opening. The size of that kick depends on where vin sits against each tap and on the previous decision, which is why it reads both as gain error and as a settling error. At slow_cold the hold node also sees 1.94 pF at 0.917 V against 1.00 pF at 1.483 V, so a given charge moves the low end less.
+The on-resistance meets its target with at least 36% margin at every corner. Three targets still fail at 250 MS/s. The static error misses 7.5 mV at typical (-16.5 mV and -19.9 mV), at fast_hot (-21.5 mV and -25.9 mV) and at slow_cold at 0.917 V (-11.3 mV). The settling error after the step to 1.5 V misses 2.34 mV at typical (-3.6 mV) and slow_cold (-4.9 mV). stress_max_v reads 2.10 V at fast_hot, from the overshoot described under voltage stress. At slow_cold_400 the settling error is -14.0 mV up and +9.8 mV down.
+
+With the cancel pulse apart from the latch, vhold moves by at most 2.8 mV between the held read and the decision at the 250 MS/s corners, so the comparators see the held value. The static error is now nearly all pedestal. The held error hardly changes with the input (gain 0.992 to 1.007, residual at most 1.5 mV), and it sits at -17 to -20 mV at typical and -22 to -27 mV at fast_hot. Most of it is the charge that xmain puts on vhold as its gate falls, so the fix belongs in the cell and not in the clock timing.
+
+The settling error comes from the bank. After the step to 1.5 V all 15 preamps flip, and their outputs, behind 8.1 kohm loads, are still moving when the sample is taken. Through the input pairs this leaves the first sample 3.6 mV low at typical and 4.9 mV low at slow_cold. The step back to 0.9 V settles within 1.5 mV at every 250 MS/s corner.
+
+At slow_cold_400 latch rises 0.13 ns after track has started again, so the comparators decide while the switch already tracks the next input. vhold also moves by 9 mV at 1.483 V between the held read and the decision there, so that run's small static error is not a fair figure for the converter. Its capacitance probe has only 0.1 ns of hold to work in and reads nonsense (-2.6 pF), so it is not quoted.
