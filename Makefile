@@ -40,6 +40,9 @@ signoff: build
 
 -include mk/*.mk
 
+# block benches at their corners, outside the sign-off
+blocks: comparator track-hold
+
 # datasheet plots from the last sign-off run (needs matplotlib), committed
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/glevo/spec

@@ -34,10 +34,11 @@ xcross_pn reset_b set_b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 
 * kickback cancellation
 * When latch rises the StrongARM tail pulls pre_p and pre_n down through the input devices, and
-* the 15 preamps carry that onto the shared vhold as about -20 mV at the decision. Equal caps
-* from cancel, which rises with latch, push both nodes back up.
-xcancel_p pre_p cancel sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcancel_n pre_n cancel sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* the 15 preamps carry that onto the shared vhold. Equal caps from cancel, which rises with latch,
+* push both nodes back up. 7 fF about nulls the common-mode step. 19 fF overshot it by 0.4 V,
+* and the higher StrongARM input common mode raised its own offset from 7.8 to 18 mV.
+xcancel_p pre_p cancel sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xcancel_n pre_n cancel sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
 
 * StrongARM reset
 xreset_sp set_b latch avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16

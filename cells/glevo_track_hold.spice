@@ -18,9 +18,10 @@ xside vin trkb vhold avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xhold vhold avss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * pedestal compensation
-* xmain's channel charge and gate feedthrough leave vhold about 8 mV low at typical. trkd rises
-* 0.2 ns after the sample, once the switch is off, and puts about 7 fF x avdd back on vhold.
-xpedestal vhold trkd sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+* xmain's channel charge and gate feedthrough, and the comparators' kick, leave vhold about 14 mV
+* low at typical. trkd rises 0.2 ns after the sample, once the switch is off, and puts about
+* 14 fF x avdd back on vhold.
+xpedestal vhold trkd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * boost capacitor
 * 0.30 pF against about 45 fF on the gate node keeps 87% of avdd across the channel

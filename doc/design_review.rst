@@ -156,3 +156,22 @@ were worked for that change with the clock buffer's own deck and the whole-circu
        still change one decision time after its clock.
      - The sndr and ramp rows, which read codes two clk edges after the sample. The flow's
        slack is not built yet.
+   * - Kickback caps from latch to the preamp outputs also kick them at the reset edge, 0.29 ns
+       before the sample, and their recovery lifts the held voltage by up to 50 mV before the
+       decision.
+     - Serious
+     - The caps hang on a cancel pulse that rises with latch and falls 0.9 ns later at typical,
+       after the decisions and well ahead of the next sample.
+     - The comparator block bench at 1 mV, and the ramp and sndr rows at every corner.
+   * - 19 fF cancel caps lift the StrongARM's input common mode by 0.4 V at the start of each
+       decision, and its own offset sigma grows from 7.8 mV to 17.9 mV, so the input-referred
+       sigma reaches 3.55 mV at typical and 4.15 mV at fast_hot against 3.0 mV.
+     - Serious
+     - 7 fF caps, which about null the common-mode step. The input-referred sigma is then 2.93 mV
+       at typical and 3.11 mV at fast_hot, and fast_hot stays on the pending list.
+     - sigma_mv printed by offset_tail at every corner, and the comparator mismatch bench.
+   * - The bootstrapped switch's channel charge and gate feedthrough hold vhold 11 to 16 mV low at
+       typical, and more at fast_hot, so T15 comes within a few mV of the ramp's end at 1.48 V.
+     - Serious
+     - A 1.0 pF hold cap, and a 14 fF cap from the delayed hold edge back onto vhold.
+     - The ramp rows at every corner, and the track-and-hold block bench.

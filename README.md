@@ -35,7 +35,8 @@ make test
 
 CI (`bash .ci/run`) runs both, then prints `signoff/pending` and the CPU time of each bench.
 Single benches run at one corner with `make bench-sndr CORNER=slow_cold`, and the block benches
-with `make track-hold` and `make comparator`.
+with `make track-hold` and `make comparator`. `make plots` redraws the datasheet's plots from the
+last sign-off run (it needs matplotlib).
 
 The project needs the `signoff` command, which judges the benches against the specification's
 limits (the locked copy is `signoff/glevo.limits.toml`). Its last line is the verdict, and only
@@ -54,4 +55,4 @@ ngspice 45, yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 | glevo/ | Measurements (SNDR, power, DNL and INL, wake time, scaled-sigma sampling) |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Datasheet, design review, design notes and block pages |
+| doc/ | Datasheet (doc/datasheet.md), design review, design notes and block pages |

@@ -28,13 +28,15 @@ driver by an amount that depends on the SR state, and driving the NANDs directly
 of hysteresis. The SR latch is q = nand(set, q_b) and q_b = nand(reset, q, pdb), and t is q_b
 inverted. The third input on pdb clears the latch to t = 0 in power-down.
 
-Two 3 x 3 um MIM caps (about 19 fF each) run from the `cancel` input to `pre_p` and `pre_n`.
+Two 1.75 x 1.75 um MIM caps (about 7 fF each) run from the `cancel` input to `pre_p` and `pre_n`.
 When latch rises, the StrongARM tail pulls both preamp outputs down through the gate capacitance
 of its inputs, and the 15 preamps carry that step onto the shared hold node. The clock buffer
 raises `cancel` with latch, so the caps push the outputs back up, and lowers it about 0.9 ns later
 at typical, after the decisions and well ahead of the next sample. Tied to latch instead, the caps
 kicked the preamps down at the reset edge just before the sampling instant, and the recovery moved
-the held voltage by up to +50 mV (doc/design_notes.md).
+the held voltage by up to +50 mV (doc/design_notes.md). 7 fF about nulls the common-mode step at
+the preamp outputs. Larger caps lift the StrongARM's input common mode at the decision, which
+raises its own offset.
 
 Every pfet in the buffers, the SR latch and the output inverter is 0.25 um long. At 0.15 um a
 pfet_01v8 leaks about 0.2 uA per um at fast_hot with the full supply across it, and the first

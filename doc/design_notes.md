@@ -80,22 +80,28 @@ sample. With it the drift between sample and latch rise stayed within about 10 m
 typical and slow_cold), the ramps gave DNL of 0.19 to 0.20 LSB at typical and 0.18 LSB at
 slow_cold, and sndr at typical read 25.06 dB at 5.24 mW (`signoff sim`).
 
-**StrongARM offset raised by the cancellation.** The cancel step lifts the preamp outputs, the
-StrongARM's inputs, at the start of each decision, and the StrongARM's own offset sigma went from
-7.8 mV to 17.9 mV (benches/blocks/comparator_mismatch.sp, 45 samples, typical). The input-referred
-sigma went from 2.49 mV to 3.55 mV, above the 3.0 mV of the offset budget, with a mean of
--0.66 mV. The offset rows still pass by a wide margin at that sigma, so the caps stay for now and
-the figure is on the pending list.
+**StrongARM offset raised by the cancellation.** With 19 fF caps the cancel step lifted the
+preamp outputs, the StrongARM's inputs, by about 0.4 V at the start of each decision, far more
+than the StrongARM tail pulls them down. Its own offset sigma went from 7.8 mV to 17.9 mV at
+typical and 20.5 mV at fast_hot, and the input-referred sigma from 2.49 mV to 3.55 mV and
+4.15 mV (benches/blocks/comparator_mismatch.sp, 45 samples). The caps are now 7 fF, which about
+nulls the common-mode step. The StrongARM's own sigma is then 12.7 mV at typical and at fast_hot,
+and the input-referred sigma 2.93 mV and 3.11 mV, so fast_hot stays just above the 3.0 mV of the
+offset budget and the figure is on the pending list.
 
 **Thresholds moved by the sampler's pedestal.** After the cancel pulse, short whole-converter
 decks that step the input across taps 8 and 15 (one conversion a level, 3.1 mV apart) put both
 thresholds 11 mV high at typical and 14 to 17 mV high at fast_hot, close to the ramp's end at
 1.48 V. The track-and-hold block bench, with a plain 0.6 pF load, showed the cause: the held value
 sits 11 to 16 mV below vin at typical, from xmain's channel charge and gate feedthrough. The hold
-cap went from 0.5 pF to 1.0 pF, and a 7 fF cap from trkd, which rises 0.2 ns after the sample,
-puts charge back on vhold. The same decks then read +2 mV at typical and +5 mV at fast_hot on both
-taps. A 10 fF cap read -2 to +2 mV at typical and +5 mV at fast_hot, but would leave slow_cold
-further low.
+cap went from 0.5 pF to 1.0 pF, and a cap from trkd, which rises 0.2 ns after the sample, puts
+charge back on vhold. With 7 fF there and the 19 fF cancellation caps the same decks read +2 mV
+at typical, +5 mV at fast_hot and -2 to -5 mV at slow_cold. After the cancellation caps went to
+7 fF, a 14 fF compensation cap read -2 to +2 mV at typical, +2 to +5 mV at fast_hot and -2 to
+-5 mV at slow_cold. The larger hold cap costs about 1 dB of SNDR at typical (25.06 to 24.00 dB,
+`signoff sim` sndr), since the sampler's bandwidth falls to about 650 MHz and the record's
+peaks read one code low more often. With 0.5 pF and 7 fF of compensation the short decks read
++8 to +11 mV at fast_hot, too close to the ramp's end.
 
 ## Measurement benches
 

@@ -1,6 +1,6 @@
 # Track-and-hold
 
-The track-and-hold samples vin onto a 0.5 pF cap_mim_m3_1 (vhold to avss) through a CMOS transmission gate. The nfet of the gate (xmain, 8/0.15) is bootstrapped, so its gate sits at vin plus about 0.87 avdd while tracking and its on-resistance hardly moves with the input. A small pfet (xside, 1/0.15) stays in parallel. It is kept small because its channel charge at 1.5 V is the only pedestal term that still depends strongly on vin. Everything runs from trk and trkb. The rising edge of trkb starts the hold.
+The track-and-hold samples vin onto a 1.0 pF cap_mim_m3_1 (vhold to avss) through a CMOS transmission gate. The nfet of the gate (xmain, 8/0.15) is bootstrapped, so its gate sits at vin plus about 0.87 avdd while tracking and its on-resistance hardly moves with the input. A small pfet (xside, 1/0.15) stays in parallel. It is kept small because its channel charge at 1.5 V is the only pedestal term that still depends strongly on vin. Everything runs from trk and trkb. The rising edge of trkb starts the hold.
 
 ## Ports
 
@@ -18,7 +18,7 @@ In hold, the boost capacitor xboost (0.30 pF) is charged to avdd, with top pulle
 
 When track begins, trkb falls and then trk rises. xstart pulls the gate of xconnect (node pass) down to bot, so xconnect joins top to the main gate. The gate rises, xlift lifts bot to vin, and the boost capacitor stacks avdd on top of vin. xfollow then keeps pass on bot, so xconnect keeps a full Vsg as bot climbs.
 
-When hold begins, trkb rises. xdischarge pulls cas down and the cascode discharges the gate. The floor of bot (xfloor) and the pull-up of cas (xcaslift) run from trkd, which is trkb delayed by six small inverters inside the cell (about 0.2 ns at typical). Bot is therefore pulled down only after the gate is low, so vin is not loaded through xlift at the sampling instant. At the start of track bot stays on avss until the boost charge has shared onto the gate node, which keeps bot from dipping below avss.
+When hold begins, trkb rises. xdischarge pulls cas down and the cascode discharges the gate. The floor of bot (xfloor) and the pull-up of cas (xcaslift) run from trkd, which is trkb delayed by six small inverters inside the cell (about 0.2 ns at typical). Bot is therefore pulled down only after the gate is low, so vin is not loaded through xlift at the sampling instant. A 14 fF cap (xpedestal) from trkd to vhold puts back the charge that xmain and the comparators' kick leave on vhold, which would hold it about 14 mV low at typical. At the start of track bot stays on avss until the boost charge has shared onto the gate node, which keeps bot from dipping below avss.
 
 ## Voltage stress
 
@@ -54,7 +54,10 @@ Run it with `make -f mk/track_hold.mk track-hold`, which runs typical and slow_c
 
 ## Results
 
-The bench now uses the converter's own clock buffer instead of inverters and a latch pulse of its own, so these figures replace all earlier ones. They come from the schematic, with `make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS="typical slow_cold fast_hot slow_cold_400"` and the comparators' kickback caps on the buffer's cancel output.
+The bench uses the converter's own clock buffer, with the comparators' kickback caps on the
+buffer's cancel output. The figures come from the schematic, with
+`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS="typical slow_cold fast_hot slow_cold_400"`,
+on the cell with the 1.0 pF hold cap and the 7 fF pedestal compensation cap from trkd.
 
 | Clock edge | typical | slow_cold | fast_hot | slow_cold_400 |
 |---|---|---|---|---|
@@ -67,26 +70,41 @@ The bench now uses the converter's own clock buffer instead of inverters and a l
 
 | Figure | typical | slow_cold | fast_hot | slow_cold_400 | Target |
 |---|---|---|---|---|---|
-| On-resistance, largest over 0.9 to 1.5 V | 104 ohm | 109 ohm | 118 ohm | 129 ohm | below 200 ohm |
-| Settling error, 0.9 V to 1.5 V | -3.6 mV | -4.9 mV | -1.9 mV | -14.0 mV | within 2.34 mV |
-| Settling error, 1.5 V to 0.9 V | +0.8 mV | +0.4 mV | +1.5 mV | +9.8 mV | within 2.34 mV |
-| Gain | 0.994 | 1.007 | 0.992 | 1.008 | |
-| Pedestal at 1.2 V | -18.2 mV | -9.4 mV | -23.7 mV | +2.3 mV | |
-| Static error at 0.917 V | -16.5 mV | -11.3 mV | -21.5 mV | +0.04 mV | within 7.5 mV |
-| Static error at 1.483 V | -19.9 mV | -7.4 mV | -25.9 mV | +4.5 mV | within 7.5 mV |
-| Largest residual from the line | 0.8 mV | 1.5 mV | 1.3 mV | 2.9 mV | |
-| Error at the decision, 0.917 V / 1.483 V | -18.9 / -21.3 mV | -12.5 / -3.4 mV | -22.7 / -26.9 mV | +1.9 / +11.1 mV | |
-| Hold-node capacitance at 0.917 V / 1.483 V | 1.17 / 0.95 pF | 1.15 / 0.77 pF | 1.22 / 1.19 pF | not valid | |
-| Hold feedthrough, 0.6 V step of vin | 4e-3 | 3e-3 | 2e-3 | 8e-4 | |
-| stress_max_v | 1.95 V | 1.96 V | 2.10 V | 1.86 V | at most 1.98 V |
+| On-resistance, largest over 0.9 to 1.5 V | 97 ohm | 101 ohm | 109 ohm | 114 ohm | below 200 ohm |
+| Settling error, 0.9 V to 1.5 V | -4.6 mV | -6.1 mV | -3.1 mV | -18.1 mV | within 2.34 mV |
+| Settling error, 1.5 V to 0.9 V | +1.4 mV | +1.5 mV | +2.3 mV | +28.2 mV | within 2.34 mV |
+| Gain | 0.997 | 1.006 | 0.997 | 1.000 | |
+| Pedestal at 1.2 V | -4.4 mV | +0.2 mV | -7.1 mV | +6.9 mV | |
+| Static error at 0.917 V | -3.6 mV | -1.3 mV | -6.2 mV | +6.9 mV | within 7.5 mV |
+| Static error at 1.483 V | -5.3 mV | +1.8 mV | -7.9 mV | +6.9 mV | within 7.5 mV |
+| Largest residual from the line | 0.4 mV | 1.1 mV | 0.2 mV | 2.6 mV | |
+| Error at the decision, 0.917 V / 1.483 V | -4.7 / -5.8 mV | -1.6 / +4.5 mV | -6.4 / -8.0 mV | +8.1 / +11.3 mV | |
+| Hold-node capacitance at 0.917 V / 1.483 V | 1.70 / 1.36 pF | 1.70 / 0.96 pF | 1.80 / 1.63 pF | not valid | |
+| Hold feedthrough, 0.6 V step of vin | 3e-3 | 3e-3 | 1.5e-3 | 7e-4 | |
+| stress_max_v | 1.95 V | 1.96 V | 2.10 V | 1.85 V | at most 1.98 V |
 | stress_ports_v | 1.87 V | 1.70 V | 2.05 V | 1.70 V | |
-| trk / trkb load | 2.8 / 3.8 fF | 2.5 / 3.6 fF | 3.1 / 4.1 fF | 2.3 / 3.4 fF | |
-| Cell supply power | 109 uW | 80 uW | 141 uW | 118 uW | |
+| trk / trkb load | 2.8 / 3.8 fF | 2.5 / 3.6 fF | 3.1 / 4.1 fF | 2.4 / 3.4 fF | |
+| Cell supply power | 116 uW | 84 uW | 151 uW | 126 uW | |
 
-The on-resistance meets its target with at least 36% margin at every corner. Three targets still fail at 250 MS/s. The static error misses 7.5 mV at typical (-16.5 mV and -19.9 mV), at fast_hot (-21.5 mV and -25.9 mV) and at slow_cold at 0.917 V (-11.3 mV). The settling error after the step to 1.5 V misses 2.34 mV at typical (-3.6 mV) and slow_cold (-4.9 mV). stress_max_v reads 2.10 V at fast_hot, from the overshoot described under voltage stress. At slow_cold_400 the settling error is -14.0 mV up and +9.8 mV down.
+The on-resistance meets its target with at least 45% margin at every corner. Three targets still
+fail at 250 MS/s. The settling error after the step to 1.5 V misses 2.34 mV at every corner
+(-4.6 mV at typical, -6.1 mV at slow_cold, -3.1 mV at fast_hot). The static error at fast_hot is
+-7.9 mV at 1.483 V, 0.4 mV over. stress_max_v reads 2.10 V at fast_hot, from the overshoot
+described under voltage stress. At slow_cold_400 the settling error is -18.1 mV up and +28.2 mV
+down.
 
-With the cancel pulse apart from the latch, vhold moves by at most 2.8 mV between the held read and the decision at the 250 MS/s corners, so the comparators see the held value. The static error is now nearly all pedestal. The held error hardly changes with the input (gain 0.992 to 1.007, residual at most 1.5 mV), and it sits at -17 to -20 mV at typical and -22 to -27 mV at fast_hot. Most of it is the charge that xmain puts on vhold as its gate falls, so the fix belongs in the cell and not in the clock timing.
+The static error was nearly all pedestal before the compensation. With a 0.5 pF hold cap and no
+compensation the held value sat 17 to 20 mV low at typical and 22 to 27 mV low at fast_hot, from
+the charge that xmain puts on vhold as its gate falls. The larger cap and the charge put back
+from trkd bring it within 8 mV at every 250 MS/s corner. The held error hardly changes with the
+input (gain 0.997 to 1.006, residual at most 1.1 mV).
 
-The settling error comes from the bank. After the step to 1.5 V all 15 preamps flip, and their outputs, behind 8.1 kohm loads, are still moving when the sample is taken. Through the input pairs this leaves the first sample 3.6 mV low at typical and 4.9 mV low at slow_cold. The step back to 0.9 V settles within 1.5 mV at every 250 MS/s corner.
+The settling error comes from the bank. After the step to 1.5 V all 15 preamps flip, and their
+outputs, behind 8.1 kohm loads, are still moving when the sample is taken. Through the input
+pairs this leaves the first sample several mV low. The step back to 0.9 V settles within 2.4 mV
+at every 250 MS/s corner.
 
-At slow_cold_400 latch rises 0.13 ns after track has started again, so the comparators decide while the switch already tracks the next input. vhold also moves by 9 mV at 1.483 V between the held read and the decision there, so that run's small static error is not a fair figure for the converter. Its capacitance probe has only 0.1 ns of hold to work in and reads nonsense (-2.6 pF), so it is not quoted.
+At slow_cold_400 latch rises 0.13 ns after track has started again, so the comparators decide
+while the switch already tracks the next input, and that run's static error is not a fair figure
+for the converter. Its capacitance probe has only 0.1 ns of hold to work in and reads nonsense,
+so it is not quoted.
