@@ -114,8 +114,9 @@ as such, and its row stays in ``signoff/pending`` until it exists.
    * - 800 samples a scale cannot recover the tail within a factor of 2. A free-intercept line
        extrapolated from 1/s of 0.2 to 0.33 has a standard error of 0.39 at z = 6, a factor of 11.
      - Serious
-     - The fitted lines go through the origin, each scale runs about 3000 samples, and the CPU
-       budget follows.
+     - The fitted lines go through the origin, and each scale runs 3000 samples. The CPU budget
+       follows: offset_tail costs about 45 ngspice CPU minutes a corner, and the CI run of
+       a0ffe9a took 294 CPU minutes in all (offset_tail 134, ramp 113) and 65 minutes on 8 cores.
      - The estimator tests over 200 synthetic seeds in ``tests/``, the project's own rows
        sss_deep_tail and sss_upper_bound, and the CPU time of offset_tail printed by CI.
 

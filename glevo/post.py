@@ -181,7 +181,8 @@ def linearity(transitions):
     return dnl, inl
 
 
-def measure_ramp(wave, vdd):
+def ramp_record(wave, vdd):
+    """Input level and code of each conversion of the staircase."""
     # Conversions ahead of the staircase are dropped, since the encoder reads 0 there while it
     # leaves reset, and those zeros would place T1 at the first level.
     edges = clock_edges(wave, vdd)
@@ -189,7 +190,11 @@ def measure_ramp(wave, vdd):
         raise MeasureError(f"{len(edges)} rising clk edges hold no conversion of the staircase")
     codes = codes_at(wave, edges[RAMP_LEAD_EDGES + LATENCY:], vdd)
     levels = value_at(wave, "v(vsrc)", edges[RAMP_LEAD_EDGES:-LATENCY])
-    dnl, inl = linearity(transition_levels(levels, codes))
+    return levels, codes
+
+
+def measure_ramp(wave, vdd):
+    dnl, inl = linearity(transition_levels(*ramp_record(wave, vdd)))
     missing = [k for k in range(1, 15) if dnl[k - 1] <= -1.0 + 1e-9]
     notes = [f"missing codes: {' '.join(str(k) for k in missing)}"] if missing else []
     notes.append("dnl by code 1..14: " + " ".join(f"{value:+.3f}" for value in dnl))

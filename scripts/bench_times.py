@@ -6,12 +6,14 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+# deck benches print ngspice's rusage line; the offset command benches print their own total
 PATTERNS = [re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)"),
-            re.compile(r"ngspice CPU time ([0-9.eE+-]+) s")]
+            re.compile(r"ngspice CPU time ([0-9.eE+-]+) s"),
+            re.compile(r"^ngspice CPU seconds: .*; total ([0-9.eE+-]+)$")]
 
 
-def main():
-    root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+def bench_times(root):
+    """Runs and summed ngspice CPU seconds of each bench under root."""
     totals, runs = defaultdict(float), defaultdict(int)
     for folder in sorted(root.glob("*/spec/*/*")):
         if not folder.is_dir():
@@ -23,6 +25,12 @@ def main():
                 for pattern in PATTERNS:
                     if match := pattern.search(line):
                         totals[bench] += float(match[1])
+    return totals, runs
+
+
+def main():
+    root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    totals, runs = bench_times(root)
     if not runs:
         print(f"no bench runs under {root}")
         return

@@ -10,17 +10,39 @@ bubbles, converts the thermometer code to binary and registers it. Only 1.8 V de
 ```
  vin --[50 ohm]-- track_hold --- vhold ---+-------------+---- ... 15 comparators
        (bootstrapped nfet, small pfet,     |             |
-        0.5 pF MIM)                        |             |
+        1.0 pF MIM)                        |             |
  vrefp -[pd switch]- ladder taps r1..r15 (1 pF each) - vrefn
                                   comparator k: preamp - StrongARM - NAND SR - t[k]
  ibias - bias (cascoded mirror) - vbn ----------------> preamp tails
- clk, en - clock_buffer - trk/trkb, latch, eclk, pd/pdb
+ clk, en - clock_buffer - trk/trkb, latch, cancel, eclk, pd/pdb
  t[15:1] - encoder (bubble correction, binary, register) - d[3:0]
 ```
 
 ## Results
 
-RESULTS_TABLE
+Results of the CI run of `signoff run signoff/glevo.toml` on a clean clone of commit a0ffe9a
+(spec/table.md of that run). Every figure comes from schematic transistors: the whole circuit
+with estimated wire loads and the encoder as kit cells, or the schematic comparator for the offset
+rows. The verdict of that run was SIGNOFF FAIL, because the offset_tail row was met although
+signoff/pending still listed it; the row was removed from the list afterwards. The rows of the
+model, the encoder's benches and its flow are not built yet and stand in signoff/pending.
+
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.40 dB | slow_cold | 23.40 to 24.53 dB | met |
+| DNL, static ramp, 3 fixed-seed samples a corner | at most 0.5 LSB | 0.32 LSB | fast_hot sample 3 | 0.07 to 0.32 LSB | met |
+| Offset above 18 mV, scaled-sigma sampling | at most 1e-4 | 3.7e-7 | fast_hot | 8.1e-12 to 3.7e-7 | met on the schematic comparator, not yet drawn |
+| Wake-up | at most 100 ns | 23.8 ns | typical | 19.8 to 23.8 ns | met |
+| avdd current in power-down | at most 10 uA | 2.06 uA | fast_hot | | met |
+| Active power at 250 MS/s | at most 8 mW | 4.98 mW | typical | | met |
+| SNDR at typical | at least 22 dB | 24.53 dB | typical | | met |
+| Scaled-sigma over plain Monte Carlo near 1e-2 | 1/3 to 3 | 1.23 | typical | | met |
+| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.62 dB | slow_cold | | met |
+| Offset above 18 mV (stretch) | at most 1e-6 | 3.7e-7 | fast_hot | | met on the schematic comparator |
+| Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | met |
+| Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.97 | | | met |
+| Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.985 | | | met |
+| Model SNDR, encoder bench and reset test, encoder flow slack and routing | | | | | not built yet |
 
 ## Running it
 
@@ -53,6 +75,6 @@ ngspice 45, yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 | synth/, scripts/ | The yosys script and the netlisters |
 | benches/ | Whole-circuit testbenches, and block benches under benches/blocks/ |
 | glevo/ | Measurements (SNDR, power, DNL and INL, wake time, scaled-sigma sampling) |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
+| tests/ | pytest tests of the measurements, which build their synthetic inputs in the test itself |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet (doc/datasheet.md), design review, design notes and block pages |

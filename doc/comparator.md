@@ -71,44 +71,49 @@ use section ss at 1.62 V and -40 C, which leaves the resistors and capacitors at
 
 | Figure | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Input offset sigma, 45 samples (mV) | 2.49 | 2.39 | 2.64 | comparator_mismatch.sp, tt_mm / ss_mm / ff_mm |
-| Input offset mean (mV) | +1.64 | +1.51 | +1.51 | comparator_mismatch.sp |
-| StrongARM offset sigma at its own input (mV) | 7.8 | 6.3 | 8.7 | comparator_mismatch.sp |
+| Input offset sigma, 45 samples (mV) | 2.93 | 2.57 | 3.11 | comparator_mismatch.sp, tt_mm / ss_mm / ff_mm |
+| Input offset mean (mV) | -0.77 | -0.52 | -0.89 | comparator_mismatch.sp |
+| StrongARM offset sigma at its own input (mV) | 12.7 | 9.9 | 12.7 | comparator_mismatch.sp |
 | Preamp gain at vin = vref = 0.9 / 1.5 V | 6.53 / 6.66 | 7.14 / 7.29 | 5.88 / 6.02 | comparator.sp, dc |
-| Preamp bandwidth (-3 dB, GHz) | 1.02 | 0.99 | 0.98 | comparator.sp, ac |
-| Decision time, 1 mV, t rising / falling (ns) | 0.61 / 0.53 | 0.97 / 0.78 | 0.47 / 0.42 | comparator.sp, vref = 0.9 V |
-| Decision time, 10 mV, t rising / falling (ns) | 0.53 / 0.49 | 0.77 / 0.71 | 0.42 / 0.39 | comparator.sp, vref = 0.9 V |
+| Preamp bandwidth at vin = vref = 0.9 / 1.5 V (-3 dB, GHz) | 0.75 / 0.76 | 0.75 / 0.77 | 0.72 / 0.73 | comparator.sp, ac |
+| Decision time, 1 mV, t rising / falling (ns) | 0.53 / 0.55 | 0.78 / 0.83 | 0.42 / 0.44 | comparator.sp, vref = 0.9 V |
+| Decision time, 10 mV, t rising / falling (ns) | 0.49 / 0.46 | 0.71 / 0.65 | 0.39 / 0.36 | comparator.sp, vref = 0.9 V |
 | Tail current at 0.9 / 1.5 V (uA) | 99.5 / 104.8 | 99.8 / 106.2 | 99.1 / 103.5 | comparator.sp, op |
 | Tail Vds and Vdsat at 0.9 V (V) | 0.287, 0.136 | 0.233, 0.110 | 0.349, 0.171 | comparator.sp, op |
 | Pair Vds and Vdsat at 1.5 V (V) | 0.521, 0.095 | 0.390, 0.077 | 0.621, 0.122 | comparator.sp, op |
 | Input capacitance at vin, latch = 0 (fF) | 64 | 67 | 62 | comparator.sp, ac at 10 MHz |
-| Gate charge on latch over a rising edge, as capacitance (fF) | 10.1 | 9.3 | 10.8 | comparator.sp |
-| avdd current, 250 MS/s, 0.9 V (uA) | 130.4 | 125.4 | 136.5 | comparator.sp |
+| Gate charge on latch over a rising edge, as capacitance (fF) | 10.1 | 9.3 | 10.6 | comparator.sp |
+| avdd current, 250 MS/s, 0.9 V (uA) | 130.7 | 125.6 | 137.3 | comparator.sp |
 | avdd current in power-down (nA) | 0.03 | 0.03 | 1.3 | comparator.sp |
-| Kickback at vin, evaluation / reset edge (mV peak to peak) | 11.5 / 18.8 | 7.2 / 10.8 | 17.2 / 28.4 | comparator.sp, 300 ohm source |
-| Kickback at vref, evaluation / reset edge (mV peak to peak) | 2.0 / 3.3 | 1.2 / 1.9 | 2.7 / 4.7 | comparator.sp, 250 ohm and 1 pF |
+| Kickback at vin, latch rising / latch falling window (mV peak to peak) | 26.0 / 25.6 | 18.3 / 18.0 | 30.6 / 30.2 | comparator.sp, 300 ohm source |
+| Kickback at vref, latch rising / latch falling window (mV peak to peak) | 2.7 / 3.1 | 2.3 / 2.4 | 3.0 / 4.0 | comparator.sp, 250 ohm and 1 pF |
 
-The decision times with vref = 1.5 V are within 25 ps of those at 0.9 V. All of them fit in the
-1.75 ns latch-high time at 400 MS/s. At typical the avdd current is 99.5 uA in the preamp and
-31 uA in the StrongARM, buffers and SR latch, so 15 comparators draw 2.69 mW and 0.83 mW at
+The offset, bandwidth, decision-time, latch-charge, current and kickback rows come from runs of
+the cell with the 7 fF cancellation caps, with cancel driven high for 0.9 ns from each latch rise.
+The gain, tail, pair and input-capacitance rows were not changed by the caps and come from the
+same runs. The kickback windows now hold the cancel edges too: the 1.7 ns window from latch rising
+holds the cancel fall, so it reads both kicks. Before the caps the evaluation kick alone read
+11.5 mV at typical. The decision times with vref = 1.5 V are within 30 ps of those at 0.9 V.
+All of them fit in the 1.16 ns that latch stays high at 400 MS/s and slow_cold. At typical the avdd current is 99.5 uA in the preamp and
+31 uA in the StrongARM, buffers and SR latch, so 15 comparators draw 2.69 mW and 0.84 mW at
 vin = 0.9 V. The preamp share grows to 2.83 mW at vin = 1.5 V, because the tail's Vds rises there.
 
 ## Open points
 
-The StrongARM offset of its own is 7.8 mV at typical and 8.7 mV at fast_hot, not the 4 mV of the
-offset budget. The input sigma still meets 3.0 mV because the preamp gain is 6 to 7 rather than 5.
-We tried larger StrongARM devices in a StrongARM-only mismatch run (30 samples, tt_mm, a work run
-that is not kept in the project). A 12/0.5 input pair with 6/0.3 nfets and 3/0.3 pfets in the
-cross-coupled pair reached 3.6 mV. In the comparator it doubled the kickback at vin, cost about
-50 uW a comparator, and moved the nominal threshold above +1 mV, so we kept the small devices.
+The StrongARM offset of its own is 12.7 mV at typical and at fast_hot, not the 4 mV of the offset
+budget. Without the cancellation caps it was 7.8 mV at typical and 8.7 mV at fast_hot, and with
+19 fF caps 17.9 mV and 20.5 mV, because the cancel step lifts the StrongARM's input common mode
+at the start of its decision. The input sigma is 2.93 mV at typical and 3.11 mV at fast_hot,
+against 3.0 mV, and the fast_hot figure is on the pending list. We tried larger StrongARM devices
+in a StrongARM-only mismatch run (30 samples, tt_mm, a work run that is not kept in the project).
+A 12/0.5 input pair with 6/0.3 nfets and 3/0.3 pfets in the cross-coupled pair reached 3.6 mV. In
+the comparator it doubled the kickback at vin, cost about 50 uW a comparator, and moved the
+nominal threshold above +1 mV, so we kept the small devices.
 
-The mismatch runs show a mean offset near +1.5 mV, while the nominal comparator decides +1 mV and
--1 mV correctly. We think the cause is kickback. At the latch edges the preamp outputs drop by
-about 0.25 V in common mode, and that step couples back through the pair onto vin (300 ohm) far
-more than onto vref (1 pF). The mismatch deck drives 15 comparators from one latch driver with
-faster edges, which may account for the difference. In the converter vin is the 0.5 pF hold node
-shared by all 15 comparators, so this shift has to be measured on the bank driven through the
-track-and-hold.
+Without the caps the mismatch runs showed a mean offset near +1.5 mV, from the latch kick coupling
+back onto vin (300 ohm) far more than onto vref (1 pF). With the 7 fF caps the mean is -0.5 to
+-0.9 mV. In the converter vin is the hold node shared by all 15 comparators, so the systematic
+shift is measured on the whole circuit (doc/design_notes.md).
 
 The fast_hot mismatch run is `make comparator-mismatch-fast_hot`, kept out of `make comparator`
 to save its 4 minutes of CPU time.

@@ -23,15 +23,18 @@ Only 1.8 V devices are used.
 
 | Event, after the rising clk edge | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| StrongARM reset (latch falls) | 0.39 ns | 0.55 ns | 0.32 ns |
-| Sampling instant (track ends) | 0.68 ns | 0.98 ns | 0.54 ns |
-| StrongARM released, encoder clock | 1.34 ns | 1.97 ns | 1.06 ns |
-| Track starts, after the falling clk edge | 0.35 ns | 0.53 ns | 0.26 ns |
+| StrongARM reset (latch falls) | 0.38 ns | 0.53 ns | 0.31 ns |
+| Sampling instant (track ends) | 0.68 ns | 0.97 ns | 0.54 ns |
+| StrongARM released, encoder clock | 1.30 ns | 1.88 ns | 1.04 ns |
+| Kickback cancel pulse ends | 2.28 ns | 3.43 ns | 1.77 ns |
+| Track starts, after the falling clk edge | 0.29 ns | 0.42 ns | 0.22 ns |
 
-These come from the clock buffer alone, with 800 fF on latch and 20 fF on trk and trkb, at
-4 ns period (schematic). The sample taken after clk edge n appears on d[3:0] after edge n + 2 and
-is read at edge n + 2 by the benches. After en rises the encoder leaves reset on the second clk
-edge.
+The edges come from the track-and-hold block bench, which drives the converter's clock buffer with
+the top level's wire loads (`make -f mk/track_hold.mk track-hold`, schematic), and the end of the
+cancel pulse from a deck of the clock buffer alone with 650 fF on cancel. The code of the sample taken
+after clk edge n reaches d[3:0] on the encoder clock that follows clk edge n + 1, and the benches
+read it at edge n + 2. After en
+rises the encoder leaves reset on the second clk edge.
 
 ## Performance
 
@@ -39,7 +42,29 @@ Every figure is from schematic transistors, with estimated wire loads, the encod
 and the kit's passives. The ramp rows run three fixed-seed mismatch samples a corner. Corners are
 typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C).
 
-RESULTS_TABLE
+Results of the CI run of `signoff run signoff/glevo.toml` on a clean clone of commit a0ffe9a
+(spec/table.md of that run). Every figure comes from schematic transistors: the whole circuit
+with estimated wire loads and the encoder as kit cells, or the schematic comparator for the offset
+rows. The verdict of that run was SIGNOFF FAIL, because the offset_tail row was met although
+signoff/pending still listed it; the row was removed from the list afterwards. The rows of the
+model, the encoder's benches and its flow are not built yet and stand in signoff/pending.
+
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.40 dB | slow_cold | 23.40 to 24.53 dB | met |
+| DNL, static ramp, 3 fixed-seed samples a corner | at most 0.5 LSB | 0.32 LSB | fast_hot sample 3 | 0.07 to 0.32 LSB | met |
+| Offset above 18 mV, scaled-sigma sampling | at most 1e-4 | 3.7e-7 | fast_hot | 8.1e-12 to 3.7e-7 | met on the schematic comparator, not yet drawn |
+| Wake-up | at most 100 ns | 23.8 ns | typical | 19.8 to 23.8 ns | met |
+| avdd current in power-down | at most 10 uA | 2.06 uA | fast_hot | | met |
+| Active power at 250 MS/s | at most 8 mW | 4.98 mW | typical | | met |
+| SNDR at typical | at least 22 dB | 24.53 dB | typical | | met |
+| Scaled-sigma over plain Monte Carlo near 1e-2 | 1/3 to 3 | 1.23 | typical | | met |
+| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.62 dB | slow_cold | | met |
+| Offset above 18 mV (stretch) | at most 1e-6 | 3.7e-7 | fast_hot | | met on the schematic comparator |
+| Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | met |
+| Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.97 | | | met |
+| Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.985 | | | met |
+| Model SNDR, encoder bench and reset test, encoder flow slack and routing | | | | | not built yet |
 
 ## Plots
 

@@ -101,7 +101,9 @@ at typical, +5 mV at fast_hot and -2 to -5 mV at slow_cold. After the cancellati
 -5 mV at slow_cold. The larger hold cap costs about 1 dB of SNDR at typical (25.06 to 24.00 dB,
 `signoff sim` sndr), since the sampler's bandwidth falls to about 650 MHz and the record's
 peaks read one code low more often. With 0.5 pF and 7 fF of compensation the short decks read
-+8 to +11 mV at fast_hot, too close to the ramp's end.
++8 to +11 mV at fast_hot, too close to the ramp's end. With the cells as they now stand, sndr at typical read 24.53 dB
+at 4.98 mW, and the ramp at fast_hot gave DNL of 0.12 to 0.32 LSB over its three samples
+(`signoff sim`).
 
 ## Measurement benches
 
@@ -143,11 +145,15 @@ fast_hot (comparator block bench).
 lvt pairs the sampler settled within 0.6 mV at every corner. With the 15 real comparators as load
 it missed the 2.34 mV settling target (up to 4.7 mV at slow_cold) and the 7.5 mV static error
 target (up to 11.9 mV at slow_cold), from the StrongARM reset kick landing on the held sample
-(`make -f mk/track_hold.mk track-hold`, before the retiming). The clock retiming above is the
-fix. The block bench is being moved onto the converter's clock buffer, and its figures are in
-doc/track_hold.md.
+(`make -f mk/track_hold.mk track-hold`, before the retiming). The block bench now drives the
+sampler from the converter's own clock buffer. After the retiming, the cancel pulse, the 1 pF
+hold cap and its pedestal compensation, the static error is within 2.2 mV at every 250 MS/s
+corner and typical meets every target. The settling error after a 0.9 to 1.5 V step is still
+-5.5 mV at slow_cold, because the 15 preamps that flip are still settling behind their 8.1 kohm
+loads when the next sample is taken. With 19 fF cancellation caps on those outputs it was -6.1 mV
+at slow_cold and -4.6 mV at typical. It is on the pending list.
 
-**Overshoot above 1.98 V at fast_hot.** The bench's largest voltage across a device is 2.11 V at
+**Overshoot above 1.98 V at fast_hot.** The bench's largest voltage across a device is 2.10 V at
 fast_hot, from inverter overshoot of about 0.13 V above the rail on a node of the sampler's own
 delay chain and on trk. Inside the bootstrap the worst pair is the cascode's drain to source, at
 1.97 V at slow_cold. The overshoot stays on the pending list until its edges are slowed or the
@@ -155,7 +161,11 @@ figure is shown to be a transient that the kit's rules allow.
 
 **Settling at 400 MS/s.** At slow_cold and a 2.5 ns period the settling error was -13.2 mV up
 and +15.5 mV down, because the six-stage floor delay and the cascode discharge take about 0.35 ns
-of the 1.25 ns track window. This is on the pending list with the sndr_400 stretch row.
+of the 1.25 ns track window. With the retimed clock buffer it is -19.6 mV and +30.0 mV, because
+latch now rises 0.13 ns after track has started again, so the comparators decide while the switch
+tracks the next input, and the cancel pulse ends just ahead of the next sample. The sndr_400
+stretch row still read 22.9 dB at slow_cold before the cancel pulse (`signoff sim`). This is on
+the pending list.
 
 ## Scaled-sigma sampling
 

@@ -68,25 +68,33 @@ Other tests check exact counts (the probit slope to 1e-3), a mean of either sign
 
 ## Results
 
-The figures below come from the schematic comparator (cells/glevo_comparator.spice with cells/glevo_bias.spice).
+Every figure comes from the schematic comparator (cells/glevo_comparator.spice with
+cells/glevo_bias.spice, 7 fF cancellation caps) in the CI run of `signoff run signoff/glevo.toml`
+on the clean clone of commit a0ffe9a. The comparator has not been drawn, so no figure comes from
+an extracted layout yet.
 
-| Run | Corner | Figure | Value |
-|---|---|---|---|
-| `signoff sim signoff/glevo.toml offset_tail --corner typical` | typical | sigma_mv | 2.66 |
-| same | typical | p_fail | 1.7e-13 |
-| same | typical | p_fail_upper | 1.2e-12 |
-| `signoff sim signoff/glevo.toml offset_mc --corner typical` | typical | ratio | 0.78 |
+| Corner | Pilot mean and sigma, worse tap (mV) | Scales | p_fail | p_fail_upper | ngspice CPU (s) |
+|---|---|---|---|---|---|
+| typical | -0.48, 2.77 | 2.73, 3.12, 3.58, 4.10 | 7.0e-10 | 1.5e-9 | 2602 |
+| slow_cold | -0.48, 2.51 | 3.01, 3.45, 3.95, 4.53 | 8.1e-12 | 1.9e-11 | 2769 |
+| fast_hot | -1.03, 3.18 | 2.29, 2.68, 3.14, 3.67 | 3.7e-7 | 6.0e-7 | 2696 |
 
-The pilot at typical read mean +1.58 mV and sigma 2.29 mV at both taps, because at 3 mV steps no sample's offset moved between the lowest and the highest tap. A tie goes to the lowest tap. The scaled runs of that earlier run, at 800 samples a scale, were:
+The worse tap was the lowest one (0.9375 V) at every corner. At fast_hot the counts were:
 
-| Scale | Samples | Failures above +18 mV | Failures below −18 mV | Preamp spread (mV) |
+| Scale | Samples | Failures above +18 mV | Failures below -18 mV | Preamp spread (mV) |
 |---|---|---|---|---|
-| 1 (pilot) | 120 | | | 2.32 |
-| 4.04 | 800 | 28 | 18 | 9.04 |
-| 4.82 | 800 | 56 | 31 | 10.57 |
-| 5.76 | 800 | 88 | 70 | 12.54 |
-| 6.88 | 800 | 105 | 94 | 15.39 |
+| 2.291 | 3000 | 13 | 61 | 5.02 |
+| 2.681 | 3000 | 46 | 89 | 5.81 |
+| 3.136 | 3000 | 104 | 160 | 6.79 |
+| 3.669 | 3000 | 162 | 262 | 8.01 |
 
-The probit lines give z = 7.27 above and 8.14 below, which matches the positive mean. The run took 675 ngspice CPU seconds on one thread (pilot 105 s, scales 125 to 164 s each).
+The probit lines give z = 5.83 above and 4.95 below, which matches the negative mean, so the
+lower tail carries nearly all of p_fail. The three-parameter check read 1.3e-5 there, against
+3.7e-7 from the probit lines, and it is printed but not judged.
 
-In the cross-check at typical the pilot set the threshold at 6.16 mV. Plain Monte Carlo counted 55 failures in 3000 samples (1.8e-2), and the scaled-sigma line through scales 4.01 and 6.19 (1000 samples each) read 1.4e-2, so the ratio is 0.78. The plain rate is above the 1e-2 aimed at, which suggests that the offset at s = 1 is a little wider than the pilot's 120 samples showed. With two scales the three-parameter check is not fitted. The run took 975 ngspice CPU seconds (pilot 101 s, plain samples 510 s, scales 182 s each).
+In the cross-check at typical the pilot set the threshold at 6.85 mV. Plain Monte Carlo counted
+42 failures in 3000 samples (1.4e-2), and the scaled-sigma lines through scales 3.60 and 5.61
+(1000 samples each) gave a ratio of 1.23. The run took 1127 ngspice CPU seconds.
+
+An earlier run at 800 samples a scale, on the comparator before its cancellation caps, read
+p_fail 1.7e-13 and sigma 2.29 mV at typical, and a cross-check ratio of 0.78.

@@ -57,7 +57,8 @@ Run it with `make -f mk/track_hold.mk track-hold`, which runs typical and slow_c
 The bench uses the converter's own clock buffer, with the comparators' kickback caps on the
 buffer's cancel output. The figures come from the schematic, with
 `make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS="typical slow_cold fast_hot slow_cold_400"`,
-on the cell with the 1.0 pF hold cap and the 7 fF pedestal compensation cap from trkd.
+on the cell with the 1.0 pF hold cap and the 14 fF pedestal compensation cap from trkd, and the
+comparators with 7 fF cancellation caps.
 
 | Clock edge | typical | slow_cold | fast_hot | slow_cold_400 |
 |---|---|---|---|---|
@@ -70,39 +71,39 @@ on the cell with the 1.0 pF hold cap and the 7 fF pedestal compensation cap from
 
 | Figure | typical | slow_cold | fast_hot | slow_cold_400 | Target |
 |---|---|---|---|---|---|
-| On-resistance, largest over 0.9 to 1.5 V | 97 ohm | 101 ohm | 109 ohm | 114 ohm | below 200 ohm |
-| Settling error, 0.9 V to 1.5 V | -4.6 mV | -6.1 mV | -3.1 mV | -18.1 mV | within 2.34 mV |
-| Settling error, 1.5 V to 0.9 V | +1.4 mV | +1.5 mV | +2.3 mV | +28.2 mV | within 2.34 mV |
-| Gain | 0.997 | 1.006 | 0.997 | 1.000 | |
-| Pedestal at 1.2 V | -4.4 mV | +0.2 mV | -7.1 mV | +6.9 mV | |
-| Static error at 0.917 V | -3.6 mV | -1.3 mV | -6.2 mV | +6.9 mV | within 7.5 mV |
-| Static error at 1.483 V | -5.3 mV | +1.8 mV | -7.9 mV | +6.9 mV | within 7.5 mV |
-| Largest residual from the line | 0.4 mV | 1.1 mV | 0.2 mV | 2.6 mV | |
-| Error at the decision, 0.917 V / 1.483 V | -4.7 / -5.8 mV | -1.6 / +4.5 mV | -6.4 / -8.0 mV | +8.1 / +11.3 mV | |
-| Hold-node capacitance at 0.917 V / 1.483 V | 1.70 / 1.36 pF | 1.70 / 0.96 pF | 1.80 / 1.63 pF | not valid | |
-| Hold feedthrough, 0.6 V step of vin | 3e-3 | 3e-3 | 1.5e-3 | 7e-4 | |
-| stress_max_v | 1.95 V | 1.96 V | 2.10 V | 1.85 V | at most 1.98 V |
+| On-resistance, largest over 0.9 to 1.5 V | 97 ohm | 101 ohm | 108 ohm | 113 ohm | below 200 ohm |
+| Settling error, 0.9 V to 1.5 V | -2.1 mV | -5.5 mV | -1.1 mV | -19.6 mV | within 2.34 mV |
+| Settling error, 1.5 V to 0.9 V | +0.8 mV | +1.0 mV | +1.7 mV | +30.0 mV | within 2.34 mV |
+| Gain | 0.998 | 1.000 | 1.000 | 1.002 | |
+| Pedestal at 1.2 V | +0.9 mV | +2.0 mV | -2.2 mV | +5.8 mV | |
+| Static error at 0.917 V | +1.6 mV | +2.0 mV | -2.2 mV | +5.2 mV | within 7.5 mV |
+| Static error at 1.483 V | +0.3 mV | +2.0 mV | -2.1 mV | +6.4 mV | within 7.5 mV |
+| Largest residual from the line | 0.1 mV | 0.6 mV | 0.1 mV | 0.5 mV | |
+| Error at the decision, 0.917 V / 1.483 V | +0.3 / -1.0 mV | +3.1 / +3.7 mV | -2.3 / -2.2 mV | +7.2 / +10.1 mV | |
+| Hold-node capacitance at 0.917 V / 1.483 V | 1.65 / 1.61 pF | 1.63 / 1.28 pF | 1.70 / 1.61 pF | not valid | |
+| Hold feedthrough, 0.6 V step of vin | 4e-4 | 1.6e-3 | 1.5e-3 | 7e-4 | |
+| stress_max_v | 1.95 V | 1.96 V | 2.10 V | 1.84 V | at most 1.98 V |
 | stress_ports_v | 1.87 V | 1.70 V | 2.05 V | 1.70 V | |
-| trk / trkb load | 2.8 / 3.8 fF | 2.5 / 3.6 fF | 3.1 / 4.1 fF | 2.4 / 3.4 fF | |
-| Cell supply power | 116 uW | 84 uW | 151 uW | 126 uW | |
+| trk / trkb load | 2.8 / 3.8 fF | 2.5 / 3.6 fF | 3.1 / 4.1 fF | 2.6 / 3.4 fF | |
+| Cell supply power | 123 uW | 90 uW | 160 uW | 134 uW | |
 
-The on-resistance meets its target with at least 45% margin at every corner. Three targets still
-fail at 250 MS/s. The settling error after the step to 1.5 V misses 2.34 mV at every corner
-(-4.6 mV at typical, -6.1 mV at slow_cold, -3.1 mV at fast_hot). The static error at fast_hot is
--7.9 mV at 1.483 V, 0.4 mV over. stress_max_v reads 2.10 V at fast_hot, from the overshoot
-described under voltage stress. At slow_cold_400 the settling error is -18.1 mV up and +28.2 mV
-down.
+The on-resistance meets its target with at least 45% margin at every corner, and the static
+error is within 2.2 mV at every 250 MS/s corner. Typical meets every target. Two targets still
+fail. The settling error after the step to 1.5 V is -5.5 mV at slow_cold against 2.34 mV, and
+stress_max_v reads 2.10 V at fast_hot, from the overshoot described under voltage stress. At
+slow_cold_400 the settling error is -19.6 mV up and +30.0 mV down.
 
-The static error was nearly all pedestal before the compensation. With a 0.5 pF hold cap and no
-compensation the held value sat 17 to 20 mV low at typical and 22 to 27 mV low at fast_hot, from
-the charge that xmain puts on vhold as its gate falls. The larger cap and the charge put back
-from trkd bring it within 8 mV at every 250 MS/s corner. The held error hardly changes with the
-input (gain 0.997 to 1.006, residual at most 1.1 mV).
+The static error was nearly all pedestal before the compensation. With a 0.5 pF hold cap, no
+compensation and 19 fF cancellation caps, the held value sat 17 to 20 mV low at typical and 22
+to 27 mV low at fast_hot, from the charge that xmain puts on vhold as its gate falls. The larger
+cap and the charge put back from trkd bring it within a few mV. The held error hardly changes with
+the input (gain 0.998 to 1.000, residual at most 0.6 mV).
 
 The settling error comes from the bank. After the step to 1.5 V all 15 preamps flip, and their
 outputs, behind 8.1 kohm loads, are still moving when the sample is taken. Through the input
-pairs this leaves the first sample several mV low. The step back to 0.9 V settles within 2.4 mV
-at every 250 MS/s corner.
+pairs this leaves the first sample a few mV low. With 19 fF cancellation caps on the preamp
+outputs the error was -4.6 mV at typical, and the 7 fF caps brought it to -2.1 mV. The step back
+to 0.9 V settles within 1.7 mV at every 250 MS/s corner.
 
 At slow_cold_400 latch rises 0.13 ns after track has started again, so the comparators decide
 while the switch already tracks the next input, and that run's static error is not a fair figure
