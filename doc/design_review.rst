@@ -116,7 +116,7 @@ as such, and its row stays in ``signoff/pending`` until it exists.
      - Serious
      - The fitted lines go through the origin, and each scale runs 3000 samples. The CPU budget
        follows: offset_tail costs about 45 ngspice CPU minutes a corner, and the CI run of
-       a0ffe9a took 294 CPU minutes in all (offset_tail 134, ramp 113) and 65 minutes on 8 cores.
+       0f7e708 took 264 CPU minutes in all (offset_tail 131, ramp 92) and 59 minutes on 8 cores.
      - The estimator tests over 200 synthetic seeds in ``tests/``, the project's own rows
        sss_deep_tail and sss_upper_bound, and the CPU time of offset_tail printed by CI.
 

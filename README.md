@@ -20,12 +20,12 @@ bubbles, converts the thermometer code to binary and registers it. Only 1.8 V de
 
 ## Results
 
-Results of the CI run of `signoff run signoff/glevo.toml` on a clean clone of commit a0ffe9a
-(spec/table.md of that run). Every figure comes from schematic transistors: the whole circuit
-with estimated wire loads and the encoder as kit cells, or the schematic comparator for the offset
-rows. The verdict of that run was SIGNOFF FAIL, because the offset_tail row was met although
-signoff/pending still listed it; the row was removed from the list afterwards. The rows of the
-model, the encoder's benches and its flow are not built yet and stand in signoff/pending.
+Results of the CI run (`bash .ci/run`, which runs `signoff run signoff/glevo.toml`) on a clean
+clone of commit 0f7e708, from spec/table.md of that run. Its verdict was SIGNOFF OPEN: every
+item that failed is on signoff/pending. Every figure comes from schematic transistors, either the
+whole circuit with estimated wire loads and the encoder as kit cells, or the schematic comparator
+for the offset rows. The rows of the model, the encoder's benches and its flow are not built yet
+and stand in signoff/pending. The run took 264 ngspice CPU minutes and 59 minutes on 8 cores.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|

@@ -70,7 +70,7 @@ Other tests check exact counts (the probit slope to 1e-3), a mean of either sign
 
 Every figure comes from the schematic comparator (cells/glevo_comparator.spice with
 cells/glevo_bias.spice, 7 fF cancellation caps) in the CI run of `signoff run signoff/glevo.toml`
-on the clean clone of commit a0ffe9a. The comparator has not been drawn, so no figure comes from
+on the clean clone of commit a0ffe9a, and again on 0f7e708 with the same figures. The comparator has not been drawn, so no figure comes from
 an extracted layout yet.
 
 | Corner | Pilot mean and sigma, worse tap (mV) | Scales | p_fail | p_fail_upper | ngspice CPU (s) |
