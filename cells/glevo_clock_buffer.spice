@@ -57,21 +57,21 @@ xd1n d1 nd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 
 xd2p dlyb d1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xd2n dlyb d1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=2 ps=2
 
-* reset window, low from the sampling edge until the delayed edge
+* reset window, low from the clk edge until the delayed edge
 xw0p wb c1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xw1p wb dlyb avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xw0n wb c1 wmid avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xw1n wmid dlyb avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * latch gate, held low in power-down
-* sized to drive the latch inverter directly, since the reset edge trails the sampling edge
 xe0p lg wb avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xe1p lg pdb0 avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xe0n lg wb emid avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xe1n emid pdb0 avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * latch drive
-* tapered by three into the 15 StrongARM tails and kickback caps, about 0.8 pF with wire
+* Sized when the kickback caps hung on latch (about 0.8 pF with wire). The load is now the 15
+* StrongARM tails and wire, about 0.2 pF, so the last two stages are larger than they need be.
 xla1p la1 lg avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xla1n la1 lg avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xla2p la2 la1 avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16
@@ -81,8 +81,8 @@ xln latch la2 avss avss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 
 
 * kickback cancel pulse
 * cancel rises with latch and falls 0.9 ns later at typical (1.35 ns at slow_cold), after the
-* decisions and well before the next sample. Its falling edge kicks the preamps as hard as the rising one, so it must not
-* come with the latch reset, which lies just ahead of the sampling instant.
+* decisions and well before the next sample. Its falling edge kicks the preamps as hard as the
+* rising one, so it must not come with the latch reset just ahead of the sampling instant.
 xk1p cd1 la1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xk1n cd1 la1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=2 ps=2
 xk2p cd2 cd1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=2 ps=2
@@ -92,7 +92,7 @@ xkn1p kmid cd2 avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=1
 xkn0n knor lg avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xkn1n knor cd2 avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* cancel drive, the same taper as the latch drive into the 30 cancel caps
+* cancel drive, the same taper as the latch drive, into 30 caps of 7 fF and wire (about 0.3 pF)
 xkb1p kb1 knor avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xkb1n kb1 knor avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xkbp cancel kb1 avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4

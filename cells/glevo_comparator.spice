@@ -23,8 +23,9 @@ xtail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=81.
 
 * StrongARM
 xarm_tail arm_tail latch avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* 4/0.5 inputs with minimum latch devices give 7.6 mV sigma, 1.2 mV at the input after the preamp.
-* Larger devices reached 4 mV but doubled the kickback and the offset it causes.
+* 4/0.5 inputs with minimum latch devices give 7.8 mV sigma alone and 12.7 mV with the cancel
+* step, about 2 mV at the input after the preamp. Larger devices reached 4 mV alone but doubled the
+* kickback and the offset it causes.
 xarm_in_p mid_p pre_p arm_tail avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xarm_in_n mid_n pre_n arm_tail avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xcross_np set_b reset_b mid_p avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16

@@ -16,7 +16,8 @@ SNDR_CODES = 64
 SNDR_CONVERSIONS = 72
 SIGNAL_BIN = 31
 WAKE_CODE = 7
-# the ramp bench's staircase holds its first level up to sampling edge 6 (scripts/write_ramp_source.py)
+# the ramp bench's staircase holds its first level up to this sampling edge; scripts/write_ramp_source.py
+# writes the staircase from it
 RAMP_LEAD_EDGES = 6
 FALLBACK_TEXT = "Transient op started"
 

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Write the staircase source of the ramp bench, benches/ramp_source.sp."""
 
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from glevo.post import RAMP_LEAD_EDGES as LEAD_EDGES  # noqa: E402
 
 PERIOD = 4e-9
 CLOCK_DELAY = 1e-9
@@ -9,7 +13,6 @@ EDGE = 100e-12
 START = 0.92
 STEP = 0.0375 / 16
 STEPS = 240
-LEAD_EDGES = 6
 
 
 def main():

@@ -115,8 +115,9 @@ def test_pilot_statistics_take_out_quantization():
 
 # recovery over many seeds
 
-def test_recovers_near_limit_tail_at_bench_counts():
-    within, covered = shares(3.0, 4.2, 200)
+@pytest.mark.parametrize("mean, sigma", [(3.0, 4.2), (-1.0, 3.6)])
+def test_recovers_tail_with_a_mean_at_bench_counts(mean, sigma):
+    within, covered = shares(mean, sigma, 200)
     assert within >= 0.9
     assert covered >= 0.9
 
@@ -148,13 +149,6 @@ def test_cross_check_flow_agrees_with_plain_monte_carlo():
         ratio = sss.estimate(tallies, reference, replicates=100).p_fail / plain_share
         inside += 1 / 3 <= ratio <= 3
     assert inside >= 97
-
-
-@pytest.mark.parametrize("mean, sigma", [(0.0, 3.0), (3.0, 4.2), (-1.0, 3.6)])
-def test_recovers_tail_at_3000_a_scale(mean, sigma):
-    within, covered = shares(mean, sigma, 100, samples=3000)
-    assert within >= 0.93
-    assert covered >= 0.9
 
 
 def test_recovers_deep_tail_at_bench_counts():

@@ -58,8 +58,8 @@ The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)
 |---|---|---|---|---|---|
 | 3 mV, 4.2 mV | 1.8e-4 | 3000 | 200 | at least 0.90 (1.00 measured) | at least 0.90 (0.95 measured) |
 | 0, 3.0 mV | 2.0e-9 | 3000 | 200 | at least 0.90 (0.97 measured) | at least 0.90 (0.985 measured) |
-| −1 mV, 3.6 mV and 0, 2.6 mV | 1.2e-6, 4.4e-12 | 3000 | 200 | not required (0.99, 0.90 measured) | at least 0.90 (0.95, 0.985 measured) |
-| 0, 3.0 mV; 3 mV, 4.2 mV; −1 mV, 3.6 mV | | 3000 | 100 | at least 0.93 | at least 0.90 |
+| −1 mV, 3.6 mV | 1.2e-6 | 3000 | 200 | at least 0.90 (0.99 measured) | at least 0.90 (0.95 measured) |
+| 0, 2.6 mV | 4.4e-12 | 3000 | 200 | not required (0.90 measured) | at least 0.90 (0.985 measured) |
 | cross-check flow, 0.3 mV, 2.6 mV | 1e-2 | 3000 plain, 2 × 1000 | 100 | ratio within 1/3 to 3 in at least 97 | |
 
 An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 40 ngspice CPU minutes a corner. The measured shares above come from one run of `tests/test_sss.py`'s `shares` over seeds 0 to 199.
