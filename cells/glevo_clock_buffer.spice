@@ -46,16 +46,19 @@ xtbp trkb nd avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=9.1
 xtbn trkb nd avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xtqp ndq nd avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xtqn ndq nd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xtkp trk ndq avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xtkn trk ndq avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* trk's driver is half the size of trkb's, since a faster trk edge lifts the sampler's pass node
+* above avdd through xstart and xstop
+xtkp trk ndq avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xtkn trk ndq avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 * latch delay
-* two more one-sided stages after nd let the preamp settle on the held input for about 0.65 ns
-* at typical before the StrongARM is released
-xd1p d1 nd avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=2 ps=2
+* two more one-sided stages after nd let the preamp settle on the held input for at least 0.5 ns
+* at fast_hot before the StrongARM is released. The slow devices are 0.45 um long, because at
+* 0.35 um fast_hot gave only 0.45 ns once the instant was taken where the channel closes.
+xd1p d1 nd avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=2 ps=2
 xd1n d1 nd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xd2p dlyb d1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xd2n dlyb d1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=2 ps=2
+xd2n dlyb d1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=2 ps=2
 
 * reset window, low from the clk edge until the delayed edge
 xw0p wb c1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=5.16 ps=5.16
@@ -70,14 +73,13 @@ xe0n lg wb emid avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 
 xe1n emid pdb0 avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * latch drive
-* Sized when the kickback caps hung on latch (about 0.8 pF with wire). The load is now the 15
-* StrongARM tails and wire, about 0.2 pF, so the last two stages are larger than they need be.
-xla1p la1 lg avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xla1n la1 lg avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xla2p la2 la1 avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xla2n la2 la1 avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xlp latch la2 avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4
-xln latch la2 avss avss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4
+* 15 StrongARM tails and wire, about 0.2 pF, at a fan-out near 3.5 a stage
+xla1p la1 lg avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xla1n la1 lg avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xla2p la2 la1 avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xla2n la2 la1 avss avss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xlp latch la2 avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4
+xln latch la2 avss avss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=19.8 ps=39.6
 
 * kickback cancel pulse
 * cancel rises with latch and falls 0.9 ns later at typical (1.35 ns at slow_cold), after the
@@ -92,11 +94,11 @@ xkn1p kmid cd2 avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=1
 xkn0n knor lg avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xkn1n knor cd2 avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* cancel drive, the same taper as the latch drive, into 30 caps of 7 fF and wire (about 0.3 pF)
-xkb1p kb1 knor avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xkb1n kb1 knor avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xkbp cancel kb1 avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4
-xkbn cancel kb1 avss avss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4
+* cancel drive, into 30 caps of 7 fF and wire (about 0.28 pF)
+xkb1p kb1 knor avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xkb1n kb1 knor avss avss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xkbp cancel kb1 avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4
+xkbn cancel kb1 avss avss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=19.8 ps=39.6
 
 * encoder clock
 xecp eclk lg avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=13.16 ps=13.16

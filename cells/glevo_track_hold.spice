@@ -38,21 +38,26 @@ xlift vin gate bot bot sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.1
 xstart pass trk bot avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xfollow pass gate bot bot sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xstop pass trk avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* 10 fF keeps the trk edge, coupled through xstart and xstop, from lifting pass above avdd
-xpassfilter pass avss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+* 20 fF keeps the trk edge, coupled through xstart and xstop, from lifting pass far above avdd
+xpassfilter pass avss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * gate discharge
-* The cascode has its own isolated p-well with body on cas. xcaslift holds cas at avdd in
-* track, so the cascode sees only vin from drain to source and to body.
-* The cascode is wide and the switch below it narrow, so cas stays high while the gate falls
-* and the cascode drain-source voltage stays under 1.98 V.
-xcascode gate avdd cas cas sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xdischarge cas trkb avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
-* on trkd, so it overlaps xdischarge briefly at the sampling edge and cannot charge the gate
-* from avdd before track begins
-xcaslift cas trkd avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* damps the step coupled from the gate through the cascode well
-xcasfilter cas avss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+* The cascode has its own isolated p-well with body on cas. The pull-up of cas holds it at avdd
+* in track, so the cascode sees only vin from drain to source and to body.
+* The discharge carries the boost cap's top plate down with the gate until xconnect lets go, about
+* 0.35 pF, so it is wide enough to close the channel within 0.1 ns of trkb at every corner. The
+* cascode is twice as wide again, so cas stays high while the gate falls and the cascode
+* drain-source voltage stays under 1.98 V.
+xcascode gate avdd cas cas sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xdischarge cas trkb avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* The pull-up is two pfets in series. xcasearly on trkb lets go as xdischarge turns on, so the
+* two never fight at the sampling edge, and xcaslift on trkd keeps cas off avdd after track
+* begins until the boost charge has reached the gate.
+xcasearly caspull trkb avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xcaslift cas trkd caspull avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 20 fF damps the steps coupled from the gate through the cascode well and from trkb through
+* xdischarge, which would take cas and the gate below avss at track start
+xcasfilter cas avss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * floor of bot in hold
 * on trkd, so bot is pulled down only after the gate is low and released only after the
@@ -61,20 +66,15 @@ xcasfilter cas avss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xfloor bot trkd avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * floor delay
-* six stages give about 0.2 ns at typical. Long channels were avoided here because
-* a weak stage driven by the fast trkb edge overshoots the rails.
-xdl1p delay1 trkb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+* Two stages, slow only on the edge that starts hold, give trkd about 0.25 ns after the sampling
+* edge at typical, and release the floor within about 0.1 ns of track start, so bot lifts early
+* and the track phase is not cut short. delay1 carries 10 fF, because a bare minimum stage driven
+* by a faster edge overshot the rail by 0.12 V at fast_hot through its own gate-drain overlap.
+xdl1p delay1 trkb avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xdl1n delay1 trkb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
-xdl2p delay2 delay1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
-xdl2n delay2 delay1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
-xdl3p delay3 delay2 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
-xdl3n delay3 delay2 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
-xdl4p delay4 delay3 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
-xdl4n delay4 delay3 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
-xdl5p delay5 delay4 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
-xdl5n delay5 delay4 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2.0 ps=2.0
+xdl1c delay1 avss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 * drives xfloor and xcaslift
-xdl6p trkd delay5 avdd avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.88 ps=7.88
-xdl6n trkd delay5 avss avss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+xdl2p trkd delay1 avdd avdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.88 ps=7.88
+xdl2n trkd delay1 avss avss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
 
 .ends glevo_track_hold

@@ -96,12 +96,14 @@ icap2 0 vhold pulse(0 {probe} {40*period+h+sample_delay+0.5n} 20p 20p {probe_wid
 .control
 set num_threads=1
 save v(source) v(vin) v(vhold) v(clk) v(trk) v(trkb) v(latch) v(avdd) v(avdd_cell) v(avss) i(vtrk) i(vtrkb) i(vcell)
-+ v(xth.gate) v(xth.top) v(xth.bot) v(xth.pass) v(xth.cas) v(xth.delay1) v(xth.delay2) v(xth.delay3) v(xth.delay4) v(xth.delay5) v(xth.trkd)
++ v(xth.gate) v(xth.top) v(xth.bot) v(xth.pass) v(xth.cas) v(xth.caspull) v(xth.delay1) v(xth.trkd) v(cancel)
 
 * clock buffer timing from a short first run
-* Edges are taken at half the supply. The sampling instant is the later of trk falling and trkb
-* rising, and track starts at the earlier of trkb falling and trk rising.
+* Clock edges are taken at half the supply. The sampling instant is where the main switch's gate
+* falls to closing below vhold (the channel is off), and track starts at the earlier of trkb
+* falling and trk rising.
 let threshold = supply/2
+let closing = 0.4
 let h = period/2
 let stop = 3*period
 tran 2p $&stop 0 5p
@@ -112,7 +114,8 @@ let trk_down = -1
 let trkb_up = -1
 let trkb_down = -1
 let trk_up = -1
-meas tran trk_down when v(trk)=$&threshold fall=1 td=$&t_rise
+let overdrive = v(xth.gate) - v(vhold)
+meas tran trk_down when overdrive=$&closing fall=1 td=$&t_rise
 meas tran trkb_up when v(trkb)=$&threshold rise=1 td=$&t_rise
 meas tran trkb_down when v(trkb)=$&threshold fall=1 td=$&t_fall
 meas tran trk_up when v(trk)=$&threshold rise=1 td=$&t_fall
@@ -132,9 +135,6 @@ if trk_up < 0
 end
 if setup_failures = 0
   let sample_delay = trk_down - t_rise
-  if trkb_up > trk_down
-    let sample_delay = trkb_up - t_rise
-  end
   let track_delay = trkb_down - t_fall
   if trk_up < trkb_down
     let track_delay = trk_up - t_fall
@@ -154,21 +154,25 @@ let failures = $setup_failures
 let lsb = 0.0375
 let h = period/2
 let threshold = supply/2
+let closing = 0.4
+let overdrive = v(xth.gate) - v(vhold)
 let sample_delay = $sample_delay
 let track_delay = $track_delay
 
 * sampling instant and track start in every cycle
 * start[k] is the track start that ends hold phase k-1, so hold phase k runs from sample[k]
-* to start[k+1].
+* to start[k+1]. The instant may trail the trkb edge that defines it by at most trail_limit.
 let cycles = 41
+let trail_limit = 0.15e-9
 let sample = vector(cycles)
+let trail = vector(cycles)
 let start = vector(cycles + 1)
 let k = 0
 while k < cycles
   let t = k*period + h
   let edge_down = -1
   let edge_up = -1
-  meas tran edge_down when v(trk)=$&threshold fall=1 td=$&t
+  meas tran edge_down when overdrive=$&closing fall=1 td=$&t
   meas tran edge_up when v(trkb)=$&threshold rise=1 td=$&t
   if edge_down < 0
     let failures = failures + 1
@@ -177,9 +181,7 @@ while k < cycles
     let failures = failures + 1
   end
   let sample[k] = edge_down
-  if edge_up > edge_down
-    let sample[k] = edge_up
-  end
+  let trail[k] = edge_down - edge_up
   let t = (k+1)*period
   let edge_down = -1
   let edge_up = -1
@@ -221,16 +223,55 @@ end
 if latch_up < 0
   let failures = failures + 1
 end
+let trkb_up = -1
+meas tran trkb_up when v(trkb)=$&threshold rise=1 td=$&clk_up
+let cancel_down = -1
+meas tran cancel_down when v(cancel)=$&threshold fall=1 td=$&latch_up
+if trkb_up < 0
+  let failures = failures + 1
+end
+if cancel_down < 0
+  let failures = failures + 1
+end
 let ns_latch_down = 1e9*(latch_down - clk_up)
+let ns_trkb = 1e9*(trkb_up - clk_up)
 let ns_sample = 1e9*(sample[5] - clk_up)
 let ns_latch_up = 1e9*(latch_up - clk_up)
+let ns_cancel = 1e9*(cancel_down - clk_up)
 let ns_track = 1e9*(start[6] - clk_down)
 let ns_hold = 1e9*(start[6] - sample[5])
 let ns_decide = 1e9*(start[6] - latch_up)
 let ns_read = 1e9*(latch_up - sample[5] - 0.4e-9)
-echo "timing latch_fall_ns $&ns_latch_down sample_ns $&ns_sample latch_rise_ns $&ns_latch_up from clk rising"
+let ns_preamp = 1e9*(latch_up - sample[5])
+let ns_cancel_width = 1e9*(cancel_down - latch_up)
+let ns_cancel_lead = 1e9*(sample[6] - cancel_down)
+let ns_trail = 1e9*vecmax(trail)
+let ns_trail_min = 1e9*vecmin(trail)
+echo "timing latch_fall_ns $&ns_latch_down trkb_rise_ns $&ns_trkb sample_ns $&ns_sample latch_rise_ns $&ns_latch_up cancel_fall_ns $&ns_cancel from clk rising"
 echo "timing track_ns $&ns_track from clk falling, hold_ns $&ns_hold"
 echo "timing latch_rise_before_track_ns $&ns_decide"
+echo "timing sample_after_trkb_ns $&ns_trail_min to $&ns_trail over all cycles"
+echo "timing preamp_on_held_ns $&ns_preamp cancel_width_ns $&ns_cancel_width cancel_fall_before_next_sample_ns $&ns_cancel_lead"
+if vecmax(trail) > trail_limit
+  let failures = failures + 1
+  echo "check sampling instant trails trkb by more than 0.15 ns"
+end
+if vecmin(trail) < 0
+  let failures = failures + 1
+  echo "check sampling instant ahead of trkb"
+end
+if latch_down > trkb_up
+  let failures = failures + 1
+  echo "check StrongARM reset lands after the sampling edge"
+end
+if ns_preamp < 0.5
+  let failures = failures + 1
+  echo "check preamp has less than 0.5 ns on the held value"
+end
+if ns_cancel_lead < 0.3
+  let failures = failures + 1
+  echo "check cancel falls within 0.3 ns of the next sampling instant"
+end
 let ns_probe = 1e9*(latch_down - start[5] - 1.1e-9)
 echo "timing held_read_before_latch_rise_ns $&ns_read probe_read_before_latch_fall_ns $&ns_probe"
 let probe_lead = 1e9*(sample[5] - start[5] - 1.2e-9)
@@ -473,9 +514,14 @@ set first = ( $first xth.cas xth.cas xth.cas )
 set second = ( $second trkb avss avss )
 set port_first = ( $port_first trkb trkb )
 set port_second = ( $port_second avss avss )
+* xcasearly
+set first = ( $first xth.caspull xth.caspull xth.caspull )
+set second = ( $second trkb avdd_cell avdd_cell )
+set port_first = ( $port_first trkb trkb )
+set port_second = ( $port_second avdd_cell avdd_cell )
 * xcaslift
-set first = ( $first xth.cas xth.cas xth.cas xth.trkd xth.trkd )
-set second = ( $second xth.trkd avdd_cell avdd_cell avdd_cell avdd_cell )
+set first = ( $first xth.cas xth.cas xth.cas xth.trkd xth.trkd xth.caspull xth.cas )
+set second = ( $second xth.trkd xth.caspull avdd_cell xth.caspull avdd_cell avdd_cell avdd_cell )
 * xcasfilter
 set first = ( $first xth.cas )
 set second = ( $second avss )
@@ -492,36 +538,15 @@ set first = ( $first xth.delay1 xth.delay1 xth.delay1 )
 set second = ( $second trkb avss avss )
 set port_first = ( $port_first trkb trkb )
 set port_second = ( $port_second avss avss )
+* xdl1c
+set first = ( $first xth.delay1 )
+set second = ( $second avss )
 * xdl2p
-set first = ( $first xth.delay2 xth.delay2 xth.delay2 xth.delay1 xth.delay1 )
+set first = ( $first xth.trkd xth.trkd xth.trkd xth.delay1 xth.delay1 )
 set second = ( $second xth.delay1 avdd_cell avdd_cell avdd_cell avdd_cell )
 * xdl2n
-set first = ( $first xth.delay2 xth.delay2 xth.delay2 xth.delay1 xth.delay1 )
+set first = ( $first xth.trkd xth.trkd xth.trkd xth.delay1 xth.delay1 )
 set second = ( $second xth.delay1 avss avss avss avss )
-* xdl3p
-set first = ( $first xth.delay3 xth.delay3 xth.delay3 xth.delay2 xth.delay2 )
-set second = ( $second xth.delay2 avdd_cell avdd_cell avdd_cell avdd_cell )
-* xdl3n
-set first = ( $first xth.delay3 xth.delay3 xth.delay3 xth.delay2 xth.delay2 )
-set second = ( $second xth.delay2 avss avss avss avss )
-* xdl4p
-set first = ( $first xth.delay4 xth.delay4 xth.delay4 xth.delay3 xth.delay3 )
-set second = ( $second xth.delay3 avdd_cell avdd_cell avdd_cell avdd_cell )
-* xdl4n
-set first = ( $first xth.delay4 xth.delay4 xth.delay4 xth.delay3 xth.delay3 )
-set second = ( $second xth.delay3 avss avss avss avss )
-* xdl5p
-set first = ( $first xth.delay5 xth.delay5 xth.delay5 xth.delay4 xth.delay4 )
-set second = ( $second xth.delay4 avdd_cell avdd_cell avdd_cell avdd_cell )
-* xdl5n
-set first = ( $first xth.delay5 xth.delay5 xth.delay5 xth.delay4 xth.delay4 )
-set second = ( $second xth.delay4 avss avss avss avss )
-* xdl6p
-set first = ( $first xth.trkd xth.trkd xth.trkd xth.delay5 xth.delay5 )
-set second = ( $second xth.delay5 avdd_cell avdd_cell avdd_cell avdd_cell )
-* xdl6n
-set first = ( $first xth.trkd xth.trkd xth.trkd xth.delay5 xth.delay5 )
-set second = ( $second xth.delay5 avss avss avss avss )
 
 let stress_max = 0
 set stress_pair = none
