@@ -27,7 +27,9 @@ xpedestal vhold trkd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * 0.30 pF against about 45 fF on the gate node keeps 87% of avdd across the channel
 xboost top bot sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * the pfets on top share an n-well tied to top, which reaches vin + avdd
-xcharge top gate avdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* xcharge is 6 um, because at 2 um top ended a slow_cold hold phase 0.1 V short of avdd at
+* 250 MS/s and 0.3 V short at 400 MS/s
+xcharge top gate avdd top sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
 xconnect gate pass top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * body on bot, in the isolated p-well
 xlift vin gate bot bot sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16

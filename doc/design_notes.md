@@ -187,3 +187,71 @@ on an earlier comparator. It is printed as a check and not judged.
 **Cost of a mismatch deck.** ngspice copies the kit's whole set of binned model cards into every
 device instance, about 9 ms a device, and this grows faster than the deck. Decks of 8 comparators
 run fastest, at about 0.19 CPU seconds a sample.
+
+## Sampling instant, clock drivers and noise
+
+**Sampling instant set by the floor delay.** A whole-circuit probe of the sampler's gate showed
+the switch still on well after trkb rose. xdischarge (0.84/0.15) fought xcaslift (2/0.15 pfet)
+until trkd turned xcaslift off, so the gate came within 0.5 V of vin only when trkd rose and
+xfloor pulled bot down: 0.93 ns after the clk edge at typical against trkb at 0.64 ns, and
+0.76 ns against 0.51 ns at fast_hot. The preamp then had only 0.37 ns (typical) and 0.28 ns
+(fast_hot) on the held value. A second cause is that the discharge also carries the boost cap's
+top plate down through xconnect until that pfet lets go, about 0.35 pF in all. The pull-up of
+cas is now two pfets in series, one on trkb and one on trkd, so it lets go as xdischarge turns
+on. xdischarge is 4 um wide and the cascode 16 um, which keeps the cascode's drain-source voltage
+below 1.98 V while cas is pulled down harder. The block bench now takes the instant where the
+gate falls to 0.4 V above vhold. It comes 0.06 to 0.12 ns after trkb at every corner (typical,
+slow_cold, fast_hot and slow_cold_400), and the bench fails if it trails by more than 0.15 ns
+(`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS="typical slow_cold fast_hot slow_cold_400"`,
+schematic).
+
+**Preamp time short at fast_hot.** With the instant taken where the channel closes, the preamp had
+0.45 ns on the held value at fast_hot. The two slow devices of the latch delay are now 0.45 um
+long instead of 0.35 um. The preamp gets 0.68 ns at typical, 1.01 ns at slow_cold and 0.54 ns at
+fast_hot, and the StrongARM reset still lands 0.28 ns (typical) to 0.43 ns (slow_cold) ahead of
+trkb.
+
+**Latch and cancel drivers sized for 0.8 pF.** The 8/4, 24/12, 72/36 tapers were sized when the
+kickback caps hung on latch. They now drive about 0.2 pF (15 StrongARM tails and wire) and
+0.28 pF (30 cancel caps of 7 fF and wire), so both are halved to 4/2, 12/6, 36/18 and 12/6, 36/18.
+cancel still rises with latch and falls 0.92 ns later at typical (1.46 ns at slow_cold, 0.69 ns
+at fast_hot), 2.4 ns ahead of the next instant at typical.
+
+**Floor held into the track phase.** The symmetric floor delay held bot on avss for about 0.45 ns
+after track began at slow_cold, so the gate rose only after that. The first stage of the delay
+now has a 2 um pfet, and trkd falls within about 0.1 ns of trkb at track start. The settling
+error after the step to 1.5 V at slow_cold went from -12.4 mV to -9.3 mV with this change alone
+(block bench with the stage as the only difference, schematic).
+
+**Settling with the instant where the channel closes.** The pending figure of -5.5 mV at
+slow_cold was read 0.4 ns after trkb, while the switch was still on, so the bank's drift was
+still absorbed. Read 0.4 ns after the real instant, the first sample after the step to 1.5 V is
+-3.7 mV short at typical, -11.3 mV at slow_cold and -1.9 mV at fast_hot, and the step back to
+0.9 V is +1.9, +3.4 and +2.9 mV, against 2.34 mV. Waveforms of the slow_cold run show vhold within
+0.1 mV of vin at the instant in the first cycle after the step. The error builds after the
+instant, while the 15 preamps that flipped are still settling behind their 8.1 kohm loads and
+kick the floating hold node. The attempts were 7 fF cancel caps in place of 19 fF, the retimed
+clock buffer, and the early floor release above. It stays on the pending list.
+
+**Overshoot above 1.98 V at fast_hot.** The largest voltage across a device was 2.10 V at
+fast_hot, on the fourth stage of the six-stage floor delay, from gate-drain overlap of a minimum
+stage driven by a faster edge. Three attempts were made. Four stages, each loaded by 10 fF, left
+the chain within 25 mV of the rail but doubled its delay. Two stages, the first loaded by 10 fF,
+keep the delay and the small overshoot, and then the largest pair was the gate of xconnect to
+pass at 2.07 V, at track start, where trk lifts pass 50 mV above avdd while trkb pulls the gate
+40 mV below avss. 20 fF on pass and on cas and a trk driver of half the size brought that pair
+down, and the largest is now cas to trkd at 2.07 V (2.065 V), on xcaslift at the same instant.
+It stays on the pending list with 2.07 V.
+
+**Settling at 400 MS/s after the repair.** At slow_cold and a 2.5 ns period the settling error is
+now -39.7 mV up and +86.3 mV down, and the static error at 1.483 V is 10.6 mV. latch rises 0.21 ns
+after track has started again (0.13 ns before), so the comparators decide while the switch tracks
+the next input, and the cancel pulse ends 0.52 ns ahead of the next instant. This stays on the
+pending list.
+
+**Noise estimate.** ngspice devices are silent in transient, so the noise bench (`signoff sim
+signoff/glevo.toml noise --corner CORNER`) runs .noise on one comparator with its ladder tap and
+the bias, enabled with the StrongARM in reset. KLU refuses .noise, and the configuration asks for
+KLU, so the bench writes its own deck with `.options sparse` after the header and fails unless its
+log shows Sparse. At 1 kHz the tap's density equals 4kTR of the string's Thevenin resistance
+(ratio 1.00 at every corner), so res_high_po does make noise in .noise.

@@ -18,19 +18,21 @@ In hold, the boost capacitor xboost (0.30 pF) is charged to avdd, with top pulle
 
 When track begins, trkb falls and then trk rises. xstart pulls the gate of xconnect (node pass) down to bot, so xconnect joins top to the main gate. The gate rises, xlift lifts bot to vin, and the boost capacitor stacks avdd on top of vin. xfollow then keeps pass on bot, so xconnect keeps a full Vsg as bot climbs.
 
-When hold begins, trkb rises. xdischarge pulls cas down and the cascode discharges the gate. The floor of bot (xfloor) and the pull-up of cas (xcaslift) run from trkd, which is trkb delayed by six small inverters inside the cell (about 0.2 ns at typical). Bot is therefore pulled down only after the gate is low, so vin is not loaded through xlift at the sampling instant. A 14 fF cap (xpedestal) from trkd to vhold puts back the charge that xmain and the comparators' kick leave on vhold, which would hold it about 14 mV low at typical. At the start of track bot stays on avss until the boost charge has shared onto the gate node, which keeps bot from dipping below avss.
+When hold begins, trkb rises, and that edge alone sets the sampling instant. xdischarge pulls cas down and the cascode discharges the gate, together with the boost capacitor's top plate until xconnect lets go. The pull-up of cas is two pfets in series, xcasearly on trkb and xcaslift on trkd, so it lets go on the same edge and the discharge does not fight it. xdischarge is 4 um wide, so the gate falls to 0.4 V above vhold within 0.12 ns of trkb at every corner. That is where we take the sampling instant, since the channel is off below it.
+
+The floor of bot (xfloor) runs from trkd, which is trkb through two inverters inside the cell. The delay is one-sided. trkd rises about 0.15 to 0.3 ns after the instant, so bot is pulled down only once the gate is low and vin is not loaded through xlift while the switch is on. At track start trkd falls within about 0.1 ns of trkb and releases bot, so the gate rises without waiting for the floor. A 14 fF cap (xpedestal) from trkd to vhold puts back the charge that xmain and the comparators' kick leave on vhold, which would hold it about 14 mV low at typical.
 
 ## Voltage stress
 
-The gate reaches vin + avdd, about 3.2 V at fast_hot, so no device may have that node against avss. The nfets xmain, xlift and xfollow have their body on bot, in one isolated p-well (deep n-well on avdd). Bot follows vin in track and sits on avss in hold, so the gate is never more than avdd from the well. The cascode has its own isolated p-well with its body on cas. xcaslift holds cas at avdd in track, so the cascode sees only vin between drain and source. It is wide (8 um) and xdischarge is narrow (0.84 um), so cas does not collapse ahead of the gate during the discharge. The pfets on top (xcharge, xconnect) share an n-well tied to top, and that well sits vin + avdd above the substrate. That voltage is across the n-well to substrate junction, not across any device terminal pair.
+The gate reaches vin + avdd, about 3.2 V at fast_hot, so no device may have that node against avss. The nfets xmain, xlift and xfollow have their body on bot, in one isolated p-well (deep n-well on avdd). Bot follows vin in track and sits on avss in hold, so the gate is never more than avdd from the well. The cascode has its own isolated p-well with its body on cas. The pull-up holds cas at avdd in track, so the cascode sees only vin between drain and source. It is 16 um wide against a 4 um xdischarge, so cas does not collapse ahead of the gate during the discharge. The pfets on top (xcharge, xconnect) share an n-well tied to top, and that well sits vin + avdd above the substrate. That voltage is across the n-well to substrate junction, not across any device terminal pair.
 
-The bench prints the largest voltage between any two terminals of any cell device, body included, as stress_max_v. Pairs made of ports alone are printed separately as stress_ports_v, since there the overshoot comes from the clock buffer's output stages. At fast_hot the largest figure is inverter overshoot of about 0.12 V above the rail on delay4, a node of the sampler's own delay chain, and trkb reaches 2.05 V against avss. Any CMOS stage at 1.98 V with fast edges shows this. Inside the bootstrap the worst pair is the cascode's drain to source, at 1.96 V at slow_cold.
+The bench prints the largest voltage between any two terminals of any cell device, body included, as stress_max_v. Pairs made of ports alone are printed separately as stress_ports_v, since there the overshoot comes from the clock buffer's output stages. At fast_hot the largest figure is 2.07 V, across xcaslift from cas to trkd, for a few tens of picoseconds at track start. trkd is still high and overshoots the rail, while trkb falling through xdischarge takes cas about 50 mV below avss. Every other pair stays within 1.98 V at every corner.
 
 ## Testbench
 
 benches/blocks/track_hold.sp drives vin from an ideal source through 50 ohm. trk, trkb and latch come from the converter's own glevo_clock_buffer with en tied high, fed by a 250 MHz clock with 100 ps edges through 50 ohm. The clock nets carry the top level's wire loads (15 fF on trk and trkb, 60 fF on latch, cancel, pd and pdb), and eclk drives 20 fF. vhold is loaded by 15 glevo_comparator cells (benches/blocks/track_hold_bank.sp). Their vref pins sit on ideal taps at 0.9 V + k x 37.5 mV through 250 ohm each, vbn comes from an 8/1 diode on 20 uA, and cancel, pd and pdb come from the clock buffer, as at the top level.
 
-The stimulus has to follow the buffer's edges, which move by almost half a nanosecond between corners. The deck therefore first runs three periods on their own and measures two delays at half the supply: from clk rising to the sampling instant (the later of trk falling and trkb rising) and from clk falling to the start of track (the earlier of trkb falling and trk rising). It then reloads itself with those delays (alterparam and reset) and runs 41.5 periods. In that run both edges are measured again in every cycle, and every read is placed from them.
+The stimulus has to follow the buffer's edges, which move by almost half a nanosecond between corners. The deck therefore first runs three periods on their own and measures two delays: from clk rising to the sampling instant, where the main switch's gate falls to 0.4 V above vhold, and from clk falling to the start of track (the earlier of trkb falling and trk rising, at half the supply). It then reloads itself with those delays (alterparam and reset) and runs 41.5 periods. In that run both are measured again in every cycle, and every read is placed from them.
 
 | Read | Instant |
 |---|---|
@@ -49,6 +51,8 @@ Each input step starts 0.5 ns after the sampling instant and takes 0.1 ns. The c
 | 36 to 40 | Hold-node capacitance at 0.917 V and 1.483 V, from a 10 uA probe during a hold phase |
 
 Gain and pedestal come from a straight line through the held error at the seven levels from 0.917 V to 1.483 V (1.2 V +/- 0.283 V, the sine peaks at -0.5 dBFS). The static error is that line's value at the two peaks, and the residual is the largest distance of a level from the line. The targets are settling within 1/16 LSB (2.34 mV), on-resistance below 200 ohm, a static error below 0.2 LSB (7.5 mV) and stress_max_v at most 1.98 V. The deck counts every missed target and every failed measurement in its last line, failures N.
+
+The instant must come within 0.15 ns after trkb rises in every cycle, the StrongARM reset (latch falling) must come before trkb rises, the preamp must have at least 0.5 ns from the instant to latch rising, and cancel must fall at least 0.3 ns ahead of the next instant. Each miss counts as a failure.
 
 Run it with `make -f mk/track_hold.mk track-hold`, which runs typical and slow_cold and writes build/blocks/track_hold/CORNER.log. TRACK_HOLD_CORNERS can also name fast_hot and slow_cold_400 (2.5 ns period). Runs go in /tmp/track_hold/CORNER. The slow_cold run uses the ss section, so the passive corner is not moved there. One run takes about 6 minutes, nearly all of it in the comparators. The log also carries timing lines with the buffer's edges in cycle 5.
 
