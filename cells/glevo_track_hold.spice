@@ -19,8 +19,8 @@ xhold vhold avss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * pedestal compensation
 * xmain's channel charge and gate feedthrough, and the comparators' kick, leave vhold about 14 mV
-* low at typical. trkd rises 0.2 ns after the sample, once the switch is off, and puts about
-* 14 fF x avdd back on vhold.
+* low at typical. trkd rises 0.15 to 0.3 ns after the instant, once the switch is off, and puts
+* about 14 fF x avdd back on vhold.
 xpedestal vhold trkd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * boost capacitor
@@ -47,14 +47,15 @@ xpassfilter pass avss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * The cascode has its own isolated p-well with body on cas. The pull-up of cas holds it at avdd
 * in track, so the cascode sees only vin from drain to source and to body.
 * The discharge carries the boost cap's top plate down with the gate until xconnect lets go, about
-* 0.35 pF, so it is wide enough to close the channel within 0.1 ns of trkb at every corner. The
+* 0.35 pF, so it is wide enough to close the channel about 0.1 ns after trkb at every corner. The
 * cascode is twice as wide again, so cas stays high while the gate falls and the cascode
 * drain-source voltage stays under 1.98 V.
 xcascode gate avdd cas cas sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xdischarge cas trkb avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * The pull-up is two pfets in series. xcasearly on trkb lets go as xdischarge turns on, so the
-* two never fight at the sampling edge, and xcaslift on trkd keeps cas off avdd after track
-* begins until the boost charge has reached the gate.
+* two never fight at the sampling edge. xcaslift on trkd keeps cas off avdd at track start until
+* the floor has let go of bot, since the cascode would otherwise pull the gate up from avdd while
+* xlift and xfloor join vin to avss.
 xcasearly caspull trkb avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xcaslift cas trkd caspull avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * 20 fF damps the steps coupled from the gate through the cascode well and from trkb through
@@ -62,9 +63,8 @@ xcaslift cas trkd caspull avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xcasfilter cas avss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * floor of bot in hold
-* on trkd, so bot is pulled down only after the gate is low and released only after the
-* boost charge has shared onto the gate node, which keeps bot from dipping below avss
-* 8 um holds bot near avss against the charge that top shares onto the gate at track start
+* on trkd, so bot is pulled down only after the gate is low and vin is not loaded through xlift
+* while the switch is on
 xfloor bot trkd avss avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * floor delay

@@ -176,3 +176,53 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - Serious
      - A 1.0 pF hold cap, and a 14 fF cap from the delayed hold edge back onto vhold.
      - The ramp rows at every corner, and the track-and-hold block bench.
+   * - The sampling instant trails trkb. xdischarge fights the cas pull-up until trkd, so the
+       gate comes within 0.5 V of vin only near trkd (0.93 ns after clk at typical against trkb at
+       0.64 ns), and the preamp has 0.37 ns (typical) and 0.28 ns (fast_hot) on the held value.
+     - Serious
+     - The cas pull-up is two pfets in series on trkb and trkd, so it lets go as xdischarge turns
+       on. xdischarge is 4 um and the cascode 16 um. The instant is taken where the gate falls to
+       0.4 V above vhold, 0.06 to 0.12 ns after trkb. The latch delay's slow devices are 0.45 um
+       long, so the preamp has at least 0.54 ns on the held value.
+     - Track-and-hold block bench at typical, slow_cold, fast_hot and slow_cold_400, which fails
+       if the instant trails trkb by more than 0.15 ns, if the preamp has less than 0.5 ns or if
+       the StrongARM reset comes after trkb.
+   * - The latch and cancel drivers are sized for 0.8 pF (8/4, 24/12, 72/36) and drive about
+       0.2 pF and 0.28 pF.
+     - Minor
+     - Both halved, to 4/2, 12/6, 36/18 and 12/6, 36/18. cancel still rises with latch and
+       falls 0.9 ns later at typical.
+     - The power and sndr rows at typical, and the cancel timing printed by the track-and-hold
+       block bench.
+   * - No estimate of noise. ngspice devices are silent in transient, and KLU, which the
+       configuration asks for, refuses .noise.
+     - Serious
+     - A noise bench that writes its own deck with Sparse after the header, checks its log for
+       Sparse, and adds the preamp's input-referred noise over its own bandwidth, with its ladder
+       tap, to the hold capacitor's kT/C.
+     - The noise_total row (at most 0.2 LSB rms) at every corner, and pytest tests of the
+       integration and kT/C.
+   * - The floor delay is symmetric, so at slow_cold bot stays on avss for about 0.45 ns after
+       track begins and the gate rises late.
+     - Minor
+     - The first stage of the floor delay has a 2 um pfet, so trkd falls within about 0.1 ns of
+       trkb at track start.
+     - Settling figures of the track-and-hold block bench at slow_cold, still on the pending
+       list.
+   * - The boost cap's charge pfet (2 um) leaves top 0.1 V short of avdd at the end of a
+       slow_cold hold phase at 250 MS/s and 0.3 V short at 400 MS/s.
+     - Minor
+     - xcharge is 6 um.
+     - Settling figures of the track-and-hold block bench at slow_cold and slow_cold_400.
+   * - Inverter overshoot on the six-stage floor delay puts 2.10 V across a device at fast_hot.
+     - Minor
+     - Two stages, the first loaded by 10 fF, 20 fF on pass and on cas, and a trk driver of half
+       the size. The largest pair is now cas to trkd at 2.07 V for a few tens of picoseconds at
+       track start.
+     - stress_max_v of the track-and-hold block bench at fast_hot, still on the pending list.
+   * - The datasheet gives a 0.5 pF hold capacitor (it is 1.0 pF) and a cancel edge measured
+       with 650 fF on cancel, where the top level has about 0.28 pF.
+     - Minor
+     - The datasheet's timing table now comes from the track-and-hold block bench, whose cancel
+       net carries the 15 comparators' 30 caps of 7 fF and the top level's 60 fF of wire.
+     - The timing lines that the track-and-hold block bench prints at each corner.

@@ -2,7 +2,7 @@
 
 Glevo is a 4-bit, 250 MS/s flash ADC hard macro on SKY130 for the equalizer and eye-monitor path
 of a short-reach optical-link receiver. A bootstrapped transmission gate samples the single-ended
-input onto a 0.5 pF MIM capacitor, 15 comparators compare the held voltage with the taps of a
+input onto a 1.0 pF MIM capacitor, 15 comparators compare the held voltage with the taps of a
 res_high_po ladder, and a sky130_fd_sc_hd encoder removes bubbles and registers the binary code.
 Only 1.8 V devices are used.
 
@@ -23,18 +23,23 @@ Only 1.8 V devices are used.
 
 | Event, after the rising clk edge | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| StrongARM reset (latch falls) | 0.38 ns | 0.53 ns | 0.31 ns |
-| Sampling instant (track ends) | 0.68 ns | 0.97 ns | 0.54 ns |
-| StrongARM released, encoder clock | 1.30 ns | 1.88 ns | 1.04 ns |
-| Kickback cancel pulse ends | 2.28 ns | 3.43 ns | 1.77 ns |
-| Track starts, after the falling clk edge | 0.29 ns | 0.42 ns | 0.22 ns |
+| StrongARM reset (latch falls) | 0.38 ns | 0.52 ns | 0.31 ns |
+| Sampling edge (trkb rises) | 0.66 ns | 0.95 ns | 0.53 ns |
+| Sampling instant (the switch's channel closes) | 0.75 ns | 1.07 ns | 0.60 ns |
+| StrongARM released, encoder clock (latch rises) | 1.43 ns | 2.08 ns | 1.14 ns |
+| Preamp time on the held value | 0.68 ns | 1.01 ns | 0.54 ns |
+| Kickback cancel pulse ends | 2.34 ns | 3.53 ns | 1.83 ns |
+| Track starts, after the falling clk edge | 0.30 ns | 0.44 ns | 0.23 ns |
 
-The edges come from the track-and-hold block bench, which drives the converter's clock buffer with
-the top level's wire loads (`make -f mk/track_hold.mk track-hold`, schematic), and the end of the
-cancel pulse from a deck of the clock buffer alone with 650 fF on cancel. The code of the sample taken
-after clk edge n reaches d[3:0] on the encoder clock that follows clk edge n + 1, and the benches
-read it at edge n + 2. After en
-rises the encoder leaves reset on the second clk edge.
+Every edge comes from the track-and-hold block bench
+(`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS=CORNER`, schematic), which drives the
+converter's clock buffer with the top level's wire loads and loads vhold, latch and cancel with
+15 comparators. cancel therefore carries the 30 caps of 7 fF and 60 fF of wire, about 0.27 pF as
+at the top level. Clock edges are taken at half the supply. The sampling instant is where the main
+switch's gate falls to 0.4 V above vhold, and it follows trkb by 0.06 to 0.12 ns. The code of the
+sample taken after clk edge n reaches d[3:0] on the encoder clock that follows clk edge n + 1,
+and the benches read it at edge n + 2. After en rises the encoder leaves reset on the second clk
+edge.
 
 ## Performance
 
@@ -83,9 +88,40 @@ and the preamp load headers open, the StrongARMs sit in reset and the SR latches
 preamp tails stay on vbn, so the wake time is set by the ladder taps recharging and the encoder's
 two-edge reset release.
 
+## Noise
+
+The noise figures are an estimate from .noise, since ngspice has no periodic noise analysis and
+its devices are silent in transient. The noise bench (`signoff sim signoff/glevo.toml noise
+--corner CORNER`, schematic) holds one comparator at its operating point with its ladder tap
+(r8, the tap with the highest source resistance) and the bias, enabled and with the StrongARM in
+reset, as while the preamp settles on the held input. The preamp's differential output noise is
+integrated from 1 kHz to 1 THz, so its own output pole sets the bandwidth that reaches the
+StrongARM's decision, and is divided by the gain at 1 MHz. The tap's noise reaches the preamp and
+is part of that figure. The hold node adds kT/C of the 1.0 pF hold capacitor alone, which
+overstates it a little, since the node holds about 1.6 pF. The StrongARM's own noise is not in the
+estimate.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Preamp gain | 6.66 | 8.16 | 5.22 |
+| Preamp noise bandwidth | 0.95 GHz | 0.74 GHz | 1.21 GHz |
+| Preamp with its tap, input-referred | 281 uV | 202 uV | 404 uV |
+| Ladder tap alone | 64 uV | 54 uV | 79 uV |
+| Hold capacitor, kT/C | 64 uV | 54 uV | 79 uV |
+| Total | 289 uV | 209 uV | 411 uV |
+| Total in LSB | 0.0077 | 0.0056 | 0.0110 |
+| SNDR lost against quantization alone | 0.003 dB | 0.002 dB | 0.006 dB |
+| Width of a code transition, 10% to 90% | 0.020 LSB | 0.014 LSB | 0.028 LSB |
+
+The noise-like part of the SNDR budget is 0.2 LSB rms, of which 0.12 LSB goes to the
+track-and-hold, 0.08 LSB to the comparator thresholds and 0.12 LSB to kickback and late
+decisions. The estimate uses about a twentieth of it at fast_hot, and every code transition of the
+ramp is widened by the same 0.03 LSB at most, because each comparator sees the same preamp and a
+tap of at most the same source resistance.
+
 ## Not yet shown
 
 The comparator is not drawn yet, so the offset rows come from the schematic comparator. The
 real-number model, the encoder's own benches and its OpenROAD flow are not built yet. Device noise
-is not in any figure, since ngspice devices are silent in transient. The open items are listed in
-signoff/pending.
+is in no transient figure, since ngspice devices are silent in transient, and is given above as an
+estimate from .noise. The open items are listed in signoff/pending.

@@ -208,8 +208,8 @@ schematic).
 **Preamp time short at fast_hot.** With the instant taken where the channel closes, the preamp had
 0.45 ns on the held value at fast_hot. The two slow devices of the latch delay are now 0.45 um
 long instead of 0.35 um. The preamp gets 0.68 ns at typical, 1.01 ns at slow_cold and 0.54 ns at
-fast_hot, and the StrongARM reset still lands 0.28 ns (typical) to 0.43 ns (slow_cold) ahead of
-trkb.
+fast_hot, and the StrongARM reset still lands 0.22 ns (fast_hot) to 0.43 ns (slow_cold) ahead
+of trkb.
 
 **Latch and cancel drivers sized for 0.8 pF.** The 8/4, 24/12, 72/36 tapers were sized when the
 kickback caps hung on latch. They now drive about 0.2 pF (15 StrongARM tails and wire) and
@@ -221,17 +221,25 @@ at fast_hot), 2.4 ns ahead of the next instant at typical.
 after track began at slow_cold, so the gate rose only after that. The first stage of the delay
 now has a 2 um pfet, and trkd falls within about 0.1 ns of trkb at track start. The settling
 error after the step to 1.5 V at slow_cold went from -12.4 mV to -9.3 mV with this change alone
-(block bench with the stage as the only difference, schematic).
+(a copy of the block bench that also writes waveforms, with the stage as the only difference,
+schematic). The 20 fF filters on pass and cas described below gave back about 2 mV of that.
+
+**Boost cap short of avdd after hold.** The same waveforms showed top 0.1 V short of avdd at the
+end of a slow_cold hold phase at 250 MS/s, and 0.3 V short at 400 MS/s, because the 2 um xcharge
+could not recharge 0.3 pF in time. xcharge is now 6 um. At slow_cold the settling error went from
+-11.3 and +3.4 mV to -10.8 and +2.8 mV, and at slow_cold_400 from -39.7 and +86.3 mV to -28.3 and
++30.5 mV.
 
 **Settling with the instant where the channel closes.** The pending figure of -5.5 mV at
 slow_cold was read 0.4 ns after trkb, while the switch was still on, so the bank's drift was
 still absorbed. Read 0.4 ns after the real instant, the first sample after the step to 1.5 V is
--3.7 mV short at typical, -11.3 mV at slow_cold and -1.9 mV at fast_hot, and the step back to
-0.9 V is +1.9, +3.4 and +2.9 mV, against 2.34 mV. Waveforms of the slow_cold run show vhold within
-0.1 mV of vin at the instant in the first cycle after the step. The error builds after the
+-3.7 mV short at typical, -10.8 mV at slow_cold and -1.9 mV at fast_hot, and the step back to
+0.9 V is +1.8, +2.8 and +2.8 mV, against 2.34 mV. Waveforms of a slow_cold run show vhold within 0.1 mV
+of vin at the instant in the first cycle after the step. The error builds after the
 instant, while the 15 preamps that flipped are still settling behind their 8.1 kohm loads and
 kick the floating hold node. The attempts were 7 fF cancel caps in place of 19 fF, the retimed
-clock buffer, and the early floor release above. It stays on the pending list.
+clock buffer, the early floor release and the wider xcharge above. The cure lies in the
+comparator's preamp, and the figure stays on the pending list.
 
 **Overshoot above 1.98 V at fast_hot.** The largest voltage across a device was 2.10 V at
 fast_hot, on the fourth stage of the six-stage floor delay, from gate-drain overlap of a minimum
@@ -240,14 +248,15 @@ the chain within 25 mV of the rail but doubled its delay. Two stages, the first 
 keep the delay and the small overshoot, and then the largest pair was the gate of xconnect to
 pass at 2.07 V, at track start, where trk lifts pass 50 mV above avdd while trkb pulls the gate
 40 mV below avss. 20 fF on pass and on cas and a trk driver of half the size brought that pair
-down, and the largest is now cas to trkd at 2.07 V (2.065 V), on xcaslift at the same instant.
-It stays on the pending list with 2.07 V.
+down, and the largest is now cas to trkd at 2.06 V, on xcaslift at the same instant. It stays
+on the pending list with 2.06 V.
 
 **Settling at 400 MS/s after the repair.** At slow_cold and a 2.5 ns period the settling error is
-now -39.7 mV up and +86.3 mV down, and the static error at 1.483 V is 10.6 mV. latch rises 0.21 ns
-after track has started again (0.13 ns before), so the comparators decide while the switch tracks
-the next input, and the cancel pulse ends 0.52 ns ahead of the next instant. This stays on the
-pending list.
+now -28.3 mV up and +30.5 mV down, and the static error at 1.483 V is 9.7 mV. latch rises 0.21 ns
+after track has started again (0.13 ns before the repair), so the comparators decide while the
+switch tracks the next input, and the cancel pulse ends 0.52 ns ahead of the next instant. The
+attempts so far are the earlier retiming, the early floor release and the wider xcharge. This
+stays on the pending list.
 
 **Noise estimate.** ngspice devices are silent in transient, so the noise bench (`signoff sim
 signoff/glevo.toml noise --corner CORNER`) runs .noise on one comparator with its ladder tap and

@@ -58,58 +58,63 @@ Run it with `make -f mk/track_hold.mk track-hold`, which runs typical and slow_c
 
 ## Results
 
-The bench uses the converter's own clock buffer, with the comparators' kickback caps on the
-buffer's cancel output. The figures come from the schematic, with
-`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS="typical slow_cold fast_hot slow_cold_400"`,
-on the cell with the 1.0 pF hold cap and the 14 fF pedestal compensation cap from trkd, and the
-comparators with 7 fF cancellation caps.
+The figures come from the schematic, with
+`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS=CORNER` run at each corner on the cell with
+the series cas pull-up, the one-sided floor delay and the 6 um xcharge, driven by the clock buffer
+with the halved latch and cancel drivers.
 
 | Clock edge | typical | slow_cold | fast_hot | slow_cold_400 |
 |---|---|---|---|---|
-| latch falls, after clk rising | 0.38 ns | 0.53 ns | 0.31 ns | 0.55 ns |
-| Sampling instant, after clk rising | 0.68 ns | 0.97 ns | 0.54 ns | 0.97 ns |
-| latch rises, after clk rising | 1.30 ns | 1.88 ns | 1.04 ns | 1.81 ns |
-| Track starts, after clk falling | 0.29 ns | 0.42 ns | 0.22 ns | 0.42 ns |
-| Hold phase | 1.61 ns | 1.45 ns | 1.68 ns | 0.70 ns |
-| latch rises ahead of track | 0.99 ns | 0.54 ns | 1.18 ns | -0.13 ns |
+| latch falls, after clk rising | 0.38 ns | 0.52 ns | 0.31 ns | 0.54 ns |
+| trkb rises, after clk rising | 0.66 ns | 0.95 ns | 0.53 ns | 0.95 ns |
+| Sampling instant, after clk rising | 0.75 ns | 1.07 ns | 0.60 ns | 1.07 ns |
+| Instant after trkb, over all cycles | 0.07 to 0.09 ns | 0.09 to 0.12 ns | 0.06 to 0.08 ns | 0.09 to 0.12 ns |
+| latch rises, after clk rising | 1.43 ns | 2.08 ns | 1.14 ns | 1.89 ns |
+| Preamp time on the held value | 0.68 ns | 1.01 ns | 0.54 ns | 0.83 ns |
+| cancel falls, after clk rising | 2.34 ns | 3.53 ns | 1.83 ns | 3.04 ns |
+| Track starts, after clk falling | 0.30 ns | 0.44 ns | 0.23 ns | 0.44 ns |
+| Hold phase | 1.55 ns | 1.37 ns | 1.63 ns | 0.62 ns |
+| latch rises ahead of track | 0.88 ns | 0.36 ns | 1.09 ns | -0.21 ns |
 
 | Figure | typical | slow_cold | fast_hot | slow_cold_400 | Target |
 |---|---|---|---|---|---|
-| On-resistance, largest over 0.9 to 1.5 V | 97 ohm | 101 ohm | 108 ohm | 113 ohm | below 200 ohm |
-| Settling error, 0.9 V to 1.5 V | -2.1 mV | -5.5 mV | -1.1 mV | -19.6 mV | within 2.34 mV |
-| Settling error, 1.5 V to 0.9 V | +0.8 mV | +1.0 mV | +1.7 mV | +30.0 mV | within 2.34 mV |
-| Gain | 0.998 | 1.000 | 1.000 | 1.002 | |
-| Pedestal at 1.2 V | +0.9 mV | +2.0 mV | -2.2 mV | +5.8 mV | |
-| Static error at 0.917 V | +1.6 mV | +2.0 mV | -2.2 mV | +5.2 mV | within 7.5 mV |
-| Static error at 1.483 V | +0.3 mV | +2.0 mV | -2.1 mV | +6.4 mV | within 7.5 mV |
-| Largest residual from the line | 0.1 mV | 0.6 mV | 0.1 mV | 0.5 mV | |
-| Error at the decision, 0.917 V / 1.483 V | +0.3 / -1.0 mV | +3.1 / +3.7 mV | -2.3 / -2.2 mV | +7.2 / +10.1 mV | |
-| Hold-node capacitance at 0.917 V / 1.483 V | 1.65 / 1.61 pF | 1.63 / 1.28 pF | 1.70 / 1.61 pF | not valid | |
-| Hold feedthrough, 0.6 V step of vin | 4e-4 | 1.6e-3 | 1.5e-3 | 7e-4 | |
-| stress_max_v | 1.95 V | 1.96 V | 2.10 V | 1.84 V | at most 1.98 V |
-| stress_ports_v | 1.87 V | 1.70 V | 2.05 V | 1.70 V | |
-| trk / trkb load | 2.8 / 3.8 fF | 2.5 / 3.6 fF | 3.1 / 4.1 fF | 2.6 / 3.4 fF | |
-| Cell supply power | 123 uW | 90 uW | 160 uW | 134 uW | |
+| On-resistance, largest over 0.9 to 1.5 V | 98 ohm | 103 ohm | 109 ohm | 104 ohm | below 200 ohm |
+| Settling error, 0.9 V to 1.5 V | -3.7 mV | -10.8 mV | -1.9 mV | -28.3 mV | within 2.34 mV |
+| Settling error, 1.5 V to 0.9 V | +1.8 mV | +2.8 mV | +2.8 mV | +30.5 mV | within 2.34 mV |
+| Gain | 1.004 | 1.009 | 1.003 | 1.009 | |
+| Pedestal at 1.2 V | -0.3 mV | +2.3 mV | 0.0 mV | +7.2 mV | |
+| Static error at 0.917 V | -1.3 mV | -0.4 mV | -0.8 mV | +4.7 mV | within 7.5 mV |
+| Static error at 1.483 V | +0.7 mV | +4.9 mV | +0.7 mV | +9.7 mV | within 7.5 mV |
+| Largest residual from the line | 0.2 mV | 1.5 mV | 0.2 mV | 0.8 mV | |
+| Hold-node capacitance at 0.917 V / 1.483 V | 1.66 / 1.62 pF | 1.63 / 1.23 pF | 1.71 / 1.63 pF | not valid | |
+| Hold feedthrough, 0.6 V step of vin | 1.1e-3 | 1.2e-3 | 1.6e-3 | 4e-4 | |
+| stress_max_v | 1.88 V | 1.92 V | 2.06 V | 1.89 V | at most 1.98 V |
+| stress_ports_v | 1.86 V | 1.68 V | 2.04 V | 1.68 V | |
+| trk / trkb load | 2.8 / 14.3 fF | 2.5 / 13.2 fF | 3.1 / 15.4 fF | 2.5 / 13.2 fF | |
+| Cell supply power | 120 uW | 90 uW | 159 uW | 137 uW | |
 
-The on-resistance meets its target with at least 45% margin at every corner, and the static
-error is within 2.2 mV at every 250 MS/s corner. Typical meets every target. Two targets still
-fail. The settling error after the step to 1.5 V is -5.5 mV at slow_cold against 2.34 mV, and
-stress_max_v reads 2.10 V at fast_hot, from the overshoot described under voltage stress. At
-slow_cold_400 the settling error is -19.6 mV up and +30.0 mV down.
+The instant follows trkb by at most 0.12 ns, and the preamp has at least 0.54 ns on the held
+value at every corner. The on-resistance meets its target with at least 45% margin, and the static
+error is within 4.9 mV at every 250 MS/s corner. We think the larger static error at 1.483 V at
+slow_cold comes from the discharge, which pulls the boost cap's top plate down while xlift still
+joins bot to vin, so vin dips by 15 to 25 mV as the switch closes, and more at a higher input. trkb now carries xdischarge and
+xcasearly, so its load is about 14 fF.
 
-The static error was nearly all pedestal before the compensation. With a 0.5 pF hold cap, no
-compensation and 19 fF cancellation caps, the held value sat 17 to 20 mV low at typical and 22
-to 27 mV low at fast_hot, from the charge that xmain puts on vhold as its gate falls. The larger
-cap and the charge put back from trkd bring it within a few mV. The held error hardly changes with
-the input (gain 0.998 to 1.000, residual at most 0.6 mV).
+Two targets fail at 250 MS/s. The settling error misses 2.34 mV at every corner. In a copy of the
+bench that also writes waveforms, run at slow_cold on the cell before the floor and xcharge
+changes, vhold was within 0.1 mV of vin at the instant in the first cycle after the step. The
+error builds after the instant, while the 15 preamps that flipped are still settling
+behind their 8.1 kohm loads and kick the floating hold node. stress_max_v reads 2.06 V at
+fast_hot, from the transient described under voltage stress. Both are on the pending list.
 
-The settling error comes from the bank. After the step to 1.5 V all 15 preamps flip, and their
-outputs, behind 8.1 kohm loads, are still moving when the sample is taken. Through the input
-pairs this leaves the first sample a few mV low. With 19 fF cancellation caps on the preamp
-outputs the error was -4.6 mV at typical, and the 7 fF caps brought it to -2.1 mV. The step back
-to 0.9 V settles within 1.7 mV at every 250 MS/s corner.
+At slow_cold_400 latch rises 0.21 ns after track has started again, so the comparators decide
+while the switch tracks the next input, and the cancel pulse ends 0.52 ns ahead of the next
+instant. The settling error is -28.3 mV up and +30.5 mV down. The hold phase is only 0.62 ns
+long, so the input step of the bench ends 0.02 ns before track starts (the bench wants 0.05 ns)
+and the capacitance probe reads nonsense. That run's static error is not a fair figure for the
+converter.
 
-At slow_cold_400 latch rises 0.13 ns after track has started again, so the comparators decide
-while the switch already tracks the next input, and that run's static error is not a fair figure
-for the converter. Its capacitance probe has only 0.1 ns of hold to work in and reads nonsense,
-so it is not quoted.
+Before this repair, the bench took the instant at trkb and read the held value 0.4 ns later,
+while the switch was still on. It then gave -2.1 mV (typical) and -5.5 mV (slow_cold) of settling
+error, which looked better than the figures above only because the switch still absorbed the
+bank's drift.
