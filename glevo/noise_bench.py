@@ -214,8 +214,11 @@ def deck_text(header, netlist):
 
 def measure(folder, temperature_c):
     """Figures from the files the deck wrote in folder."""
-    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-        log_text = handle.read()
+    try:
+        with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+            log_text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the noise deck's log: {error}") from error
     check_solver(log_text)
     values = read_values(os.path.join(folder, "run.log"), ("upper_ohm", "lower_ohm", "gain", "hold_farad"))
     preamp = read_table(os.path.join(folder, "preamp.txt"), ("frequency", "onoise_spectrum"))

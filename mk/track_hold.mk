@@ -1,6 +1,6 @@
 # Track-and-hold block bench
 
-TRACK_HOLD_CORNERS ?= typical slow_cold
+TRACK_HOLD_CORNERS ?= typical slow_cold fast_hot
 TRACK_HOLD_RUNS ?= /tmp/track_hold
 PDK_ROOT ?= /opt/pdk
 
@@ -12,6 +12,7 @@ track_hold_typical := tt 27 1.8 4n
 track_hold_slow_cold := ss -40 1.62 4n
 track_hold_fast_hot := ff 125 1.98 4n
 track_hold_slow_cold_400 := ss -40 1.62 2.5n
+track_hold_fast_hot_low_supply := ff 125 1.62 4n
 
 track_hold_sources := benches/blocks/track_hold.sp benches/blocks/track_hold_bank.sp \
 	cells/glevo_track_hold.spice cells/glevo_clock_buffer.spice cells/glevo_comparator.spice

@@ -109,3 +109,45 @@ def test_tables_and_values(tmp_path):
         noise_bench.read_table(str(table), ("frequency", "onoise_spectrum"))
     with pytest.raises(MeasureError):
         noise_bench.read_table(str(tmp_path / "missing.txt"), ("frequency",))
+
+
+def write_run(folder, gain=5.0, density=10e-9, solver="Using SPARSE 1.3 as Direct Linear Solver"):
+    frequency = np.logspace(3, 12, 361)
+    # white output noise to 1 GHz, then nothing
+    output = np.where(frequency <= 1e9, density, 0.0)
+    tap_density = math.sqrt(4 * noise_bench.BOLTZMANN * 300.15 * 1000.0)
+    lines = ["frequency onoise_spectrum"] + [f"{f:.8e} {d:.8e}" for f, d in zip(frequency, output)]
+    (folder / "preamp.txt").write_text("\n".join(lines) + "\n")
+    lines = ["frequency onoise_spectrum"] + [f"{f:.8e} {tap_density:.8e}" for f in frequency[:3]]
+    (folder / "tap.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(f"{solver}\nupper_ohm = 2000\nlower_ohm = 2000\n"
+                                    f"gain = {gain}\nhold_farad = 1e-12\n")
+
+
+def test_figures_of_a_known_run(tmp_path):
+    write_run(tmp_path)
+    figures = noise_bench.measure(str(tmp_path), 27.0)
+    preamp = 10e-9 * math.sqrt(1e9) / 5.0
+    assert figures["preamp_uv"] == pytest.approx(1e6 * preamp, rel=0.02)
+    assert figures["hold_uv"] == pytest.approx(64.36, rel=1e-3)
+    assert figures["tap_thermal_ratio"] == pytest.approx(1.0, rel=1e-6)
+    total = math.hypot(preamp, 64.36e-6)
+    assert figures["total_lsb"] == pytest.approx(total / noise_bench.LSB, rel=0.02)
+    # twice the gain halves the input-referred preamp noise
+    write_run(tmp_path, gain=10.0)
+    assert noise_bench.measure(str(tmp_path), 27.0)["preamp_uv"] == pytest.approx(1e6 * preamp / 2, rel=0.02)
+
+
+def test_run_on_klu_or_incomplete_fails(tmp_path):
+    write_run(tmp_path, solver="Using KLU as Direct Linear Solver")
+    with pytest.raises(MeasureError):
+        noise_bench.measure(str(tmp_path), 27.0)
+    write_run(tmp_path)
+    (tmp_path / "tap.txt").unlink()
+    with pytest.raises(MeasureError):
+        noise_bench.measure(str(tmp_path), 27.0)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise_bench.measure(str(tmp_path), 27.0)

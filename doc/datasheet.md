@@ -71,6 +71,12 @@ and stand in signoff/pending. The run took 264 ngspice CPU minutes and 59 minute
 | Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.985 | | | met |
 | Model SNDR, encoder bench and reset test, encoder flow slack and routing | | | | | not built yet |
 
+The sampler's instant, the latch and cancel drivers, the floor delay and the boost cap's charge
+pfet were changed after that run. On the changed schematic, `signoff sim` of the sndr bench reads
+24.88 dB and 4.73 mW at typical, 24.03 dB and 4.03 mW at slow_cold, and 24.19 dB and 5.57 mW at
+fast_hot, and the sndr_400 bench reads 23.70 dB at slow_cold. The other rows were not rerun on
+the changed schematic.
+
 ## Plots
 
 ![Spectrum of the sndr bench at typical](plots/sndr_spectrum.png)

@@ -215,7 +215,9 @@ of trkb.
 kickback caps hung on latch. They now drive about 0.2 pF (15 StrongARM tails and wire) and
 0.28 pF (30 cancel caps of 7 fF and wire), so both are halved to 4/2, 12/6, 36/18 and 12/6, 36/18.
 cancel still rises with latch and falls 0.92 ns later at typical (1.46 ns at slow_cold, 0.69 ns
-at fast_hot), 2.4 ns ahead of the next instant at typical.
+at fast_hot), 2.4 ns ahead of the next instant at typical. With every change of this section in
+place, `signoff sim signoff/glevo.toml sndr --corner typical` reads 4.73 mW against 4.98 mW in the
+last CI run, so about 0.25 mW is saved, and SNDR is 24.88 dB (schematic).
 
 **Floor held into the track phase.** The symmetric floor delay held bot on avss for about 0.45 ns
 after track began at slow_cold, so the gate rose only after that. The first stage of the delay

@@ -54,7 +54,7 @@ Gain and pedestal come from a straight line through the held error at the seven 
 
 The instant must come within 0.15 ns after trkb rises in every cycle, the StrongARM reset (latch falling) must come before trkb rises, the preamp must have at least 0.5 ns from the instant to latch rising, and cancel must fall at least 0.3 ns ahead of the next instant. Each miss counts as a failure.
 
-Run it with `make -f mk/track_hold.mk track-hold`, which runs typical and slow_cold and writes build/blocks/track_hold/CORNER.log. TRACK_HOLD_CORNERS can also name fast_hot and slow_cold_400 (2.5 ns period). Runs go in /tmp/track_hold/CORNER. The slow_cold run uses the ss section, so the passive corner is not moved there. One run takes about 6 minutes, nearly all of it in the comparators. The log also carries timing lines with the buffer's edges in cycle 5.
+Run it with `make track-hold` (or `make -f mk/track_hold.mk track-hold`), which runs typical, slow_cold and fast_hot and writes build/blocks/track_hold/CORNER.log. TRACK_HOLD_CORNERS can also name slow_cold_400 (2.5 ns period). Runs go in /tmp/track_hold/CORNER. The slow_cold run uses the ss section, so the passive corner is not moved there. One run takes about 4 to 6 minutes, nearly all of it in the comparators. The timing lines of the log give the buffer's edges and the sampling instant in cycle 5, and the range of the instant's delay after trkb over all cycles.
 
 ## Results
 
