@@ -236,18 +236,21 @@ could not recharge 0.3 pF in time. xcharge is now 6 um. At slow_cold the settlin
 slow_cold was read 0.4 ns after trkb, while the switch was still on, so the bank's drift was
 still absorbed. Read 0.4 ns after the real instant, the first sample after the step to 1.5 V is
 -3.7 mV short at typical, -10.8 mV at slow_cold and -1.9 mV at fast_hot, and the step back to
-0.9 V is +1.8, +2.8 and +2.8 mV, against 2.34 mV. Waveforms of a slow_cold run show vhold within 0.1 mV
-of vin at the instant in the first cycle after the step. The error builds after the
-instant, while the 15 preamps that flipped are still settling behind their 8.1 kohm loads and
+0.9 V is +1.8, +2.8 and +2.8 mV, against 2.34 mV. Waveforms of a slow_cold run show vhold
+within 0.1 mV of vin at the instant in the first cycle after the step. The error builds after
+the instant, while the 15 preamps that flipped are still settling behind their 8.1 kohm loads and
 kick the floating hold node. The attempts were 7 fF cancel caps in place of 19 fF, the retimed
-clock buffer, the early floor release and the wider xcharge above. The cure lies in the
-comparator's preamp, and the figure stays on the pending list.
+clock buffer, the early floor release and the wider xcharge above. At the crossing of the fast
+process and 125 C with a 1.62 V supply the error is larger still, -18.6 mV up and +6.1 mV down
+(`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS=fast_hot_low_supply`, schematic). The
+cure lies in the comparator's preamp, and the figure stays on the pending list.
 
 **Overshoot above 1.98 V at fast_hot.** The largest voltage across a device was 2.10 V at
 fast_hot, on the fourth stage of the six-stage floor delay, from gate-drain overlap of a minimum
 stage driven by a faster edge. Three attempts were made. Four stages, each loaded by 10 fF, left
-the chain within 25 mV of the rail but doubled its delay. Two stages, the first loaded by 10 fF,
-keep the delay and the small overshoot, and then the largest pair was the gate of xconnect to
+the chain within 25 mV of the rail but doubled its delay (a short deck of the clock buffer and the
+sampler alone, with a capacitor on vhold). Two stages, the first loaded by 10 fF, keep the delay
+and the small overshoot, and in the block bench the largest pair was the gate of xconnect to
 pass at 2.07 V, at track start, where trk lifts pass 50 mV above avdd while trkb pulls the gate
 40 mV below avss. 20 fF on pass and on cas and a trk driver of half the size brought that pair
 down, and the largest is now cas to trkd at 2.06 V, on xcaslift at the same instant. It stays
@@ -255,7 +258,7 @@ on the pending list with 2.06 V.
 
 **Settling at 400 MS/s after the repair.** At slow_cold and a 2.5 ns period the settling error is
 now -28.3 mV up and +30.5 mV down, and the static error at 1.483 V is 9.7 mV. latch rises 0.21 ns
-after track has started again (0.13 ns before the repair), so the comparators decide while the
+after track has started again, against 0.13 ns before the repair, so the comparators decide while the
 switch tracks the next input, and the cancel pulse ends 0.52 ns ahead of the next instant. The
 attempts so far are the earlier retiming, the early floor release and the wider xcharge. This
 stays on the pending list.

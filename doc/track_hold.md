@@ -54,7 +54,7 @@ Gain and pedestal come from a straight line through the held error at the seven 
 
 The instant must come within 0.15 ns after trkb rises in every cycle, the StrongARM reset (latch falling) must come before trkb rises, the preamp must have at least 0.5 ns from the instant to latch rising, and cancel must fall at least 0.3 ns ahead of the next instant. Each miss counts as a failure.
 
-Run it with `make track-hold` (or `make -f mk/track_hold.mk track-hold`), which runs typical, slow_cold and fast_hot and writes build/blocks/track_hold/CORNER.log. TRACK_HOLD_CORNERS can also name slow_cold_400 (2.5 ns period). Runs go in /tmp/track_hold/CORNER. The slow_cold run uses the ss section, so the passive corner is not moved there. One run takes about 4 to 6 minutes, nearly all of it in the comparators. The timing lines of the log give the buffer's edges and the sampling instant in cycle 5, and the range of the instant's delay after trkb over all cycles.
+Run it with `make track-hold` (or `make -f mk/track_hold.mk track-hold`), which runs typical, slow_cold and fast_hot and writes build/blocks/track_hold/CORNER.log. TRACK_HOLD_CORNERS can also name slow_cold_400 (2.5 ns period) and fast_hot_low_supply (ff, 125 C, 1.62 V), a crossing of the specification's ranges. Runs go in /tmp/track_hold/CORNER. The slow_cold run uses the ss section, so the passive corner is not moved there. One run takes about 4 to 6 minutes, nearly all of it in the comparators. The timing lines of the log give the buffer's edges and the sampling instant in cycle 5, and the range of the instant's delay after trkb over all cycles.
 
 ## Results
 
@@ -113,6 +113,11 @@ instant. The settling error is -28.3 mV up and +30.5 mV down. The hold phase is 
 long, so the input step of the bench ends 0.02 ns before track starts (the bench wants 0.05 ns)
 and the capacitance probe reads nonsense. That run's static error is not a fair figure for the
 converter.
+
+At the crossing of the fast process and 125 C with a 1.62 V supply (fast_hot_low_supply), the
+instant follows trkb by 0.07 to 0.10 ns, the preamp has 0.73 ns on the held value, the
+on-resistance is at most 121 ohm, the static error is within 4.4 mV and stress_max_v is 1.80 V.
+The settling error there is -18.6 mV up and +6.1 mV down, the worst of any run at 250 MS/s.
 
 Before this repair, the bench took the instant at trkb and read the held value 0.4 ns later,
 while the switch was still on. It then gave -2.1 mV (typical) and -5.5 mV (slow_cold) of settling
