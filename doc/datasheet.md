@@ -26,7 +26,7 @@ Only 1.8 V devices are used.
 | StrongARM reset (latch falls) | 0.38 ns | 0.52 ns | 0.31 ns |
 | Sampling edge (trkb rises) | 0.66 ns | 0.95 ns | 0.53 ns |
 | Sampling instant (the switch's channel closes) | 0.75 ns | 1.07 ns | 0.60 ns |
-| StrongARM released, encoder clock (latch rises) | 1.43 ns | 2.08 ns | 1.14 ns |
+| StrongARM released (latch rises) | 1.43 ns | 2.08 ns | 1.14 ns |
 | Preamp time on the held value | 0.68 ns | 1.01 ns | 0.54 ns |
 | Kickback cancel pulse ends | 2.34 ns | 3.53 ns | 1.83 ns |
 | Track starts, after the falling clk edge | 0.30 ns | 0.44 ns | 0.23 ns |

@@ -203,7 +203,11 @@ below 1.98 V while cas is pulled down harder. The block bench now takes the inst
 gate falls to 0.4 V above vhold. It comes 0.06 to 0.12 ns after trkb at every corner (typical,
 slow_cold, fast_hot and slow_cold_400), and the bench fails if it trails by more than 0.15 ns
 (`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS="typical slow_cold fast_hot slow_cold_400"`,
-schematic).
+schematic). In a copy of the project with the sampler cell as it was before the repair, the
+bench at typical found the instant 0.23 to 0.29 ns after trkb and failed on that check and on the
+preamp time (0.50 ns). With only xcaslift's source moved from caspull to avdd, so that the two
+pull-up pfets are no longer in series, the instant trails by just 0.08 to 0.11 ns against the 4 um
+discharge, and that slip is caught instead by stress_max_v (2.11 V across xcaslift).
 
 **Preamp time short at fast_hot.** With the instant taken where the channel closes, the preamp had
 0.45 ns on the held value at fast_hot. The two slow devices of the latch delay are now 0.45 um
