@@ -237,6 +237,10 @@ def measure(folder, temperature_c):
     kelvin = temperature_c + 273.15
     tap_low = tap["onoise_spectrum"][0]
     tap_ratio = tap_low / math.sqrt(4 * BOLTZMANN * kelvin * resistance)
+    # res_high_po is a subcircuit, so a model that drops its thermal noise would go unnoticed
+    if not 0.8 < tap_ratio < 1.25:
+        raise MeasureError(f"the tap's density is {tap_ratio:.3g} times 4kTR of the string, "
+                           "so the ladder's resistors do not make their thermal noise")
 
     hold = ktc_rms(values["hold_farad"], temperature_c)
     total = sum_rms([preamp_input, hold])

@@ -151,3 +151,13 @@ def test_run_on_klu_or_incomplete_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         noise_bench.measure(str(tmp_path), 27.0)
+
+
+def test_silent_ladder_fails(tmp_path):
+    write_run(tmp_path)
+    # a tap density a tenth of 4kTR, as from resistors that make no noise
+    text = (tmp_path / "tap.txt").read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    (tmp_path / "tap.txt").write_text("\n".join([text[0]] + [f"{f} {float(d) / 10:.8e}" for f, d in rows]) + "\n")
+    with pytest.raises(MeasureError):
+        noise_bench.measure(str(tmp_path), 27.0)

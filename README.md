@@ -74,7 +74,7 @@ ngspice 45, yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 | rtl/ | The encoder in SystemVerilog |
 | synth/, scripts/ | The yosys script and the netlisters |
 | benches/ | Whole-circuit testbenches, and block benches under benches/blocks/ |
-| glevo/ | Measurements (SNDR, power, DNL and INL, wake time, scaled-sigma sampling) |
+| glevo/ | Measurements (SNDR, power, DNL and INL, wake time, scaled-sigma sampling, noise estimate) |
 | tests/ | pytest tests of the measurements, which build their synthetic inputs in the test itself |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet (doc/datasheet.md), design review, design notes and block pages |

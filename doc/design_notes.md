@@ -272,4 +272,5 @@ signoff/glevo.toml noise --corner CORNER`) runs .noise on one comparator with it
 the bias, enabled with the StrongARM in reset. KLU refuses .noise, and the configuration asks for
 KLU, so the bench writes its own deck with `.options sparse` after the header and fails unless its
 log shows Sparse. At 1 kHz the tap's density equals 4kTR of the string's Thevenin resistance
-(ratio 1.00 at every corner), so res_high_po does make noise in .noise.
+(ratio 1.00 at every corner), so res_high_po does make noise in .noise. The bench fails if that
+ratio leaves 0.8 to 1.25.
