@@ -100,8 +100,8 @@ save v(source) v(vin) v(vhold) v(clk) v(trk) v(trkb) v(latch) v(avdd) v(avdd_cel
 
 * clock buffer timing from a short first run
 * Clock edges are taken at half the supply. The sampling instant is where the main switch's gate
-* falls to closing below vhold (the channel is off), and track starts at the earlier of trkb
-* falling and trk rising.
+* falls to closing (0.4 V) above vhold, below which its channel is off, and track starts at the
+* earlier of trkb falling and trk rising.
 let threshold = supply/2
 let closing = 0.4
 let h = period/2
