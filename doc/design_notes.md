@@ -187,3 +187,90 @@ on an earlier comparator. It is printed as a check and not judged.
 **Cost of a mismatch deck.** ngspice copies the kit's whole set of binned model cards into every
 device instance, about 9 ms a device, and this grows faster than the deck. Decks of 8 comparators
 run fastest, at about 0.19 CPU seconds a sample.
+
+## Sampling instant, clock drivers and noise
+
+**Sampling instant set by the floor delay.** A whole-circuit probe of the sampler's gate showed
+the switch still on well after trkb rose. xdischarge (0.84/0.15) fought xcaslift (2/0.15 pfet)
+until trkd turned xcaslift off, so the gate came within 0.5 V of vin only when trkd rose and
+xfloor pulled bot down: 0.93 ns after the clk edge at typical against trkb at 0.64 ns, and
+0.76 ns against 0.51 ns at fast_hot. The preamp then had only 0.37 ns (typical) and 0.28 ns
+(fast_hot) on the held value. A second cause is that the discharge also carries the boost cap's
+top plate down through xconnect until that pfet lets go, about 0.35 pF in all. The pull-up of
+cas is now two pfets in series, one on trkb and one on trkd, so it lets go as xdischarge turns
+on. xdischarge is 4 um wide and the cascode 16 um, which keeps the cascode's drain-source voltage
+below 1.98 V while cas is pulled down harder. The block bench now takes the instant where the
+gate falls to 0.4 V above vhold. It comes 0.06 to 0.12 ns after trkb at every corner (typical,
+slow_cold, fast_hot and slow_cold_400), and the bench fails if it trails by more than 0.15 ns
+(`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS="typical slow_cold fast_hot slow_cold_400"`,
+schematic). In a copy of the project with the sampler cell as it was before the repair, the
+bench at typical found the instant 0.23 to 0.29 ns after trkb and failed on that check and on the
+preamp time (0.50 ns). With only xcaslift's source moved from caspull to avdd, so that the two
+pull-up pfets are no longer in series, the instant trails by just 0.08 to 0.11 ns against the 4 um
+discharge, and that slip is caught instead by stress_max_v (2.11 V across xcaslift).
+
+**Preamp time short at fast_hot.** With the instant taken where the channel closes, the preamp had
+0.45 ns on the held value at fast_hot. The two slow devices of the latch delay are now 0.45 um
+long instead of 0.35 um. The preamp gets 0.68 ns at typical, 1.01 ns at slow_cold and 0.54 ns at
+fast_hot, and the StrongARM reset still lands 0.22 ns (fast_hot) to 0.43 ns (slow_cold) ahead
+of trkb.
+
+**Latch and cancel drivers sized for 0.8 pF.** The 8/4, 24/12, 72/36 tapers were sized when the
+kickback caps hung on latch. They now drive about 0.2 pF (15 StrongARM tails and wire) and
+0.28 pF (30 cancel caps of 7 fF and wire), so both are halved to 4/2, 12/6, 36/18 and 12/6, 36/18.
+cancel still rises with latch and falls 0.92 ns later at typical (1.46 ns at slow_cold, 0.69 ns
+at fast_hot), 2.4 ns ahead of the next instant at typical. With every change of this section in
+place, `signoff sim signoff/glevo.toml sndr --corner typical` reads 4.73 mW against 4.98 mW in the
+last CI run, so about 0.25 mW is saved, and SNDR is 24.88 dB (schematic).
+
+**Floor held into the track phase.** The symmetric floor delay held bot on avss for about 0.45 ns
+after track began at slow_cold, so the gate rose only after that. The first stage of the delay
+now has a 2 um pfet, and trkd falls within about 0.1 ns of trkb at track start. The settling
+error after the step to 1.5 V at slow_cold went from -12.4 mV to -9.3 mV with this change alone
+(a copy of the block bench that also writes waveforms, with the stage as the only difference,
+schematic). The 20 fF filters on pass and cas described below gave back about 2 mV of that.
+
+**Boost cap short of avdd after hold.** The same waveforms showed top 0.1 V short of avdd at the
+end of a slow_cold hold phase at 250 MS/s, and 0.3 V short at 400 MS/s, because the 2 um xcharge
+could not recharge 0.3 pF in time. xcharge is now 6 um. At slow_cold the settling error went from
+-11.3 and +3.4 mV to -10.8 and +2.8 mV, and at slow_cold_400 from -39.7 and +86.3 mV to -28.3 and
++30.5 mV.
+
+**Settling with the instant where the channel closes.** The pending figure of -5.5 mV at
+slow_cold was read 0.4 ns after trkb, while the switch was still on, so the bank's drift was
+still absorbed. Read 0.4 ns after the real instant, the first sample after the step to 1.5 V is
+-3.7 mV short at typical, -10.8 mV at slow_cold and -1.9 mV at fast_hot, and the step back to
+0.9 V is +1.8, +2.8 and +2.8 mV, against 2.34 mV. Waveforms of a slow_cold run show vhold
+within 0.1 mV of vin at the instant in the first cycle after the step. The error builds after
+the instant, while the 15 preamps that flipped are still settling behind their 8.1 kohm loads and
+kick the floating hold node. The attempts were 7 fF cancel caps in place of 19 fF, the retimed
+clock buffer, the early floor release and the wider xcharge above. At the crossing of the fast
+process and 125 C with a 1.62 V supply the error is larger still, -18.6 mV up and +6.1 mV down
+(`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS=fast_hot_low_supply`, schematic). The
+cure lies in the comparator's preamp, and the figure stays on the pending list.
+
+**Overshoot above 1.98 V at fast_hot.** The largest voltage across a device was 2.10 V at
+fast_hot, on the fourth stage of the six-stage floor delay, from gate-drain overlap of a minimum
+stage driven by a faster edge. Three attempts were made. Four stages, each loaded by 10 fF, left
+the chain within 25 mV of the rail but doubled its delay (a short deck of the clock buffer and the
+sampler alone, with a capacitor on vhold). Two stages, the first loaded by 10 fF, keep the delay
+and the small overshoot, and in the block bench the largest pair was the gate of xconnect to
+pass at 2.07 V, at track start, where trk lifts pass 50 mV above avdd while trkb pulls the gate
+40 mV below avss. 20 fF on pass and on cas and a trk driver of half the size brought that pair
+down, and the largest is now cas to trkd at 2.06 V, on xcaslift at the same instant. It stays
+on the pending list with 2.06 V.
+
+**Settling at 400 MS/s after the repair.** At slow_cold and a 2.5 ns period the settling error is
+now -28.3 mV up and +30.5 mV down, and the static error at 1.483 V is 9.7 mV. latch rises 0.21 ns
+after track has started again, against 0.13 ns before the repair, so the comparators decide while the
+switch tracks the next input, and the cancel pulse ends 0.52 ns ahead of the next instant. The
+attempts so far are the earlier retiming, the early floor release and the wider xcharge. This
+stays on the pending list.
+
+**Noise estimate.** ngspice devices are silent in transient, so the noise bench (`signoff sim
+signoff/glevo.toml noise --corner CORNER`) runs .noise on one comparator with its ladder tap and
+the bias, enabled with the StrongARM in reset. KLU refuses .noise, and the configuration asks for
+KLU, so the bench writes its own deck with `.options sparse` after the header and fails unless its
+log shows Sparse. At 1 kHz the tap's density equals 4kTR of the string's Thevenin resistance
+(ratio 1.00 at every corner), so res_high_po does make noise in .noise. The bench fails if that
+ratio leaves 0.8 to 1.25.
