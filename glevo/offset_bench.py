@@ -3,9 +3,11 @@
 import csv
 import math
 import os
-import resource
+import queue
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -40,8 +42,12 @@ MC_SCALED_SAMPLES = 1000
 # faster than the deck, so small decks of 8 comparators run fastest.
 DECK_SAMPLES = 8
 
+# first deck seed of each bench; every later deck takes the next one
 TAIL_SEED = 1000
 MC_SEED = 5000
+
+# signoff starts the corners of a command bench together, so each takes its share of the CPUs
+BENCH_CORNERS = {"tail": 3, "mc": 1}
 
 
 @dataclass
@@ -211,33 +217,34 @@ def read_raw(path):
     return {plain(name): data[:, column] for column, name in enumerate(names)}
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(folder, text, cycles):
-    """Run one deck in its own folder and return its vectors; any failure raises."""
+    """Run one deck in folder and return its vectors, whether the operating point fell back, and its CPU seconds."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(text)
     raw = os.path.join(folder, "wave.raw")
     if os.path.exists(raw):
         os.remove(raw)
+
+    # wait4 gives this child's own CPU time, which stays right while other workers run
     with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+
     with open(os.path.join(folder, "run.log"), errors="replace") as log:
         text_log = log.read()
     errors = [line for line in text_log.splitlines()
               if line.lower().startswith("error") or "fatal" in line.lower()]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode}): {' | '.join(errors[:3])}")
+    if process.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed in {folder} (exit {process.returncode}): {' | '.join(errors[:3])}")
     if not os.path.exists(raw):
         raise MeasureError(f"ngspice wrote no wave.raw in {folder}")
     vectors = read_raw(raw)
     if vectors["time"][-1] < cycles * PERIOD:
         raise MeasureError(f"{folder}: the transient stopped at {vectors['time'][-1]:.3e} s")
-    return vectors, "Transient op started" in text_log
+    return vectors, "Transient op started" in text_log, cpu
 
 
 def crossings(time, values, level, rising):
@@ -279,40 +286,124 @@ def decisions(vectors, count, cycles, vdd):
     return result, preamp
 
 
+def worker_count(bench, environment=None, cpus=None):
+    """Width of the deck pool: GLEVO_WORKERS if set, else this corner's share of the CPUs we may use."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("GLEVO_WORKERS", "").strip()
+    if text:
+        try:
+            width = int(text)
+        except ValueError as error:
+            raise MeasureError(f"GLEVO_WORKERS={text!r} is not a whole number") from error
+        if width < 1:
+            raise MeasureError(f"GLEVO_WORKERS={width} leaves no worker")
+        return width
+    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
+    return max(1, cpus // BENCH_CORNERS[bench])
+
+
+@dataclass
+class Deck:
+    label: str
+    number: int
+    seed: int
+    scale: float
+    schedule: list
+    count: int
+    save_preamp: bool
+
+
+class SeedBook:
+    """Hands out one seed a deck and refuses any seed that a deck of the bench already drew."""
+
+    def __init__(self, first):
+        self.next = first
+        self.owners = {}
+
+    def claim(self, seed, owner):
+        if seed in self.owners:
+            raise MeasureError(f"seed {seed} of {owner} was already drawn by {self.owners[seed]}, "
+                               "so the two decks would repeat the same mismatch")
+        self.owners[seed] = owner
+        return seed
+
+    def take(self, owner):
+        seed = self.claim(self.next, owner)
+        self.next += 1
+        return seed
+
+
+def plan_decks(book, label, scale, schedule, samples, save_preamp):
+    decks = []
+    for number, start in enumerate(range(0, samples, DECK_SAMPLES)):
+        decks.append(Deck(label=label, number=number, seed=book.take(f"{label} deck {number}"), scale=scale,
+                          schedule=schedule, count=min(DECK_SAMPLES, samples - start), save_preamp=save_preamp))
+    return decks
+
+
 class Runner:
-    """Runs decks one after another under one folder and keeps their CPU time."""
+    """Runs the decks of a bench in a pool of single-threaded ngspice workers, one folder each."""
 
-    def __init__(self, setting):
+    def __init__(self, setting, first_seed, workers, simulate_deck=None):
         self.setting = setting
+        self.seeds = SeedBook(first_seed)
+        self.workers = workers
+        self.simulate_deck = simulate_deck or self.run_deck
         self.cpu = {}
+        self.decks = 0
         self.fallbacks = 0
+        self.started = time.monotonic()
 
-    def batch(self, label, seed, scale, schedule, samples, save_preamp):
-        decided, preamps = [], []
-        for deck, start in enumerate(range(0, samples, DECK_SAMPLES)):
-            count = min(DECK_SAMPLES, samples - start)
-            title = f"Glevo comparator offset, {label} deck {deck}, scale {scale}, {self.setting.corner}"
-            text = deck_text(title, self.setting, seed + deck, scale, schedule, count, save_preamp)
-            before = cpu_seconds()
-            vectors, fallback = simulate(os.path.join(self.setting.folder, f"{label}_{deck}"), text, len(schedule))
-            self.cpu[label] = self.cpu.get(label, 0.0) + cpu_seconds() - before
+    def run_deck(self, folder, deck):
+        title = f"Glevo comparator offset, {deck.label} deck {deck.number}, scale {deck.scale}, {self.setting.corner}"
+        text = deck_text(title, self.setting, deck.seed, deck.scale, deck.schedule, deck.count, deck.save_preamp)
+        vectors, fallback, cpu = simulate(folder, text, len(deck.schedule))
+        result, preamp = decisions(vectors, deck.count, len(deck.schedule), self.setting.vdd)
+        return result, preamp, fallback, cpu
+
+    def batch(self, label, scale, schedule, samples, save_preamp):
+        """Decisions and preamp outputs of samples comparators, in deck order whatever the pool width."""
+        decks = plan_decks(self.seeds, label, scale, schedule, samples, save_preamp)
+        folders = queue.Queue()
+        for worker in range(self.workers):
+            folders.put(os.path.join(self.setting.folder, f"worker{worker}"))
+
+        def run(deck):
+            folder = folders.get()
+            try:
+                return self.simulate_deck(folder, deck)
+            finally:
+                folders.put(folder)
+
+        results = []
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            futures = [pool.submit(run, deck) for deck in decks]
+            try:
+                for future in futures:
+                    results.append(future.result())
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
+
+        for _, _, fallback, cpu in results:
+            self.cpu[label] = self.cpu.get(label, 0.0) + cpu
             self.fallbacks += fallback
-            result, preamp = decisions(vectors, count, len(schedule), self.setting.vdd)
-            decided.append(result)
-            preamps.append(preamp)
-        return np.concatenate(decided), np.concatenate(preamps)
+        self.decks += len(decks)
+        return (np.concatenate([result for result, _, _, _ in results]),
+                np.concatenate([preamp for _, preamp, _, _ in results]))
 
 
 # pilot
 
-def pilot(runner, seed):
+def pilot(runner):
     """Offsets of PILOT_SAMPLES comparators at s = 1 from a ramp at each end tap.
 
     The ramp passes through +/-18 mV, where the preamp outputs give the spread at s = 1.
     """
     ramp = [RAMP_START_MV + RAMP_STEP_MV * step for step in range(RAMP_STEPS)]
     schedule = [(LOW_TAP, overdrive) for overdrive in ramp] + [(HIGH_TAP, overdrive) for overdrive in ramp]
-    decided, preamp = runner.batch("pilot", seed, 1, schedule, PILOT_SAMPLES, save_preamp=True)
+    decided, preamp = runner.batch("pilot", 1, schedule, PILOT_SAMPLES, save_preamp=True)
     taps, spreads = {}, {}
     plus = ramp.index(THRESHOLD_MV)
     minus = ramp.index(-THRESHOLD_MV)
@@ -348,12 +439,11 @@ def write_run(path, rows):
             writer.writerow([f"{row[0]:g}", row[1], row[2], row[3], f"{row[4]:.5f}", f"{row[5]:.5f}"])
 
 
-def scaled_runs(runner, label, seed, tap, threshold_mv, scales, samples):
+def scaled_runs(runner, label, tap, threshold_mv, scales, samples):
     rows = []
     schedule = [(tap, threshold_mv), (tap, -threshold_mv)]
     for number, scale in enumerate(scales):
-        decided, preamp = runner.batch(f"{label}_s{number}", seed + 100 * number, scale, schedule, samples,
-                                       save_preamp=True)
+        decided, preamp = runner.batch(f"{label}_s{number}", scale, schedule, samples, save_preamp=True)
         record_scale(rows, scale, decided, preamp)
     path = os.path.join(runner.setting.folder, f"{label}_run.csv")
     write_run(path, rows)
@@ -375,16 +465,16 @@ def describe(tallies, reference, estimate):
     return lines
 
 
-def tail_bench(setting):
-    runner = Runner(setting)
-    taps, spreads = pilot(runner, TAIL_SEED)
+def tail_bench(setting, workers):
+    runner = Runner(setting, TAIL_SEED, workers)
+    taps, spreads = pilot(runner)
     worse = sss.worse_tap(taps, THRESHOLD_MV)
     mean, sigma = taps[worse]
     scales = sss.choose_scales(mean, sigma, THRESHOLD_MV, TAIL_SAMPLES, count=TAIL_SCALES)
     notes = [f"pilot at {name} tap: mean {m:+.3f} mV, sigma {s:.3f} mV" for name, (m, s) in taps.items()]
     notes.append(f"worse tap: {worse} ({tap_volts(worse)} V), scales {' '.join(f'{s:g}' for s in scales)}")
 
-    tallies = scaled_runs(runner, "tail", TAIL_SEED + 1000, tap_volts(worse), THRESHOLD_MV, scales, TAIL_SAMPLES)
+    tallies = scaled_runs(runner, "tail", tap_volts(worse), THRESHOLD_MV, scales, TAIL_SAMPLES)
     reference = [(1.0, spreads[worse])]
     estimate = sss.estimate(tallies, reference)
     notes += describe(tallies, reference, estimate)
@@ -393,9 +483,9 @@ def tail_bench(setting):
     return figures, notes
 
 
-def mc_bench(setting):
-    runner = Runner(setting)
-    taps, spreads = pilot(runner, MC_SEED)
+def mc_bench(setting, workers):
+    runner = Runner(setting, MC_SEED, workers)
+    taps, spreads = pilot(runner)
     worse = sss.worse_tap(taps, THRESHOLD_MV)
     mean, sigma = taps[worse]
     threshold = round(sss.threshold_for(mean, sigma, MC_PROBABILITY), 2)
@@ -406,15 +496,15 @@ def mc_bench(setting):
     notes.append(f"worse tap: {worse}, threshold {threshold} mV, scales {' '.join(f'{s:g}' for s in scales)}")
 
     tap = tap_volts(worse)
-    decided, _ = runner.batch("plain", MC_SEED + 500, 1, [(tap, threshold), (tap, -threshold)],
-                              MC_PLAIN_SAMPLES, save_preamp=False)
+    decided, _ = runner.batch("plain", 1, [(tap, threshold), (tap, -threshold)], MC_PLAIN_SAMPLES,
+                              save_preamp=False)
     plain_failures = int(np.sum(decided[:, 0] == 0) + np.sum(decided[:, 1] == 1))
     if plain_failures == 0:
         raise MeasureError(f"plain Monte Carlo saw no failure in {MC_PLAIN_SAMPLES} samples at {threshold} mV")
     plain = plain_failures / MC_PLAIN_SAMPLES
     notes.append(f"plain Monte Carlo: {plain_failures} failures in {MC_PLAIN_SAMPLES} samples, P {plain:.3e}")
 
-    tallies = scaled_runs(runner, "mc", MC_SEED + 1000, tap, threshold, scales, MC_SCALED_SAMPLES)
+    tallies = scaled_runs(runner, "mc", tap, threshold, scales, MC_SCALED_SAMPLES)
     reference = [(1.0, spreads[worse])]
     estimate = sss.estimate(tallies, reference)
     notes += describe(tallies, reference, estimate)
@@ -424,8 +514,11 @@ def mc_bench(setting):
 
 def cpu_notes(runner):
     total = sum(runner.cpu.values())
+    seeds = sorted(runner.seeds.owners)
     parts = ", ".join(f"{label} {seconds:.0f}" for label, seconds in runner.cpu.items())
-    lines = [f"ngspice CPU seconds: {parts}; total {total:.0f}"]
+    lines = [f"{runner.decks} decks on {runner.workers} worker(s), seeds {seeds[0]} to {seeds[-1]}, all distinct; "
+             f"wall {time.monotonic() - runner.started:.0f} s",
+             f"ngspice CPU seconds: {parts}; total {total:.0f}"]
     if runner.fallbacks:
         lines.append(f"{runner.fallbacks} deck(s) reached their operating point by the transient fallback")
     return lines
@@ -438,7 +531,7 @@ def main(argv):
         return 2
     try:
         setting = setting_from_environment()
-        figures, notes = benches[argv[0]](setting)
+        figures, notes = benches[argv[0]](setting, worker_count(argv[0]))
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")

@@ -2,7 +2,9 @@
 
 It checks the estimator at the counts and scales that offset_tail uses: the pilot of 120 samples
 quantized to the ramp's 3 mV steps, the scale choice, TAIL_SAMPLES a scale and the bootstrap.
-A share is the fraction of fixed seeds whose estimate lands within a factor of 2 of the truth.
+Offsets are drawn deck by deck from the bench's own seed plan, so every deck and scale draws
+afresh as in the bench. A share is the fraction of fixed seeds whose estimate lands within a
+factor of 2 of the truth.
 """
 
 import sys
@@ -41,19 +43,41 @@ def pilot_reference(sigma, generator, samples=offset_bench.PILOT_SAMPLES):
     return [(1.0, sss.preamp_spread(rows[:, 2], rows[:, 3]))]
 
 
+def deck_draws(seed, book, label, samples):
+    """Unit draws of samples comparators, deck by deck, each deck from its own seed in book.
+
+    ngspice draws the same unit mismatch for the same seed whatever the scale, so a deck's
+    unit draws depend on its seed alone, as they do here.
+    """
+    draws = []
+    for number, start in enumerate(range(0, samples, offset_bench.DECK_SAMPLES)):
+        deck_seed = book.take(f"{label} deck {number}")
+        count = min(offset_bench.DECK_SAMPLES, samples - start)
+        draws.append(np.random.default_rng([seed, deck_seed]).standard_normal(count))
+    return np.concatenate(draws)
+
+
 def bench_flow(mean, sigma, seed, samples=offset_bench.TAIL_SAMPLES, count=offset_bench.TAIL_SCALES,
-               replicates=BOOTSTRAP):
+               replicates=BOOTSTRAP, book=None):
     """Estimate over truth, and upper bound over truth, for one seed of the offset_tail flow."""
     if sigma <= 0:
         raise MeasureError(f"sigma {sigma} mV is not positive")
-    generator = np.random.default_rng(seed)
+    book = offset_bench.SeedBook(offset_bench.TAIL_SEED) if book is None else book
+
+    # pilot, quantized to the ramp's steps
     step = offset_bench.RAMP_STEP_MV
-    pilot = generator.normal(mean, sigma, offset_bench.PILOT_SAMPLES)
+    pilot = mean + sigma * deck_draws(seed, book, "pilot", offset_bench.PILOT_SAMPLES)
     quantized = np.floor(pilot / step) * step + step / 2
     pilot_mean, pilot_sigma = sss.offset_statistics(quantized, step)
+    rows = preamp_rows(pilot)
+    reference = [(1.0, sss.preamp_spread(rows[:, 2], rows[:, 3]))]
+
+    # scaled runs
     scales = sss.choose_scales(pilot_mean, pilot_sigma, THRESHOLD_MV, samples, count=count)
-    estimate = sss.estimate(synthetic_tallies(mean, sigma, scales, samples, generator),
-                            reference=pilot_reference(sigma, generator), replicates=replicates)
+    tallies = [sss.tally(scale, preamp_rows(mean + scale * sigma * deck_draws(seed, book, f"tail_s{number}", samples)))
+               for number, scale in enumerate(scales)]
+
+    estimate = sss.estimate(tallies, reference=reference, replicates=replicates)
     truth = sss.tail_probability(mean, sigma, THRESHOLD_MV)
     return estimate.p_fail / truth, estimate.p_fail_upper / truth
 

@@ -1,8 +1,11 @@
 """Decks, raw files and decision reading of the offset benches, without the kit."""
 
+import math
 import os
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -163,3 +166,112 @@ def test_command_refuses_unknown_kind():
     done = subprocess.run([sys.executable, "-m", "glevo.offset_bench", "plain"], cwd=ROOT,
                           env=dict(os.environ, PYTHONPATH=ROOT), capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# seeds
+
+def test_seed_book_hands_out_distinct_seeds():
+    book = bench.SeedBook(1000)
+    seeds = [book.take(f"deck {number}") for number in range(5)]
+    assert seeds == [1000, 1001, 1002, 1003, 1004]
+    assert book.claim(2000, "other deck") == 2000
+
+
+def test_seed_book_refuses_a_repeated_seed():
+    # the old plan gave scale k the seeds 1000 + 100 k onwards, so scale 1 deck 0 drew scale 0 deck 100's seed
+    book = bench.SeedBook(1000)
+    for number in range(375):
+        book.take(f"tail_s0 deck {number}")
+    with pytest.raises(MeasureError, match="seed 1100 of tail_s1 deck 0 was already drawn by tail_s0 deck 100"):
+        book.claim(1100, "tail_s1 deck 0")
+
+
+def fake_deck(seen, delays=None):
+    """Stand-in for ngspice: decisions and preamp outputs that follow from the deck's seed alone."""
+    def simulate_deck(folder, deck):
+        seen.append((folder, deck.seed))
+        if delays is not None:
+            time.sleep(delays[deck.seed % len(delays)])
+        generator = np.random.default_rng(deck.seed)
+        result = generator.integers(0, 2, size=(deck.count, len(deck.schedule)))
+        preamp = generator.normal(0.0, 10.0, size=(deck.count, len(deck.schedule)))
+        return result, preamp, False, 1.0
+    return simulate_deck
+
+
+def test_every_deck_of_a_bench_draws_its_own_seed(tmp_path):
+    seen = []
+    runner = bench.Runner(setting(tmp_path), bench.TAIL_SEED, 2, fake_deck(seen))
+    runner.batch("pilot", 1, [(bench.LOW_TAP, 0.0)] * 3, bench.PILOT_SAMPLES, True)
+    for number, scale in enumerate([2.7, 3.1, 3.6, 4.1]):
+        runner.batch(f"tail_s{number}", scale, [(bench.LOW_TAP, 18.0), (bench.LOW_TAP, -18.0)], 100, True)
+    seeds = [seed for _, seed in seen]
+    decks = bench.PILOT_SAMPLES // bench.DECK_SAMPLES + 4 * math.ceil(100 / bench.DECK_SAMPLES)
+    assert len(seeds) == runner.decks == decks
+    assert len(set(seeds)) == decks
+    assert set(runner.seeds.owners) == set(seeds)
+
+
+def test_runner_refuses_a_seed_drawn_before(tmp_path):
+    runner = bench.Runner(setting(tmp_path), 1000, 1, fake_deck([]))
+    runner.seeds.claim(1003, "an earlier deck")
+    with pytest.raises(MeasureError, match="seed 1003 of plain deck 3 was already drawn"):
+        runner.batch("plain", 1, [(bench.LOW_TAP, 5.0)], 40, False)
+
+
+# pool
+
+def test_results_do_not_depend_on_the_worker_count(tmp_path):
+    schedule = [(bench.LOW_TAP, 18.0), (bench.LOW_TAP, -18.0)]
+    results = []
+    for workers in (1, 3, 5):
+        seen = []
+        runner = bench.Runner(setting(tmp_path), 1000, workers, fake_deck(seen, delays=[0.004, 0.0, 0.002]))
+        results.append(runner.batch("tail_s0", 3.0, schedule, 83, True))
+        assert {folder for folder, _ in seen} <= {str(tmp_path / f"worker{index}") for index in range(workers)}
+        assert sorted(seed for _, seed in seen) == list(range(1000, 1011))
+    for decided, preamp in results[1:]:
+        assert np.array_equal(decided, results[0][0])
+        assert np.array_equal(preamp, results[0][1])
+    assert results[0][0].shape == (83, 2)
+
+
+def test_a_worker_folder_holds_one_deck_at_a_time(tmp_path):
+    busy, clashes = set(), []
+    lock = threading.Lock()
+
+    def simulate_deck(folder, deck):
+        with lock:
+            if folder in busy:
+                clashes.append(folder)
+            busy.add(folder)
+        time.sleep(0.002)
+        with lock:
+            busy.discard(folder)
+        return np.zeros((deck.count, 1), dtype=int), np.zeros((deck.count, 1)), False, 0.5
+
+    runner = bench.Runner(setting(tmp_path), 1, 3, simulate_deck)
+    runner.batch("plain", 1, [(bench.LOW_TAP, 5.0)], 200, False)
+    assert clashes == []
+    assert runner.cpu["plain"] == pytest.approx(0.5 * 25)
+
+
+def test_a_failed_deck_stops_the_batch(tmp_path):
+    def simulate_deck(folder, deck):
+        if deck.number == 4:
+            raise MeasureError(f"ngspice failed in {folder}")
+        return np.zeros((deck.count, 1), dtype=int), np.zeros((deck.count, 1)), False, 0.0
+
+    runner = bench.Runner(setting(tmp_path), 1, 2, simulate_deck)
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        runner.batch("plain", 1, [(bench.LOW_TAP, 5.0)], 80, False)
+
+
+def test_worker_count():
+    assert bench.worker_count("tail", {}, cpus=8) == 2
+    assert bench.worker_count("mc", {}, cpus=8) == 8
+    assert bench.worker_count("tail", {}, cpus=2) == 1
+    assert bench.worker_count("tail", {"GLEVO_WORKERS": "3"}, cpus=8) == 3
+    for text in ("0", "two", "-1"):
+        with pytest.raises(MeasureError, match="GLEVO_WORKERS"):
+            bench.worker_count("tail", {"GLEVO_WORKERS": text}, cpus=8)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from glevo import MeasureError, sss, sss_synthetic
+from glevo import MeasureError, offset_bench, sss, sss_synthetic
 
 
 def test_preamp_rows_fail_on_the_right_side():
@@ -44,3 +44,23 @@ def test_refuses_no_seeds_and_no_spread():
 
 def test_refuses_arguments():
     assert sss_synthetic.main(["extra"]) == 2
+
+
+def test_draws_follow_the_bench_seed_plan():
+    book = offset_bench.SeedBook(offset_bench.TAIL_SEED)
+    first = sss_synthetic.deck_draws(5, book, "tail_s0", 100)
+    second = sss_synthetic.deck_draws(5, book, "tail_s1", 100)
+    decks = -(-100 // offset_bench.DECK_SAMPLES)
+    assert len(book.owners) == 2 * decks
+    assert len(first) == len(second) == 100
+    # each scale draws afresh, so its unit draws are not the last scale's again
+    assert abs(np.corrcoef(first, second)[0, 1]) < 0.3
+    again = sss_synthetic.deck_draws(5, offset_bench.SeedBook(offset_bench.TAIL_SEED), "tail_s0", 100)
+    assert np.array_equal(first, again)
+
+
+def test_flow_refuses_a_repeated_seed():
+    book = offset_bench.SeedBook(offset_bench.TAIL_SEED)
+    book.claim(offset_bench.TAIL_SEED + 20, "an earlier deck")
+    with pytest.raises(MeasureError, match="already drawn"):
+        sss_synthetic.bench_flow(0.0, 3.0, seed=1, book=book)
