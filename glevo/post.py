@@ -16,9 +16,11 @@ SNDR_CODES = 64
 SNDR_CONVERSIONS = 72
 SIGNAL_BIN = 31
 WAKE_CODE = 7
-# the ramp bench's staircase holds its first level up to this sampling edge; scripts/write_ramp_source.py
-# writes the staircase from it
-RAMP_LEAD_EDGES = 6
+# The ramp bench raises en just after clk edge 0 and holds the staircase's first level up to this
+# sampling edge, 104 ns later, so that the converter has woken. scripts/write_ramp_source.py writes
+# the staircase from it.
+RAMP_LEAD_EDGES = 26
+WAKE_LIMIT = 100e-9
 FALLBACK_TEXT = "Transient op started"
 
 
@@ -189,6 +191,15 @@ def ramp_record(wave, vdd):
     edges = clock_edges(wave, vdd)
     if len(edges) <= RAMP_LEAD_EDGES + LATENCY:
         raise MeasureError(f"{len(edges)} rising clk edges hold no conversion of the staircase")
+
+    # Every conversion of the staircase must come after the specified wake-up time.
+    enables = crossings(wave["time"], wave["v(en)"], vdd / 2)
+    if len(enables) == 0 or wave["v(en)"][-1] < vdd / 2:
+        raise MeasureError("v(en) does not rise through vdd/2 and stay high")
+    lead = edges[RAMP_LEAD_EDGES] - enables[-1]
+    if lead < WAKE_LIMIT:
+        raise MeasureError(f"the staircase's first conversion is sampled {lead * 1e9:.2f} ns after en rises, "
+                           f"before the wake-up limit of {WAKE_LIMIT * 1e9:g} ns")
     codes = codes_at(wave, edges[RAMP_LEAD_EDGES + LATENCY:], vdd)
     levels = value_at(wave, "v(vsrc)", edges[RAMP_LEAD_EDGES:-LATENCY])
     return levels, codes
@@ -255,7 +266,7 @@ def measure_powerdown(wave, vdd, periods=25, wait=100e-9):
 BENCHES = {
     "sndr": ("v(clk)",) + BITS + ("psupply",),
     "sndr_400": ("v(clk)",) + BITS,
-    "ramp": ("v(clk)",) + BITS + ("v(vsrc)",),
+    "ramp": ("v(clk)",) + BITS + ("v(vsrc)", "v(en)"),
     "wake": ("v(clk)",) + BITS + ("v(en)",),
     "powerdown": ("v(clk)",) + BITS + ("v(en)", "iavdd"),
 }

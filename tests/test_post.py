@@ -161,11 +161,14 @@ def test_power_is_time_weighted_over_the_window(tmp_path):
 
 # ramp
 
-def ramp_wave(transitions, steps=240, start=0.92, flips=(), reset_reads=4):
-    """The bench's record: the first level held up to sampling edge RAMP_LEAD_EDGES, then one step a
-    conversion, with the first reset_reads codes read as 0 while the encoder leaves reset."""
+def ramp_wave(transitions, steps=240, start=0.92, flips=(), reset_reads=4, enable=None):
+    """The bench's record: en rising just after edge 0, the first level held up to sampling edge
+    RAMP_LEAD_EDGES, then one step a conversion, with the first reset_reads codes read as 0 while
+    the encoder leaves reset."""
     lead = post.RAMP_LEAD_EDGES
     wave = Wave(lead + steps + post.LATENCY + 1)
+    enable = round(wave.sampling_edge(0) + 0.2e-9 if enable is None else enable, 12)
+    wave.steps("v(en)", [enable - 50e-12], [VDD], 0.0, ramp=100e-12)
     step = post.LSB / 16
     levels = [start] * lead + [start + step * n for n in range(steps)]
     level_times = [wave.sampling_edge(n) + 0.25 * PERIOD for n in range(len(levels))]
@@ -195,7 +198,7 @@ def test_ramp_ideal_levels(tmp_path):
     wave = ramp_wave(transitions)
     wave.write(tmp_path / "wave.txt")
     edges = post.clock_edges(post.read_wave(tmp_path / "wave.txt", ("time", "v(clk)")), VDD)
-    assert len(edges) == 249
+    assert len(edges) == post.RAMP_LEAD_EDGES + 240 + post.LATENCY + 1
     lead = post.RAMP_LEAD_EDGES
     found = post.transition_levels(
         post.value_at(post.read_wave(tmp_path / "wave.txt", ("time", "v(vsrc)")), "v(vsrc)",
@@ -264,6 +267,37 @@ def test_ramp_refuses_unreached_code(tmp_path):
     result = run_post("ramp", tmp_path)
     assert result.returncode != 0
     assert "code 15" in result.stderr
+
+
+def test_ramp_refuses_staircase_before_wake_up(tmp_path):
+    transitions = ideal_transitions()
+    first = DELAY + post.RAMP_LEAD_EDGES * PERIOD + EDGE / 2
+
+    # 0.98 ns inside the limit fails, 0.98 ns outside it passes
+    ramp_wave(transitions, enable=first - post.WAKE_LIMIT + 0.98e-9).write(tmp_path / "wave.txt")
+    result = run_post("ramp", tmp_path)
+    assert result.returncode != 0
+    assert "sampled 99.02 ns after en rises, before the wake-up limit of 100 ns" in result.stderr
+    ramp_wave(transitions, enable=first - post.WAKE_LIMIT - 0.98e-9).write(tmp_path / "wave.txt")
+    result = run_post("ramp", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+
+def test_ramp_refuses_record_without_enable(tmp_path):
+    wave = ramp_wave(ideal_transitions())
+    wave.steps("v(en)", [], [], 0.0)
+    wave.write(tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="v\\(en\\) does not rise"):
+        post.measure("ramp", tmp_path, VDD)
+    # en that rises and falls again leaves the converter powered down
+    wave.steps("v(en)", [2e-9, 20e-9], [VDD, 0.0], 0.0)
+    wave.write(tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="stay high"):
+        post.measure("ramp", tmp_path, VDD)
+    del wave.signals["v(en)"]
+    wave.write(tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="lacks column"):
+        post.measure("ramp", tmp_path, VDD)
 
 
 # wake
