@@ -46,7 +46,8 @@ DECK_SAMPLES = 8
 TAIL_SEED = 1000
 MC_SEED = 5000
 
-# signoff starts the corners of a command bench together, so each takes its share of the CPUs
+# signoff starts the corners of a command bench together, each as one job, so each corner takes
+# its share of the CPUs, rounded up to keep every core busy once the short benches are done
 BENCH_CORNERS = {"tail": 3, "mc": 1}
 
 
@@ -299,7 +300,7 @@ def worker_count(bench, environment=None, cpus=None):
             raise MeasureError(f"GLEVO_WORKERS={width} leaves no worker")
         return width
     cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
-    return max(1, cpus // BENCH_CORNERS[bench])
+    return max(1, math.ceil(cpus / BENCH_CORNERS[bench]))
 
 
 @dataclass

@@ -268,9 +268,10 @@ def test_a_failed_deck_stops_the_batch(tmp_path):
 
 
 def test_worker_count():
-    assert bench.worker_count("tail", {}, cpus=8) == 2
+    assert bench.worker_count("tail", {}, cpus=8) == 3
+    assert bench.worker_count("tail", {}, cpus=6) == 2
     assert bench.worker_count("mc", {}, cpus=8) == 8
-    assert bench.worker_count("tail", {}, cpus=2) == 1
+    assert bench.worker_count("tail", {}, cpus=1) == 1
     assert bench.worker_count("tail", {"GLEVO_WORKERS": "3"}, cpus=8) == 3
     for text in ("0", "two", "-1"):
         with pytest.raises(MeasureError, match="GLEVO_WORKERS"):
