@@ -176,3 +176,29 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - Serious
      - A 1.0 pF hold cap, and a 14 fF cap from the delayed hold edge back onto vhold.
      - The ramp rows at every corner, and the track-and-hold block bench.
+   * - The scaled runs gave scale k the seeds from 2000 + 100 k, so deck 0 of scale 1 drew the
+       seed of deck 100 of scale 0, and 275 of the 375 decks of each higher scale repeated the
+       unit draws of the scale below at another factor.
+     - Serious
+     - One running count of seeds over every deck of a bench (pilot, plain run, scales). The
+       bench refuses a seed drawn twice, and the synthetic flow draws deck by deck from the same
+       plan.
+     - ``tests/test_offset_bench.py`` (distinct seeds over a whole plan, a repeated seed refused),
+       ``tests/test_sss_synthetic.py``, and offset_tail and offset_mc at typical (``signoff sim``).
+   * - One corner of offset_tail ran about 1500 decks in series, about 40 minutes, and the whole CI
+       took 48m49s and 220 ngspice CPU minutes against an aim of 30 minutes.
+     - Serious
+     - Decks run in a pool of single-threaded workers sized from the process's CPUs and the corners
+       that run at once, combined in deck order. The longest benches are listed first and the
+       tests run beside the sign-off. CPU per deck was measured, and no cut was found that keeps
+       the decisions (see the design notes).
+     - ``tests/test_offset_bench.py`` (same results at 1, 3 and 5 workers), and the CPU and wall
+       time that CI prints for each bench.
+   * - en rose 9.25 ns into the ramp deck and the staircase was sampled from 16 ns later, before
+       the converter had woken. At sf, 1.62 V, -40 C the first conversion at 0.92 V read code 1.
+     - Minor
+     - en rises just after clk edge 0 and the staircase starts at sampling edge 26, 103.8 ns
+       after en. The ramp post script refuses a record whose staircase starts sooner than the
+       specification's 100 ns after en.
+     - ``tests/test_post.py`` (99.02 ns refused, 100.98 ns accepted, en missing or falling
+       again), and the ramp at typical (``signoff sim``, two samples).

@@ -17,8 +17,8 @@ SNDR_CONVERSIONS = 72
 SIGNAL_BIN = 31
 WAKE_CODE = 7
 # The ramp bench raises en just after clk edge 0 and holds the staircase's first level up to this
-# sampling edge, 104 ns later, so that the converter has woken. scripts/write_ramp_source.py writes
-# the staircase from it.
+# sampling edge, 104 ns after edge 0, so that the converter has woken. scripts/write_ramp_source.py
+# writes the staircase from it.
 RAMP_LEAD_EDGES = 26
 WAKE_LIMIT = 100e-9
 FALLBACK_TEXT = "Transient op started"

@@ -55,9 +55,12 @@ python3 -m pip install pytest numpy && make signoff
 make test
 ```
 
-CI (`bash .ci/run`) runs both, then prints `signoff/pending` and the CPU time of each bench.
+CI (`bash .ci/run`) runs both, then prints `signoff/pending` and the CPU and wall time of each
+bench.
 Single benches run at one corner with `make bench-sndr CORNER=slow_cold`, and the block benches
-with `make track-hold` and `make comparator`. `make plots` redraws the datasheet's plots from the
+with `make track-hold` and `make comparator`. The offset benches run their decks in a pool of
+single-threaded ngspice workers sized from the CPUs the process may use, and `GLEVO_WORKERS=3`
+sets the width by hand. `make plots` redraws the datasheet's plots from the
 last sign-off run (it needs matplotlib).
 
 The project needs the `signoff` command, which judges the benches against the specification's

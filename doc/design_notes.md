@@ -187,3 +187,43 @@ on an earlier comparator. It is printed as a check and not judged.
 **Cost of a mismatch deck.** ngspice copies the kit's whole set of binned model cards into every
 device instance, about 9 ms a device, and this grows faster than the deck. Decks of 8 comparators
 run fastest, at about 0.19 CPU seconds a sample.
+
+## Offset-yield flow, ramp start and CI time
+
+**Mismatch draws repeated across scales.** The scaled runs of offset_tail gave scale k the seeds
+from 2000 + 100 k, one a deck, and each scale ran 375 decks. Deck 0 of scale 1 therefore drew the
+seed of deck 100 of scale 0, and since ngspice draws the same unit mismatch for the same seed
+whatever mismatch_factor is, 275 of the 375 decks of every scale above the first repeated the
+draws of the scale below, multiplied by another factor. In offset_mc, 25 of the 125 decks of its
+second scale repeated the first. Every deck of a bench now takes the next seed of one running count over
+the pilot, the plain run and the scales, and the bench stops with an error if a seed would be drawn
+twice. The synthetic flow draws deck by deck from the same plan.
+
+**Offset decks in series.** One corner of offset_tail ran its 1515 decks one after another, about
+40 minutes a corner. The decks now run in a pool of single-threaded workers, one folder each, and
+the results are put back in deck order. signoff counts a command bench's run as one job, so the
+width is the process's CPUs over the corners that run at once. The long benches are listed first
+in the configuration, because signoff starts runs in the order of the file, and CI runs the tests
+beside the sign-off.
+
+**Decisions move with the timestep.** A coarser timestep would have cut about 15% of an offset
+deck, but the decisions are not settled in the timestep. Over the same 200 samples at s = 3.5, a
+run at reltol 1e-4 and a 20 ps step limit counted 9 failures, the bench's setting (reltol 1e-3,
+100 ps) 11, and reltol 2e-3 counted 17. The changed decisions were all at -18 mV. The timestep
+was kept. The bench's setting may count slightly more failures than a tighter one, which errs on
+the safe side, but it was not measured on a whole run.
+
+**Ramp step limit.** In the ramp deck `.tran 50p` also limits the step to 50 ps, and 31% of the
+steps at typical sat at that limit. A 200 ps limit cut the timepoints by 21% but not the CPU time
+(550 s against 537 s of analysis), and it moved the DNL of sample 1 at typical from 0.253 to
+0.188 LSB, so the limit stays.
+
+**Ramp started before wake-up.** en rose 9.25 ns into the ramp deck and the staircase's first
+level was sampled 16 ns later, while the wake row reads up to 23.8 ns at the corners and 27.8 ns
+at the crossings. At sf, 1.62 V, -40 C with resistors and capacitors high, the first conversion at
+0.92 V read code 1 although T1 lies near 0.93 V. en now rises just after clk edge 0, the first
+level is sampled at edge 26 (103.8 ns after en, above the specification's 100 ns), and the ramp
+post script refuses a record whose first staircase conversion comes sooner than 100 ns after en.
+The lead-in grows by 20 periods, about 8% of the deck. The same seed at typical gave the same
+codes as before for sample 1 (DNL 0.253 LSB), while sample 2 moved from 0.071 to 0.115 LSB, so a
+few decisions near a transition depend on the simulator's path at the level of one ramp step.

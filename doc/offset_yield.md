@@ -17,7 +17,27 @@ Each deck holds a few comparators, and every instance draws its own mismatch fro
 
 The period is 4 ns. Latch rises 0.75 ns into each cycle and falls at the end of it. The input moves 2.5 ns into a cycle, after that cycle's decision, so the preamp has settled by the next one. The decision is read 50 ps before latch falls, and the preamp outputs v(pre_p) − v(pre_n) are read 30 ps before it rises.
 
-A deck holds only 8 comparators. ngspice copies the kit's whole set of binned model cards (about 5300 lines for nfet_01v8) into every device instance, and the time for that grows faster than the deck does. At 8 comparators a sample costs about 0.19 CPU seconds, nearly all of it in expansion. The transient adds about 27 ms a sample for each cycle. The number of samples, not the number of decisions, sets the cost.
+A deck holds only 8 comparators. ngspice copies the kit's whole set of binned model cards (about 5300 lines for nfet_01v8) into every device instance. At 8 comparators a sample costs about 0.16 to 0.19 CPU seconds at typical, and the number of samples, not the number of decisions, sets the cost. The table gives one 8-comparator deck of two cycles at typical, from ngspice's `rusage all` with the start-up file that signoff writes. These figures vary by about 30% from run to run on a shared machine.
+
+| Part of one deck | CPU seconds |
+|---|---|
+| Reading the header and the kit's model files | 0.2 to 0.35 |
+| Subcircuit and parameter expansion | 0.5 to 0.9 |
+| Parsing | 0.2 to 0.3 |
+| Transient, 200 accepted timepoints | 0.7 to 0.9 |
+| Whole deck | 1.4 to 2.0 |
+
+Decks of 15 and 30 comparators cost 0.20 to 0.24 and 0.31 to 0.42 CPU seconds a sample, so 8 stays. KLU made no difference that the run-to-run spread could show.
+
+The timestep was left as it is, because the decisions move with it. In 200 samples at s = 3.5 (25 decks at typical) a run at reltol 1e-4 with a 20 ps step limit gave 9 failures. The bench's own setting (reltol 1e-3, 100 ps) gave 11, with 2 decisions changed. A 250 ps limit changed 3, and reltol 2e-3 gave 17 failures with 8 changed, every change towards a failure. Every changed decision was one at -18 mV. The coarser settings would have saved about 15% of a deck.
+
+### Seeds
+
+Every deck draws its own seed. The decks of a bench take consecutive seeds from its first seed (1000 for `offset_tail`, 5000 for `offset_mc`) in the order they are planned: the pilot, then the plain run of `offset_mc`, then the scales. The bench keeps every seed it has handed out and stops with an error if a deck would draw one again. This matters because ngspice draws the same unit mismatch for the same `.option seed` whatever `mismatch_factor` is, so a repeated seed repeats its samples multiplied by another factor. The bench prints the range of seeds it used.
+
+### Workers
+
+The decks run in a pool of single-threaded ngspice processes, one folder each (`worker0`, `worker1` and so on, under the run's folder). `GLEVO_WORKERS` sets the width. Without it the width is the number of CPUs that the process may use (`os.sched_getaffinity`) divided by the corners that signoff starts at once, rounded up. `signoff run -j N` counts a command bench's run as one job and started all three corners of a command bench together in a small test configuration, each with all 8 CPUs in its affinity and no variable that gives the job count. So `offset_tail` takes 3 workers a corner on 8 CPUs and `offset_mc`, which runs at typical alone, takes 8. A deck's seed is fixed by its place in the plan, the results are put back in deck order, and the CPU time is taken from each ngspice process alone (`wait4`), so no figure depends on the width.
 
 ## Pilot and scales
 
