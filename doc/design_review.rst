@@ -189,8 +189,8 @@ were worked for that change with the clock buffer's own deck and the whole-circu
        took 48m49s and 220 ngspice CPU minutes against an aim of 30 minutes.
      - Serious
      - Decks run in a pool of single-threaded workers sized from the process's CPUs and the corners
-       that run at once, combined in deck order. The longest benches are listed first and the
-       tests run beside the sign-off. CPU per deck was measured, and no cut was found that keeps
+       that run at once, combined in deck order. The ramp's runs are listed first and the
+       pools last, and the tests run beside the sign-off. CPU per deck was measured, and no cut was found that keeps
        the decisions (see the design notes).
      - ``tests/test_offset_bench.py`` (same results at 1, 3 and 5 workers), and the CPU and wall
        time that CI prints for each bench.

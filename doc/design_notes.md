@@ -202,9 +202,11 @@ twice. The synthetic flow draws deck by deck from the same plan.
 **Offset decks in series.** One corner of offset_tail ran its 1515 decks one after another, about
 40 minutes a corner. The decks now run in a pool of single-threaded workers, one folder each, and
 the results are put back in deck order. signoff counts a command bench's run as one job, so the
-width is the process's CPUs over the corners that run at once. The long benches are listed first
-in the configuration, because signoff starts runs in the order of the file, and CI runs the tests
-beside the sign-off.
+width is the process's CPUs over the corners that run at once. signoff starts runs in the order of
+the configuration and holds at most -j of them at once, counting a pool as one. A single-threaded
+run that starts late behind the pools gets only a small share of the cores and ends last, so the
+ramp's nine runs are now listed first and the offset benches stay last, where their workers fill
+the cores that the other runs leave. CI also runs the tests beside the sign-off.
 
 **Decisions move with the timestep.** A coarser timestep would have cut about 15% of an offset
 deck, but the decisions are not settled in the timestep. Over the same 200 samples at s = 3.5, a

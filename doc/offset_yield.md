@@ -76,15 +76,15 @@ The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)
 
 | Offset (mean, sigma) | True P | Samples a scale | Seeds | Within 2x (required) | Upper bound covers the truth (required) |
 |---|---|---|---|---|---|
-| 3 mV, 4.2 mV | 1.8e-4 | 3000 | 200 | at least 0.90 (1.00 measured) | at least 0.90 (0.95 measured) |
-| 0, 3.0 mV | 2.0e-9 | 3000 | 200 | at least 0.90 (0.97 measured) | at least 0.90 (0.985 measured) |
-| −1 mV, 3.6 mV | 1.2e-6 | 3000 | 200 | at least 0.90 (0.99 measured) | at least 0.90 (0.95 measured) |
-| 0, 2.6 mV | 4.4e-12 | 3000 | 200 | not required (0.90 measured) | at least 0.90 (0.985 measured) |
+| 3 mV, 4.2 mV | 1.8e-4 | 3000 | 200 | at least 0.90 (1.00 measured) | at least 0.90 (0.915 measured) |
+| 0, 3.0 mV | 2.0e-9 | 3000 | 200 | at least 0.90 (0.96 measured) | at least 0.90 (0.98 measured) |
+| −1 mV, 3.6 mV | 1.2e-6 | 3000 | 200 | at least 0.90 (0.99 measured) | at least 0.90 (0.97 measured) |
+| 0, 2.6 mV | 4.4e-12 | 3000 | 200 | not required (0.845 measured) | at least 0.90 (0.975 measured) |
 | cross-check flow, 0.3 mV, 2.6 mV | 1e-2 | 3000 plain, 2 × 1000 | 100 | ratio within 1/3 to 3 in at least 97 | |
 
-An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 40 ngspice CPU minutes a corner. The measured shares above come from one run of `tests/test_sss.py`'s `shares` over seeds 0 to 199.
+An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 40 ngspice CPU minutes a corner. The measured shares above come from one run of `shares` over seeds 0 to 199, with the offsets drawn deck by deck from the bench's own seed plan. Before that change, when one generator drew the pilot and each scale in turn, the four rows read 1.00 and 0.95, 0.97 and 0.985, 0.99 and 0.95, and 0.90 and 0.985. Fewer samples leave too little margin. With that earlier draw, 3 scales of 3000 brought the centred 2e-9 case down to 0.935 within 2x, and 4 scales of 2400 left the 3 mV mean case's upper bound covering the truth in 0.91 of the seeds.
 
-Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error.
+Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error, that every deck of a whole plan draws its own seed and a repeated one is refused, that the results at 1, 3 and 5 workers are the same, that a worker folder holds one deck at a time, and that a failed deck stops the batch.
 
 ## Results
 
