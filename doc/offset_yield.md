@@ -89,9 +89,55 @@ Other tests check exact counts (the probit slope to 1e-3), a mean of either sign
 ## Results
 
 Every figure comes from the schematic comparator (cells/glevo_comparator.spice with
-cells/glevo_bias.spice, 7 fF cancellation caps) in the CI run of `signoff run signoff/glevo.toml`
-on the clean clone of commit a0ffe9a, and again on 0f7e708 with the same figures. The comparator has not been drawn, so no figure comes from
-an extracted layout yet.
+cells/glevo_bias.spice, 7 fF cancellation caps). The comparator has not been drawn, so no figure
+comes from an extracted layout yet.
+
+### With one seed a deck
+
+These runs were made with `signoff sim` at typical alone, with `GLEVO_WORKERS=3`, after every deck
+got its own seed. The pilots are the same as in the earlier runs below, since their seeds did not
+change.
+
+| Bench | Seeds | Pilot mean and sigma, worse tap (mV) | Scales | Figures | Earlier, with repeated seeds |
+|---|---|---|---|---|---|
+| offset_tail | 1000 to 2514, 1515 decks | -0.48, 2.77 | 2.725, 3.123, 3.580, 4.103 | p_fail 1.02e-9, p_fail_upper 2.11e-9 | 7.0e-10, 1.5e-9 |
+| offset_mc | 5000 to 5639, 640 decks | -0.80, 2.54 | 3.595, 5.614 | threshold 6.85 mV, plain 49 in 3000 (1.6e-2), ratio 1.44 | 42 in 3000 (1.4e-2), ratio 1.23 |
+
+The offset_tail counts at typical were:
+
+| Scale | Samples | Failures above +18 mV | Failures below -18 mV | Preamp spread (mV) |
+|---|---|---|---|---|
+| 2.725 | 3000 | 11 | 51 | 5.98 |
+| 3.123 | 3000 | 44 | 78 | 6.86 |
+| 3.580 | 3000 | 71 | 142 | 7.91 |
+| 4.103 | 3000 | 145 | 204 | 8.84 |
+
+The probit lines give z = 6.96 above and 5.99 below, and the three-parameter check read 3.8e-8.
+The estimate rose by a factor of 1.5 and stays far under both limits. The slow_cold and fast_hot
+corners have not been run again with the new seeds.
+
+### Cost
+
+The CPU time is ngspice's alone, summed over its processes. The wall time is that of the whole
+`signoff sim` command on a machine that other jobs shared.
+
+| Run | ngspice CPU (s) | Wall (s) |
+|---|---|---|
+| offset_tail, typical, 3 workers | 1934 (pilot 107, scales 436, 444, 474, 474) | 649 |
+| offset_mc, typical, 3 workers | 904 (pilot 130, plain 466, scales 154, 154) | 307 |
+| ramp, typical, two samples side by side, staircase from edge 6 | 603 and 593 (analysis) | 607 |
+| ramp, typical, two samples side by side, staircase from edge 26 | 537 and 610 (analysis) | 614 |
+
+The ramp's longer lead-in adds 18 periods to the 250 of the old deck, about 7%, which the
+spread between runs hides. In the CI run below, one offset_tail corner took 2602 to 2769 s on one
+worker while the rest of CI shared the machine, so a corner costs 30 to 45 CPU minutes and now
+takes about 11 minutes of wall time on 3 workers when the machine is free.
+
+### Earlier runs
+
+These figures come from the CI run of `signoff run signoff/glevo.toml` on the clean clone of
+commit a0ffe9a, and again on 0f7e708 with the same figures, when the scales still repeated
+each other's seeds.
 
 | Corner | Pilot mean and sigma, worse tap (mV) | Scales | p_fail | p_fail_upper | ngspice CPU (s) |
 |---|---|---|---|---|---|
