@@ -211,14 +211,15 @@ the cores that the other runs leave. CI also runs the tests beside the sign-off.
 **Decisions move with the timestep.** A coarser timestep would have cut about 15% of an offset
 deck, but the decisions are not settled in the timestep. Over the same 200 samples at s = 3.5, a
 run at reltol 1e-4 and a 20 ps step limit counted 9 failures, the bench's setting (reltol 1e-3,
-100 ps) 11, and reltol 2e-3 counted 17. The changed decisions were all at -18 mV. The timestep
+100 ps) 11, and reltol 2e-3 counted 17 (schematic comparator, decks of the bench run by hand). The changed decisions were all at -18 mV. The timestep
 was kept. The bench's setting may count slightly more failures than a tighter one, which errs on
 the safe side, but it was not measured on a whole run.
 
 **Ramp step limit.** In the ramp deck `.tran 50p` also limits the step to 50 ps, and 31% of the
 steps at typical sat at that limit. A 200 ps limit cut the timepoints by 21% but not the CPU time
 (550 s against 537 s of analysis), and it moved the DNL of sample 1 at typical from 0.253 to
-0.188 LSB, so the limit stays.
+0.188 LSB (schematic, the deck of `signoff sim` run by hand with the limit changed), so the limit
+stays.
 
 **Ramp started before wake-up.** en rose 9.25 ns into the ramp deck and the staircase's first
 level was sampled 16 ns later, while the wake row reads up to 23.8 ns at the corners and 27.8 ns
@@ -227,5 +228,6 @@ at the crossings. At sf, 1.62 V, -40 C with resistors and capacitors high, the f
 level is sampled at edge 26 (103.8 ns after en, above the specification's 100 ns), and the ramp
 post script refuses a record whose first staircase conversion comes sooner than 100 ns after en.
 The lead-in grows by 20 periods and the deck, which lost 2 spare periods at its end, by 18 (about 7%). The same seed at typical gave the same
-codes as before for sample 1 (DNL 0.253 LSB), while sample 2 moved from 0.071 to 0.115 LSB, so a
-few decisions near a transition depend on the simulator's path at the level of one ramp step.
+codes as before for sample 1 (DNL 0.253 LSB), while sample 2 moved from 0.071 to 0.115 LSB
+(`signoff sim` ramp, two samples, schematic), so a few decisions near a transition depend on the
+simulator's path at the level of one ramp step.

@@ -130,8 +130,8 @@ The CPU time is ngspice's alone, summed over its processes. The wall time is tha
 
 The ramp's longer lead-in adds 18 periods to the 250 of the old deck, about 7%, which the
 spread between runs hides. In the CI run below, one offset_tail corner took 2602 to 2769 s on one
-worker while the rest of CI shared the machine, so a corner costs 30 to 45 CPU minutes and now
-takes about 11 minutes of wall time on 3 workers when the machine is free.
+worker while the rest of CI shared the machine, so a corner costs 30 to 45 CPU minutes. On 3
+workers it took 11 minutes of wall time here.
 
 ### Earlier runs
 
