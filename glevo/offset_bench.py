@@ -42,7 +42,7 @@ MC_SCALED_SAMPLES = 1000
 # faster than the deck, so small decks of 8 comparators run fastest.
 DECK_SAMPLES = 8
 
-# first deck seed of each bench; every later deck takes the next one
+# first deck seed of each bench
 TAIL_SEED = 1000
 MC_SEED = 5000
 

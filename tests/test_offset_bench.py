@@ -178,12 +178,12 @@ def test_seed_book_hands_out_distinct_seeds():
 
 
 def test_seed_book_refuses_a_repeated_seed():
-    # the old plan gave scale k the seeds 1000 + 100 k onwards, so scale 1 deck 0 drew scale 0 deck 100's seed
-    book = bench.SeedBook(1000)
+    # the old plan gave scale k the seeds from 2000 + 100 k, so scale 1 deck 0 drew scale 0 deck 100's seed
+    book = bench.SeedBook(2000)
     for number in range(375):
         book.take(f"tail_s0 deck {number}")
-    with pytest.raises(MeasureError, match="seed 1100 of tail_s1 deck 0 was already drawn by tail_s0 deck 100"):
-        book.claim(1100, "tail_s1 deck 0")
+    with pytest.raises(MeasureError, match="seed 2100 of tail_s1 deck 0 was already drawn by tail_s0 deck 100"):
+        book.claim(2100, "tail_s1 deck 0")
 
 
 def fake_deck(seen, delays=None):
