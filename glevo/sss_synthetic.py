@@ -74,8 +74,10 @@ def bench_flow(mean, sigma, seed, samples=offset_bench.TAIL_SAMPLES, count=offse
 
     # scaled runs
     scales = sss.choose_scales(pilot_mean, pilot_sigma, THRESHOLD_MV, samples, count=count)
-    tallies = [sss.tally(scale, preamp_rows(mean + scale * sigma * deck_draws(seed, book, f"tail_s{number}", samples)))
-               for number, scale in enumerate(scales)]
+    tallies = []
+    for number, scale in enumerate(scales):
+        offsets = mean + scale * sigma * deck_draws(seed, book, f"tail_s{number}", samples)
+        tallies.append(sss.tally(scale, preamp_rows(offsets)))
 
     estimate = sss.estimate(tallies, reference=reference, replicates=replicates)
     truth = sss.tail_probability(mean, sigma, THRESHOLD_MV)
