@@ -230,4 +230,5 @@ post script refuses a record whose first staircase conversion comes sooner than 
 The lead-in grows by 20 periods and the deck, which lost 2 spare periods at its end, by 18 (about 7%). The same seed at typical gave the same
 codes as before for sample 1 (DNL 0.253 LSB), while sample 2 moved from 0.071 to 0.115 LSB
 (`signoff sim` ramp, two samples, schematic), so a few decisions near a transition depend on the
-simulator's path at the level of one ramp step.
+simulator's path at the level of one ramp step. At slow_cold the new deck read 0.19 and 0.07 LSB.
+The crossing at sf, 1.62 V, -40 C has not been run again.
