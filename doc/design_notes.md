@@ -231,4 +231,7 @@ The lead-in grows by 20 periods and the deck, which lost 2 spare periods at its 
 codes as before for sample 1 (DNL 0.253 LSB), while sample 2 moved from 0.071 to 0.115 LSB
 (`signoff sim` ramp, two samples, schematic), so a few decisions near a transition depend on the
 simulator's path at the level of one ramp step. At slow_cold the new deck read 0.19 and 0.07 LSB.
-The crossing at sf, 1.62 V, -40 C has not been run again.
+At the crossing (sf, 1.62 V, -40 C, resistors and capacitors high, the slow_cold deck of sample 1
+run by hand with the sf models, schematic) the samples taken 4 to 12 ns after en read 4, 1 and 1,
+every later one before the staircase read 0, and the staircase read 0 up to 0.934 V, with a DNL of
+0.19 LSB.

@@ -128,6 +128,7 @@ The CPU time is ngspice's alone, summed over its processes. The wall time is tha
 | ramp, typical, two samples side by side, staircase from edge 6 | 603 and 593 (analysis) | 607 |
 | ramp, typical, two samples side by side, staircase from edge 26 | 537 and 610 (analysis) | 614 |
 | ramp, slow_cold, two samples side by side, staircase from edge 26 | 388 and 378 (analysis) | 392 |
+| ramp deck at sf, 1.62 V, -40 C, one sample, by hand | 379 (analysis) | 381 |
 
 The ramp's longer lead-in adds 18 periods to the 250 of the old deck, about 7%, which the
 spread between runs hides. In the CI run below, one offset_tail corner took 2602 to 2769 s on one
