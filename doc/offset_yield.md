@@ -17,7 +17,27 @@ Each deck holds a few comparators, and every instance draws its own mismatch fro
 
 The period is 4 ns. Latch rises 0.75 ns into each cycle and falls at the end of it. The input moves 2.5 ns into a cycle, after that cycle's decision, so the preamp has settled by the next one. The decision is read 50 ps before latch falls, and the preamp outputs v(pre_p) − v(pre_n) are read 30 ps before it rises.
 
-A deck holds only 8 comparators. ngspice copies the kit's whole set of binned model cards (about 5300 lines for nfet_01v8) into every device instance, and the time for that grows faster than the deck does. At 8 comparators a sample costs about 0.19 CPU seconds, nearly all of it in expansion. The transient adds about 27 ms a sample for each cycle. The number of samples, not the number of decisions, sets the cost.
+A deck holds only 8 comparators. ngspice copies the kit's whole set of binned model cards (about 5300 lines for nfet_01v8) into every device instance. At 8 comparators a sample costs about 0.16 to 0.19 CPU seconds at typical, and the number of samples, not the number of decisions, sets the cost. The table gives one 8-comparator deck of two cycles at typical, from ngspice's `rusage all` with the start-up file that signoff writes. These figures vary by about 30% from run to run on a shared machine.
+
+| Part of one deck | CPU seconds |
+|---|---|
+| Reading the header and the kit's model files | 0.2 to 0.35 |
+| Subcircuit and parameter expansion | 0.5 to 0.9 |
+| Parsing | 0.2 to 0.3 |
+| Transient, 200 accepted timepoints | 0.7 to 0.9 |
+| Whole deck | 1.4 to 2.0 |
+
+Decks of 15 and 30 comparators cost 0.20 to 0.24 and 0.31 to 0.42 CPU seconds a sample, so 8 stays. KLU made no difference that the run-to-run spread could show.
+
+The timestep was left as it is, because the decisions move with it. In 200 samples at s = 3.5 (25 decks at typical) a run at reltol 1e-4 with a 20 ps step limit gave 9 failures. The bench's own setting (reltol 1e-3, 100 ps) gave 11, with 2 decisions changed. A 250 ps limit changed 3, and reltol 2e-3 gave 17 failures with 8 changed, every change towards a failure. Every changed decision was one at -18 mV. The coarser settings would have saved about 15% of a deck.
+
+### Seeds
+
+Every deck draws its own seed. The decks of a bench take consecutive seeds from its first seed (1000 for `offset_tail`, 5000 for `offset_mc`) in the order they are planned: the pilot, then the plain run of `offset_mc`, then the scales. The bench keeps every seed it has handed out and stops with an error if a deck would draw one again. This matters because ngspice draws the same unit mismatch for the same `.option seed` whatever `mismatch_factor` is, so a repeated seed repeats its samples multiplied by another factor. The bench prints the range of seeds it used.
+
+### Workers
+
+The decks run in a pool of single-threaded ngspice processes, one folder each (`worker0`, `worker1` and so on, under the run's folder). `GLEVO_WORKERS` sets the width. Without it the width is the number of CPUs that the process may use (`os.sched_getaffinity`) divided by the corners that signoff starts at once, rounded up. `signoff run -j N` counts a command bench's run as one job and started all three corners of a command bench together in a small test configuration, each with all 8 CPUs in its affinity and no variable that gives the job count. So `offset_tail` takes 3 workers a corner on 8 CPUs and `offset_mc`, which runs at typical alone, takes 8. A deck's seed is fixed by its place in the plan, the results are put back in deck order, and the CPU time is taken from each ngspice process alone (`wait4`), so no figure depends on the width.
 
 ## Pilot and scales
 
@@ -56,22 +76,70 @@ The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)
 
 | Offset (mean, sigma) | True P | Samples a scale | Seeds | Within 2x (required) | Upper bound covers the truth (required) |
 |---|---|---|---|---|---|
-| 3 mV, 4.2 mV | 1.8e-4 | 3000 | 200 | at least 0.90 (1.00 measured) | at least 0.90 (0.95 measured) |
-| 0, 3.0 mV | 2.0e-9 | 3000 | 200 | at least 0.90 (0.97 measured) | at least 0.90 (0.985 measured) |
-| −1 mV, 3.6 mV | 1.2e-6 | 3000 | 200 | at least 0.90 (0.99 measured) | at least 0.90 (0.95 measured) |
-| 0, 2.6 mV | 4.4e-12 | 3000 | 200 | not required (0.90 measured) | at least 0.90 (0.985 measured) |
+| 3 mV, 4.2 mV | 1.8e-4 | 3000 | 200 | at least 0.90 (1.00 measured) | at least 0.90 (0.915 measured) |
+| 0, 3.0 mV | 2.0e-9 | 3000 | 200 | at least 0.90 (0.96 measured) | at least 0.90 (0.98 measured) |
+| −1 mV, 3.6 mV | 1.2e-6 | 3000 | 200 | at least 0.90 (0.99 measured) | at least 0.90 (0.97 measured) |
+| 0, 2.6 mV | 4.4e-12 | 3000 | 200 | not required (0.845 measured) | at least 0.90 (0.975 measured) |
 | cross-check flow, 0.3 mV, 2.6 mV | 1e-2 | 3000 plain, 2 × 1000 | 100 | ratio within 1/3 to 3 in at least 97 | |
 
-An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 40 ngspice CPU minutes a corner. The measured shares above come from one run of `tests/test_sss.py`'s `shares` over seeds 0 to 199.
+An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 40 ngspice CPU minutes a corner. The measured shares above come from one run of `shares` over seeds 0 to 199, with the offsets drawn deck by deck from the bench's own seed plan. Before that change, when one generator drew the pilot and each scale in turn, the four rows read 1.00 and 0.95, 0.97 and 0.985, 0.99 and 0.95, and 0.90 and 0.985. Fewer samples leave too little margin. With that earlier draw, 3 scales of 3000 brought the centred 2e-9 case down to 0.935 within 2x, and 4 scales of 2400 left the 3 mV mean case's upper bound covering the truth in 0.91 of the seeds.
 
-Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error.
+Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error, that every deck of a whole plan draws its own seed and a repeated one is refused, that the results at 1, 3 and 5 workers are the same, that a worker folder holds one deck at a time, and that a failed deck stops the batch.
 
 ## Results
 
 Every figure comes from the schematic comparator (cells/glevo_comparator.spice with
-cells/glevo_bias.spice, 7 fF cancellation caps) in the CI run of `signoff run signoff/glevo.toml`
-on the clean clone of commit a0ffe9a, and again on 0f7e708 with the same figures. The comparator has not been drawn, so no figure comes from
-an extracted layout yet.
+cells/glevo_bias.spice, 7 fF cancellation caps). The comparator has not been drawn, so no figure
+comes from an extracted layout yet.
+
+### With one seed a deck
+
+These runs were made with `signoff sim` at typical alone, with `GLEVO_WORKERS=3`, after every deck
+got its own seed. The pilots are the same as in the earlier runs below, since their seeds did not
+change.
+
+| Bench | Seeds | Pilot mean and sigma, worse tap (mV) | Scales | Figures | Earlier, with repeated seeds |
+|---|---|---|---|---|---|
+| offset_tail | 1000 to 2514, 1515 decks | -0.48, 2.77 | 2.725, 3.123, 3.580, 4.103 | p_fail 1.02e-9, p_fail_upper 2.11e-9 | 7.0e-10, 1.5e-9 |
+| offset_mc | 5000 to 5639, 640 decks | -0.80, 2.54 | 3.595, 5.614 | threshold 6.85 mV, plain 49 in 3000 (1.6e-2), ratio 1.44 | 42 in 3000 (1.4e-2), ratio 1.23 |
+
+The offset_tail counts at typical were:
+
+| Scale | Samples | Failures above +18 mV | Failures below -18 mV | Preamp spread (mV) |
+|---|---|---|---|---|
+| 2.725 | 3000 | 11 | 51 | 5.98 |
+| 3.123 | 3000 | 44 | 78 | 6.86 |
+| 3.580 | 3000 | 71 | 142 | 7.91 |
+| 4.103 | 3000 | 145 | 204 | 8.84 |
+
+The probit lines give z = 6.96 above and 5.99 below, and the three-parameter check read 3.8e-8.
+The estimate rose by a factor of 1.5 and stays far under both limits. The slow_cold and fast_hot
+corners have not been run again with the new seeds.
+
+### Cost
+
+The CPU time is ngspice's alone, summed over its processes. The wall time is that of the whole
+`signoff sim` command on a machine that other jobs shared.
+
+| Run | ngspice CPU (s) | Wall (s) |
+|---|---|---|
+| offset_tail, typical, 3 workers | 1934 (pilot 107, scales 436, 444, 474, 474) | 649 |
+| offset_mc, typical, 3 workers | 904 (pilot 130, plain 466, scales 154, 154) | 307 |
+| ramp, typical, two samples side by side, staircase from edge 6 | 603 and 593 (analysis) | 607 |
+| ramp, typical, two samples side by side, staircase from edge 26 | 537 and 610 (analysis) | 614 |
+| ramp, slow_cold, two samples side by side, staircase from edge 26 | 388 and 378 (analysis) | 392 |
+| ramp deck at sf, 1.62 V, -40 C, one sample, by hand | 379 (analysis) | 381 |
+
+The ramp's longer lead-in adds 18 periods to the 250 of the old deck, about 7%, which the
+spread between runs hides. In the CI run below, one offset_tail corner took 2602 to 2769 s on one
+worker while the rest of CI shared the machine, so a corner costs 30 to 45 CPU minutes. On 3
+workers it took 11 minutes of wall time here.
+
+### Earlier runs
+
+These figures come from the CI run of `signoff run signoff/glevo.toml` on the clean clone of
+commit a0ffe9a, and again on 0f7e708 with the same figures, when the scales still repeated
+each other's seeds.
 
 | Corner | Pilot mean and sigma, worse tap (mV) | Scales | p_fail | p_fail_upper | ngspice CPU (s) |
 |---|---|---|---|---|---|
