@@ -130,19 +130,19 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
     ]
 
     groups = math.ceil(count / GROUP)
-    # The last stage is the converter's own latch driver (72/36 for 15 comparators and their
-    # kickback caps), so the latch edges, and the kickback they cause, are as fast as there.
+    # The last two stages are the converter's own latch driver (12/6 and 36/18 for 15
+    # comparators), so the latch edges, and the kickback they cause, are as fast as there.
     lines += ["", "* latch drivers, one for 15 comparators as in the converter"]
     for group in range(groups):
         lines += [
-            f"xdrive{group}_n1 clock_b{group} clock 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16",
-            f"xdrive{group}_p1 clock_b{group} clock avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16",
-            f"xdrive{group}_n2 latch{group} clock_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4",
-            f"xdrive{group}_p2 latch{group} clock_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4",
-            f"xcancel{group}_n1 cancel_b{group} cancel_clock 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16",
-            f"xcancel{group}_p1 cancel_b{group} cancel_clock avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=49.16 ps=49.16",
-            f"xcancel{group}_n2 cancel{group} cancel_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4",
-            f"xcancel{group}_p2 cancel{group} cancel_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=6 ad=11.5 as=12.5 pd=91.2 ps=98.4",
+            f"xdrive{group}_n1 clock_b{group} clock 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16",
+            f"xdrive{group}_p1 clock_b{group} clock avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=25.16 ps=25.16",
+            f"xdrive{group}_n2 latch{group} clock_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=19.8 ps=39.6",
+            f"xdrive{group}_p2 latch{group} clock_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4",
+            f"xcancel{group}_n1 cancel_b{group} cancel_clock 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16",
+            f"xcancel{group}_p1 cancel_b{group} cancel_clock avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=25.16 ps=25.16",
+            f"xcancel{group}_n2 cancel{group} cancel_b{group} 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=19.8 ps=39.6",
+            f"xcancel{group}_p2 cancel{group} cancel_b{group} avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=0.18 nf=3 ad=6.96 as=7.5 pd=49.2 ps=52.4",
         ]
 
     lines += ["", "* comparators with the ladder tap's impedance, the hold node's and the encoder's load"]
