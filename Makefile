@@ -12,7 +12,7 @@ BENCHES := sndr sndr_400 ramp wake powerdown offset_tail offset_mc
 
 all: build
 
-build: encoder
+build: encoder layout
 
 # encoder as kit cells
 encoder: build/encoder/glevo_encoder.spice

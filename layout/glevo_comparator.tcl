@@ -374,7 +374,7 @@ stack $avss_spine $ring_top
 foreach x [list $ring_left $ring_right] {
     rect psd [expr {$x-0.2}] $ring_bottom [expr {$x+0.2}] $ring_top
     rect psc [expr {$x-0.085}] [expr {$ring_bottom+0.12}] [expr {$x+0.085}] [expr {$ring_top-0.12}]
-    rect li [expr {$x-0.085}] [expr {$ring_bottom+0.04}] [expr {$x+0.085}] [expr {$ring_top-0.04}]
+    rect li [expr {$x-0.085}] [expr {$ring_bottom-0.085}] [expr {$x+0.085}] [expr {$ring_top+0.085}]
     rect mcon [expr {$x-0.085}] [expr {$ring_bottom+0.12}] [expr {$x+0.085}] [expr {$ring_top-0.12}]
     rect metal1 [expr {$x-0.15}] $ring_bottom [expr {$x+0.15}] $ring_top
 }
