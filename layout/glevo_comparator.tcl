@@ -12,8 +12,11 @@ if {[info exists env(LAYOUT_OUT)]} {set out_dir $env(LAYOUT_OUT)}
 file mkdir $out_dir
 cd $out_dir
 
+# start from nothing: Magic would otherwise load the cells saved by the last run
+foreach old [glob -nocomplain *.mag] {file delete $old}
+
 snap internal
-set center 16.0
+set center 12.0
 set pitch 0.6
 
 # helpers
@@ -102,11 +105,12 @@ proc finger_x {inst j} {
 # tracks: each net in each channel has one y, and its metal2 runs over every point placed on it
 array set track_y {}
 array set track_points {}
-proc channel {name y0 nets} {
+# Nets listed together share one y, so their spans along x must not meet.
+proc channel {name y0 groups} {
     global track_y pitch
     set y $y0
-    foreach net $nets {
-        set track_y($name,$net) $y
+    foreach group $groups {
+        foreach net $group {set track_y($name,$net) $y}
         set y [expr {$y + $pitch}]
     }
 }
@@ -137,6 +141,15 @@ proc sd_tap {inst i tap_y} {
     lassign $::device($inst) x step nf mid
     set sx [stripe_x $inst $i]
     rect metal1 [expr {$sx-0.13}] $mid [expr {$sx+0.13}] $tap_y
+}
+
+# one metal1 strap joins an N gate pad to the P gate pad above it
+proc strap {n_inst p_inst net chan} {
+    set x [finger_x $n_inst 0]
+    set low [lindex $::device($n_inst) 4]
+    set high [lindex $::device($p_inst) 4]
+    rect metal1 [expr {$x-0.13}] $low [expr {$x+0.13}] $high
+    via1 $x [on_track $chan $net $x]
 }
 
 proc gate {inst j net chan} {
@@ -194,146 +207,105 @@ proc port_label {name layer x y index} {
 load glevo_comparator -silent
 box values 0 0 0 0
 
-set avss_spine -4.5
-set avdd_spine -5.5
+set avss_spine -7.0
+set avdd_spine -8.0
 
-# logic rows: N row with gates up, P row with gates down, mirrored about the centre
-# The StrongARM sits in the middle, its buffers beside it, the SR latch halves outside.
-# N gates sit on even x and P gates on odd x, so gate stubs from the two rows never meet.
-
-set n_edge 10.0
-set p_edge 22.8
-set n_rows {
-    xclr_n3       2  1.5 0.15
-    xclr_n2       4  1.5 0.15
-    xclr_n1       6  1.5 0.15
-    xbuf_reset_n2 8  1   0.15
-    xbuf_reset_n1 10 0.5 0.15
-    xcross_nn     12 2   0.15
-    xarm_in_n     14 4   0.5
-    xarm_tail_n   15.3 2 0.15
-    xarm_tail_p   16.7 2 0.15
-    xarm_in_p     18 4   0.5
-    xcross_np     20 2   0.15
-    xbuf_set_n1   22 0.5 0.15
-    xbuf_set_n2   24 1   0.15
-    xset_n1       26 1.5 0.15
-    xset_n2       28 1.5 0.15
-    xout_n        30 1   0.15
-}
-foreach {inst x w l} $n_rows {
-    mos $inst sky130_fd_pr__nfet_01v8 n $w $l 1 $x up $n_edge
-}
-set p_rows {
-    xclr_p3       1  1 0.25
-    xclr_p2       3  1 0.25
-    xclr_p1       5  1 0.25
-    xbuf_reset_p2 7  2 0.25
-    xbuf_reset_p1 9  1 0.25
-    xreset_mn     11 1 0.15
-    xreset_sn     13 1 0.15
-    xcross_pn     15 2 0.15
-    xcross_pp     17 2 0.15
-    xreset_sp     19 1 0.15
-    xreset_mp     21 1 0.15
-    xbuf_set_p1   23 1 0.25
-    xbuf_set_p2   25 2 0.25
-    xset_p1       27 1 0.25
-    xset_p2       29 1 0.25
-    xout_p        31 2 0.25
-}
-foreach {inst x w l} $p_rows {
-    mos $inst sky130_fd_pr__pfet_01v8 p $w $l 1 $x down $p_edge
+# Logic: N row with gates up, P row with gates down, one column per N and P pair. The
+# StrongARM and its first and second buffers are mirrored about the centre, so set_b and
+# reset_b see the same wiring. The SR latch and the output stage follow on the right.
+set n_edge 2.2
+set p_edge 8.6
+set columns {
+    a  5.8 xbuf_reset_n2 1   0.15 {reset_drive avss}   xbuf_reset_p2 2 0.25 {reset_drive avdd} reset
+    b  7.0 xbuf_reset_n1 0.5 0.15 {reset avss}         xbuf_reset_p1 1 0.25 {reset avdd}       reset_b
+    c  8.2 xcross_nn     2   0.15 {reset_b mid_n}      xcross_pn     2 0.15 {avdd reset_b}     set_b
+    d  9.8 xarm_in_n     2   0.5  {mid_n arm_tail mid_n} xreset_mn   1 0.15 {avdd mid_n}       {pre_n latch}
+    e 11.4 xarm_tail_n   2   0.15 {arm_tail avss}      xreset_sn     1 0.15 {avdd reset_b}     latch
+    f 12.6 xarm_tail_p   2   0.15 {avss arm_tail}      xreset_sp     1 0.15 {set_b avdd}       latch
+    g 14.2 xarm_in_p     2   0.5  {mid_p arm_tail mid_p} xreset_mp   1 0.15 {mid_p avdd}       {pre_p latch}
+    h 15.8 xcross_np     2   0.15 {mid_p set_b}        xcross_pp     2 0.15 {set_b avdd}       reset_b
+    i 17.0 xbuf_set_n1   0.5 0.15 {avss set}           xbuf_set_p1   1 0.25 {avdd set}         set_b
+    j 18.2 xbuf_set_n2   1   0.15 {avss set_drive}     xbuf_set_p2   2 0.25 {avdd set_drive}   set
+    k 19.4 xset_n1       1.5 0.15 {q set_stack}        xset_p1       1 0.25 {q avdd}           set_drive
+    l 20.6 xset_n2       1.5 0.15 {set_stack avss}     xset_p2       1 0.25 {avdd q}           q_b
+    m 21.8 xclr_n1       1.5 0.15 {q_b clr_stack1}     xclr_p1       1 0.25 {avdd q_b}         reset_drive
+    n 23.0 xclr_n2       1.5 0.15 {clr_stack1 clr_stack2} xclr_p2    1 0.25 {q_b avdd}         q
+    o 24.2 xclr_n3       1.5 0.15 {clr_stack2 avss}    xclr_p3       1 0.25 {avdd q_b}         pdb
+    p 25.4 xout_n        1   0.15 {t avss}             xout_p        2 0.25 {t avdd}           q_b
 }
 
-# logic channels
-channel nsd 0.8 {clr_stack2 clr_stack1 q_b reset_drive reset reset_b mid_n arm_tail mid_p set_b set set_drive q set_stack t}
-channel gate 15.0 {latch pre_n pre_p pdb q q_b reset_drive reset reset_b set_b set set_drive}
-channel psd 25.6 {mid_n reset_b reset reset_drive q_b t q set_drive set set_b mid_p}
+# logic channels, from the bottom: N sources and drains, gates, P sources and drains
 set n_tap 0.0
-set p_tap 32.4
-
-# N row wiring: stripe 0 is the left one
-foreach {inst left right g} {
-    xclr_n3       avss        clr_stack2  pdb
-    xclr_n2       clr_stack2  clr_stack1  q
-    xclr_n1       clr_stack1  q_b         reset_drive
-    xbuf_reset_n2 reset_drive avss        reset
-    xbuf_reset_n1 reset       avss        reset_b
-    xcross_nn     reset_b     mid_n       set_b
-    xarm_in_n     mid_n       arm_tail    pre_n
-    xarm_tail_n   arm_tail    avss        latch
-    xarm_tail_p   avss        arm_tail    latch
-    xarm_in_p     arm_tail    mid_p       pre_p
-    xcross_np     mid_p       set_b       reset_b
-    xbuf_set_n1   avss        set         set_b
-    xbuf_set_n2   avss        set_drive   set
-    xset_n1       q           set_stack   set_drive
-    xset_n2       set_stack   avss        q_b
-    xout_n        t           avss        q_b
-} {
-    foreach i {0 1} net [list $left $right] {
-        if {$net eq "avss"} {sd_tap $inst $i $n_tap} else {sd $inst $i $net nsd}
-    }
-    gate $inst 0 $g gate
+channel nsd 0.8 {
+    {reset mid_n mid_p set q q_b clr_stack2}
+    {reset_drive reset_b arm_tail set_b set_drive set_stack clr_stack1 t}
 }
+channel gate 5.2 {
+    {pre_n pre_p reset set_drive pdb}
+    {latch set q_b}
+    {reset_b q}
+    {set_b}
+    {reset_drive}
+}
+channel psd 11.4 {
+    {reset_drive reset reset_b set_b set set_drive q_b}
+    {mid_n mid_p q t}
+}
+set p_tap 12.8
 
-foreach {inst left right g} {
-    xclr_p3       avdd        q_b         pdb
-    xclr_p2       q_b         avdd        q
-    xclr_p1       avdd        q_b         reset_drive
-    xbuf_reset_p2 reset_drive avdd        reset
-    xbuf_reset_p1 reset       avdd        reset_b
-    xreset_mn     avdd        mid_n       latch
-    xreset_sn     avdd        reset_b     latch
-    xcross_pn     avdd        reset_b     set_b
-    xcross_pp     set_b       avdd        reset_b
-    xreset_sp     set_b       avdd        latch
-    xreset_mp     mid_p       avdd        latch
-    xbuf_set_p1   avdd        set         set_b
-    xbuf_set_p2   avdd        set_drive   set
-    xset_p1       q           avdd        set_drive
-    xset_p2       avdd        q           q_b
-    xout_p        t           avdd        q_b
-} {
-    foreach i {0 1} net [list $left $right] {
-        if {$net eq "avdd"} {sd_tap $inst $i $p_tap} else {sd $inst $i $net psd}
+foreach {column x n_inst n_w n_l n_nets p_inst p_w p_l p_nets gate_net} $columns {
+    set n_nf [expr {[llength $n_nets] - 1}]
+    mos $n_inst sky130_fd_pr__nfet_01v8 n $n_w $n_l $n_nf $x up $n_edge
+    mos $p_inst sky130_fd_pr__pfet_01v8 p $p_w $p_l 1 $x down $p_edge
+    for {set i 0} {$i <= $n_nf} {incr i} {
+        set net [lindex $n_nets $i]
+        if {$net eq "avss"} {sd_tap $n_inst $i $n_tap} else {sd $n_inst $i $net nsd}
     }
-    gate $inst 0 $g gate
+    foreach i {0 1} net $p_nets {
+        if {$net eq "avdd"} {sd_tap $p_inst $i $p_tap} else {sd $p_inst $i $net psd}
+    }
+    if {[llength $gate_net] == 1} {
+        strap $n_inst $p_inst $gate_net gate
+    } else {
+        # input device under a reset pfet: pre_n or pre_p is the lowest gate track and
+        # latch the next one up, so the two stubs never meet
+        for {set j 0} {$j < $n_nf} {incr j} {gate $n_inst $j [lindex $gate_net 0] gate}
+        gate $p_inst 0 [lindex $gate_net 1] gate
+    }
 }
 
 # logic risers, mirrored pairs about the centre
 foreach {net x chans} {
-    reset_b     11.5 {nsd gate psd}
-    set_b       20.5 {nsd gate psd}
-    mid_n       12.5 {nsd psd}
-    mid_p       19.5 {nsd psd}
-    reset       9.5  {nsd gate psd}
-    set         22.5 {nsd gate psd}
-    reset_drive 7.5  {nsd gate psd}
-    set_drive   24.5 {nsd gate psd}
-    q_b         5.5  {nsd gate psd}
-    q           26.5 {nsd gate psd}
-    t           31.5 {nsd psd}
+    reset_drive  5.58 {nsd gate psd}
+    reset        6.78 {nsd gate psd}
+    reset_b      7.98 {nsd gate psd}
+    mid_n        9.01 {nsd psd}
+    mid_p       14.99 {nsd psd}
+    set_b       16.02 {nsd gate psd}
+    set         17.22 {nsd gate psd}
+    set_drive   18.42 {nsd gate psd}
+    q           19.18 {nsd gate psd}
+    q_b         21.58 {nsd gate psd}
+    t           25.18 {nsd psd}
 } {
     riser $net $x $chans
 }
 
 # logic supplies
-tap p $n_tap -0.5 32.5 $avss_spine 32.5
+tap p $n_tap 4.6 26.4 $avss_spine 26.4
 stack $avss_spine $n_tap
-rect nwell -0.6 21.7 32.6 33.0
-tap n $p_tap -0.3 32.3 $avdd_spine 32.3
+rect nwell 4.4 7.9 26.6 13.4
+tap n $p_tap 4.7 26.3 $avdd_spine 26.3
 stack $avdd_spine $p_tap
 
 # preamp tail: eight 5/1 fingers, sources on the even stripes
-set analog_tap 34.0
-tap p $analog_tap -0.5 24.0 $avss_spine 24.0
+set analog_tap 14.0
+tap p $analog_tap -6.0 26.4 $avss_spine 26.4
 stack $avss_spine $analog_tap
-mos xtail sky130_fd_pr__nfet_01v8 n 5 1 8 $center up 35.0
-channel tail_sd 36.0 {avss}
-channel tail_sd_top 39.0 {tail}
-channel tail_gate 41.0 {vbn}
+mos xtail sky130_fd_pr__nfet_01v8 n 5 1 8 $center up 15.0
+channel tail_sd 15.6 {avss}
+channel tail_sd_top 19.4 {tail}
+channel tail_gate 21.0 {vbn}
 for {set i 0} {$i <= 8} {incr i} {
     if {$i % 2 == 0} {sd_over xtail $i avss tail_sd} else {sd_over xtail $i tail tail_sd_top}
 }
@@ -345,8 +317,8 @@ via2 $avss_spine [on_track tail_sd avss $avss_spine]
 # the A drains on the outer stripes and the B drain in the middle, or the reverse, so the
 # two devices share one centroid.
 set pair_rows {
-    pair_1 43.0 {pre_n tail pre_p tail pre_n} {vin vref vref vin}
-    pair_2 52.0 {pre_p tail pre_n tail pre_p} {vref vin vin vref}
+    pair_1 23.0 {pre_n tail pre_p tail pre_n} {vin vref vref vin}
+    pair_2 32.0 {pre_p tail pre_n tail pre_p} {vref vin vin vref}
 }
 foreach {row edge stripes gates} $pair_rows {
     set base [expr {$edge + 0.6}]
@@ -366,11 +338,9 @@ foreach {row edge stripes gates} $pair_rows {
 # guard ring around the pair; its left side takes the pair's avss tracks
 set ring_left [expr {$center - 4.6}]
 set ring_right [expr {$center + 4.6}]
-set ring_bottom 42.2
-set ring_top 61.3
-tap p $ring_bottom $ring_left $ring_right $ring_left $ring_right
-tap p $ring_top -0.5 35.5 $avss_spine 35.5
-stack $avss_spine $ring_top
+set ring_bottom 22.2
+set ring_top 41.3
+foreach y [list $ring_bottom $ring_top] {tap p $y $ring_left $ring_right $ring_left $ring_right}
 foreach x [list $ring_left $ring_right] {
     rect psd [expr {$x-0.2}] $ring_bottom [expr {$x+0.2}] $ring_top
     rect psc [expr {$x-0.085}] [expr {$ring_bottom+0.12}] [expr {$x+0.085}] [expr {$ring_top-0.12}]
@@ -383,68 +353,71 @@ foreach chan {pair_1_sd pair_2_sd pair_1_gate pair_2_gate} {
     via2 $avss_spine [on_track $chan avss $avss_spine]
 }
 
-# pair risers: tail down to the tail device, inputs up through both gate channels
+# pair risers: tail down to the tail device, inputs through both gate channels
 riser tail [expr {$center + 6.0}] {tail_sd_top pair_1_sd pair_2_sd}
 riser vin [expr {$center - 6.0}] {pair_1_gate pair_2_gate}
 riser vref [expr {$center - 7.0}] {pair_1_gate pair_2_gate}
 
-# load resistors: four 1.41 x 34 strips turned horizontal, dummy, pre_n, pre_p, dummy
-# from the bottom. The strips start at the left (load_top) and end at the right.
-set res_y 66.0
+# load resistors: four 1.41 x 34 strips left of the pair, dummy, pre_n, pre_p, dummy.
+# The bottom ends are the preamp outputs, so they sit next to the StrongARM.
+set res_x -1.0
+set res_y 34.0
 set res_cell [device_cell sky130_fd_pr__res_high_po_1p41 {w 1.41 l 34 nx 4 guard 0}]
-box values ${center}um ${res_y}um ${center}um ${res_y}um
-getcell $res_cell 90 child 0 0 parent ${center}um ${res_y}um
+box values ${res_x}um ${res_y}um ${res_x}um ${res_y}um
+getcell $res_cell child 0 0 parent ${res_x}um ${res_y}um
 identify xload
-set res_left [expr {$center - 18.0}]
-set res_right [expr {$center + 18.0}]
-set strip_y {}
-foreach offset {-2.835 -0.945 0.945 2.835} {lappend strip_y [expr {$res_y + $offset}]}
-lassign $strip_y dummy_low pre_n_y pre_p_y dummy_high
-set res_tap 70.5
-tap p $res_tap -0.5 35.5 $avss_spine 35.5
+set strip_x {}
+foreach offset {-2.835 -0.945 0.945 2.835} {lappend strip_x [expr {$res_x + $offset}]}
+lassign $strip_x dummy_left pre_n_strip pre_p_strip dummy_right
+set res_bottom [expr {$res_y - 18.0}]
+set res_top [expr {$res_y + 18.0}]
+set res_tap 53.8
+tap p $res_tap $avss_spine 2.8 $avss_spine 2.8
 stack $avss_spine $res_tap
-foreach x [list $res_left $res_right] {
-    rect metal1 [expr {$x-0.25}] $ring_top [expr {$x+0.25}] $dummy_low
-    rect metal1 [expr {$x-0.25}] $dummy_high [expr {$x+0.25}] $res_tap
+foreach x [list $dummy_left $dummy_right] {
+    rect metal1 [expr {$x-0.25}] $analog_tap [expr {$x+0.25}] $res_bottom
+    rect metal1 [expr {$x-0.25}] $res_top [expr {$x+0.25}] $res_tap
 }
-rect metal1 [expr {$res_left-0.25}] $pre_n_y [expr {$res_left+0.25}] $pre_p_y
 
-# preamp outputs: risers from the resistor ends to the pair and the StrongARM inputs
-set pre_n_x [expr {$res_right - 0.7}]
-set pre_p_x [expr {$res_right + 0.3}]
-foreach {net x y} [list pre_n $pre_n_x $pre_n_y pre_p $pre_p_x $pre_p_y] {
-    stack $x $y
-    rect metal3 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]
+# preamp outputs: from the resistor ends across to risers beside the pair's centre line,
+# which run down to the StrongARM inputs and up through both pair rows
+set pre_n_x [expr {$center - 1.4}]
+set pre_p_x [expr {$center + 1.4}]
+foreach {net strip x y} [list pre_n $pre_n_strip $pre_n_x 16.4 pre_p $pre_p_strip $pre_p_x 17.0] {
+    via1 $strip $y
+    rect metal2 [expr {$strip-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
+    via2 $x $y
     riser $net $x {gate pair_1_sd pair_2_sd}
-    rect metal3 [expr {$x-0.15}] [on_track gate $net $x] [expr {$x+0.15}] $y
 }
 
-# load header: four 4/0.35 fingers in their own well
-set header_x 4.0
-mos xheader sky130_fd_pr__pfet_01v8 p 4 0.35 4 $header_x up 72.5
-channel header_low 73.2 {load_top}
-channel header_high 75.8 {avdd}
-channel header_gate 77.5 {pd}
+# load header: four 4/0.35 fingers in their own well, fed from the resistor tops by metal3
+set header_x $res_x
+mos xheader sky130_fd_pr__pfet_01v8 p 4 0.35 4 $header_x up 54.9
+channel header_low 55.6 {load_top}
+channel header_high 58.2 {avdd}
+channel header_gate 59.9 {pd}
 foreach i {0 1 2 3 4} net {avdd load_top avdd load_top avdd} {
     sd_over xheader $i $net [expr {$net eq "avdd" ? "header_high" : "header_low"}]
 }
 for {set j 0} {$j < 4} {incr j} {gate xheader $j pd header_gate}
-rect nwell 0.2 71.8 7.8 79.1
-tap n 78.4 1.0 7.0 1.0 7.0
-rect metal1 1.37 75.8 1.63 78.4
-via1 1.5 [on_track header_high avdd 1.5]
+rect nwell -4.4 54.6 2.4 61.5
+tap n 60.8 -3.8 1.8 -3.8 1.8
+rect metal1 -3.63 [on_track header_high avdd -3.5] -3.37 60.8
+via1 -3.5 [on_track header_high avdd -3.5]
 via2 $avdd_spine [on_track header_high avdd $avdd_spine]
-rect metal3 [expr {$avdd_spine-0.15}] $p_tap [expr {$avdd_spine+0.15}] 75.8
-via1 $res_left [expr {$res_y}]
-rect metal2 [expr {$res_left-0.15}] $res_y [expr {$res_left+0.15}] [on_track header_low load_top $res_left]
+rect metal1 $pre_n_strip [expr {$res_top-0.25}] $pre_p_strip [expr {$res_top+0.25}]
+stack $header_x $res_top
+rect metal3 [expr {$header_x-0.15}] $res_top [expr {$header_x+0.15}] [on_track header_low load_top $header_x]
+via2 $header_x [on_track header_low load_top $header_x]
 
 # supply spines
 rect metal3 [expr {$avss_spine-0.15}] $n_tap [expr {$avss_spine+0.15}] $res_tap
+rect metal3 [expr {$avdd_spine-0.15}] $p_tap [expr {$avdd_spine+0.15}] [on_track header_high avdd $avdd_spine]
 
-# cancel caps, equal and side by side, tops on pre_p and pre_n, bottoms on cancel
-set cap_x 38.0
-set cancel_x 41.0
-foreach {inst net y x_riser} [list xcancel_n pre_n 50.0 $pre_n_x xcancel_p pre_p 54.0 $pre_p_x] {
+# cancel caps, equal and side by side right of the pair, tops on pre_n and pre_p
+set cap_x 22.0
+set cancel_x 25.5
+foreach {inst net y x_riser} [list xcancel_n pre_n 28.0 $pre_n_x xcancel_p pre_p 34.0 $pre_p_x] {
     set cap [device_cell sky130_fd_pr__cap_mim_m3_1 {w 1.75 l 1.75}]
     box values ${cap_x}um ${y}um ${cap_x}um ${y}um
     getcell $cap child 0 0 parent ${cap_x}um ${y}um
@@ -454,23 +427,23 @@ foreach {inst net y x_riser} [list xcancel_n pre_n 50.0 $pre_n_x xcancel_p pre_p
     rect metal4 [expr {$cap_x+1.5}] [expr {$y-0.3}] [expr {$cancel_x+0.25}] [expr {$y+0.3}]
     via3 $cancel_x $y
 }
-rect metal3 [expr {$cancel_x-0.15}] 50.0 [expr {$cancel_x+0.15}] 54.0
+rect metal3 [expr {$cancel_x-0.15}] 28.0 [expr {$cancel_x+0.15}] 34.0
 
 draw_tracks
 
 # ports, in the schematic's order
 set port_index 1
 foreach {name layer x y} [list \
-    vin metal3 [expr {$center - 6.0}] 55.0 \
-    vref metal3 [expr {$center - 7.0}] 55.0 \
-    latch metal2 15.0 $track_y(gate,latch) \
-    cancel metal3 $cancel_x 52.0 \
+    vin metal3 [expr {$center - 6.0}] 35.0 \
+    vref metal3 [expr {$center - 7.0}] 35.0 \
+    latch metal2 $center $track_y(gate,latch) \
+    cancel metal3 $cancel_x 31.0 \
     pd metal2 $header_x $track_y(header_gate,pd) \
-    pdb metal2 1.0 $track_y(gate,pdb) \
+    pdb metal2 24.2 $track_y(gate,pdb) \
     vbn metal2 $center $track_y(tail_gate,vbn) \
-    t metal3 31.5 20.0 \
-    avdd metal3 $avdd_spine 50.0 \
-    avss metal3 $avss_spine 20.0] {
+    t metal3 25.18 6.0 \
+    avdd metal3 $avdd_spine 30.0 \
+    avss metal3 $avss_spine 30.0] {
     port_label $name $layer $x $y $port_index
     incr port_index
 }
