@@ -214,7 +214,7 @@ set avdd_spine -8.0
 # StrongARM and its first and second buffers are mirrored about the centre, so set_b and
 # reset_b see the same wiring. The SR latch and the output stage follow on the right.
 set n_edge 2.2
-set p_edge 8.6
+set p_edge 9.8
 set columns {
     a  5.8 xbuf_reset_n2 1   0.15 {reset_drive avss}   xbuf_reset_p2 2 0.25 {reset_drive avdd} reset
     b  7.0 xbuf_reset_n1 0.5 0.15 {reset avss}         xbuf_reset_p1 1 0.25 {reset avdd}       reset_b
@@ -240,18 +240,24 @@ channel nsd 0.8 {
     {reset mid_n mid_p set q q_b clr_stack2}
     {reset_drive reset_b arm_tail set_b set_drive set_stack clr_stack1 t}
 }
+# reset_b and set_b each run between latch and an avss shield, so both see the same
+# neighbours, and reset_drive keeps away from both
 channel gate 5.2 {
-    {pre_n pre_p reset set_drive pdb}
-    {latch set q_b}
-    {reset_b q}
-    {set_b}
+    {pre_n pre_p set_drive q pdb}
+    {}
+    {reset_b set}
+    {latch q_b}
+    {set_b reset}
+    {}
     {reset_drive}
 }
-channel psd 11.4 {
+channel shield_low 5.8 {avss}
+channel shield_high 8.2 {avss}
+channel psd 12.6 {
     {reset_drive reset reset_b set_b set set_drive q_b}
     {mid_n mid_p q t}
 }
-set p_tap 12.8
+set p_tap 14.0
 
 foreach {column x n_inst n_w n_l n_nets p_inst p_w p_l p_nets gate_net} $columns {
     set n_nf [expr {[llength $n_nets] - 1}]
@@ -274,19 +280,19 @@ foreach {column x n_inst n_w n_l n_nets p_inst p_w p_l p_nets gate_net} $columns
     }
 }
 
-# logic risers, mirrored pairs about the centre
+# logic risers between the columns, clear of the gate straps, mirrored about the centre
 foreach {net x chans} {
-    reset_drive  5.58 {nsd gate psd}
-    reset        6.78 {nsd gate psd}
-    reset_b      7.98 {nsd gate psd}
-    mid_n        9.01 {nsd psd}
-    mid_p       14.99 {nsd psd}
-    set_b       16.02 {nsd gate psd}
-    set         17.22 {nsd gate psd}
-    set_drive   18.42 {nsd gate psd}
-    q           19.18 {nsd gate psd}
-    q_b         21.58 {nsd gate psd}
-    t           25.18 {nsd psd}
+    reset_drive  5.2  {nsd gate psd}
+    reset        6.4  {nsd gate psd}
+    reset_b      7.6  {nsd gate psd}
+    mid_n        9.0  {nsd psd}
+    mid_p       15.0  {nsd psd}
+    set_b       16.4  {nsd gate psd}
+    set         17.6  {nsd gate psd}
+    set_drive   18.8  {nsd gate psd}
+    q           20.0  {nsd gate psd}
+    q_b         22.4  {nsd gate psd}
+    t           26.0  {nsd psd}
 } {
     riser $net $x $chans
 }
@@ -294,18 +300,22 @@ foreach {net x chans} {
 # logic supplies
 tap p $n_tap 4.6 26.4 $avss_spine 26.4
 stack $avss_spine $n_tap
-rect nwell 4.4 7.9 26.6 13.4
+rect nwell 4.4 9.1 26.6 14.6
+foreach shield {shield_low shield_high} {
+    on_track $shield avss 17.4
+    via2 $avss_spine [on_track $shield avss $avss_spine]
+}
 tap n $p_tap 4.7 26.3 $avdd_spine 26.3
 stack $avdd_spine $p_tap
 
 # preamp tail: eight 5/1 fingers, sources on the even stripes
-set analog_tap 14.0
+set analog_tap 15.2
 tap p $analog_tap -6.0 26.4 $avss_spine 26.4
 stack $avss_spine $analog_tap
-mos xtail sky130_fd_pr__nfet_01v8 n 5 1 8 $center up 15.0
-channel tail_sd 15.6 {avss}
-channel tail_sd_top 19.4 {tail}
-channel tail_gate 21.0 {vbn}
+mos xtail sky130_fd_pr__nfet_01v8 n 5 1 8 $center up 16.2
+channel tail_sd 16.8 {avss}
+channel tail_sd_top 20.6 {tail}
+channel tail_gate 22.2 {vbn}
 for {set i 0} {$i <= 8} {incr i} {
     if {$i % 2 == 0} {sd_over xtail $i avss tail_sd} else {sd_over xtail $i tail tail_sd_top}
 }
@@ -317,8 +327,8 @@ via2 $avss_spine [on_track tail_sd avss $avss_spine]
 # the A drains on the outer stripes and the B drain in the middle, or the reverse, so the
 # two devices share one centroid.
 set pair_rows {
-    pair_1 23.0 {pre_n tail pre_p tail pre_n} {vin vref vref vin}
-    pair_2 32.0 {pre_p tail pre_n tail pre_p} {vref vin vin vref}
+    pair_1 24.2 {pre_n tail pre_p tail pre_n} {vin vref vref vin}
+    pair_2 33.2 {pre_p tail pre_n tail pre_p} {vref vin vin vref}
 }
 foreach {row edge stripes gates} $pair_rows {
     set base [expr {$edge + 0.6}]
@@ -338,8 +348,8 @@ foreach {row edge stripes gates} $pair_rows {
 # guard ring around the pair; its left side takes the pair's avss tracks
 set ring_left [expr {$center - 4.6}]
 set ring_right [expr {$center + 4.6}]
-set ring_bottom 22.2
-set ring_top 41.3
+set ring_bottom 23.4
+set ring_top 42.5
 foreach y [list $ring_bottom $ring_top] {tap p $y $ring_left $ring_right $ring_left $ring_right}
 foreach x [list $ring_left $ring_right] {
     rect psd [expr {$x-0.2}] $ring_bottom [expr {$x+0.2}] $ring_top
@@ -361,7 +371,7 @@ riser vref [expr {$center - 7.0}] {pair_1_gate pair_2_gate}
 # load resistors: four 1.41 x 34 strips left of the pair, dummy, pre_n, pre_p, dummy.
 # The bottom ends are the preamp outputs, so they sit next to the StrongARM.
 set res_x -1.0
-set res_y 34.0
+set res_y 35.2
 set res_cell [device_cell sky130_fd_pr__res_high_po_1p41 {w 1.41 l 34 nx 4 guard 0}]
 box values ${res_x}um ${res_y}um ${res_x}um ${res_y}um
 getcell $res_cell child 0 0 parent ${res_x}um ${res_y}um
@@ -371,7 +381,7 @@ foreach offset {-2.835 -0.945 0.945 2.835} {lappend strip_x [expr {$res_x + $off
 lassign $strip_x dummy_left pre_n_strip pre_p_strip dummy_right
 set res_bottom [expr {$res_y - 18.0}]
 set res_top [expr {$res_y + 18.0}]
-set res_tap 53.8
+set res_tap 55.0
 tap p $res_tap $avss_spine 2.8 $avss_spine 2.8
 stack $avss_spine $res_tap
 foreach x [list $dummy_left $dummy_right] {
@@ -383,7 +393,7 @@ foreach x [list $dummy_left $dummy_right] {
 # which run down to the StrongARM inputs and up through both pair rows
 set pre_n_x [expr {$center - 1.4}]
 set pre_p_x [expr {$center + 1.4}]
-foreach {net strip x y} [list pre_n $pre_n_strip $pre_n_x 16.4 pre_p $pre_p_strip $pre_p_x 17.0] {
+foreach {net strip x y} [list pre_n $pre_n_strip $pre_n_x 17.6 pre_p $pre_p_strip $pre_p_x 18.2] {
     via1 $strip $y
     rect metal2 [expr {$strip-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
     via2 $x $y
@@ -392,17 +402,17 @@ foreach {net strip x y} [list pre_n $pre_n_strip $pre_n_x 16.4 pre_p $pre_p_stri
 
 # load header: four 4/0.35 fingers in their own well, fed from the resistor tops by metal3
 set header_x $res_x
-mos xheader sky130_fd_pr__pfet_01v8 p 4 0.35 4 $header_x up 54.9
-channel header_low 55.6 {load_top}
-channel header_high 58.2 {avdd}
-channel header_gate 59.9 {pd}
+mos xheader sky130_fd_pr__pfet_01v8 p 4 0.35 4 $header_x up 56.1
+channel header_low 56.8 {load_top}
+channel header_high 59.4 {avdd}
+channel header_gate 61.1 {pd}
 foreach i {0 1 2 3 4} net {avdd load_top avdd load_top avdd} {
     sd_over xheader $i $net [expr {$net eq "avdd" ? "header_high" : "header_low"}]
 }
 for {set j 0} {$j < 4} {incr j} {gate xheader $j pd header_gate}
-rect nwell -4.4 54.6 2.4 61.5
-tap n 60.8 -3.8 1.8 -3.8 1.8
-rect metal1 -3.63 [on_track header_high avdd -3.5] -3.37 60.8
+rect nwell -4.4 55.8 2.4 62.7
+tap n 62.0 -3.8 1.8 -3.8 1.8
+rect metal1 -3.63 [on_track header_high avdd -3.5] -3.37 62.0
 via1 -3.5 [on_track header_high avdd -3.5]
 via2 $avdd_spine [on_track header_high avdd $avdd_spine]
 rect metal1 $pre_n_strip [expr {$res_top-0.25}] $pre_p_strip [expr {$res_top+0.25}]
@@ -417,7 +427,7 @@ rect metal3 [expr {$avdd_spine-0.15}] $p_tap [expr {$avdd_spine+0.15}] [on_track
 # cancel caps, equal and side by side right of the pair, tops on pre_n and pre_p
 set cap_x 22.0
 set cancel_x 25.5
-foreach {inst net y x_riser} [list xcancel_n pre_n 28.0 $pre_n_x xcancel_p pre_p 34.0 $pre_p_x] {
+foreach {inst net y x_riser} [list xcancel_n pre_n 29.2 $pre_n_x xcancel_p pre_p 35.2 $pre_p_x] {
     set cap [device_cell sky130_fd_pr__cap_mim_m3_1 {w 1.75 l 1.75}]
     box values ${cap_x}um ${y}um ${cap_x}um ${y}um
     getcell $cap child 0 0 parent ${cap_x}um ${y}um
@@ -427,21 +437,21 @@ foreach {inst net y x_riser} [list xcancel_n pre_n 28.0 $pre_n_x xcancel_p pre_p
     rect metal4 [expr {$cap_x+1.5}] [expr {$y-0.3}] [expr {$cancel_x+0.25}] [expr {$y+0.3}]
     via3 $cancel_x $y
 }
-rect metal3 [expr {$cancel_x-0.15}] 28.0 [expr {$cancel_x+0.15}] 34.0
+rect metal3 [expr {$cancel_x-0.15}] 29.2 [expr {$cancel_x+0.15}] 35.2
 
 draw_tracks
 
 # ports, in the schematic's order
 set port_index 1
 foreach {name layer x y} [list \
-    vin metal3 [expr {$center - 6.0}] 35.0 \
-    vref metal3 [expr {$center - 7.0}] 35.0 \
+    vin metal3 [expr {$center - 6.0}] 36.2 \
+    vref metal3 [expr {$center - 7.0}] 36.2 \
     latch metal2 $center $track_y(gate,latch) \
-    cancel metal3 $cancel_x 31.0 \
+    cancel metal3 $cancel_x 32.2 \
     pd metal2 $header_x $track_y(header_gate,pd) \
     pdb metal2 24.2 $track_y(gate,pdb) \
     vbn metal2 $center $track_y(tail_gate,vbn) \
-    t metal3 25.18 6.0 \
+    t metal3 26.0 6.0 \
     avdd metal3 $avdd_spine 30.0 \
     avss metal3 $avss_spine 30.0] {
     port_label $name $layer $x $y $port_index
