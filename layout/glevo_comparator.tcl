@@ -17,7 +17,6 @@ foreach old [glob -nocomplain *.mag] {file delete $old}
 
 snap internal
 set center 12.0
-set pitch 0.6
 
 # helpers
 
@@ -106,12 +105,13 @@ proc finger_x {inst j} {
 array set track_y {}
 array set track_points {}
 # Nets listed together share one y, so their spans along x must not meet.
-proc channel {name y0 groups} {
-    global track_y pitch
+proc channel {name y0 groups {step 0.6} {layer metal2}} {
+    global track_y track_layer
+    set track_layer($name) $layer
     set y $y0
     foreach group $groups {
         foreach net $group {set track_y($name,$net) $y}
-        set y [expr {$y + $pitch}]
+        set y [expr {$y + $step}]
     }
 }
 proc on_track {chan net x} {
@@ -149,7 +149,12 @@ proc strap {n_inst p_inst net chan} {
     set low [lindex $::device($n_inst) 4]
     set high [lindex $::device($p_inst) 4]
     rect metal1 [expr {$x-0.13}] $low [expr {$x+0.13}] $high
-    via1 $x [on_track $chan $net $x]
+    land $x [on_track $chan $net $x] $chan
+}
+
+# via from a metal1 stub up to its track
+proc land {x y chan} {
+    if {$::track_layer($chan) eq "metal3"} {stack $x $y} else {via1 $x $y}
 }
 
 proc gate {inst j net chan} {
@@ -158,7 +163,7 @@ proc gate {inst j net chan} {
     set ty [on_track $chan $net $gx]
     set end [expr {$side eq "up" ? $ty + 0.18 : $ty - 0.18}]
     rect metal1 [expr {$gx-0.13}] $pad [expr {$gx+0.13}] $end
-    via1 $gx $ty
+    land $gx $ty $chan
 }
 
 # metal3 riser through the tracks of one net
@@ -173,11 +178,11 @@ proc riser {net x chans} {
 }
 
 proc draw_tracks {} {
-    global track_y track_points
+    global track_y track_points track_layer
     foreach key [array names track_points] {
         set xs $track_points($key)
         set y $track_y($key)
-        rect metal2 [expr {[tcl::mathfunc::min {*}$xs]-0.2}] [expr {$y-0.15}] \
+        rect $track_layer([lindex [split $key ,] 0]) [expr {[tcl::mathfunc::min {*}$xs]-0.2}] [expr {$y-0.15}] \
             [expr {[tcl::mathfunc::max {*}$xs]+0.2}] [expr {$y+0.15}]
     }
 }
@@ -210,102 +215,122 @@ box values 0 0 0 0
 set avss_spine -7.0
 set avdd_spine -8.0
 
-# Logic: N row with gates up, P row with gates down, one column per N and P pair. The
-# StrongARM and its first and second buffers are mirrored about the centre, so set_b and
-# reset_b see the same wiring. The SR latch and the output stage follow on the right.
-set n_edge 2.2
-set p_edge 9.8
-set columns {
-    a  5.8 xbuf_reset_n2 1   0.15 {reset_drive avss}   xbuf_reset_p2 2 0.25 {reset_drive avdd} reset
-    b  7.0 xbuf_reset_n1 0.5 0.15 {reset avss}         xbuf_reset_p1 1 0.25 {reset avdd}       reset_b
-    c  8.2 xcross_nn     2   0.15 {reset_b mid_n}      xcross_pn     2 0.15 {avdd reset_b}     set_b
-    d  9.8 xarm_in_n     2   0.5  {mid_n arm_tail mid_n} xreset_mn   1 0.15 {avdd mid_n}       {pre_n latch}
-    e 11.4 xarm_tail_n   2   0.15 {arm_tail avss}      xreset_sn     1 0.15 {avdd reset_b}     latch
-    f 12.6 xarm_tail_p   2   0.15 {avss arm_tail}      xreset_sp     1 0.15 {set_b avdd}       latch
-    g 14.2 xarm_in_p     2   0.5  {mid_p arm_tail mid_p} xreset_mp   1 0.15 {mid_p avdd}       {pre_p latch}
-    h 15.8 xcross_np     2   0.15 {mid_p set_b}        xcross_pp     2 0.15 {set_b avdd}       reset_b
-    i 17.0 xbuf_set_n1   0.5 0.15 {avss set}           xbuf_set_p1   1 0.25 {avdd set}         set_b
-    j 18.2 xbuf_set_n2   1   0.15 {avss set_drive}     xbuf_set_p2   2 0.25 {avdd set_drive}   set
-    k 19.4 xset_n1       1.5 0.15 {q set_stack}        xset_p1       1 0.25 {q avdd}           set_drive
-    l 20.6 xset_n2       1.5 0.15 {set_stack avss}     xset_p2       1 0.25 {avdd q}           q_b
-    m 21.8 xclr_n1       1.5 0.15 {q_b clr_stack1}     xclr_p1       1 0.25 {avdd q_b}         reset_drive
-    n 23.0 xclr_n2       1.5 0.15 {clr_stack1 clr_stack2} xclr_p2    1 0.25 {q_b avdd}         q
-    o 24.2 xclr_n3       1.5 0.15 {clr_stack2 avss}    xclr_p3       1 0.25 {avdd q_b}         pdb
-    p 25.4 xout_n        1   0.15 {t avss}             xout_p        2 0.25 {t avdd}           q_b
-}
-
-# logic channels, from the bottom: N sources and drains, gates, P sources and drains
+# Logic: N row with gates up, P row with gates down, one column per N and P pair, gates
+# joined by a metal1 strap. Each output net runs as a short metal2 vertical from its N drain
+# bus (inside the N diffusion) to its P drain bus, and its gate track is metal3 in the gate
+# channel between the rows. The StrongARM and its buffers are mirrored about the centre, so
+# set_b and reset_b see the same wiring. The SR latch and the output stage follow on the right.
+set n_top 4.2
+set p_bottom 9.7
+set n_bus [expr {$n_top - 0.25}]
+set p_bus [expr {$p_bottom + 0.25}]
 set n_tap 0.0
-channel nsd 0.8 {
-    {reset mid_n mid_p set q q_b clr_stack2}
-    {reset_drive reset_b arm_tail set_b set_drive set_stack clr_stack1 t}
-}
-# reset_b and set_b each run between latch and an avss shield, so both see the same
-# neighbours, and reset_drive keeps away from both
-channel gate 5.2 {
-    {pre_n pre_p set_drive q pdb}
-    {}
-    {reset_b set}
-    {latch q_b}
-    {set_b reset}
-    {}
-    {reset_drive}
-}
-channel shield_low 5.8 {avss}
-channel shield_high 8.2 {avss}
-channel psd 12.6 {
-    {reset_drive reset reset_b set_b set set_drive q_b}
-    {mid_n mid_p q t}
-}
-set p_tap 14.0
+set p_tap 12.5
 
-foreach {column x n_inst n_w n_l n_nets p_inst p_w p_l p_nets gate_net} $columns {
+set columns {
+    5.1  xbuf_reset_n2 1   0.15 {reset_drive avss}      xbuf_reset_p2 2 0.25 {reset_drive avdd} reset
+    6.5  xbuf_reset_n1 0.5 0.15 {reset avss}            xbuf_reset_p1 1 0.25 {reset avdd}       reset_b
+    7.9  xcross_nn     2   0.15 {reset_b mid_n}         xcross_pn     2 0.15 {avdd reset_b}     set_b
+    9.6  xarm_in_n     2   0.5  {mid_n arm_tail mid_n}  xreset_sn     1 0.15 {reset_b avdd}     {pre_n latch}
+    11.3 xarm_tail_n   2   0.15 {arm_tail avss}         xreset_mn     1 0.15 {mid_n avdd}       latch
+    12.7 xarm_tail_p   2   0.15 {avss arm_tail}         xreset_mp     1 0.15 {avdd mid_p}       latch
+    14.4 xarm_in_p     2   0.5  {mid_p arm_tail mid_p}  xreset_sp     1 0.15 {avdd set_b}       {pre_p latch}
+    16.1 xcross_np     2   0.15 {mid_p set_b}           xcross_pp     2 0.15 {set_b avdd}       reset_b
+    17.5 xbuf_set_n1   0.5 0.15 {avss set}              xbuf_set_p1   1 0.25 {avdd set}         set_b
+    18.9 xbuf_set_n2   1   0.15 {avss set_drive}        xbuf_set_p2   2 0.25 {avdd set_drive}   set
+    20.3 xset_n1       1.5 0.15 {q set_stack}           xset_p1       1 0.25 {q avdd}           set_drive
+    21.7 xset_n2       1.5 0.15 {set_stack avss}        xset_p2       1 0.25 {avdd q}           q_b
+    23.1 xclr_n1       1.5 0.15 {q_b clr_stack1}        xclr_p1       1 0.25 {avdd q_b}         reset_drive
+    24.5 xclr_n2       1.5 0.15 {clr_stack1 clr_stack2} xclr_p2       1 0.25 {q_b avdd}         q
+    25.9 xclr_n3       1.5 0.15 {clr_stack2 avss}       xclr_p3       1 0.25 {avdd q_b}         pdb
+    27.3 xout_n        1   0.15 {avss t}                xout_p        2 0.25 {avdd t}           q_b
+}
+
+# nets local to the N row run in a channel below it
+channel nsd 0.8 {{arm_tail set_stack clr_stack1} {clr_stack2}}
+channel nbus $n_bus {{reset_drive reset reset_b set_b set set_drive q q_b t}}
+# mid_n and mid_p sit next to reset_b and set_b on the cross-coupled devices, so they land lower
+channel nbus_low [expr {$n_bus - 0.5}] {{mid_n mid_p}}
+channel pbus $p_bus {{reset_drive reset reset_b mid_n mid_p set_b set set_drive q q_b t}}
+
+# gate tracks on metal3, 0.7 apart for the via2 landings. pre_n and pre_p lie below latch,
+# so the input gate stubs and the reset pfet stubs above them never meet. latch runs on
+# both sides of the set_b and reset_b pair, so each of them has latch on one side.
+channel gate 5.2 {
+    {pre_n pre_p reset set pdb}
+    {latch q}
+    {reset_b q_b}
+    {set_b}
+    {latch_upper set_drive}
+    {reset_drive}
+} 0.7 metal3
+
+set n_local {arm_tail set_stack clr_stack1 clr_stack2}
+proc bus_of {net} {expr {$net in {mid_n mid_p} ? "nbus_low" : "nbus"}}
+foreach {x n_inst n_w n_l n_nets p_inst p_w p_l p_nets gate_net} $columns {
     set n_nf [expr {[llength $n_nets] - 1}]
-    mos $n_inst sky130_fd_pr__nfet_01v8 n $n_w $n_l $n_nf $x up $n_edge
-    mos $p_inst sky130_fd_pr__pfet_01v8 p $p_w $p_l 1 $x down $p_edge
+    mos $n_inst sky130_fd_pr__nfet_01v8 n $n_w $n_l $n_nf $x up [expr {$n_top - $n_w}]
+    mos $p_inst sky130_fd_pr__pfet_01v8 p $p_w $p_l 1 $x down $p_bottom
     for {set i 0} {$i <= $n_nf} {incr i} {
         set net [lindex $n_nets $i]
-        if {$net eq "avss"} {sd_tap $n_inst $i $n_tap} else {sd $n_inst $i $net nsd}
+        if {$net eq "avss"} {
+            sd_tap $n_inst $i $n_tap
+        } elseif {[lsearch $n_local $net] >= 0} {
+            sd $n_inst $i $net nsd
+        } else {
+            set sx [stripe_x $n_inst $i]
+            via1 $sx [on_track [bus_of $net] $net $sx]
+        }
     }
     foreach i {0 1} net $p_nets {
-        if {$net eq "avdd"} {sd_tap $p_inst $i $p_tap} else {sd $p_inst $i $net psd}
+        if {$net eq "avdd"} {
+            sd_tap $p_inst $i $p_tap
+        } else {
+            set sx [stripe_x $p_inst $i]
+            via1 $sx [on_track pbus $net $sx]
+        }
     }
     if {[llength $gate_net] == 1} {
         strap $n_inst $p_inst $gate_net gate
+        if {$gate_net eq "latch"} {
+            set gx [finger_x $n_inst 0]
+            stack $gx [on_track gate latch_upper $gx]
+        }
     } else {
-        # input device under a reset pfet: pre_n or pre_p is the lowest gate track and
-        # latch the next one up, so the two stubs never meet
         for {set j 0} {$j < $n_nf} {incr j} {gate $n_inst $j [lindex $gate_net 0] gate}
         gate $p_inst 0 [lindex $gate_net 1] gate
     }
 }
 
-# logic risers between the columns, clear of the gate straps, mirrored about the centre
-foreach {net x chans} {
-    reset_drive  5.2  {nsd gate psd}
-    reset        6.4  {nsd gate psd}
-    reset_b      7.6  {nsd gate psd}
-    mid_n        9.0  {nsd psd}
-    mid_p       15.0  {nsd psd}
-    set_b       16.4  {nsd gate psd}
-    set         17.6  {nsd gate psd}
-    set_drive   18.8  {nsd gate psd}
-    q           20.0  {nsd gate psd}
-    q_b         22.4  {nsd gate psd}
-    t           26.0  {nsd psd}
+# the upper latch track spans the lower one, so set_b and reset_b see the same length of it
+foreach x {9.6 14.4} {on_track gate latch_upper $x}
+
+# pdb lands on one strap only; a longer track meets the metal3 area rule
+on_track gate pdb 26.5
+
+# output verticals between the columns, mirrored about the centre
+foreach {net x} {
+    reset_drive  4.55
+    reset        5.8
+    reset_b      7.2
+    mid_n       10.6
+    mid_p       13.4
+    set_b       16.8
+    set         18.2
+    set_drive   19.45
+    q           21.0
+    q_b         22.6
+    t           28.0
 } {
-    riser $net $x $chans
+    rect metal2 [expr {$x-0.13}] [on_track [bus_of $net] $net $x] [expr {$x+0.13}] [on_track pbus $net $x]
+    if {[info exists track_y(gate,$net)]} {via2 $x [on_track gate $net $x]}
 }
 
 # logic supplies
-tap p $n_tap 4.6 26.4 $avss_spine 26.4
+tap p $n_tap 4.2 28.4 $avss_spine 28.4
 stack $avss_spine $n_tap
-rect nwell 4.4 9.1 26.6 14.6
-foreach shield {shield_low shield_high} {
-    on_track $shield avss 17.4
-    via2 $avss_spine [on_track $shield avss $avss_spine]
-}
-tap n $p_tap 4.7 26.3 $avdd_spine 26.3
+rect nwell 4.2 [expr {$p_bottom - 0.6}] 28.6 [expr {$p_tap + 0.6}]
+tap n $p_tap 4.5 28.3 $avdd_spine 28.3
 stack $avdd_spine $p_tap
 
 # preamp tail: eight 5/1 fingers, sources on the even stripes
@@ -390,14 +415,20 @@ foreach x [list $dummy_left $dummy_right] {
 }
 
 # preamp outputs: from the resistor ends across to risers beside the pair's centre line,
-# which run down to the StrongARM inputs and up through both pair rows
-set pre_n_x [expr {$center - 1.4}]
-set pre_p_x [expr {$center + 1.4}]
+# which run up through both pair rows and down to the StrongARM inputs. Over the logic
+# they drop to metal2, since the gate tracks there are metal3.
+set pre_n_x [expr {$center - 1.9}]
+set pre_p_x [expr {$center + 1.9}]
+set pre_drop [expr {$p_tap + 0.8}]
 foreach {net strip x y} [list pre_n $pre_n_strip $pre_n_x 17.6 pre_p $pre_p_strip $pre_p_x 18.2] {
     via1 $strip $y
     rect metal2 [expr {$strip-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
     via2 $x $y
-    riser $net $x {gate pair_1_sd pair_2_sd}
+    riser $net $x {pair_1_sd pair_2_sd}
+    rect metal3 [expr {$x-0.15}] $pre_drop [expr {$x+0.15}] [on_track pair_1_sd $net $x]
+    via2 $x $pre_drop
+    rect metal2 [expr {$x-0.13}] [on_track gate $net $x] [expr {$x+0.13}] $pre_drop
+    via2 $x [on_track gate $net $x]
 }
 
 # load header: four 4/0.35 fingers in their own well, fed from the resistor tops by metal3
@@ -446,12 +477,12 @@ set port_index 1
 foreach {name layer x y} [list \
     vin metal3 [expr {$center - 6.0}] 36.2 \
     vref metal3 [expr {$center - 7.0}] 36.2 \
-    latch metal2 $center $track_y(gate,latch) \
+    latch metal3 $center $track_y(gate,latch) \
     cancel metal3 $cancel_x 32.2 \
     pd metal2 $header_x $track_y(header_gate,pd) \
-    pdb metal2 24.2 $track_y(gate,pdb) \
+    pdb metal3 25.9 $track_y(gate,pdb) \
     vbn metal2 $center $track_y(tail_gate,vbn) \
-    t metal3 26.0 6.0 \
+    t metal2 28.0 7.0 \
     avdd metal3 $avdd_spine 30.0 \
     avss metal3 $avss_spine 30.0] {
     port_label $name $layer $x $y $port_index

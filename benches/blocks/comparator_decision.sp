@@ -43,8 +43,15 @@ vdiff vin_source common pwl(0 -1m
 + {step+8*period} -1m {step+8*period+100p} 1m
 + {step+9*period} 1m {step+9*period+100p} -1m)
 
-* vin through the hold node's few hundred ohm, vref from a ladder tap with its 1 pF
-xlane vin_source common latch cancel pd pdb vbn t avdd avss comparator_lane
+* vin from the hold node, its switch and 1 pF, and vref from a ladder tap of 250 ohm and 1 pF.
+* With like impedances on both inputs the StrongARM kick leaves no offset of its own, which at
+* 300 ohm alone on vin is near 1 mV and would eat the overdrive.
+rin vin_source vin 300
+cin vin avss 1p
+rref common vref 250
+cref vref avss 1p
+xcomp vin vref latch cancel pd pdb vbn t avdd avss glevo_comparator
+cload t avss 12f
 
 .save v(latch) v(t)
 .tran 5p {first+10*period}
