@@ -51,31 +51,35 @@ xreset_mn mid_n latch avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * Both StrongARM outputs drive equal inverters, because a NAND input loads its driver
 * by an amount that depends on the SR state, and that gave several mV of hysteresis.
 * Logic pfets are 0.25 um long, since at 0.15 um each leaks 0.2 uA at fast_hot in power-down.
+* The first buffer's pfet, the second buffer's nfet, the SR latch and the output stage are twice
+* their first sizes, and the NAND pfets on set_drive and reset_drive four times, to drive the
+* drawn wiring: with the first sizes the extracted cell took 1.34 ns from latch to t at slow_cold,
+* past the 1.16 ns window at 400 MS/s.
 xbuf_set_n1 set set_b avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
-xbuf_set_p1 set set_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbuf_set_p1 set set_b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xbuf_reset_n1 reset reset_b avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
-xbuf_reset_p1 reset reset_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xbuf_set_n2 set_drive set avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbuf_reset_p1 reset reset_b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbuf_set_n2 set_drive set avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xbuf_set_p2 set_drive set avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xbuf_reset_n2 reset_drive reset avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xbuf_reset_n2 reset_drive reset avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xbuf_reset_p2 reset_drive reset avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * SR latch, set side: q = nand(set_drive, q_b)
-xset_p1 q set_drive avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xset_p2 q q_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xset_n1 q set_drive set_stack avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
-xset_n2 set_stack q_b avss avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
+xset_p1 q set_drive avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xset_p2 q q_b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xset_n1 q set_drive set_stack avss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xset_n2 set_stack q_b avss avss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
 
 * SR latch, reset side with the power-down clear: q_b = nand(reset_drive, q, pdb)
-xclr_p1 q_b reset_drive avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xclr_p2 q_b q avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xclr_p3 q_b pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xclr_n1 q_b reset_drive clr_stack1 avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
-xclr_n2 clr_stack1 q clr_stack2 avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
-xclr_n3 clr_stack2 pdb avss avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
+xclr_p1 q_b reset_drive avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xclr_p2 q_b q avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xclr_p3 q_b pdb avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xclr_n1 q_b reset_drive clr_stack1 avss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xclr_n2 clr_stack1 q clr_stack2 avss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xclr_n3 clr_stack2 pdb avss avss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
 
 * output driver
-xout_p t q_b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xout_n t q_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xout_p t q_b avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xout_n t q_b avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 .ends glevo_comparator

@@ -221,52 +221,59 @@ set avdd_spine -8.0
 # channel between the rows. The StrongARM and its buffers are mirrored about the centre, so
 # set_b and reset_b see the same wiring. The SR latch and the output stage follow on the right.
 set n_top 4.2
-set p_bottom 9.7
+set p_bottom 9.0
 set n_bus [expr {$n_top - 0.25}]
 set p_bus [expr {$p_bottom + 0.25}]
 set n_tap 0.0
-set p_tap 12.5
+set p_tap 13.8
 
 set columns {
-    5.1  xbuf_reset_n2 1   0.15 {reset_drive avss}      xbuf_reset_p2 2 0.25 {reset_drive avdd} reset
-    6.5  xbuf_reset_n1 0.5 0.15 {reset avss}            xbuf_reset_p1 1 0.25 {reset avdd}       reset_b
+    5.1  xbuf_reset_n2 2   0.15 {reset_drive avss}      xbuf_reset_p2 2 0.25 {reset_drive avdd} reset
+    6.5  xbuf_reset_n1 0.5 0.15 {reset avss}            xbuf_reset_p1 2 0.25 {reset avdd}       reset_b
     7.9  xcross_nn     2   0.15 {reset_b mid_n}         xcross_pn     2 0.15 {avdd reset_b}     set_b
     9.6  xarm_in_n     2   0.5  {mid_n arm_tail mid_n}  xreset_sn     1 0.15 {reset_b avdd}     {pre_n latch}
     11.3 xarm_tail_n   2   0.15 {arm_tail avss}         xreset_mn     1 0.15 {mid_n avdd}       latch
     12.7 xarm_tail_p   2   0.15 {avss arm_tail}         xreset_mp     1 0.15 {avdd mid_p}       latch
     14.4 xarm_in_p     2   0.5  {mid_p arm_tail mid_p}  xreset_sp     1 0.15 {avdd set_b}       {pre_p latch}
     16.1 xcross_np     2   0.15 {mid_p set_b}           xcross_pp     2 0.15 {set_b avdd}       reset_b
-    17.5 xbuf_set_n1   0.5 0.15 {avss set}              xbuf_set_p1   1 0.25 {avdd set}         set_b
-    18.9 xbuf_set_n2   1   0.15 {avss set_drive}        xbuf_set_p2   2 0.25 {avdd set_drive}   set
-    20.3 xset_n1       1.5 0.15 {q set_stack}           xset_p1       1 0.25 {q avdd}           set_drive
-    21.7 xset_n2       1.5 0.15 {set_stack avss}        xset_p2       1 0.25 {avdd q}           q_b
-    23.1 xclr_n1       1.5 0.15 {q_b clr_stack1}        xclr_p1       1 0.25 {avdd q_b}         reset_drive
-    24.5 xclr_n2       1.5 0.15 {clr_stack1 clr_stack2} xclr_p2       1 0.25 {q_b avdd}         q
-    25.9 xclr_n3       1.5 0.15 {clr_stack2 avss}       xclr_p3       1 0.25 {avdd q_b}         pdb
+    17.5 xbuf_set_n1   0.5 0.15 {avss set}              xbuf_set_p1   2 0.25 {avdd set}         set_b
+    18.9 xbuf_set_n2   2   0.15 {avss set_drive}        xbuf_set_p2   2 0.25 {avdd set_drive}   set
+    20.3 xset_n1       3   0.15 {q set_stack}           xset_p1       4 0.25 {q avdd}           set_drive
+    21.7 xset_n2       3   0.15 {set_stack avss}        xset_p2       2 0.25 {avdd q}           q_b
+    23.1 xclr_n1       3   0.15 {q_b clr_stack1}        xclr_p1       4 0.25 {avdd q_b}         reset_drive
+    24.5 xclr_n2       3   0.15 {clr_stack1 clr_stack2} xclr_p2       2 0.25 {q_b avdd}         q
+    25.9 xclr_n3       3   0.15 {clr_stack2 avss}       xclr_p3       2 0.25 {avdd q_b}         pdb
     27.3 xout_n        1   0.15 {avss t}                xout_p        2 0.25 {avdd t}           q_b
+    28.7 xout_n_2      1   0.15 {t avss}                xout_p_2      2 0.25 {t avdd}           q_b
 }
 
-# nets local to the N row run in a channel below it
-channel nsd 0.8 {{arm_tail set_stack clr_stack1} {clr_stack2}}
+# Drain buses inside the N diffusion, at four heights: two neighbouring stripes of one
+# device never land at the same height.
 channel nbus $n_bus {{reset_drive reset reset_b set_b set set_drive q q_b t}}
-# mid_n and mid_p sit next to reset_b and set_b on the cross-coupled devices, so they land lower
-channel nbus_low [expr {$n_bus - 0.5}] {{mid_n mid_p}}
+channel nbus_low [expr {$n_bus - 0.5}] {{mid_n mid_p clr_stack2}}
+channel nbus_stack [expr {$n_bus - 1.0}] {{set_stack clr_stack1}}
+channel nbus_tail [expr {$n_bus - 1.25}] {{arm_tail}}
 channel pbus $p_bus {{reset_drive reset reset_b mid_n mid_p set_b set set_drive q q_b t}}
 
-# gate tracks on metal3, 0.7 apart for the via2 landings. pre_n and pre_p lie below latch,
-# so the input gate stubs and the reset pfet stubs above them never meet. latch runs on
-# both sides of the set_b and reset_b pair, so each of them has latch on one side.
+# Gate tracks on metal3, 0.7 apart for the via2 landings. latch runs between reset_b and
+# set_b, so the two do not face each other, and the long reset_drive keeps two tracks away
+# from both. pre_n and pre_p come straight down onto their gate pads.
 channel gate 5.2 {
-    {pre_n pre_p reset set pdb}
-    {latch q}
-    {reset_b q_b}
-    {set_b}
-    {latch_upper set_drive}
     {reset_drive}
+    {reset set q pdb}
+    {reset_b q_b}
+    {latch set_drive}
+    {set_b}
 } 0.7 metal3
 
-set n_local {arm_tail set_stack clr_stack1 clr_stack2}
-proc bus_of {net} {expr {$net in {mid_n mid_p} ? "nbus_low" : "nbus"}}
+proc bus_of {net} {
+    switch $net {
+        mid_n - mid_p - clr_stack2 {return nbus_low}
+        set_stack - clr_stack1 {return nbus_stack}
+        arm_tail {return nbus_tail}
+        default {return nbus}
+    }
+}
 foreach {x n_inst n_w n_l n_nets p_inst p_w p_l p_nets gate_net} $columns {
     set n_nf [expr {[llength $n_nets] - 1}]
     mos $n_inst sky130_fd_pr__nfet_01v8 n $n_w $n_l $n_nf $x up [expr {$n_top - $n_w}]
@@ -275,8 +282,6 @@ foreach {x n_inst n_w n_l n_nets p_inst p_w p_l p_nets gate_net} $columns {
         set net [lindex $n_nets $i]
         if {$net eq "avss"} {
             sd_tap $n_inst $i $n_tap
-        } elseif {[lsearch $n_local $net] >= 0} {
-            sd $n_inst $i $net nsd
         } else {
             set sx [stripe_x $n_inst $i]
             via1 $sx [on_track [bus_of $net] $net $sx]
@@ -292,18 +297,21 @@ foreach {x n_inst n_w n_l n_nets p_inst p_w p_l p_nets gate_net} $columns {
     }
     if {[llength $gate_net] == 1} {
         strap $n_inst $p_inst $gate_net gate
-        if {$gate_net eq "latch"} {
-            set gx [finger_x $n_inst 0]
-            stack $gx [on_track gate latch_upper $gx]
-        }
     } else {
-        for {set j 0} {$j < $n_nf} {incr j} {gate $n_inst $j [lindex $gate_net 0] gate}
+        # input pair of the StrongARM: both gate pads joined by a bar, which the preamp
+        # output reaches from above by via1 just beside the pads
+        set pad_y [lindex $device($n_inst) 4]
+        set left [finger_x $n_inst 0]
+        set right [finger_x $n_inst 1]
+        rect metal1 $left [expr {$pad_y-0.13}] $right [expr {$pad_y+0.13}]
+        set pre_x($gate_net) [expr {$x < $center ? $right + 0.1 : $left - 0.1}]
+        set near [expr {$x < $center ? $right : $left}]
+        rect metal1 [expr {min($near,$pre_x($gate_net))-0.13}] $pad_y \
+            [expr {max($near,$pre_x($gate_net))+0.13}] [expr {$pad_y+0.5}]
+        via1 $pre_x($gate_net) [expr {$pad_y+0.45}]
         gate $p_inst 0 [lindex $gate_net 1] gate
     }
 }
-
-# the upper latch track spans the lower one, so set_b and reset_b see the same length of it
-foreach x {9.6 14.4} {on_track gate latch_upper $x}
 
 # pdb lands on one strap only; a longer track meets the metal3 area rule
 on_track gate pdb 26.5
@@ -327,10 +335,10 @@ foreach {net x} {
 }
 
 # logic supplies
-tap p $n_tap 4.2 28.4 $avss_spine 28.4
+tap p $n_tap 4.2 29.8 $avss_spine 29.8
 stack $avss_spine $n_tap
-rect nwell 4.2 [expr {$p_bottom - 0.6}] 28.6 [expr {$p_tap + 0.6}]
-tap n $p_tap 4.5 28.3 $avdd_spine 28.3
+rect nwell 4.2 [expr {$p_bottom - 0.6}] 30.0 [expr {$p_tap + 0.6}]
+tap n $p_tap 4.5 29.7 $avdd_spine 29.7
 stack $avdd_spine $p_tap
 
 # preamp tail: eight 5/1 fingers, sources on the even stripes
@@ -417,8 +425,8 @@ foreach x [list $dummy_left $dummy_right] {
 # preamp outputs: from the resistor ends across to risers beside the pair's centre line,
 # which run up through both pair rows and down to the StrongARM inputs. Over the logic
 # they drop to metal2, since the gate tracks there are metal3.
-set pre_n_x [expr {$center - 1.9}]
-set pre_p_x [expr {$center + 1.9}]
+set pre_n_x $pre_x([list pre_n latch])
+set pre_p_x $pre_x([list pre_p latch])
 set pre_drop [expr {$p_tap + 0.8}]
 foreach {net strip x y} [list pre_n $pre_n_strip $pre_n_x 17.6 pre_p $pre_p_strip $pre_p_x 18.2] {
     via1 $strip $y
@@ -427,8 +435,7 @@ foreach {net strip x y} [list pre_n $pre_n_strip $pre_n_x 17.6 pre_p $pre_p_stri
     riser $net $x {pair_1_sd pair_2_sd}
     rect metal3 [expr {$x-0.15}] $pre_drop [expr {$x+0.15}] [on_track pair_1_sd $net $x]
     via2 $x $pre_drop
-    rect metal2 [expr {$x-0.13}] [on_track gate $net $x] [expr {$x+0.13}] $pre_drop
-    via2 $x [on_track gate $net $x]
+    rect metal2 [expr {$x-0.13}] [expr {$n_top + 0.8}] [expr {$x+0.13}] $pre_drop
 }
 
 # load header: four 4/0.35 fingers in their own well, fed from the resistor tops by metal3
