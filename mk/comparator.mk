@@ -3,6 +3,9 @@
 COMPARATOR_OUT := build/blocks/comparator
 COMPARATOR_MODELS := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/combined/sky130.lib.spice
 COMPARATOR_CELLS := cells/glevo_comparator.spice cells/glevo_bias.spice
+# the comparator netlist that the decks include; the extracted runs below swap it
+COMPARATOR_NETLIST ?= cells/glevo_comparator.spice
+COMPARATOR_EXTRACTED := build/extracted/glevo_comparator.spice
 
 comparator_section_typical := tt
 comparator_section_slow_cold := ss
@@ -16,6 +19,7 @@ comparator_supply_fast_hot := 1.98
 
 .PHONY: comparator $(addprefix comparator-,typical slow_cold fast_hot)
 .PHONY: $(addprefix comparator-mismatch-,typical slow_cold fast_hot)
+.PHONY: $(addprefix comparator-mismatch-extracted-,typical slow_cold fast_hot)
 
 comparator: comparator-typical comparator-slow_cold comparator-fast_hot comparator-mismatch-typical comparator-mismatch-slow_cold
 
@@ -25,6 +29,7 @@ comparator: comparator-typical comparator-slow_cold comparator-fast_hot comparat
 define comparator_run
 	rm -rf $(COMPARATOR_OUT)/$(1)
 	mkdir -p $(COMPARATOR_OUT)/$(1)
+	cp $(COMPARATOR_NETLIST) $(COMPARATOR_OUT)/$(1)/comparator.spice
 	printf '.lib %s %s\n.temp %s\n.param supply=%s\n' '$(COMPARATOR_MODELS)' $(2) \
 		$(comparator_temp_$(3)) $(comparator_supply_$(3)) > $(COMPARATOR_OUT)/$(1)/corner.sp
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(COMPARATOR_OUT)/$(1)/.spiceinit
@@ -40,3 +45,13 @@ $(addprefix comparator-,typical slow_cold fast_hot): comparator-%: $(COMPARATOR_
 
 $(addprefix comparator-mismatch-,typical slow_cold fast_hot): comparator-mismatch-%: $(COMPARATOR_CELLS) benches/blocks/comparator_mismatch.sp benches/blocks/comparator_bank.sp
 	$(call comparator_run,mismatch_$*,$(comparator_section_$*)_mm,$*,comparator_mismatch.sp,^bad *= 0)
+
+# the same mismatch run on the comparator extracted from the layout
+$(addprefix comparator-mismatch-extracted-,typical slow_cold fast_hot): comparator-mismatch-extracted-%: layout benches/blocks/comparator_mismatch.sp benches/blocks/comparator_bank.sp
+	signoff extract signoff/glevo_comparator.toml glevo_comparator
+	$(MAKE) --no-print-directory comparator-mismatch-run-$* COMPARATOR_NETLIST=$(COMPARATOR_EXTRACTED) \
+		COMPARATOR_RUN=mismatch_extracted_$*
+
+COMPARATOR_RUN ?= mismatch
+comparator-mismatch-run-%:
+	$(call comparator_run,$(COMPARATOR_RUN),$(comparator_section_$*)_mm,$*,comparator_mismatch.sp,^bad *= 0)

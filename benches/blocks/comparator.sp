@@ -2,7 +2,8 @@ Glevo comparator block testbench
 
 * corner.sp is written into the run folder: .lib section, .temp and the supply parameter
 .include corner.sp
-.include ../../cells/glevo_comparator.spice
+* comparator.spice is the schematic or the extracted cell, copied in by mk/comparator.mk
+.include comparator.spice
 .include ../../cells/glevo_bias.spice
 .include comparator_parts.sp
 

@@ -4,7 +4,8 @@ Glevo comparator mismatch testbench
 .option seed=4242
 * corner.sp is written into the run folder with a mismatch section (tt_mm, ss_mm or ff_mm)
 .include corner.sp
-.include ../../cells/glevo_comparator.spice
+* comparator.spice is the schematic or the extracted cell, copied in by mk/comparator.mk
+.include comparator.spice
 .include ../../cells/glevo_bias.spice
 .include comparator_parts.sp
 .include comparator_bank.sp
