@@ -34,7 +34,9 @@ xcomparator15 vhold r15 latch cancel pd pdb vbn t15 avdd avss glevo_comparator
 xencoder eclk en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 d3 d2 d1 d0 dvdd dvss glevo_encoder
 
 * wire loads
-* vhold and latch run along the 15-comparator column, about 300 um of metal 2 each
+* vhold and latch run along the 15-comparator column, about 300 um of metal 2 each.
+* Every load here is a wire between blocks, outside the comparator's drawn cell, so none of
+* them is in the comparator's extraction and all of them stay.
 cwire_vhold vhold avss 50f
 cwire_latch latch avss 60f
 cwire_cancel cancel avss 60f

@@ -176,3 +176,15 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - Serious
      - A 1.0 pF hold cap, and a 14 fF cap from the delayed hold edge back onto vhold.
      - The ramp rows at every corner, and the track-and-hold block bench.
+   * - The drawn comparator at slow_cold and 400 MS/s: its wiring slowed the extracted cell to
+       1.38 ns from latch to t at 1 mV, against the 1.16 ns that latch stays high.
+     - Serious
+     - Logic redrawn with drain buses and short verticals, and the buffers, SR latch and output
+       stage sized up in the schematic and the layout. The extracted cell takes 1.04 ns.
+     - The decision_time row of the comparator's own configuration, at every corner, on the
+       extracted cell.
+   * - Unequal wiring next to set_b and reset_b in the drawn StrongARM (latch beside one of them)
+       moved the extracted cell's systematic offset past 1 mV.
+     - Serious
+     - The latch track runs between the two, and reset_drive two tracks away from both.
+     - The decision_time row, whose deck checks every decision at +1 and -1 mV.

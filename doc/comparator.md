@@ -28,6 +28,14 @@ driver by an amount that depends on the SR state, and driving the NANDs directly
 of hysteresis. The SR latch is q = nand(set, q_b) and q_b = nand(reset, q, pdb), and t is q_b
 inverted. The third input on pdb clears the latch to t = 0 in power-down.
 
+The buffers and the SR latch were sized up once the cell was drawn. The first inverter has a
+0.5/0.15 nfet and a 2/0.25 pfet, the second a 2/0.15 nfet and a 2/0.25 pfet, the NAND nfets are
+3/0.15, the NAND pfets 2/0.25 except the ones on set_drive and reset_drive (4/0.25), and the
+output inverter is 4/0.25 over 2/0.15. With the first sizes (half of these, and 1 um NAND pfets)
+the extracted cell needed 1.34 ns from latch to t at slow_cold, more than the 1.16 ns that latch
+stays high at 400 MS/s. Only the gate of the first inverter loads the StrongARM, and it is the
+same on both sides.
+
 Two 1.75 x 1.75 um MIM caps (about 7 fF each) run from the `cancel` input to `pre_p` and `pre_n`.
 When latch rises, the StrongARM tail pulls both preamp outputs down through the gate capacitance
 of its inputs, and the 15 preamps carry that step onto the shared hold node. The clock buffer
@@ -59,9 +67,50 @@ With pd = 1, pdb = 0 and latch = 0 the header is open and the tail stays on vbn,
 The only undriven nodes lie between off devices (the StrongARM tail and the NAND stacks), and
 leakage holds them at fixed levels, so no gate sits at mid-rail and no path conducts.
 
+## Layout
+
+The cell is drawn by a Magic script on the PDK's device generators (`make layout`, which writes
+build/layout/glevo_comparator.gds). Every device is a generator cell. The script places them and
+wires them on fixed tracks: source and drain stripes and gate pads are metal1, horizontal tracks
+are metal2 (metal3 for the gate tracks of the logic), and a net that crosses rows goes up or down
+on a short metal2 or metal3 vertical. It is 38 x 63 um.
+
+![Comparator layout](plots/comparator_layout.png)
+
+The plot is drawn from the built GDS by `$PYTHON_EXE scripts/layout_plot.py
+build/layout/glevo_comparator.gds doc/plots/comparator_layout.png`.
+
+From the top down:
+
+| Part | Drawing |
+|---|---|
+| Load header | 16/0.35 pfet as four 4/0.35 fingers in its own well with an n-tap |
+| Load resistors | Four 1.41 x 34 um res_high_po strips side by side left of the pair: dummy, pre_n load, pre_p load, dummy. The dummies have both ends on avss. The bottom ends are the preamp outputs |
+| Input pair | Two rows of four 6/0.5 lvt fingers with a dummy finger (gate, source and drain on avss) at each end, in a p-tap guard ring. Row 1 is A B B A and row 2 B A A B, where A is the vin device and B the vref device, so both have their centroid in the middle of the quad |
+| Cancel caps | Two equal 1.75 x 1.75 um MIM caps side by side right of the pair, top plates on pre_n and pre_p |
+| Tail | 40/1 nfet as eight 5/1 fingers under the pair |
+| StrongARM, buffers, SR latch | One N row and one P row, one column per N and P device pair, gates joined by a metal1 strap. The StrongARM and both buffer stages are mirrored about the centre line, the SR latch and the output stage sit to the right |
+
+In the logic every output net runs as a metal2 bus inside the N diffusion, a short metal2 vertical
+and a bus inside the P diffusion, and the gate tracks between the rows are metal3. The latch track
+runs between the reset_b and set_b tracks, so the two StrongARM outputs have the same neighbours
+and do not face each other. The long reset_drive track is two tracks away from both. In the
+extraction set_b and reset_b carry 5.9 and 6.0 fF of wiring, and pre_p and pre_n 15.9 and
+16.4 fF, most of it in the runs from the resistors to the StrongARM.
+
+The layout passes Magic's and KLayout's DRC with no error and matches the schematic in netgen
+(`signoff run signoff/glevo_comparator.toml --only drc,lvs,pex`). The extraction is
+capacitance only.
+
+We checked that the extracted netlist keeps the input pair as separate devices. It has four
+nfet_01v8_lvt devices of 6/0.5 on vin and four on vref (plus the four dummies), each its own
+instance, and no `m=` anywhere (`grep -c ' m=' build/extracted/glevo_comparator.spice` prints 0).
+Each finger therefore draws its own mismatch in the Monte Carlo and scaled-sigma runs. LVS merges
+the fingers only for the comparison.
+
 ## Results
 
-All figures are from the schematic. The nominal runs are `make comparator` on
+All figures in this section are from the schematic. The nominal runs are `make comparator` on
 benches/blocks/comparator.sp, one comparator with 300 ohm on vin, 250 ohm and 1 pF on vref, a
 latch driven by two kit inverters from a 100 ps clock, vbn from `glevo_bias` with an ideal 20 uA
 source and 12 fF on t. The offset runs are benches/blocks/comparator_mismatch.sp with the _mm
@@ -76,15 +125,15 @@ use section ss at 1.62 V and -40 C, which leaves the resistors and capacitors at
 | StrongARM offset sigma at its own input (mV) | 12.7 | 9.9 | 12.7 | comparator_mismatch.sp |
 | Preamp gain at vin = vref = 0.9 / 1.5 V | 6.53 / 6.66 | 7.14 / 7.29 | 5.88 / 6.02 | comparator.sp, dc |
 | Preamp bandwidth at vin = vref = 0.9 / 1.5 V (-3 dB, GHz) | 0.75 / 0.76 | 0.75 / 0.77 | 0.72 / 0.73 | comparator.sp, ac |
-| Decision time, 1 mV, t rising / falling (ns) | 0.53 / 0.55 | 0.78 / 0.83 | 0.42 / 0.44 | comparator.sp, vref = 0.9 V |
-| Decision time, 10 mV, t rising / falling (ns) | 0.49 / 0.46 | 0.71 / 0.65 | 0.39 / 0.36 | comparator.sp, vref = 0.9 V |
+| Decision time, 1 mV, t rising / falling (ns) | 0.45 / 0.44 | 0.63 / 0.67 | 0.36 / 0.38 | comparator.sp, vref = 0.9 V |
+| Decision time, 10 mV, t rising / falling (ns) | 0.40 / 0.34 | 0.55 / 0.46 | 0.33 / 0.28 | comparator.sp, vref = 0.9 V |
 | Tail current at 0.9 / 1.5 V (uA) | 99.5 / 104.8 | 99.8 / 106.2 | 99.1 / 103.5 | comparator.sp, op |
 | Tail Vds and Vdsat at 0.9 V (V) | 0.287, 0.136 | 0.233, 0.110 | 0.349, 0.171 | comparator.sp, op |
 | Pair Vds and Vdsat at 1.5 V (V) | 0.521, 0.095 | 0.390, 0.077 | 0.621, 0.122 | comparator.sp, op |
 | Input capacitance at vin, latch = 0 (fF) | 64 | 67 | 62 | comparator.sp, ac at 10 MHz |
 | Gate charge on latch over a rising edge, as capacitance (fF) | 10.1 | 9.3 | 10.6 | comparator.sp |
-| avdd current, 250 MS/s, 0.9 V (uA) | 130.7 | 125.6 | 137.3 | comparator.sp |
-| avdd current in power-down (nA) | 0.03 | 0.03 | 1.3 | comparator.sp |
+| avdd current, 250 MS/s, 0.9 V (uA) | 140.6 | 133.8 | 149.2 | comparator.sp |
+| avdd current in power-down (nA) | 0.03 | 0.03 | 2.1 | comparator.sp |
 | Kickback at vin, latch rising / latch falling window (mV peak to peak) | 26.0 / 25.6 | 18.3 / 18.0 | 30.6 / 30.2 | comparator.sp, 300 ohm source |
 | Kickback at vref, latch rising / latch falling window (mV peak to peak) | 2.7 / 3.1 | 2.3 / 2.4 | 3.0 / 4.0 | comparator.sp, 250 ohm and 1 pF |
 
@@ -94,9 +143,44 @@ The gain, tail, pair and input-capacitance rows were not changed by the caps and
 same runs. The kickback windows now hold the cancel edges too: the 1.7 ns window from latch rising
 holds the cancel fall, so it reads both kicks. Before the caps the evaluation kick alone read
 11.5 mV at typical. The decision times with vref = 1.5 V are within 30 ps of those at 0.9 V.
-All of them fit in the 1.16 ns that latch stays high at 400 MS/s and slow_cold. At typical the avdd current is 99.5 uA in the preamp and
-31 uA in the StrongARM, buffers and SR latch, so 15 comparators draw 2.69 mW and 0.84 mW at
-vin = 0.9 V. The preamp share grows to 2.83 mW at vin = 1.5 V, because the tail's Vds rises there.
+All of them fit in the 1.16 ns that latch stays high at 400 MS/s and slow_cold. At typical the
+avdd current is 99.5 uA in the preamp and 41 uA in the StrongARM, buffers and SR latch, so 15
+comparators draw 2.69 mW and 1.11 mW at vin = 0.9 V. The preamp share grows to 2.83 mW at
+vin = 1.5 V, because the tail's Vds rises there. The decision-time, current and power-down rows
+are from the present sizes. With the first buffer and SR latch sizes the 1 mV decision took
+0.53 / 0.55 ns at typical and 0.78 / 0.83 ns at slow_cold, and the logic drew 31 uA.
+
+## Extracted figures
+
+The comparator's own configuration (signoff/glevo_comparator.toml) simulates the extracted cell
+in the decision deck, benches/blocks/comparator_decision.sp. It drives latch at 400 MS/s timing
+(high for 1.16 ns of each 2.5 ns) through two PDK inverters from a 100 ps edge, changes the input
+0.3 ns after latch falls, and alternates +1 and -1 mV at vin = vref = 0.9 V and then 1.5 V. vin
+comes through 300 ohm with 1 pF and vref through 250 ohm with 1 pF, t is loaded with 12 fF, and
+every decision is checked. decision_ns is the longest time from latch to t at mid-rail, and must
+stay within the 1.16 ns that latch is high at 400 MS/s and slow_cold. The figures below are from
+`signoff sim signoff/glevo_comparator.toml decision --corner NAME`, with `--schematic` for the
+schematic column.
+
+| decision_ns (ns) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Schematic | 0.46 | 0.69 | 0.38 |
+| Extracted layout | 0.64 | 1.04 | 0.51 |
+
+The converter's configuration (signoff/glevo.toml) now simulates the extracted comparator too:
+its cell entry names the layout, so offset_tail, offset_mc and the whole-circuit benches use the
+extracted netlist. The top level keeps all its estimated wire loads, since each of them is a wire
+between blocks and outside the comparator's cell. We ran the sndr bench once at typical on the
+final layout:
+
+| Figure at typical | Schematic comparator | Extracted comparator |
+|---|---|---|
+| sndr_db | 24.53 | 24.39 |
+| power_mw | 4.98 | 5.41 |
+
+The schematic column is the CI run of the first comparator sizes. Most of the power step comes
+from the larger buffers and SR latch (about 0.27 mW for 15 comparators in the block bench), the
+rest from the wiring that the extraction adds.
 
 ## Open points
 

@@ -187,3 +187,42 @@ on an earlier comparator. It is printed as a check and not judged.
 **Cost of a mismatch deck.** ngspice copies the kit's whole set of binned model cards into every
 device instance, about 9 ms a device, and this grows faster than the deck. Decks of 8 comparators
 run fastest, at about 0.19 CPU seconds a sample.
+
+## Comparator layout
+
+**Magic drew over the last run.** The layout script loads `glevo_comparator` in its output
+folder, and Magic read the cells saved there by the previous run, so a second run painted the new
+layout over the old one and DRC failed on mcon and metal spacing. The script now deletes the .mag
+files in its output folder before it starts.
+
+**Rule fixes on the first drawing.** The guard ring's corners left local interconnect 0.08 um
+wide (li.1), so the side strips now overlap the top and bottom strips by their full width. The
+p-tap above the load resistors sat 0.17 um from the resistor poly, against the 0.48 um of poly.9,
+and was moved up with the header above it.
+
+**Decision time of the drawn cell.** The first drawing put every N and P source and drain into
+channels above and below the rows and joined them with metal3 risers through both rows. With the
+decision deck (400 MS/s timing, alternating 1 mV, like impedances on both inputs) the extracted
+cell took 1.38 ns from latch to t at slow_cold, against 0.83 ns for the schematic and the 1.16 ns
+window. Setting every wiring capacitor of that extraction to zero gave 0.83 ns again, so the
+devices were not the cause. In a later drawing (1.17 ns) zeroing the set_b and reset_b wiring
+alone gave 0.94 ns, and zeroing that of set and reset 1.10 ns. We redrew the logic with drain buses inside the diffusion, short metal2
+verticals between them and metal3 gate tracks (1.34 ns), then sized up the buffers, the SR latch
+and the output stage. Each step was tried first by scaling the devices in the extracted netlist.
+Doubling the first-buffer pfet, the SR pfets and the NAND nfets and the output stage gave
+1.17 ns. The step that mattered most was the NAND pfet on reset_drive, which alone pulls q_b up
+on a falling decision: at 4 um with the second-buffer nfets at 2 um, and the same on the set
+side, the extracted cell takes 1.04 ns at slow_cold.
+
+**Neighbours of set_b and reset_b.** In one drawing the latch track lay next to reset_b only.
+The extracted cell then had 0.72 fF from reset_b to latch against 0.32 fF from set_b, and it
+decided 1 for -1 mV in every such cycle of the decision deck, so its systematic offset had moved
+past 1 mV. The latch track now lies between the two, and the long reset_drive track two tracks
+away from both.
+
+**Offset of the decision deck itself.** With 300 ohm alone on vin and 250 ohm with 1 pF on vref
+the StrongARM's kick leaves about -1 mV of offset in the deck, so the +1 and -1 mV cycles had
+effective overdrives near 2 and 0 mV, and the extracted cell failed some -1 mV cycles. The deck
+now gives vin 1 pF too, as the hold capacitor does in the converter. A first version also changed
+the input from -10 to +1 mV in one cycle, and at 400 MS/s the preamp had not settled by the
+latch edge, so the figure measured settling. The deck now alternates +1 and -1 mV.
