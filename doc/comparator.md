@@ -42,7 +42,7 @@ of its inputs, and the 15 preamps carry that step onto the shared hold node. The
 raises `cancel` with latch, so the caps push the outputs back up, and lowers it about 0.9 ns later
 at typical, after the decisions and well ahead of the next sample. Tied to latch instead, the caps
 kicked the preamps down at the reset edge just before the sampling instant, and the recovery moved
-the held voltage by up to +50 mV (doc/design_notes.md). 7 fF about nulls the common-mode step at
+the held voltage by up to +50 mV (design notes, Thresholds pulled up by the comparator kickback). 7 fF about nulls the common-mode step at
 the preamp outputs. Larger caps lift the StrongARM's input common mode at the decision, which
 raises its own offset.
 
@@ -120,9 +120,9 @@ use section ss at 1.62 V and -40 C, which leaves the resistors and capacitors at
 
 | Figure | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Input offset sigma, 45 samples (mV) | 2.93 | 2.57 | 3.11 | comparator_mismatch.sp, tt_mm / ss_mm / ff_mm |
+| Input offset sigma, 45 samples (mV) | 2.93 | 2.57 | 3.18 | comparator_mismatch.sp, tt_mm / ss_mm / ff_mm |
 | Input offset mean (mV) | -0.77 | -0.52 | -0.89 | comparator_mismatch.sp |
-| StrongARM offset sigma at its own input (mV) | 12.7 | 9.9 | 12.7 | comparator_mismatch.sp |
+| StrongARM offset sigma at its own input (mV) | 12.7 | 9.9 | 13.4 | comparator_mismatch.sp |
 | Preamp gain at vin = vref = 0.9 / 1.5 V | 6.53 / 6.66 | 7.14 / 7.29 | 5.88 / 6.02 | comparator.sp, dc |
 | Preamp bandwidth at vin = vref = 0.9 / 1.5 V (-3 dB, GHz) | 0.75 / 0.76 | 0.75 / 0.77 | 0.72 / 0.73 | comparator.sp, ac |
 | Decision time, 1 mV, t rising / falling (ns) | 0.45 / 0.44 | 0.63 / 0.67 | 0.36 / 0.38 | comparator.sp, vref = 0.9 V |
@@ -147,7 +147,9 @@ All of them fit in the 1.16 ns that latch stays high at 400 MS/s and slow_cold. 
 avdd current is 99.5 uA in the preamp and 41 uA in the StrongARM, buffers and SR latch, so 15
 comparators draw 2.69 mW and 1.11 mW at vin = 0.9 V. The preamp share grows to 2.83 mW at
 vin = 1.5 V, because the tail's Vds rises there. The decision-time, current and power-down rows
-are from the present sizes. With the first buffer and SR latch sizes the 1 mV decision took
+are from the present sizes, and so is the fast_hot offset column (its sigma was 3.11 mV and the
+StrongARM's 12.7 mV before). The typical and slow_cold offset columns are from the first sizes.
+With the first buffer and SR latch sizes the 1 mV decision took
 0.53 / 0.55 ns at typical and 0.78 / 0.83 ns at slow_cold, and the logic drew 31 uA.
 
 ## Extracted figures
@@ -184,11 +186,14 @@ rest from the wiring that the extraction adds.
 
 ## Open points
 
-The StrongARM offset of its own is 12.7 mV at typical and at fast_hot, not the 4 mV of the offset
-budget. Without the cancellation caps it was 7.8 mV at typical and 8.7 mV at fast_hot, and with
-19 fF caps 17.9 mV and 20.5 mV, because the cancel step lifts the StrongARM's input common mode
-at the start of its decision. The input sigma is 2.93 mV at typical and 3.11 mV at fast_hot,
-against 3.0 mV, and the fast_hot figure is on the pending list. We tried larger StrongARM devices
+The StrongARM offset of its own is 12.7 mV at typical and 13.4 mV at fast_hot, not the 4 mV of
+the offset budget. Without the cancellation caps it was 7.8 mV at typical and 8.7 mV at fast_hot,
+and with 19 fF caps 17.9 mV and 20.5 mV, because the cancel step lifts the StrongARM's input
+common mode at the start of its decision. The input sigma is 2.93 mV at typical (first sizes) and
+3.18 mV at fast_hot, against 3.0 mV, and on the extracted cell at fast_hot it is 4.12 mV with
+16.3 mV at the StrongARM (`make comparator-mismatch-extracted-fast_hot`, 45 samples). The
+fast_hot offset is on the pending list. Three attempts at it are in the design notes (Comparator
+layout). We tried larger StrongARM devices
 in a StrongARM-only mismatch run (30 samples, tt_mm, a work run that is not kept in the project).
 A 12/0.5 input pair with 6/0.3 nfets and 3/0.3 pfets in the cross-coupled pair reached 3.6 mV. In
 the comparator it doubled the kickback at vin, cost about 50 uW a comparator, and moved the
@@ -197,7 +202,7 @@ nominal threshold above +1 mV, so we kept the small devices.
 Without the caps the mismatch runs showed a mean offset near +1.5 mV, from the latch kick coupling
 back onto vin (300 ohm) far more than onto vref (1 pF). With the 7 fF caps the mean is -0.5 to
 -0.9 mV. In the converter vin is the hold node shared by all 15 comparators, so the systematic
-shift is measured on the whole circuit (doc/design_notes.md).
+shift is measured on the whole circuit (design notes, Thresholds pulled up by the comparator kickback).
 
 The fast_hot mismatch run is `make comparator-mismatch-fast_hot`, kept out of `make comparator`
 to save its 4 minutes of CPU time.

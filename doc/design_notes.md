@@ -226,3 +226,26 @@ effective overdrives near 2 and 0 mV, and the extracted cell failed some -1 mV c
 now gives vin 1 pF too, as the hold capacitor does in the converter. A first version also changed
 the input from -10 to +1 mV in one cycle, and at 400 MS/s the preamp had not settled by the
 latch edge, so the figure measured settling. The deck now alternates +1 and -1 mV.
+
+**Offset at fast_hot, three attempts.** With the present sizes the 45-sample mismatch run at
+fast_hot (`make comparator-mismatch-fast_hot`, seed 4242) gives an input sigma of 3.18 mV on the
+schematic, with 13.4 mV at the StrongARM's own input, against the 3.0 mV of the offset budget.
+The same run on the extracted cell (`make comparator-mismatch-extracted-fast_hot`) gives
+4.12 mV and 16.3 mV. A 45-sample sigma carries about 11% of sampling error, so only the gap
+between schematic and layout is clearly more than noise. Splitting the schematic's input pair
+into four 6/0.5 fingers read 2.90 mV, and the StrongARM inputs into two 2/0.5 fingers 3.50 mV,
+so the fingering alone does not explain it. We tried three changes on the schematic, each with
+the same run at fast_hot and the decision deck at slow_cold:
+
+| Attempt | Input sigma (mV) | StrongARM sigma (mV) | Decision, schematic, slow_cold (ns) |
+|---|---|---|---|
+| Present sizes | 3.18 | 13.4 | 0.69 |
+| StrongARM inputs 8/0.5 instead of 4/0.5 | 2.86 | 12.0 | 0.64 |
+| Cross-coupled devices 0.3 um long instead of 0.15 um | 3.00 | 11.7 | 1.08 |
+| Load resistors 40 um long instead of 34 um (more preamp gain) | 2.82 | 12.3 | 0.69 |
+
+None of them is clearly below 3.0 mV within the sampling error, and each has a cost that we
+could not check on the whole converter in time: the larger inputs double the gate charge that
+the cancel caps were sized to null, the longer cross-coupled devices are too slow for 400 MS/s,
+and the longer loads lower the preamp bandwidth that the settling after a full-scale step already
+lacks at slow_cold. We kept the sizes, and the offset stays on the pending list.
