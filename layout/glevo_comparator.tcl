@@ -1,11 +1,5 @@
-# Glevo comparator layout, drawn on the PDK's Magic device generators
-#
+# Glevo comparator layout on the PDK's Magic device generators, writes build/layout (LAYOUT_OUT)
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/glevo_comparator.tcl
-# Writes $env(LAYOUT_OUT)/glevo_comparator.gds (default build/layout).
-#
-# Every device is a generator cell centred on its own origin. Source and drain stripes and gate
-# pads are metal1, joined by metal1 stubs and via1 to horizontal metal2 tracks, and tracks of one
-# net in different channels are joined by vertical metal3 risers. Coordinates are in um.
 
 set out_dir build/layout
 if {[info exists env(LAYOUT_OUT)]} {set out_dir $env(LAYOUT_OUT)}
@@ -118,16 +112,6 @@ proc on_track {chan net x} {
     global track_y track_points
     lappend track_points($chan,$net) $x
     return $track_y($chan,$net)
-}
-
-# source or drain stripe down or up to its track
-proc sd {inst i net chan} {
-    lassign $::device($inst) x step nf mid pad side
-    set sx [stripe_x $inst $i]
-    set ty [on_track $chan $net $sx]
-    set end [expr {$ty > $mid ? $ty + 0.18 : $ty - 0.18}]
-    rect metal1 [expr {$sx-0.13}] $mid [expr {$sx+0.13}] $end
-    via1 $sx $ty
 }
 
 # source or drain stripe to a via on a track that crosses the device
