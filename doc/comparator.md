@@ -175,14 +175,17 @@ extracted netlist. The top level keeps all its estimated wire loads, since each 
 between blocks and outside the comparator's cell. We ran the sndr bench once at typical on the
 final layout:
 
-| Figure at typical | Schematic comparator | Extracted comparator |
-|---|---|---|
-| sndr_db | 24.53 | 24.39 |
-| power_mw | 4.98 | 5.41 |
+| Figure at typical | Schematic, first sizes | Schematic, present sizes | Extracted |
+|---|---|---|---|
+| sndr_db | 24.53 | 24.73 | 24.39 |
+| power_mw | 4.98 | 5.22 | 5.41 |
 
-The schematic column is the CI run of the first comparator sizes. Most of the power step comes
-from the larger buffers and SR latch (about 0.27 mW for 15 comparators in the block bench), the
-rest from the wiring that the extraction adds.
+The first column is from the CI run of the first comparator sizes, the other two from
+`signoff sim signoff/glevo.toml sndr --corner typical`, with `--schematic` for the middle one.
+The larger buffers and SR latch add 0.24 mW and the extracted wiring another 0.19 mW. A single
+64-sample record moves by a few tenths of a dB with small changes of the thresholds, so the
+0.34 dB between the last two columns is within what one record can show. The other corners and
+benches were not run on the extracted comparator here.
 
 ## Open points
 
@@ -190,8 +193,9 @@ The StrongARM offset of its own is 12.7 mV at typical and 13.4 mV at fast_hot, n
 the offset budget. Without the cancellation caps it was 7.8 mV at typical and 8.7 mV at fast_hot,
 and with 19 fF caps 17.9 mV and 20.5 mV, because the cancel step lifts the StrongARM's input
 common mode at the start of its decision. The input sigma is 2.93 mV at typical (first sizes) and
-3.18 mV at fast_hot, against 3.0 mV, and on the extracted cell at fast_hot it is 4.12 mV with
-16.3 mV at the StrongARM (`make comparator-mismatch-extracted-fast_hot`, 45 samples). The
+3.18 mV at fast_hot, against 3.0 mV. On the extracted cell at fast_hot it is 4.12 mV with
+16.3 mV at the StrongARM (`make comparator-mismatch-extracted-fast_hot`, 45 samples, seed 4242),
+and 2.87 mV with 13.4 mV in the same run with seed 5151, so 3.55 mV over the 90 samples. The
 fast_hot offset is on the pending list. Three attempts at it are in the design notes (Comparator
 layout). We tried larger StrongARM devices
 in a StrongARM-only mismatch run (30 samples, tt_mm, a work run that is not kept in the project).

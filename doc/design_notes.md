@@ -231,10 +231,11 @@ latch edge, so the figure measured settling. The deck now alternates +1 and -1 m
 fast_hot (`make comparator-mismatch-fast_hot`, seed 4242) gives an input sigma of 3.18 mV on the
 schematic, with 13.4 mV at the StrongARM's own input, against the 3.0 mV of the offset budget.
 The same run on the extracted cell (`make comparator-mismatch-extracted-fast_hot`) gives
-4.12 mV and 16.3 mV. A 45-sample sigma carries about 11% of sampling error, so only the gap
-between schematic and layout is clearly more than noise. Splitting the schematic's input pair
-into four 6/0.5 fingers read 2.90 mV, and the StrongARM inputs into two 2/0.5 fingers 3.50 mV,
-so the fingering alone does not explain it. We tried three changes on the schematic, each with
+4.12 mV and 16.3 mV, and 2.87 mV and 13.4 mV with seed 5151 in place of 4242, which is 3.55 mV
+over the 90 samples. A 45-sample sigma carries about 11% of sampling error, and the two seeds
+differ by more than that, so these runs cannot tell the layout from the schematic. Splitting the
+schematic's input pair into four 6/0.5 fingers read 2.90 mV, and the StrongARM inputs into two
+2/0.5 fingers 3.50 mV. We tried three changes on the schematic, each with
 the same run at fast_hot and the decision deck at slow_cold:
 
 | Attempt | Input sigma (mV) | StrongARM sigma (mV) | Decision, schematic, slow_cold (ns) |
