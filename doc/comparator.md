@@ -80,13 +80,13 @@ on a short metal2 or metal3 vertical. It is 38 x 63 um.
 The plot is drawn from the built GDS by `$PYTHON_EXE scripts/layout_plot.py
 build/layout/glevo_comparator.gds doc/plots/comparator_layout.png`.
 
-From the top down:
+The parts are placed as follows.
 
 | Part | Drawing |
 |---|---|
-| Load header | 16/0.35 pfet as four 4/0.35 fingers in its own well with an n-tap |
+| Load header | 16/0.35 pfet as four 4/0.35 fingers in its own well with an n-tap, above the resistors |
 | Load resistors | Four 1.41 x 34 um res_high_po strips side by side left of the pair: dummy, pre_n load, pre_p load, dummy. The dummies have both ends on avss. The bottom ends are the preamp outputs |
-| Input pair | Two rows of four 6/0.5 lvt fingers with a dummy finger (gate, source and drain on avss) at each end, in a p-tap guard ring. Row 1 is A B B A and row 2 B A A B, where A is the vin device and B the vref device, so both have their centroid in the middle of the quad |
+| Input pair | Two rows of four 6/0.5 lvt fingers with a 6/0.5 dummy device (gate, source and drain on avss) at each end of each row, in a p-tap guard ring. Row 1 is A B B A and row 2 B A A B, where A is the vin device and B the vref device, so both have their centroid in the middle of the quad |
 | Cancel caps | Two equal 1.75 x 1.75 um MIM caps side by side right of the pair, top plates on pre_n and pre_p |
 | Tail | 40/1 nfet as eight 5/1 fingers under the pair |
 | StrongARM, buffers, SR latch | One N row and one P row, one column per N and P device pair, gates joined by a metal1 strap. The StrongARM and both buffer stages are mirrored about the centre line, the SR latch and the output stage sit to the right |
@@ -95,7 +95,7 @@ In the logic every output net runs as a metal2 bus inside the N diffusion, a sho
 and a bus inside the P diffusion, and the gate tracks between the rows are metal3. The latch track
 runs between the reset_b and set_b tracks, so the two StrongARM outputs have the same neighbours
 and do not face each other. The long reset_drive track is two tracks away from both. In the
-extraction set_b and reset_b carry 5.9 and 6.0 fF of wiring, and pre_p and pre_n 15.9 and
+extraction set_b and reset_b carry 5.9 and 6.0 fF of wiring, and pre_p and pre_n 16.0 and
 16.4 fF, most of it in the runs from the resistors to the StrongARM.
 
 The layout passes Magic's and KLayout's DRC with no error and matches the schematic in netgen
