@@ -182,10 +182,13 @@ final layout:
 
 The first column is from the CI run of the first comparator sizes, the other two from
 `signoff sim signoff/glevo.toml sndr --corner typical`, with `--schematic` for the middle one.
+With the extracted comparator the same bench read 24.33 dB and 4.43 mW at slow_cold and 23.66 dB
+and 6.60 mW at fast_hot. The CI run of the first sizes read 23.40 dB at slow_cold, its worst
+corner, and between that and 24.53 dB elsewhere.
 The larger buffers and SR latch add 0.24 mW and the extracted wiring another 0.19 mW. A single
 64-sample record moves by a few tenths of a dB with small changes of the thresholds, so the
-0.34 dB between the last two columns is within what one record can show. The other corners and
-benches were not run on the extracted comparator here.
+0.34 dB between the last two columns is within what one record can show. The other benches
+(ramp, wake, powerdown, offset_tail, offset_mc) were not run on the extracted comparator here.
 
 ## Open points
 
