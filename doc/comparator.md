@@ -190,6 +190,20 @@ The larger buffers and SR latch add 0.24 mW and the extracted wiring another 0.1
 0.34 dB between the last two columns is within what one record can show. The other benches
 (ramp, wake, powerdown, offset_tail, offset_mc) were not run on the extracted comparator here.
 
+The 45-sample mismatch run (`make comparator-mismatch-fast_hot` and the other corners, and
+`make comparator-mismatch-extracted-fast_hot` for the extracted cell, all with seed 4242) read:
+
+| Input offset sigma (mV) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Schematic, present sizes | 3.01 | not run | 3.18 |
+| Extracted layout | 3.80 | failed, see below | 4.12 |
+
+With seed 5151 the extracted fast_hot run read 2.87 mV, so the spread between seeds is larger
+than the gap between schematic and layout. At slow_cold the extracted run failed its own check:
+2 of the 45 comparators changed their decision three times on the 0.5 mV-a-cycle ramp instead of
+once, so the run gives no sigma. The cause has not been found yet and the run is on the pending
+list.
+
 ## Open points
 
 The StrongARM offset of its own is 12.7 mV at typical and 13.4 mV at fast_hot, not the 4 mV of

@@ -250,3 +250,10 @@ could not check on the whole converter in time: the larger inputs double the gat
 the cancel caps were sized to null, the longer cross-coupled devices are too slow for 400 MS/s,
 and the longer loads lower the preamp bandwidth that the settling after a full-scale step already
 lacks at slow_cold. We kept the sizes, and the offset stays on the pending list.
+
+**Extracted cell at slow_cold in the mismatch run.** The 45-sample run at slow_cold on the
+extracted cell (`make comparator-mismatch-run-slow_cold` with the extracted netlist) failed: lanes
+7 and 15 flipped three times on the slow ramp instead of once. Every decision of the decision deck
+at slow_cold is right, at +1 and -1 mV, so the cell does decide; the flips point to a decision
+that depends on the one before it near the threshold. It was found at the end of the work and is
+not mended. The next step is to save those two lanes' t and preamp outputs along the ramp.
