@@ -120,9 +120,9 @@ use section ss at 1.62 V and -40 C, which leaves the resistors and capacitors at
 
 | Figure | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Input offset sigma, 45 samples (mV) | 2.93 | 2.57 | 3.18 | comparator_mismatch.sp, tt_mm / ss_mm / ff_mm |
+| Input offset sigma, 45 samples (mV) | 3.01 | 2.57 | 3.18 | comparator_mismatch.sp, tt_mm / ss_mm / ff_mm |
 | Input offset mean (mV) | -0.77 | -0.52 | -0.89 | comparator_mismatch.sp |
-| StrongARM offset sigma at its own input (mV) | 12.7 | 9.9 | 13.4 | comparator_mismatch.sp |
+| StrongARM offset sigma at its own input (mV) | 13.2 | 9.9 | 13.4 | comparator_mismatch.sp |
 | Preamp gain at vin = vref = 0.9 / 1.5 V | 6.53 / 6.66 | 7.14 / 7.29 | 5.88 / 6.02 | comparator.sp, dc |
 | Preamp bandwidth at vin = vref = 0.9 / 1.5 V (-3 dB, GHz) | 0.75 / 0.76 | 0.75 / 0.77 | 0.72 / 0.73 | comparator.sp, ac |
 | Decision time, 1 mV, t rising / falling (ns) | 0.45 / 0.44 | 0.63 / 0.67 | 0.36 / 0.38 | comparator.sp, vref = 0.9 V |
@@ -147,8 +147,9 @@ All of them fit in the 1.16 ns that latch stays high at 400 MS/s and slow_cold. 
 avdd current is 99.5 uA in the preamp and 41 uA in the StrongARM, buffers and SR latch, so 15
 comparators draw 2.69 mW and 1.11 mW at vin = 0.9 V. The preamp share grows to 2.83 mW at
 vin = 1.5 V, because the tail's Vds rises there. The decision-time, current and power-down rows
-are from the present sizes, and so is the fast_hot offset column (its sigma was 3.11 mV and the
-StrongARM's 12.7 mV before). The typical and slow_cold offset columns are from the first sizes.
+are from the present sizes, and so are the typical and fast_hot offset columns (the sigma was
+2.93 and 3.11 mV and the StrongARM's 12.7 mV before). The slow_cold offset column is from the
+first sizes.
 With the first buffer and SR latch sizes the 1 mV decision took
 0.53 / 0.55 ns at typical and 0.78 / 0.83 ns at slow_cold, and the logic drew 31 uA.
 
@@ -206,10 +207,10 @@ list.
 
 ## Open points
 
-The StrongARM offset of its own is 12.7 mV at typical and 13.4 mV at fast_hot, not the 4 mV of
+The StrongARM offset of its own is 13.2 mV at typical and 13.4 mV at fast_hot, not the 4 mV of
 the offset budget. Without the cancellation caps it was 7.8 mV at typical and 8.7 mV at fast_hot,
 and with 19 fF caps 17.9 mV and 20.5 mV, because the cancel step lifts the StrongARM's input
-common mode at the start of its decision. The input sigma is 2.93 mV at typical (first sizes) and
+common mode at the start of its decision. The input sigma is 3.01 mV at typical and
 3.18 mV at fast_hot, against 3.0 mV. On the extracted cell at fast_hot it is 4.12 mV with
 16.3 mV at the StrongARM (`make comparator-mismatch-extracted-fast_hot`, 45 samples, seed 4242),
 and 2.87 mV with 13.4 mV in the same run with seed 5151, so 3.55 mV over the 90 samples. The
