@@ -252,3 +252,15 @@ were worked for that change with the clock buffer's own deck and the whole-circu
        specification's 100 ns after en.
      - ``tests/test_post.py`` (99.02 ns refused, 100.98 ns accepted, en missing or falling
        again), and the ramp at typical (``signoff sim``, two samples).
+   * - The drawn comparator at slow_cold and 400 MS/s: its wiring slowed the extracted cell to
+       1.38 ns from latch to t at 1 mV, against the 1.16 ns that latch stays high.
+     - Serious
+     - Logic redrawn with drain buses and short verticals, and the buffers, SR latch and output
+       stage sized up in the schematic and the layout. The extracted cell takes 1.04 ns.
+     - The decision_time row of the comparator's own configuration, at every corner, on the
+       extracted cell.
+   * - Unequal wiring next to set_b and reset_b in the drawn StrongARM (latch beside one of them)
+       moved the extracted cell's systematic offset past 1 mV.
+     - Serious
+     - The latch track runs between the two, and reset_drive two tracks away from both.
+     - The decision_time row, whose deck checks every decision at +1 and -1 mV.

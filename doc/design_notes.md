@@ -321,3 +321,73 @@ At the crossing (sf, 1.62 V, -40 C, resistors and capacitors high, the slow_cold
 run by hand with the sf models, schematic) the samples taken 4 to 12 ns after en read 4, 1 and 1,
 every later one before the staircase read 0, and the staircase read 0 up to 0.934 V, with a DNL of
 0.19 LSB.
+
+## Comparator layout
+
+**Magic drew over the last run.** The layout script loads `glevo_comparator` in its output
+folder, and Magic read the cells saved there by the previous run, so a second run painted the new
+layout over the old one and DRC failed on mcon and metal spacing. The script now deletes the .mag
+files in its output folder before it starts.
+
+**Rule fixes on the first drawing.** The guard ring's corners left local interconnect 0.08 um
+wide (li.1), so the side strips now overlap the top and bottom strips by their full width. The
+p-tap above the load resistors sat 0.17 um from the resistor poly, against the 0.48 um of poly.9,
+and was moved up with the header above it.
+
+**Decision time of the drawn cell.** The first drawing put every N and P source and drain into
+channels above and below the rows and joined them with metal3 risers through both rows. With the
+decision deck (400 MS/s timing, alternating 1 mV, like impedances on both inputs) the extracted
+cell took 1.38 ns from latch to t at slow_cold, against 0.83 ns for the schematic and the 1.16 ns
+window. Setting every wiring capacitor of that extraction to zero gave 0.83 ns again, so the
+devices were not the cause. In a later drawing (1.17 ns) zeroing the set_b and reset_b wiring
+alone gave 0.94 ns, and zeroing that of set and reset 1.10 ns. We redrew the logic with drain buses inside the diffusion, short metal2
+verticals between them and metal3 gate tracks (1.34 ns), then sized up the buffers, the SR latch
+and the output stage. Each step was tried first by scaling the devices in the extracted netlist.
+Doubling the first-buffer pfet, the SR pfets and the NAND nfets and the output stage gave
+1.17 ns. The step that mattered most was the NAND pfet on reset_drive, which alone pulls q_b up
+on a falling decision: at 4 um with the second-buffer nfets at 2 um, and the same on the set
+side, the extracted cell takes 1.04 ns at slow_cold.
+
+**Neighbours of set_b and reset_b.** In one drawing the latch track lay next to reset_b only.
+The extracted cell then had 0.72 fF from reset_b to latch against 0.32 fF from set_b, and it
+decided 1 for -1 mV in every such cycle of the decision deck, so its systematic offset had moved
+past 1 mV. The latch track now lies between the two, and the long reset_drive track two tracks
+away from both.
+
+**Offset of the decision deck itself.** With 300 ohm alone on vin and 250 ohm with 1 pF on vref
+the StrongARM's kick leaves about -1 mV of offset in the deck, so the +1 and -1 mV cycles had
+effective overdrives near 2 and 0 mV, and the extracted cell failed some -1 mV cycles. The deck
+now gives vin 1 pF too, as the hold capacitor does in the converter. A first version also changed
+the input from -10 to +1 mV in one cycle, and at 400 MS/s the preamp had not settled by the
+latch edge, so the figure measured settling. The deck now alternates +1 and -1 mV.
+
+**Offset at fast_hot, three attempts.** With the present sizes the 45-sample mismatch run at
+fast_hot (`make comparator-mismatch-fast_hot`, seed 4242) gives an input sigma of 3.18 mV on the
+schematic, with 13.4 mV at the StrongARM's own input, against the 3.0 mV of the offset budget.
+The same run on the extracted cell (`make comparator-mismatch-extracted-fast_hot`) gives
+4.12 mV and 16.3 mV, and 2.87 mV and 13.4 mV with seed 5151 in place of 4242, which is 3.55 mV
+over the 90 samples. A 45-sample sigma carries about 11% of sampling error, and the two seeds
+differ by more than that, so these runs cannot tell the layout from the schematic. Splitting the
+schematic's input pair into four 6/0.5 fingers read 2.90 mV, and the StrongARM inputs into two
+2/0.5 fingers 3.50 mV. We tried three changes on the schematic, each with
+the same run at fast_hot and the decision deck at slow_cold:
+
+| Attempt | Input sigma (mV) | StrongARM sigma (mV) | Decision, schematic, slow_cold (ns) |
+|---|---|---|---|
+| Present sizes | 3.18 | 13.4 | 0.69 |
+| StrongARM inputs 8/0.5 instead of 4/0.5 | 2.86 | 12.0 | 0.64 |
+| Cross-coupled devices 0.3 um long instead of 0.15 um | 3.00 | 11.7 | 1.08 |
+| Load resistors 40 um long instead of 34 um (more preamp gain) | 2.82 | 12.3 | 0.69 |
+
+None of them is clearly below 3.0 mV within the sampling error, and each has a cost that we
+could not check on the whole converter in time: the larger inputs double the gate charge that
+the cancel caps were sized to null, the longer cross-coupled devices are too slow for 400 MS/s,
+and the longer loads lower the preamp bandwidth that the settling after a full-scale step already
+lacks at slow_cold. We kept the sizes, and the offset stays on the pending list.
+
+**Extracted cell at slow_cold in the mismatch run.** The 45-sample run at slow_cold on the
+extracted cell (`make comparator-mismatch-run-slow_cold` with the extracted netlist) failed: lanes
+7 and 15 flipped three times on the slow ramp instead of once. Every decision of the decision deck
+at slow_cold is right, at +1 and -1 mV, so the cell does decide; the flips point to a decision
+that depends on the one before it near the threshold. It was found at the end of the work and is
+not mended. The next step is to save those two lanes' t and preamp outputs along the ramp.
