@@ -35,8 +35,10 @@ test:
 $(addprefix bench-,$(BENCHES)): bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER) --out build/bench/$*/$(CORNER)
 
+# every configuration, the converter's and the drawn comparator's
 signoff: build
-	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) signoff/glevo.toml
+	signoff run -j $(JOBS) signoff/glevo_comparator.toml
 
 -include mk/*.mk
 

@@ -264,3 +264,10 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - Serious
      - The latch track runs between the two, and reset_drive two tracks away from both.
      - The decision_time row, whose deck checks every decision at +1 and -1 mV.
+   * - The blocks had not been run at the crossings of the supply and temperature ranges with
+       the process and passive corners. There the comparator block deck missed its -1 mV
+       decisions at ff with low passives, and the track-and-hold misses its settling check.
+     - Minor
+     - The comparator deck's vin gets the hold node's 1 pF, which removes the deck's own offset.
+       The settling figures at the crossings stand on the pending list with the corners'.
+     - ``make crossings`` (doc/crossings.md), outside CI.

@@ -24,6 +24,9 @@ vdiff vin_source common dc 0 ac 1 pwl(0 -10m
 + 62.3n -10m 62.4n 1m 66.3n 1m 66.4n -1m 70.3n -1m 70.4n 10m 74.3n 10m 74.4n -10m)
 rin vin_source vin_meter 300
 vin_meter vin_meter vin dc 0
+* the hold node's 1 pF, ahead of the meter so that cin reads the comparator alone
+* Without it the StrongARM's kick leaves about 1 mV of offset in the deck at ff with low passives.
+cin_hold vin_meter avss 1p
 rref common vref 250
 cref vref avss 1p
 

@@ -47,8 +47,8 @@ and stand in signoff/pending. The run took 264 ngspice CPU minutes and 59 minute
 ## Running it
 
 Two commands set up and run everything on a fresh machine of this kind, from the project's root.
-The first installs the Python packages, builds the encoder netlist and runs the sign-off; the
-second runs the tests.
+The first installs the Python packages, builds the encoder netlist and the comparator's layout,
+and runs the sign-off of both configurations; the second runs the tests.
 
 ```
 python3 -m pip install pytest numpy && make signoff
@@ -58,7 +58,10 @@ make test
 CI (`bash .ci/run`) runs both, then prints `signoff/pending` and the CPU and wall time of each
 bench.
 Single benches run at one corner with `make bench-sndr CORNER=slow_cold`, and the block benches
-with `make track-hold` and `make comparator`. The offset benches run their decks in a pool of
+with `make track-hold` and `make comparator`. `make layout` draws the comparator
+(build/layout/glevo_comparator.gds), and `make crossings` runs the block benches and the wake
+bench at the crossings of the supply and temperature ranges with the process and passive corners,
+writing doc/crossings.md. The offset benches run their decks in a pool of
 single-threaded ngspice workers sized from the CPUs the process may use, and `GLEVO_WORKERS=3`
 sets the width by hand. `make plots` redraws the datasheet's plots from the
 last sign-off run (it needs matplotlib).
@@ -74,10 +77,12 @@ ngspice 45, yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 | Folder | Contents |
 |---|---|
 | cells/ | Hand-written SPICE of each block, and the top level glevo_adc |
+| layout/ | The comparator's layout, a Magic Tcl script on the PDK's device generators |
 | rtl/ | The encoder in SystemVerilog |
 | synth/, scripts/ | The yosys script and the netlisters |
 | benches/ | Whole-circuit testbenches, and block benches under benches/blocks/ |
 | glevo/ | Measurements (SNDR, power, DNL and INL, wake time, scaled-sigma sampling, noise estimate) |
 | tests/ | pytest tests of the measurements, which build their synthetic inputs in the test itself |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| signoff/ | The converter's configuration (glevo.toml), the drawn comparator's (glevo_comparator.toml), the locked limits and the pending list |
+| mk/ | Make targets of the block benches, the layout and the crossings |
 | doc/ | Datasheet (doc/datasheet.md), design review, design notes and block pages |

@@ -391,3 +391,25 @@ extracted cell (`make comparator-mismatch-run-slow_cold` with the extracted netl
 at slow_cold is right, at +1 and -1 mV, so the cell does decide; the flips point to a decision
 that depends on the one before it near the threshold. It was found at the end of the work and is
 not mended. The next step is to save those two lanes' t and preamp outputs along the ramp.
+
+## Crossings
+
+**Comparator deck offset at the fast crossings.** At ff with resistors and capacitors low
+(1.62 V at -40 and 125 C, and 1.98 V at 125 C) the comparator block deck decided 1 for -1 mV at
+0.9 V, and at 1.5 V at ff 1.62 V 125 C, while the decision deck on the extracted cell decided
+every cycle right. Each passive corner alone at ff 1.98 V 125 C passed, both together failed.
+The block deck fed vin through 300 ohm alone, so the StrongARM's kick left about 1 mV of offset in
+the deck itself, as found on the decision deck. The block deck now has the hold node's 1 pF on
+vin, ahead of the meter, so the input capacitance still reads the comparator alone (62 to 67 fF
+at the three corners as before). It passes at the three corners and the five crossings
+(`make comparator`, `make crossings`, schematic).
+
+**Settling at the crossings.** The track-and-hold bench misses its settling check at three
+crossings: -22.0 mV after the step up at ss 1.62 V 125 C, -12.6 mV at ff 1.62 V 125 C and
+-10.9 mV at ff 1.98 V 125 C with resistors and capacitors high (schematic). The cause is the one
+found at the corners, the preamps settling behind their loads after the instant, and the largest
+error comes where the preamp is slowest, slow and hot at low supply. The whole converter at that
+crossing still reads 23.45 dB SNDR and 4.45 mW (`signoff sim mk/crossings.toml sndr --corner
+slow_hot_low`, extracted comparator). These figures are added to the settling row of the pending
+list. The device voltage at ff 1.98 V 125 C with passives high is
+2.06 V, as at fast_hot.
