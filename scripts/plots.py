@@ -38,7 +38,7 @@ def spectrum(folder):
 def linearity(folders):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
     for number, folder in enumerate(folders, start=1):
-        wave = post.read_wave(folder / "wave.txt", ["time", "v(clk)", "v(vsrc)", *post.BITS])
+        wave = post.read_wave(folder / "wave.txt", ["time", "v(clk)", "v(vsrc)", "v(en)", *post.BITS])
         dnl, inl = post.linearity(post.transition_levels(*post.ramp_record(wave, VDD)))
         upper.plot(range(1, 15), dnl, marker="o", label=f"sample {number}")
         lower.plot(range(1, 16), inl, marker="o")

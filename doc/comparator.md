@@ -191,6 +191,24 @@ The larger buffers and SR latch add 0.24 mW and the extracted wiring another 0.1
 0.34 dB between the last two columns is within what one record can show. The other benches
 (ramp, wake, powerdown, offset_tail, offset_mc) were not run on the extracted comparator here.
 
+The CI run on a clean clone of commit fd34853 then ran every bench of the converter on the
+extracted comparator. Against the last CI run on the schematic comparator (commit 0f7e708, first
+sizes, old clock buffer and sampler), each row's worst figure moved as follows. The sampler and
+clock buffer changed between the two runs too, so the rows of the whole converter do not separate
+the layout from those changes.
+
+| Row, worst corner | Schematic, 0f7e708 | Extracted, fd34853 |
+|---|---|---|
+| SNDR | 23.40 dB (slow_cold) | 23.78 dB (fast_hot) |
+| DNL | 0.32 LSB | 0.375 LSB (fast_hot sample 3) |
+| Offset above 18 mV | 3.7e-7 (fast_hot) | 1.7e-6 (fast_hot) |
+| Pilot offset sigma at fast_hot | 3.18 mV | 3.50 mV |
+| Wake-up | 23.8 ns | 27.8 ns (slow_cold) |
+| avdd current in power-down | 2.06 uA | 1.58 uA |
+| Power at typical | 4.98 mW | 5.15 mW |
+| Scaled-sigma over plain Monte Carlo | 1.23 | 0.60 |
+| SNDR at 400 MS/s, slow_cold | 23.62 dB | 23.84 dB |
+
 The 45-sample mismatch run (`make comparator-mismatch-fast_hot` and the other corners, and
 `make comparator-mismatch-extracted-fast_hot` for the extracted cell, all with seed 4242) read:
 

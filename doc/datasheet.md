@@ -43,39 +43,56 @@ edge.
 
 ## Performance
 
-Every figure is from schematic transistors, with estimated wire loads, the encoder as kit cells
-and the kit's passives. The ramp rows run three fixed-seed mismatch samples a corner. Corners are
-typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C).
+Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The ramp rows run three
+fixed-seed mismatch samples a corner.
 
-Results of the CI run (`bash .ci/run`, which runs `signoff run signoff/glevo.toml`) on a clean
-clone of commit 0f7e708, from spec/table.md of that run. Its verdict was SIGNOFF OPEN: every
-item that failed is on signoff/pending. Every figure comes from schematic transistors, either the
-whole circuit with estimated wire loads and the encoder as kit cells, or the schematic comparator
-for the offset rows. The rows of the model, the encoder's benches and its flow are not built yet
-and stand in signoff/pending. The run took 264 ngspice CPU minutes and 59 minutes on 8 cores.
+Results of the CI run (`bash .ci/run`, which runs `signoff run` on signoff/glevo.toml and
+signoff/glevo_comparator.toml) on a clean clone of commit fd34853, from spec/table.md and the
+bench logs of that run. The converter's verdict was SIGNOFF OPEN, since every item that failed is
+on signoff/pending, and the drawn comparator's was SIGNOFF PASS. The whole-circuit rows come from
+schematic transistors with estimated wire loads between the blocks, the encoder as kit cells and
+the comparator extracted from its layout (capacitance only). The offset rows and the noise
+estimate simulate the extracted comparator with the schematic bias block, which is why
+signoff's table labels them "on the schematic". The rows of the model, the encoder's benches and
+its flow are not built yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.40 dB | slow_cold | 23.40 to 24.53 dB | met |
-| DNL, static ramp, 3 fixed-seed samples a corner | at most 0.5 LSB | 0.32 LSB | fast_hot sample 3 | 0.07 to 0.32 LSB | met |
-| Offset above 18 mV, scaled-sigma sampling | at most 1e-4 | 3.7e-7 | fast_hot | 8.1e-12 to 3.7e-7 | met on the schematic comparator, not yet drawn |
-| Wake-up | at most 100 ns | 23.8 ns | typical | 19.8 to 23.8 ns | met |
-| avdd current in power-down | at most 10 uA | 2.06 uA | fast_hot | | met |
-| Active power at 250 MS/s | at most 8 mW | 4.98 mW | typical | | met |
-| SNDR at typical | at least 22 dB | 24.53 dB | typical | | met |
-| Scaled-sigma over plain Monte Carlo near 1e-2 | 1/3 to 3 | 1.23 | typical | | met |
-| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.62 dB | slow_cold | | met |
-| Offset above 18 mV (stretch) | at most 1e-6 | 3.7e-7 | fast_hot | | met on the schematic comparator |
+| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.78 dB | fast_hot | 23.78 to 24.22 dB | met |
+| DNL, static ramp, 3 fixed-seed samples a corner | at most 0.5 LSB | 0.375 LSB | fast_hot sample 3 | 0.18 to 0.375 LSB | met |
+| Offset above 18 mV, scaled-sigma sampling, extracted comparator | at most 1e-4 | 1.7e-6 | fast_hot | 3.8e-10 to 1.7e-6 | met |
+| Wake-up | at most 100 ns | 27.8 ns | slow_cold | 19.8 to 27.8 ns | met |
+| avdd current in power-down | at most 10 uA | 1.58 uA | fast_hot | | met |
+| Active power at 250 MS/s | at most 8 mW | 5.15 mW | typical | | met |
+| SNDR at typical | at least 22 dB | 24.06 dB | typical | | met |
+| Scaled-sigma over plain Monte Carlo near 1e-2, extracted comparator | 1/3 to 3 | 0.60 | typical | | met |
+| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.84 dB | slow_cold | | met |
+| Offset above 18 mV (stretch) | at most 1e-6 | 1.7e-6 | fast_hot | | missed (stretch, gates nothing) |
+| Device noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0087 LSB | fast_hot | 0.0047 to 0.0087 LSB | met |
 | Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | met |
-| Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.97 | | | met |
-| Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.985 | | | met |
+| Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.96 | | | met |
+| Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.98 | | | met |
+| Comparator decision time at 1 mV, 400 MS/s latch window, extracted (own configuration) | at most 1.16 ns | 1.04 ns | slow_cold | 0.51 to 1.04 ns | met, with DRC, LVS, extraction and the layout fault |
 | Model SNDR, encoder bench and reset test, encoder flow slack and routing | | | | | not built yet |
 
-The sampler's instant, the latch and cancel drivers, the floor delay and the boost cap's charge
-pfet were changed after that run. On the changed schematic, `signoff sim` of the sndr bench reads
-24.88 dB and 4.73 mW at typical, 24.03 dB and 4.03 mW at slow_cold, and 24.19 dB and 5.57 mW at
-fast_hot, and the sndr_400 bench reads 23.70 dB at slow_cold. The other rows were not rerun on
-the changed schematic.
+The figures of each corner, from the same run:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR at 250 MS/s | 24.06 dB | 24.22 dB | 23.78 dB |
+| avdd power at 250 MS/s | 5.15 mW | 4.24 mW | 6.25 mW |
+| DNL, samples 1 to 3 | 0.19, 0.25, 0.26 LSB | 0.18, 0.24, 0.24 LSB | 0.25, 0.31, 0.38 LSB |
+| INL, samples 1 to 3 | 0.19, 0.19, 0.28 LSB | 0.22, 0.21, 0.16 LSB | 0.20, 0.24, 0.31 LSB |
+| Wake-up | 23.8 ns | 27.8 ns | 19.8 ns |
+| Offset sigma, pilot of 120 samples at the low tap | 2.66 mV | 2.35 mV | 3.50 mV |
+| Offset above 18 mV, p_fail | 6.4e-9 | 3.8e-10 | 1.7e-6 |
+| Bootstrap 95% upper bound, p_fail_upper | 1.2e-8 | 8.0e-10 | 2.7e-6 |
+
+The comparator's offset grew from schematic to layout. The last CI run on the schematic
+comparator (commit 0f7e708) read a pilot sigma of 3.18 mV and p_fail 3.7e-7 at fast_hot, and
+this run reads 3.50 mV and 1.7e-6 on the extracted cell, whose pilot also shows a mean of about
+-1.1 mV. The offset row holds with a margin of about 60, and the 1e-6 stretch row is missed.
 
 ## Plots
 
@@ -97,8 +114,8 @@ two-edge reset release.
 ## Noise
 
 The noise figures are an estimate from .noise, since ngspice has no periodic noise analysis and
-its devices are silent in transient. The noise bench (`signoff sim signoff/glevo.toml noise
---corner CORNER`, schematic) holds one comparator at its operating point with its ladder tap
+its devices are silent in transient. They come from the noise bench of the CI run named above, on
+the extracted comparator (`signoff sim signoff/glevo.toml noise --corner CORNER` runs it alone). The bench holds one comparator at its operating point with its ladder tap
 (r8, the tap with the highest source resistance) and the bias, enabled and with the StrongARM in
 reset, as while the preamp settles on the held input. The preamp's differential output noise is
 integrated from 1 kHz to 1 THz, so its own output pole sets the bandwidth that reaches the
@@ -109,25 +126,41 @@ estimate.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Preamp gain | 6.66 | 8.16 | 5.22 |
-| Preamp noise bandwidth | 0.95 GHz | 0.74 GHz | 1.21 GHz |
-| Preamp with its tap, input-referred | 281 uV | 202 uV | 404 uV |
-| Ladder tap alone | 64 uV | 54 uV | 79 uV |
+| Preamp gain | 6.32 | 7.54 | 5.09 |
+| Preamp noise bandwidth | 0.59 GHz | 0.48 GHz | 0.72 GHz |
+| Preamp with its tap, input-referred | 228 uV | 169 uV | 316 uV |
+| Ladder tap alone | 64 uV | 53 uV | 78 uV |
 | Hold capacitor, kT/C | 64 uV | 54 uV | 79 uV |
-| Total | 289 uV | 209 uV | 411 uV |
-| Total in LSB | 0.0077 | 0.0056 | 0.0110 |
-| SNDR lost against quantization alone | 0.003 dB | 0.002 dB | 0.006 dB |
-| Width of a code transition, 10% to 90% | 0.020 LSB | 0.014 LSB | 0.028 LSB |
+| Total | 237 uV | 177 uV | 325 uV |
+| Total in LSB | 0.0063 | 0.0047 | 0.0087 |
+| SNDR lost against quantization alone | 0.002 dB | 0.001 dB | 0.004 dB |
+| Width of a code transition, 10% to 90% | 0.016 LSB | 0.012 LSB | 0.022 LSB |
 
 The noise-like part of the SNDR budget is 0.2 LSB rms, of which 0.12 LSB goes to the
 track-and-hold, 0.08 LSB to the comparator thresholds and 0.12 LSB to kickback and late
 decisions. The estimate uses about a twentieth of it at fast_hot, and every code transition of the
-ramp is widened by the same 0.03 LSB at most, because each comparator sees the same preamp and a
+ramp is widened by the same 0.02 LSB at most, because each comparator sees the same preamp and a
 tap of at most the same source resistance.
+
+## Layout
+
+![Comparator layout](plots/comparator_layout.png)
+
+The comparator is drawn by layout/glevo_comparator.tcl on the PDK's Magic device generators, 38 by
+63 um (2408 um2). The input pair is two rows of four 6/0.5 lvt fingers in an ABBA over BAAB
+common centroid with dummies, inside a p-tap guard ring, and the load resistors lie side by side
+between dummies. In the CI run named above its configuration (signoff/glevo_comparator.toml)
+passed DRC in Magic and KLayout, LVS and the capacitance extraction, caught the planted layout
+fault by LVS, and met its decision-time row. The extracted netlist keeps the eight input
+fingers as separate devices, so each draws its own mismatch. The other blocks are not drawn.
+The plot is written by scripts/layout_plot.py from the built GDS. doc/comparator.md gives the
+figures of the comparator alone on the schematic and after extraction.
 
 ## Not yet shown
 
-The comparator is not drawn yet, so the offset rows come from the schematic comparator. The
-real-number model, the encoder's own benches and its OpenROAD flow are not built yet. Device noise
-is in no transient figure, since ngspice devices are silent in transient, and is given above as an
-estimate from .noise. The open items are listed in signoff/pending.
+The real-number model, the encoder's own benches and its OpenROAD flow are not built yet. Device
+noise is in no transient figure, since ngspice devices are silent in transient, and is given above
+as an estimate from .noise. The track-and-hold's settling after a full-scale step, its largest
+device voltage at fast_hot (2.06 V for a few tens of picoseconds) and its settling at 400 MS/s
+miss the project's own targets, and the comparator's input-referred sigma at fast_hot is above
+the 3.0 mV budget. These and the CI time are listed in signoff/pending.

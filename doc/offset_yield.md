@@ -88,9 +88,29 @@ Other tests check exact counts (the probit slope to 1e-3), a mean of either sign
 
 ## Results
 
-Every figure comes from the schematic comparator (cells/glevo_comparator.spice with
-cells/glevo_bias.spice, 7 fF cancellation caps). The comparator has not been drawn, so no figure
-comes from an extracted layout yet.
+The first table comes from the extracted comparator (the layout's capacitance-only netlist with
+the schematic bias block). The later ones come from the schematic comparator
+(cells/glevo_comparator.spice with cells/glevo_bias.spice, 7 fF cancellation caps), with the
+sizes of each run's time.
+
+### Extracted comparator, CI run
+
+The CI run on a clean clone of commit fd34853 (`bash .ci/run`) ran both benches on the extracted
+comparator, with one seed a deck, and the latch and cancel drivers of the converter as resized.
+
+| Corner | Pilot mean and sigma, low tap (mV) | Scales | Failures at the lowest scale, above / below | p_fail | p_fail_upper |
+|---|---|---|---|---|---|
+| typical | -0.70, 2.66 | 2.796, 3.231, 3.735, 4.317 | 26 / 56 | 6.35e-9 | 1.19e-8 |
+| slow_cold | -1.13, 2.35 | 3.083, 3.620, 4.251, 4.991 | 24 / 57 | 3.77e-10 | 7.97e-10 |
+| fast_hot | -1.10, 3.50 | 2.076, 2.435, 2.857, 3.351 | 7 / 33 | 1.74e-6 | 2.74e-6 |
+
+offset_mc at typical put its threshold at 7.65 mV, where plain Monte Carlo saw 53 failures in
+3000 (1.8e-2), and read a ratio of 0.60. Against the schematic runs the sigma grew by about 10%
+at fast_hot (3.18 to 3.50 mV, the last schematic CI run) and the pilot shows a mean near -1.1 mV
+at every corner, which the schematic did not have. The fast_hot estimate rose from 3.7e-7 to
+1.7e-6, under the specification's 1e-4 and above the 1e-6 stretch row. Each corner of offset_tail
+took 70 to 72 ngspice CPU minutes and 38 minutes of wall time on 3 workers, with the rest of CI
+on the same 8 cores; alone with 8 workers, slow_cold took 52 CPU minutes and 6.7 minutes.
 
 ### With one seed a deck
 
