@@ -4,7 +4,7 @@ Glevo static ramp, 0.92 to 1.48 V in 1/16 LSB steps
 .include harness.sp
 .include ramp_source.sp
 
-* en rises just after clk edge 0, so the lead-in is no longer than the 100 ns wake-up limit needs.
+* en rises just after clk edge 0, so the run-in before the staircase is no longer than the 100 ns wake-up limit needs.
 * The staircase's 240 levels start at sampling edge 26 and are read two edges later.
 .param period=4n
 .param stop={clock_delay+268*period}

@@ -313,7 +313,7 @@ at the crossings. At sf, 1.62 V, -40 C with resistors and capacitors high, the f
 0.92 V read code 1 although T1 lies near 0.93 V. en now rises just after clk edge 0, the first
 level is sampled at edge 26 (103.8 ns after en, above the specification's 100 ns), and the ramp
 post script refuses a record whose first staircase conversion comes sooner than 100 ns after en.
-The lead-in grows by 20 periods and the deck, which lost 2 spare periods at its end, by 18 (about 7%). The same seed at typical gave the same
+The run-in before the staircase grows by 20 periods and the deck, which lost 2 spare periods at its end, by 18 (about 7%). The same seed at typical gave the same
 codes as before for sample 1 (DNL 0.253 LSB), while sample 2 moved from 0.071 to 0.115 LSB
 (`signoff sim` ramp, two samples, schematic), so a few decisions near a transition depend on the
 simulator's path at the level of one ramp step. At slow_cold the new deck read 0.19 and 0.07 LSB.

@@ -150,7 +150,7 @@ The CPU time is ngspice's alone, summed over its processes. The wall time is tha
 | ramp, slow_cold, two samples side by side, staircase from edge 26 | 388 and 378 (analysis) | 392 |
 | ramp deck at sf, 1.62 V, -40 C, one sample, by hand | 379 (analysis) | 381 |
 
-The ramp's longer lead-in adds 18 periods to the 250 of the old deck, about 7%, which the
+The ramp's longer run-in adds 18 periods to the 250 of the old deck, about 7%, which the
 spread between runs hides. In the CI run below, one offset_tail corner took 2602 to 2769 s on one
 worker while the rest of CI shared the machine, so a corner costs 30 to 45 CPU minutes. On 3
 workers it took 11 minutes of wall time here.
