@@ -413,3 +413,16 @@ crossing still reads 23.45 dB SNDR and 4.45 mW (`signoff sim mk/crossings.toml s
 slow_hot_low`, extracted comparator). These figures are added to the settling row of the pending
 list. The device voltage at ff 1.98 V 125 C with passives high is
 2.06 V, as at fast_hot.
+
+## Integration
+
+**Offset bench drivers left at the old sizes.** The offset benches write their own latch and
+cancel drivers as copies of the converter's, and after the converter's drivers were halved the
+copies still had the 24/12 and 72/36 stages, so the offset decks saw faster latch and cancel edges,
+and more kickback, than the converter. The copies now have the converter's 12/6 and 36/18 stages.
+The CI run on fd34853 is the first offset run with them, so no figure separates this change from
+the move to the extracted comparator.
+
+**Plot script behind the ramp measurement.** After the ramp measurement began to require the en
+column, `make plots` failed with a missing column, because the plot script read the ramp's wave
+with the old column list. It now reads en too.
