@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from glevo import MeasureError, sss
+from glevo import MeasureError, kit_models, sss
 
 PERIOD = 4e-9
 LATCH_RISE = 0.75e-9
@@ -525,13 +525,33 @@ def cpu_notes(runner):
     return lines
 
 
+def with_pruned_header(setting):
+    """The setting on a header whose FET library holds only the bins of this bench's devices.
+
+    Expanding the kit's 40 to 48 binned cards for every transistor took about 80% of each deck's
+    CPU. The cards kept are the kit's own and select the same bins, so a deck without mismatch
+    gives the same waveforms to the last digit. With mismatch every draw keeps its distribution,
+    but ngspice spends fewer draws between devices, so a seed gives other samples than before.
+    """
+    sample = deck_text("sizes", setting, 1, 1.0, [(LOW_TAP, 0.0)], 1, False)
+    try:
+        with open(setting.netlist) as handle:
+            netlist = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {setting.netlist}: {error}") from error
+    sizes = kit_models.device_sizes([netlist, sample])
+    header = kit_models.write_header(setting.header, sizes, setting.folder)
+    return Setting(folder=setting.folder, header=header, netlist=setting.netlist, vdd=setting.vdd,
+                   corner=setting.corner)
+
+
 def main(argv):
     benches = {"tail": tail_bench, "mc": mc_bench}
     if len(argv) != 1 or argv[0] not in benches:
         print("usage: python3 -m glevo.offset_bench tail|mc", file=sys.stderr)
         return 2
     try:
-        setting = setting_from_environment()
+        setting = with_pruned_header(setting_from_environment())
         figures, notes = benches[argv[0]](setting, worker_count(argv[0]))
         for name, value in figures.items():
             if not math.isfinite(value):

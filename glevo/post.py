@@ -226,11 +226,21 @@ def measure_wake(wave, vdd):
         raise MeasureError("no code is read after en rises")
     codes = codes_at(wave, reads, vdd)
     good = np.abs(codes - WAKE_CODE) <= 1
+    notes = ["codes after en: " + " ".join(str(code) for code in codes)]
+
+    # A converter that never settles reads as the record's span after en, a lower bound. That
+    # only fails the limit if the record runs past it, so a shorter record is refused.
     if not good[-1]:
-        raise MeasureError(f"the last code read is {codes[-1]}, not within 1 LSB of {WAKE_CODE}")
+        span = wave["time"][-1] - enable
+        if span <= WAKE_LIMIT:
+            raise MeasureError(f"the last code read is {codes[-1]}, not within 1 LSB of {WAKE_CODE}, and the "
+                               f"record ends {span * 1e9:.1f} ns after en, within the {WAKE_LIMIT * 1e9:g} ns limit")
+        notes.append(f"no code within 1 LSB of {WAKE_CODE} by the end of the record (last {codes[-1]}), "
+                     f"so wake_ns is the record's span after en, a lower bound")
+        return {"wake_ns": 1e9 * span}, notes
+
     bad = np.nonzero(~good)[0]
     first = bad[-1] + 1 if len(bad) else 0
-    notes = ["codes after en: " + " ".join(str(code) for code in codes)]
     return {"wake_ns": 1e9 * (reads[first] - enable)}, notes
 
 
@@ -261,6 +271,38 @@ def measure_powerdown(wave, vdd, periods=25, wait=100e-9):
     return {"iavdd_ua": 1e6 * time_average(wave, "iavdd", start, stop)}
 
 
+# power-up
+
+def ideal_codes(volts):
+    """Codes of an ideal quantiser with its thresholds on the ladder taps."""
+    return np.clip(np.floor((np.asarray(volts) - VREFN) / LSB), 0, 15).astype(int)
+
+
+def measure_powerup(wave, vdd):
+    """Conversions from power-up until every code stays within 1 LSB of the ideal one."""
+    supplied = crossings(wave["time"], wave["v(avdd)"], 0.9 * vdd)
+    if len(supplied) == 0:
+        raise MeasureError("v(avdd) never reaches 90% of the supply")
+    edges = clock_edges(wave, vdd)
+    if len(edges) <= LATENCY + 1:
+        raise MeasureError(f"{len(edges)} rising clk edges hold no conversion")
+
+    # The read at edge n + LATENCY carries the sample taken at edge n. The input is read at the
+    # clk edge, and the slow sine moves under 0.4 LSB in the sampling delay.
+    codes = codes_at(wave, edges[LATENCY:], vdd)
+    ideal = ideal_codes(value_at(wave, "v(vsrc)", edges[:-LATENCY]))
+    good = np.abs(codes - ideal) <= 1
+    if not good[-1]:
+        raise MeasureError(f"the last code is {codes[-1]} against {ideal[-1]}, so the converter never settled")
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if len(bad) else 0
+
+    notes = ["codes: " + " ".join(str(code) for code in codes), "ideal: " + " ".join(str(code) for code in ideal)]
+    figures = {"first_good_ns": 1e9 * (edges[first] - supplied[0]), "missed_conversions": float(len(bad)),
+               "boost_first_v": float(value_at(wave, "boost", edges[:1])[0])}
+    return figures, notes
+
+
 # command
 
 BENCHES = {
@@ -269,6 +311,7 @@ BENCHES = {
     "ramp": ("v(clk)",) + BITS + ("v(vsrc)", "v(en)"),
     "wake": ("v(clk)",) + BITS + ("v(en)",),
     "powerdown": ("v(clk)",) + BITS + ("v(en)", "iavdd"),
+    "powerup": ("v(clk)",) + BITS + ("v(en)", "v(vsrc)", "v(avdd)", "boost"),
 }
 
 
@@ -285,6 +328,8 @@ def measure(bench, folder, vdd):
         figures, notes = measure_ramp(wave, vdd)
     elif bench == "wake":
         figures, notes = measure_wake(wave, vdd)
+    elif bench == "powerup":
+        figures, notes = measure_powerup(wave, vdd)
     else:
         check_operating_point(os.path.join(folder, "run.log"))
         figures = measure_powerdown(wave, vdd)

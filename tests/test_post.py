@@ -329,8 +329,19 @@ def test_wake_late_excursion_counts(tmp_path):
     assert figures["wake_ns"] == pytest.approx(6 * 4 - 0.2, abs=0.01)
 
 
-def test_wake_dead_ladder_fails(tmp_path):
-    wave, _ = wake_wave([0, 15, 15, 15])
+def test_wake_dead_ladder_reads_past_the_limit(tmp_path):
+    wave, enable = wake_wave([0, 15, 15, 15])
+    wave.write(tmp_path / "wave.txt")
+    result = run_post("wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    span = wave.stop - enable
+    assert span > 100e-9
+    assert figures_of(result.stdout)["wake_ns"] == pytest.approx(1e9 * span, abs=0.01)
+    assert "lower bound" in result.stdout
+
+
+def test_wake_dead_ladder_in_a_short_record_fails(tmp_path):
+    wave, _ = wake_wave([0, 15, 15, 15], enable_edge=10, periods=35)
     wave.write(tmp_path / "wave.txt")
     result = run_post("wake", tmp_path)
     assert result.returncode != 0
@@ -342,6 +353,65 @@ def test_wake_needs_a_read_after_enable(tmp_path):
     wave.write(tmp_path / "wave.txt")
     with pytest.raises(MeasureError, match="no code is read"):
         post.measure("wake", tmp_path, VDD)
+
+
+# power-up
+
+def powerup_wave(errors, periods=30, ramp_end=3.3e-9):
+    """A slow input from 0.91 V whose codes are ideal but for errors[n] added at conversion n."""
+    wave = Wave(periods)
+    wave.steps("v(avdd)", [0.0], [VDD], 0.0, ramp=ramp_end)
+    wave.steps("v(en)", [0.0], [VDD], 0.0, ramp=ramp_end)
+    wave.steps("boost", [0.0], [1.2], 0.0, ramp=20e-9)
+    levels = [0.91 + 0.019 * n for n in range(periods)]
+    wave.steps("v(vsrc)", [wave.sampling_edge(n) + 1e-9 for n in range(periods - 1)], levels[1:], levels[0],
+               ramp=100e-12)
+    codes = [quantize(level) + (errors[n] if n < len(errors) else 0) for n, level in enumerate(levels)]
+    wave.codes([0] * post.LATENCY + codes[:-post.LATENCY])
+    return wave, ramp_end
+
+
+def test_powerup_first_good_conversion(tmp_path):
+    wave, _ = powerup_wave([3, -2, 0, 5, 1, -1, 0])
+    wave.write(tmp_path / "wave.txt")
+    result = run_post("powerup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    # conversion 3 is the last miss, so conversion 4, sampled at edge 4, is the first good one
+    assert figures["missed_conversions"] == 3
+    supplied = 0.9 * 3.3e-9
+    assert figures["first_good_ns"] == pytest.approx(1e9 * (wave.sampling_edge(4) - supplied), abs=0.02)
+    assert figures["boost_first_v"] == pytest.approx(1.2 * wave.sampling_edge(0) / 20e-9, abs=0.01)
+
+
+def test_powerup_late_miss_counts(tmp_path):
+    early, _ = powerup_wave([0, 0, 2])
+    late, _ = powerup_wave([2, 0, 0, 0, 0, 0, 0, 0, 0, 0, -2])
+    early.write(tmp_path / "wave.txt")
+    first_early = post.measure("powerup", tmp_path, VDD)[0]["first_good_ns"]
+    late.write(tmp_path / "wave.txt")
+    first_late = post.measure("powerup", tmp_path, VDD)[0]["first_good_ns"]
+    assert first_late - first_early == pytest.approx(8 * 4, abs=0.02)
+
+
+def test_powerup_never_settled_fails(tmp_path):
+    wave, _ = powerup_wave([0] * 26 + [4, 4, 4, 4])
+    wave.write(tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="never settled"):
+        post.measure("powerup", tmp_path, VDD)
+
+
+def test_powerup_needs_its_columns(tmp_path):
+    wave, _ = powerup_wave([])
+    del wave.signals["boost"]
+    wave.write(tmp_path / "wave.txt")
+    result = run_post("powerup", tmp_path)
+    assert result.returncode != 0
+    assert "boost" in result.stderr
+
+
+def test_ideal_codes_known_levels():
+    assert list(post.ideal_codes([0.85, 0.9374, 0.9376, 1.2001, 1.4626, 1.6])) == [0, 0, 1, 8, 15, 15]
 
 
 # powerdown
