@@ -45,6 +45,6 @@ signoff: build
 # block benches at their corners, outside the sign-off
 blocks: comparator track-hold
 
-# datasheet plots from the last sign-off run (needs matplotlib), committed
-plots:
-	$(PYTHON) scripts/plots.py build/signoff/glevo/spec
+# datasheet plots from the last sign-off run and `make powerup` (needs matplotlib), committed
+plots: layout-plot
+	$(PYTHON) scripts/plots.py build/signoff/glevo/spec build/powerup/slow_cold/spec/powerup/slow_cold

@@ -13,3 +13,7 @@ $(LAYOUT_OUT)/glevo_comparator.gds: layout/glevo_comparator.tcl
 	@grep -q 'Generating output for cell glevo_comparator$$' $(LAYOUT_OUT)/magic.log || \
 		{ echo "layout: magic did not write glevo_comparator"; tail -20 $(LAYOUT_OUT)/magic.log; exit 1; }
 	@if grep -n '^Error\|error:' $(LAYOUT_OUT)/magic.log; then echo "layout: magic reported errors"; exit 1; fi
+
+# klayout's Python module lives in the EDA environment's interpreter
+layout-plot: $(LAYOUT_OUT)/glevo_comparator.gds
+	$(or $(PYTHON_EXE),python3) scripts/layout_plot.py $< doc/plots/comparator_layout.png
