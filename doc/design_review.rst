@@ -271,3 +271,17 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - The comparator deck's vin gets the hold node's 1 pF, which removes the deck's own offset.
        The settling figures at the crossings stand on the pending list with the corners'.
      - ``make crossings`` (doc/crossings.md), outside CI.
+   * - A converter whose ladder never recharges (switch held open) made the wake measurement
+       stop with an error, so the wake row could only fail as a broken run.
+     - Minor
+     - A record in which no code comes within 1 LSB reads as its span after en, a lower bound,
+       and a record too short for that bound to exceed 100 ns is refused.
+     - ``tests/test_post.py``, and the planted fault with the ladder switch's gate on avdd, which
+       the wake row catches (129.95 ns at typical, ``signoff sim`` on a patched copy).
+   * - Each offset deck spent about 80% of its CPU expanding the kit's 40 to 48 binned model
+       cards for every transistor, 4.6 s a deck of eight comparators at typical.
+     - Serious (CI time)
+     - The offset benches write a copy of the header whose FET library holds only the devices
+       and bins that the deck's sizes fall in, the kit's cards unchanged, 1.7 s a deck.
+     - ``tests/test_kit_models.py`` (bins kept and dropped on a synthetic library, and a deck on
+       the kit's library both ways, equal to the last digit without mismatch).

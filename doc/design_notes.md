@@ -426,3 +426,21 @@ the move to the extracted comparator.
 **Plot script behind the ramp measurement.** After the ramp measurement began to require the en
 column, `make plots` failed with a missing column, because the plot script read the ramp's wave
 with the old column list. It now reads en too.
+
+**Offset decks spent their time expanding model cards.** ngspice's own timing of one offset
+deck (eight extracted comparators, two cycles, typical) gave 4.55 s, of which 3.60 s went to
+subcircuit and parameter expansion, 1.07 s to parsing and 0.70 s to the transient. Each kit FET is
+a subcircuit that holds all 40 to 48 of its binned model cards, and every instance expands every
+card. The offset benches now include a copy of the header whose FET library keeps only the
+devices the deck uses and the bins their sizes fall in, and the same deck takes 1.68 s. Without
+mismatch the waveforms are equal to the last digit. With mismatch the first device's draw is the
+same and later ones differ, because ngspice draws random numbers while it expands cards that are
+gone from the copy. Each draw keeps its distribution, but a seed now gives other samples than
+before, so the offset figures of earlier runs are not repeated sample for sample.
+
+**Power-up at slow_cold.** From every node at zero, with the supplies, ladder ends and bench
+current rising over 20 ns and en rising with them, the boost capacitor holds 0.04 V at the first
+sampling edge and 1.38 V at the second (`make powerup`, schematic with the extracted
+comparator). The first six codes are wrong (11, 9, 7, 6, 6 and 5 against 0 to 4) because the
+ladder taps charge from zero through the string, as after a wake-up, and every code from
+30.1 ns after avdd reaches 90% is within 1 LSB.
