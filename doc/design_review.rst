@@ -284,4 +284,5 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - The offset benches write a copy of the header whose FET library holds only the devices
        and bins that the deck's sizes fall in, the kit's cards unchanged, 1.7 s a deck.
      - ``tests/test_kit_models.py`` (bins kept and dropped on a synthetic library, and a deck on
-       the kit's library both ways, equal to the last digit without mismatch).
+       the kit's library both ways, equal to the last digit with and without mismatch), and
+       offset_mc at typical (same failure counts and ratio as before, 41% of the CPU).

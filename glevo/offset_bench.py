@@ -529,9 +529,8 @@ def with_pruned_header(setting):
     """The setting on a header whose FET library holds only the bins of this bench's devices.
 
     Expanding the kit's 40 to 48 binned cards for every transistor took about 80% of each deck's
-    CPU. The cards kept are the kit's own and select the same bins, so a deck without mismatch
-    gives the same waveforms to the last digit. With mismatch every draw keeps its distribution,
-    but ngspice spends fewer draws between devices, so a seed gives other samples than before.
+    CPU. The cards kept are the kit's own and select the same bins, and under signoff's start-up
+    file (ngbehavior=hsa) a deck gives the same waveforms, mismatch draws included, to the last digit.
     """
     sample = deck_text("sizes", setting, 1, 1.0, [(LOW_TAP, 0.0)], 1, False)
     try:

@@ -154,8 +154,12 @@ def run_deck(folder, header, mismatch):
     folder.mkdir()
     deck = DECK.format(label=folder.name, header=header, mismatch=mismatch)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    # the start-up lines of signoff's runs, which the offset benches inherit
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    environment = {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment)
+    assert "Compatibility modes selected: hs a" in result.stdout
     assert result.returncode == 0, result.stdout[-2000:]
     return read_raw(folder / "wave.raw"), deck
 
@@ -176,15 +180,18 @@ def test_kit_deck_is_unchanged_without_mismatch(tmp_path):
     assert np.ptp(full["out2"]) > 1.5
 
 
-def test_kit_deck_keeps_its_mismatch(tmp_path):
+def test_kit_deck_draws_the_same_mismatch(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* typical\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
                       ".param process_mc_factor=1\n.param mismatch_factor=1\n"
                       + "".join(f".include {KIT}/{name}\n" for name in KIT_FILES) + ".temp 27\n")
     nominal, deck = run_deck(tmp_path / "nominal", header, 0)
+    full, _ = run_deck(tmp_path / "full", header, 1)
     pruned_header = kit_models.write_header(str(header), kit_models.device_sizes([deck]), str(tmp_path))
-    drawn, _ = run_deck(tmp_path / "drawn", pruned_header, 1)
+    pruned, _ = run_deck(tmp_path / "pruned", pruned_header, 1)
+    for name in full:
+        assert np.array_equal(full[name], pruned[name]), name
     times = np.linspace(0, 2e-9, 401)
-    moved = np.max(np.abs(np.interp(times, drawn["time"], drawn["out1"])
+    moved = np.max(np.abs(np.interp(times, full["time"], full["out1"])
                           - np.interp(times, nominal["time"], nominal["out1"])))
     assert moved > 1e-3

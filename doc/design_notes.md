@@ -432,11 +432,13 @@ deck (eight extracted comparators, two cycles, typical) gave 4.55 s, of which 3.
 subcircuit and parameter expansion, 1.07 s to parsing and 0.70 s to the transient. Each kit FET is
 a subcircuit that holds all 40 to 48 of its binned model cards, and every instance expands every
 card. The offset benches now include a copy of the header whose FET library keeps only the
-devices the deck uses and the bins their sizes fall in, and the same deck takes 1.68 s. Without
-mismatch the waveforms are equal to the last digit. With mismatch the first device's draw is the
-same and later ones differ, because ngspice draws random numbers while it expands cards that are
-gone from the copy. Each draw keeps its distribution, but a seed now gives other samples than
-before, so the offset figures of earlier runs are not repeated sample for sample.
+devices the deck uses and the bins their sizes fall in, and the same deck takes 1.68 s. Under
+signoff's start-up file (ngbehavior=hsa) the waveforms are equal to the last digit, mismatch
+draws included, and offset_mc at typical read the same failure counts and ratio (0.5991) as the CI
+run on fd34853, in 1233 ngspice CPU seconds against 2980 (`signoff sim`, three workers). Outside
+that mode ngspice draws other mismatch samples from the cut library, so the test runs the kit's
+deck both ways under the same start-up lines. Note also that ngspice picks some card without a
+word when no bin covers a size, so the cut refuses any size of the deck that no kept card covers.
 
 **Power-up at slow_cold.** From every node at zero, with the supplies, ladder ends and bench
 current rising over 20 ns and en rising with them, the boost capacitor holds 0.04 V at the first
