@@ -437,8 +437,8 @@ signoff's start-up file (ngbehavior=hsa) the waveforms are equal to the last dig
 draws included, and offset_mc at typical read the same failure counts and ratio (0.5991) as the CI
 run on fd34853, in 1233 ngspice CPU seconds against 2980 (`signoff sim`, three workers). Outside
 that mode ngspice draws other mismatch samples from the cut library, so the test runs the kit's
-deck both ways under the same start-up lines. Note also that ngspice picks some card without a
-word when no bin covers a size, so the cut refuses any size of the deck that no kept card covers.
+deck both ways under the same start-up lines. A size that no kept card covers would stop ngspice
+with an error, and the cut refuses it first with the device and size named.
 
 **Power-up at slow_cold.** From every node at zero, with the supplies, ladder ends and bench
 current rising over 20 ns and en rising with them, the boost capacitor holds 0.04 V at the first
