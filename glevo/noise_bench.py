@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from glevo import MeasureError
+from glevo.post import read_table
 
 BOLTZMANN = 1.380649e-23
 LSB = 0.0375
@@ -94,28 +95,6 @@ def thevenin_ohm(upper, lower):
 
 
 # reading
-
-def read_table(path, columns):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise MeasureError(f"{path} lacks column(s) {', '.join(missing)}")
-    if not rows:
-        raise MeasureError(f"{path} holds no data")
-    try:
-        data = np.array([[float(field) for field in row] for row in rows])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not match the {len(header)} names of its header")
-    return {name: data[:, header.index(name)] for name in columns}
-
 
 def read_values(path, names):
     """name = value lines printed by the deck."""

@@ -26,7 +26,7 @@ FALLBACK_TEXT = "Transient op started"
 
 # reading
 
-def read_wave(path, columns):
+def read_table(path, columns):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -57,7 +57,14 @@ def read_wave(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
-    wave = {name: data[:, header.index(name)] for name in columns}
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def read_wave(path, columns):
+    """Columns of a transient's wrdata file, whose time must increase."""
+    if "time" not in columns:
+        raise MeasureError(f"a wave read from {path} needs its time column")
+    wave = read_table(path, columns)
     if np.any(np.diff(wave["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return wave

@@ -500,3 +500,11 @@ def test_garbled_wave(tmp_path, damage):
 def test_unknown_bench(tmp_path):
     result = run_post("noise", tmp_path)
     assert result.returncode != 0
+
+
+def test_a_wave_needs_time_and_a_table_does_not(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 4e-9\n1e4 3e-9\n")
+    assert list(post.read_table(path, ("frequency", "onoise_spectrum"))["onoise_spectrum"]) == [4e-9, 3e-9]
+    with pytest.raises(MeasureError, match="needs its time column"):
+        post.read_wave(path, ("frequency",))
