@@ -271,3 +271,10 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - The comparator deck's vin gets the hold node's 1 pF, which removes the deck's own offset.
        The settling figures at the crossings stand on the pending list with the corners'.
      - ``make crossings`` (doc/crossings.md), outside CI.
+   * - A double bubble at the transition (t = 000000101011111, seven ones) left two top edges
+       after the majority correction, and the encoder ORed their positions into 14.
+     - Serious
+     - The code is the position of the highest corrected 1, which keeps every single bubble and
+       every double bubble within two places of the transition within 1 LSB of the count of ones.
+     - The encoder bench (encoder_bench row), which runs all 336 such patterns through the model,
+       and the fault_logic entry.

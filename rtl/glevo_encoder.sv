@@ -1,8 +1,8 @@
 // Output encoder of the flash converter, from the 15 comparator decisions to a 4-bit code.
 // Each thermometer bit is replaced by the majority of itself and its two neighbours, which removes a
-// single bubble, and the top edge of the corrected code is found as a one-hot word and OR-encoded to
-// binary. The code is registered on the latch clock, so d holds a sample one cycle after its decision.
-// en low clears the output at once, and its release reaches the registers through two flops on clk.
+// lone bubble, and the code is the position of the highest 1 left after that. The code is registered
+// on the latch clock, so d holds a sample one cycle after its decision. en low clears the output at
+// once, and its release reaches the register through two flops on clk.
 module glevo_encoder (
     input  logic        clk,
     input  logic        en,
@@ -22,24 +22,24 @@ module glevo_encoder (
 
     // bubble correction
     logic [16:0] padded;
-    logic [16:1] level;
+    logic [15:1] level;
 
     assign padded = {1'b0, t, 1'b1};
 
-    always_comb begin
-        level[16] = 1'b0;
+    always_comb
         for (int k = 1; k <= 15; k++)
             level[k] = (padded[k-1] & padded[k]) | (padded[k] & padded[k+1]) | (padded[k-1] & padded[k+1]);
-    end
 
-    // top edge to binary
+    // highest corrected 1
+    // A priority choice rather than an OR of one-hot top edges, because a double bubble at the
+    // transition can leave two top edges, and their OR reads up to 7 LSB off.
     logic [3:0] code;
 
     always_comb begin
         code = 4'd0;
         for (int k = 1; k <= 15; k++)
-            if (level[k] & ~level[k+1])
-                code = code | 4'(k);
+            if (level[k])
+                code = 4'(k);
     end
 
     // output register
