@@ -17,6 +17,7 @@ SIMULATION_SECONDS = 600
 FLOW_SECONDS = 1800
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SLACK = re.compile(r"-?\d+\.\d+")
 
 
 # parsing
@@ -47,28 +48,24 @@ def worst_slack(text, heading):
         start = lines.index(heading)
     except ValueError:
         raise MeasureError(f"no '{heading}' section") from None
+    rows = iter(lines[start + 1:])
+    for line in rows:
+        if line.startswith("Group") and line.split()[-1:] == ["Slack"]:
+            break
+        if line.strip():
+            raise MeasureError(f"unexpected line before the slack table: {line!r}")
+    else:
+        raise MeasureError(f"no slack table under '{heading}'")
     slacks = []
-    in_table = False
-    for line in lines[start + 1:]:
-        if not in_table:
-            if line.startswith("Group") and line.split()[-1:] == ["Slack"]:
-                in_table = True
-            elif line.strip() and not line.startswith("-"):
-                raise MeasureError(f"unexpected line before the slack table: {line!r}")
-            continue
+    for line in rows:
         if line.startswith("-"):
             continue
         if not line.strip():
-            if slacks:
-                break
-            continue
+            break
         fields = line.split()
-        try:
-            slacks.append(float(fields[-1]))
-        except ValueError:
-            raise MeasureError(f"unreadable slack row {line!r}") from None
-        if len(fields) < 2:
-            raise MeasureError(f"slack row without a group {line!r}")
+        if len(fields) < 2 or not SLACK.fullmatch(fields[-1]):
+            raise MeasureError(f"unreadable slack row {line!r}")
+        slacks.append(float(fields[-1]))
     if not slacks:
         raise MeasureError(f"no slack rows under '{heading}'")
     return min(slacks)
