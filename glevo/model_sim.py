@@ -100,8 +100,11 @@ def read_codes(path, count):
 # records
 
 def sine_codes(parameters, folder, conversions=SNDR_EDGES, frequency=SNDR_FREQUENCY,
-               amplitude=AMPLITUDE, phase=PHASE_DEG, seed=0):
-    """Codes read at each rising clk edge of a sine record on the model."""
+               amplitude=AMPLITUDE, phase=PHASE_DEG, seed=0, override=None):
+    """Codes read at each rising clk edge of a sine record on the model.
+
+    seed draws the comparators' offsets when above zero, and override = (k, volts) sets one threshold.
+    """
     arguments = {
         "parameters": parameters_argument(parameters),
         "conversions": int(conversions),
@@ -112,6 +115,9 @@ def sine_codes(parameters, folder, conversions=SNDR_EDGES, frequency=SNDR_FREQUE
         "seed": int(seed),
         "codes": "codes.txt",
     }
+    if override is not None:
+        arguments["override_comparator"] = int(override[0])
+        arguments["override_volts"] = repr(float(override[1]))
     program = compile_bench("sine_record", folder)
     codes_path = os.path.join(folder, "codes.txt")
     if os.path.exists(codes_path):

@@ -13,6 +13,8 @@ module sine_record;
     real   step = 0.005;
     int    enable_edge = 2;
     int    seed = 0;
+    int    override_comparator = 0;
+    real   override_volts = 0.0;
     string codes_path = "codes.txt";
 
     logic        clk = 0;
@@ -31,6 +33,8 @@ module sine_record;
         void'($value$plusargs("phase=%f", phase));
         void'($value$plusargs("step=%f", step));
         void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("override_comparator=%d", override_comparator));
+        void'($value$plusargs("override_volts=%f", override_volts));
         void'($value$plusargs("codes=%s", codes_path));
     end
 
@@ -57,10 +61,11 @@ module sine_record;
     // en rises just after a sampling edge
     initial #(clock_delay + enable_edge * period + 0.3) en = 1;
 
-    // offsets, drawn after the model has read its parameters
+    // offsets and an override, after the model has read its parameters
     initial begin
         #0;
         if (seed > 0) adc.draw_offsets(seed);
+        if (override_comparator > 0) adc.set_threshold(override_comparator, override_volts);
     end
 
     // codes
