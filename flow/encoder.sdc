@@ -2,10 +2,11 @@
 create_clock -name eclk -period 4.0 [get_ports clk]
 
 # comparator decisions
-# t changes one decision time after latch rises. The slowest is the extracted comparator at
-# slow_cold and the fastest the architecture's 0.15 ns at fast_hot.
-set_input_delay -max 1.04 -clock eclk [get_ports {t[*]}]
-set_input_delay -min 0.15 -clock eclk [get_ports {t[*]}]
+# t changes one decision time after latch rises, and latch rises after eclk (0.19 ns at slow_cold,
+# 0.11 ns at fast_hot). The slowest decision is the extracted comparator's 1.04 ns at slow_cold and
+# the fastest 0.15 ns at fast_hot.
+set_input_delay -max [expr {0.19 + 1.04}] -clock eclk [get_ports {t[*]}]
+set_input_delay -min [expr {0.11 + 0.15}] -clock eclk [get_ports {t[*]}]
 
 # en is asynchronous and reaches the registers through the two-flop synchroniser
 set_false_path -from [get_ports en]
