@@ -276,5 +276,5 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - Serious
      - The code is the position of the highest corrected 1, which keeps every single bubble and
        every double bubble within two places of the transition within 1 LSB of the count of ones.
-     - The encoder bench (encoder_bench row), which runs all 336 such patterns through the model,
+     - The encoder bench (encoder_bench row), which runs all 224 such patterns through the model,
        and the fault_logic entry.

@@ -432,10 +432,10 @@ with the old column list. It now reads en too.
 **Double bubbles read up to 7 LSB off.** The first encoder took the majority of three on each
 thermometer bit and then ORed the binary positions of every top edge of the corrected word. A
 double bubble at the transition can leave two top edges, and their OR is not near either. For
-example t = 000000101011111 (seven ones, bits 6 and 8 flipped around the top of a code of 7)
-corrects to edges at 6 and 8 and reads 6 | 8 = 14. An exhaustive check of the 336 patterns that
-the code's specification covers (every thermometer code, every single bubble, and every pair of
+example t = 000000101011111 (seven ones, bits 6 and 9 flipped around the top of a code of 7)
+corrects to tops at 6 and 8 and reads 6 | 8 = 14. An exhaustive check of the 224 distinct patterns
+that the code's specification covers (every thermometer code, every single bubble, and every pair of
 flipped bits within two places of the transition) put single bubbles within 1 LSB of the count of
 ones and double bubbles up to 7 LSB away. The encoder now takes the position of the highest
-corrected 1, which keeps all 336 within 1 LSB (the example reads 8). The synthesised netlist went
+corrected 1, which keeps all 224 within 1 LSB (the example reads 8). The synthesised netlist went
 from 51 to 47 cells and from 400 to 399 um2 (`make encoder`, tt Liberty).
