@@ -153,11 +153,11 @@ Results of `signoff sim signoff/glevo.toml flow` on the routed layout with extra
 | Detailed routing violations | 0 |
 | Cells (without fill and taps) | 105, of them 6 flops, 60 logic cells, 3 clock buffers and 36 repair buffers |
 | Cell area | 918 um2 (956 um2 with 30 tap cells, 39% of the core) |
-| CPU time | about 80 s |
+| CPU time | 92 s (79 s user, 13 s system) |
 
 The setup path runs from t[1] through an input buffer, the majority gate and three gates of the
 priority choice into d[1]. Most of the repair buffers are hold buffers on t, because the clock tree
-puts about 0.16 ns of latency ahead of the flops at the fast corner while t can change 0.26 ns after
+puts 0.14 to 0.16 ns of latency ahead of the flops at the fast corner while t can change 0.26 ns after
 eclk. Before the latch's delay behind eclk was measured, the input delays were 1.04 and 0.15 ns and
 the slacks read 0.273 and 0.209 ns.
 
