@@ -439,3 +439,6 @@ flipped bits within two places of the transition) put single bubbles within 1 LS
 ones and double bubbles up to 7 LSB away. The encoder now takes the position of the highest
 corrected 1, which keeps all 224 within 1 LSB (the example reads 8). The synthesised netlist went
 from 51 to 47 cells and from 400 to 399 um2 (`make encoder`, tt Liberty).
+With the new netlist the sndr bench at typical read 24.01 dB and 5.16 mW
+(`make bench-sndr CORNER=typical`, extracted comparator), against 24.06 dB and 5.15 mW in the CI
+run on fd34853 with the first encoder. The other benches were not rerun with it.
