@@ -10,8 +10,8 @@ lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rm -rf "$work"
 mkdir -p "$work"
 
-# The stock flow's lvs target fails as installed, so we stop at finish (routed, filled, GDS written)
-# and leave lvs out.
+# We stop at finish (routed, filled, GDS written) and leave out the stock lvs target, because it
+# fails as installed: KLayout cannot read a resistor without a value in the platform's cell CDL.
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" GLEVO_ROOT="$root" \
     NUM_CORES=2 finish > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; echo "flow failed"; exit 1; }
 
