@@ -11,7 +11,8 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # We stop at finish (routed, filled, GDS written) and leave out the stock lvs target, because it
-# fails as installed: KLayout cannot read a resistor without a value in the platform's cell CDL.
+# fails as installed: KLayout cannot read the tie cell's resistors in the platform's CDL, whose value
+# is the word short.
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" GLEVO_ROOT="$root" \
     NUM_CORES=2 finish > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; echo "flow failed"; exit 1; }
 
