@@ -67,7 +67,7 @@ module encoder_reset;
 
     for (genvar phase = 0; phase < PHASES; phase++) begin : release_en
         initial begin
-            #(8 * PERIOD + phase * PERIOD / PHASES) en[phase] = 1'b1;
+            #(8 * PERIOD + PERIOD / 2 + phase * PERIOD / PHASES) en[phase] = 1'b1;
             #(20 * PERIOD + (PHASES - phase) * 0.37) en[phase] = 1'b0;
             #(3 * PERIOD + phase * 0.53) en[phase] = 1'b1;
         end

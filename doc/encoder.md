@@ -20,7 +20,7 @@ two-flop synchroniser releases the output register after en rises.
 |---|---|---|
 | Clock period | 4.0 ns (250 MS/s) | |
 | latch rising after eclk rising | 0.19 ns at slow_cold, 0.11 ns at fast_hot | `make encoder-clock`, schematic |
-| Decision time, latch rising to t | 1.04 ns slowest (slow_cold), 0.15 ns fastest (fast_hot) | Extracted comparator (doc/comparator.md), and the architecture's one-conversion section |
+| Decision time, latch rising to t | 1.04 ns slowest (slow_cold), 0.15 ns fastest (fast_hot) | Extracted comparator (comparator page, Extracted figures), and the architecture's one-conversion section |
 | t at the encoder's pins after eclk rising | 1.23 ns latest, 0.26 ns earliest | Sum of the two rows above |
 | Latency | d takes the decision of one eclk cycle at the next eclk rising edge | |
 
@@ -51,8 +51,8 @@ the following rules, written from the converter's needs and checked by the testb
    buffer can raise eclk together with en, and that edge may or may not count, so the first code
    comes at the second or third eclk rising edge after en rises.
 
-Rules 2 and 3 cover 224 distinct patterns together with the 16 thermometer codes. Patterns outside
-them, such as two stray ones far above the transition, are not specified.
+Rules 1 to 3 cover 224 distinct patterns. Patterns outside them, such as two stray ones far above
+the transition, are not specified.
 
 ## Bubble correction
 
@@ -60,8 +60,8 @@ The majority of three removes a lone 1 above the transition and fills a lone 0 b
 bits near the transition are flipped, the corrected word can still have two tops. For example
 000000000010101 corrects to 000000000001011, whose ones end at 2 and at 4, and 000000101011111
 corrects to 000000010111111, with tops at 6 and 8. We take the highest corrected 1 as the code
-(4 and 8, each within 1 LSB of the count of ones). The first version ORed the positions of every top instead, which
-read up to 7 LSB off on such patterns (the design notes have the case).
+(4 and 8, each within 1 LSB of the count of ones). The first version ORed the positions of every
+top instead, which read up to 7 LSB off on such patterns (design notes, Encoder).
 
 ## Testbench
 
@@ -75,7 +75,7 @@ It runs these parts in order:
 | Power-up | en unknown, then low, then released 0.7 ns after a falling clk edge, vin at 1.2 V | 7 |
 | Patterns | vin held at 1.2 V, and every threshold set half an LSB above or below it with `set_threshold`, so that each of the 224 patterns of the specification is decided once | 227 |
 | Power-down | a code of 15 on d, en lowered 1.3 ns after a falling edge and released 0.2 ns after one | 10 |
-| Sine | The sndr bench's 121.09375 MHz sine at -0.5 dBFS with its 17 degree phase, thresholds on the ladder taps | 256 |
+| Sine | The sndr bench's 121.09375 MHz sine at -0.5 dBFS, starting at its 17 degree phase, thresholds on the ladder taps | 256 |
 | Ramp | 0.88 to 1.52 V | 1024 |
 
 The bench reads t and d 10 ps before every rising clk edge. t then holds the decision that the
@@ -126,9 +126,9 @@ flow/encoder_flow.sh takes rtl/glevo_encoder.sv through ORFS (`$FLOW_HOME`, plat
 its finish target, into build/flow/. It then times the routed design with its extracted parasitics in
 OpenROAD (flow/encoder_sta.tcl), and `python3 -m glevo.logic_bench flow` (or `make encoder-flow`)
 reads the slack tables and the detailed router's report. The flow's lvs target is left out because
-it fails as installed. KLayout stops on the tie cell's resistors in the platform's CDL, whose value is
-the word short ("Can't find a value for a R, C or L device"), before it compares anything. DRC of the flow's GDS is
-not run either.
+it fails as installed. KLayout stops on the tie cell's resistors in the platform's CDL, whose value
+is the word short ("Can't find a value for a R, C or L device"), before it compares anything. DRC
+of the flow's GDS is not run either.
 
 | Setting | Value |
 |---|---|
@@ -153,15 +153,17 @@ Results of `signoff sim signoff/glevo.toml flow` on the routed layout with extra
 | Worst setup slack, slow corner | 0.204 ns |
 | Worst hold slack, fast corner | 0.215 ns |
 | Detailed routing violations | 0 |
-| Cells (without fill and taps) | 105, of them 6 flops, 60 logic cells, 3 clock buffers and 36 repair buffers |
+| Cells (without fill and taps) | 105, of them 6 flops, 60 logic cells, 3 clock buffers and 36 buffers added by the flow |
 | Cell area | 918 um2 (956 um2 with 30 tap cells, 39% of the core) |
 | CPU time | 92 s (79 s user, 13 s system) |
 
-The setup path runs from t[1] through an input buffer, the majority gate and three gates of the
-priority choice into d[1]. Most of the repair buffers are hold buffers on t, because the clock tree
-puts 0.14 to 0.16 ns of latency ahead of the flops at the fast corner while t can change 0.26 ns after
-eclk. Before the latch's delay behind eclk was measured, the input delays were 1.04 and 0.15 ns and
-the slacks read 0.273 and 0.209 ns.
+The setup path runs from t[1] through its input buffer, the majority gate and three gates of the
+priority choice into d[1]. The flow's buffers are 16 input buffers (t and en), 4 output buffers,
+15 buffers from the repair after placement and one hold buffer. Every input buffer on t is a delay
+cell (clkdlybuf4s15_1 or dlymetal6s2s_1). Hold is the tight side at the inputs, since the clock tree
+puts 0.14 to 0.16 ns of latency ahead of the flops at the fast corner while t can change 0.26 ns
+after eclk. Before the latch's delay behind eclk was measured, the input delays were 1.04 and
+0.15 ns and the slacks read 0.273 and 0.209 ns.
 
 ## Planted fault
 
