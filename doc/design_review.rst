@@ -271,3 +271,15 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - The comparator deck's vin gets the hold node's 1 pF, which removes the deck's own offset.
        The settling figures at the crossings stand on the pending list with the corners'.
      - ``make crossings`` (doc/crossings.md), outside CI.
+   * - The model's encoder stayed unknown when en started low with no edge, so the first codes
+       of a record read x where the circuit reads 0.
+     - Minor
+     - The model gives the encoder an en that starts high and follows en after ``#0``, so the
+       encoder's reset runs at time 0. An unknown en counts as low.
+     - Every sine-record test in ``tests/test_model.py``, whose codes reader refuses anything but a
+       number.
+   * - The long records' summary file had the name of the spectrum's data and the ramp's codes,
+       and was written over them.
+     - Minor
+     - The summary is ``summary.txt`` in each record's folder.
+     - ``make model-plots``, which reads the spectrum's data and the sweep's summary.

@@ -292,7 +292,7 @@ module glevo_adc_model (
 
         if (gap < LINEAR_SPAN_NS) begin
             for (int i = 0; i < pending_count; i++) begin
-                value = change_value + (vin - change_value) * (pending_time[i] - change_time) / gap;
+                value = gap > 0.0 ? change_value + (vin - change_value) * (pending_time[i] - change_time) / gap : vin;
                 advance(pending_time[i], value);
                 apply(pending_kind[i]);
             end
@@ -361,8 +361,11 @@ module glevo_adc_model (
     logic [16:1] landing = '0;
     bit          landing_toggle = 0;
 
+    // A latch edge ahead of the parameter file can only come from en rising at time 0, and the
+    // clock check above stops a run that goes on without the file.
     always @(posedge latch) begin : decide
         logic [15:1] decisions;
+        if (!loaded) disable decide;
         settle_flat();
         for (int k = 1; k <= 15; k++)
             decisions[k] = held > comparator_threshold(k);

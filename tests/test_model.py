@@ -134,6 +134,34 @@ def test_one_threshold_moved(tmp_path, move):
     assert not np.array_equal(expected, quantise(source(instants()), TAPS))
 
 
+def encoded(held, thresholds):
+    """Codes after majority-of-three bubble correction and a one-hot top edge."""
+    codes = []
+    for value in np.asarray(held)[READ]:
+        padded = [1] + [int(value > threshold) for threshold in thresholds] + [0]
+        level = [0] * 17
+        for k in range(1, 16):
+            level[k] = int(padded[k - 1] + padded[k] + padded[k + 1] >= 2)
+        code = 0
+        for k in range(1, 16):
+            if level[k] and not level[k + 1]:
+                code |= k
+        codes.append(code)
+    return np.array(codes)
+
+
+def test_encoder_removes_a_bubble(tmp_path):
+    # threshold 8 above threshold 9, so samples near 1.255 V read t8 = 0 and t9 = 1
+    thresholds = TAPS.copy()
+    thresholds[7] = 1.26
+    held = source(instants())
+    expected = encoded(held, thresholds)
+    assert np.sum((held[READ] > thresholds[8]) & (held[READ] < thresholds[7])) >= 2
+    assert np.array_equal(expected, quantise(held, thresholds))
+    codes = model_codes(variant(tmp_path, threshold_8=1.26), tmp_path)
+    assert np.array_equal(codes, expected)
+
+
 def test_set_threshold_overrides_the_file(tmp_path):
     thresholds = TAPS.copy()
     thresholds[9] -= 0.02

@@ -426,3 +426,26 @@ the move to the extracted comparator.
 **Plot script behind the ramp measurement.** After the ramp measurement began to require the en
 column, `make plots` failed with a missing column, because the plot script read the ramp's wave
 with the old column list. It now reads en too.
+
+## Real-number model
+
+**Unknown codes ahead of the first en edge.** The first sine record on the model read `x` on d
+for the first three clk edges. The record starts with en low from time 0, so en never fell, the
+encoder's asynchronous reset never ran, and its synchroniser and register stayed unknown until
+clocked. The circuit has d = 0 whenever en is low. The model now drives the encoder's en from a
+variable that starts high and takes en's level after `#0`, so the reset always runs at time 0, and
+an unknown en counts as low. Every sine-record test covers it, since the codes reader refuses
+anything but a number.
+
+**Record summaries written over their data.** The first plot of the long records failed with an
+unreadable sweep, because the command's summary file had the same name as the spectrum's data
+file (and as the ramp's codes), and was written over it once the analysis ended. The summary is
+now `summary.txt` in each record's folder, beside `spectrum_db.txt`, `ramp.txt` and
+`linearity.txt`.
+
+**Model SNDR with hand-typed parameters.** With the parameter file typed in from the block pages
+the model reads 26.07 dB at typical against the transistors' 24.06 dB, 2.0 dB apart. Its
+time constant is an estimate and its thresholds have no kickback in them. A single 64-point record
+moves by more than that with the track time constant alone (26.07 to 24.21 dB from 0.24 to
+0.50 ns on the ideal file), so the comparison waits for the parameters that the model bench
+measures. No term was added to the model to close the gap.

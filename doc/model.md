@@ -1,0 +1,204 @@
+# Real-number model
+
+The model (`model/glevo_adc_model.sv`) is a SystemVerilog description of the whole converter in
+real numbers, for records too long for the transistors and for the encoder's testbench. It keeps
+what moves SNDR and DNL in the circuit: the track-and-hold's bandwidth and static transfer, the
+15 comparator thresholds with an offset of their own, and the wake-up time. Every figure comes
+from a parameter file written for one corner. The encoder inside is the real RTL
+(`rtl/glevo_encoder.sv`), clocked by the latch as in the circuit, so bubble correction, reset and
+latency are the circuit's own. It runs in Icarus 13 (`iverilog -g2012`).
+
+## Ports and tasks
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | Converter clock, an edge is taken where the pin crosses half the supply |
+| en | in | 1 active, 0 power-down, also resets the encoder. An unknown en counts as low |
+| vin | in, real | Input voltage in volts. The record benches give it the 50 ohm source's voltage, so the track time constant includes the source |
+| t[15:1] | out | Comparator decisions as the encoder sees them |
+| d[3:0] | out | Output code of the encoder RTL |
+
+| Task | Description |
+|---|---|
+| load_parameters(path) | Reads a parameter file. It runs at time 0 when the plusarg `+parameters=PATH` is given |
+| set_threshold(k, volts) | Sets comparator k's threshold on the held node. It stands for the rest of the run, even if a file is loaded after it |
+| draw_offsets(seed) | Draws one Gaussian offset per comparator, scaled by offset_sigma_v. Without it the offsets are zero |
+
+## Operation
+
+A conversion follows the clock buffer's edges.
+
+| Event | Time |
+|---|---|
+| Sampling instant, track ends | sample_delay_ns after clk rises |
+| latch rises, comparators decide | latch_delay_ns after clk rises |
+| Decision reaches t | decision_ns after latch rises |
+| Track starts | track_delay_ns after clk falls |
+
+While it tracks, the hold node follows vin through a first-order lag,
+
+    dv/dt = (vin - v) / tau,   tau = tau_ns + tau_slope_ns_per_v * (vin - 1.2 V)
+
+starting from the value held in the phase before. At the sampling instant the static transfer is
+applied to it,
+
+    vhold = 1.2 V + hold_c0 + hold_c1 * x + hold_c2 * x^2 + hold_c3 * x^3,   x = v - 1.2 V
+
+and vhold is kept until the next track phase. When latch rises, comparator k decides
+vhold > threshold_k + offset_sigma_v * z_k, where z_k is its unit draw. The encoder's register is
+clocked by latch, so it takes the decision before, and a code is read at the second rising clk
+edge after its sample, as in the sndr bench.
+
+The track equation is solved exactly for vin moving in a straight line, so there is no step size
+to choose. We take vin as straight between two changes less than 20 ps apart, and as a step
+otherwise. For example, the sine record writes the source every 5 ps, and the model follows a
+125 MHz sine within 1 uV. A staircase written once a conversion stays a staircase. A clock event
+within 20 ps of a change of vin waits for the next change, or for the 20 ps to pass, to learn
+which of the two it is.
+
+The model gates the clock as the buffer does. The inner clock is clk OR NOT en, so en falling
+with clk low is a hold, and en rising with clk low starts a track phase. latch is held low in
+power-down, and rises when en rises once its window after the last clk edge has ended. en falling
+clears t at once. A decision that lands before en rose plus wake_ns reads all zeros, since the
+codes before the wake-up time are not valid.
+
+The offsets come from Box-Muller on a splitmix64 stream started from the seed. We avoid
+`$dist_normal`, because its first draws for neighbouring seeds are nearly equal, and seeds 1 to
+1000 would then draw nearly the same converter.
+
+## Parameter file
+
+The file holds one `name value` a line, and `#` starts a comment. Every name is required once.
+A missing, repeated or unknown name, a value that does not parse, a third field, a time constant
+that is not positive over 0.9 to 1.5 V, a decision time that is not positive or a negative delay
+stops the model with `$fatal` and exit code 1. Voltages are in volts and times in ns.
+
+| Name | Meaning |
+|---|---|
+| corner | Corner name, one word, for the log only |
+| hold_c0 ... hold_c3 | Static transfer of the track-and-hold, as above |
+| tau_ns, tau_slope_ns_per_v | Track time constant at 1.2 V and its slope against vin |
+| sample_delay_ns, track_delay_ns, latch_delay_ns, decision_ns | Timing, as in the table above |
+| threshold_1 ... threshold_15 | Thresholds on the held node, measured through the track-and-hold |
+| offset_sigma_v | Input-referred offset sigma of one comparator |
+| wake_ns | From en rising to the first valid code |
+
+`tests/cases/model_ideal.txt` is the ideal converter: identity transfer, a 1 ps time constant,
+thresholds on the ladder taps (0.9 V + k x 37.5 mV), no offset and no wake-up time, with the
+typical timing.
+
+## Running it
+
+`python3 -m glevo.model_sim PARAMETERS FOLDER` compiles the model, the encoder and
+`benches/model/sine_record.sv` with Icarus in FOLDER, runs the sndr bench's record and prints
+`sndr_db`. The model bench calls `glevo.model_sim.record_sndr(parameters_path, folder)`, which
+raises `glevo.MeasureError` on a compile error, a `$fatal` or other Icarus error, a missing or
+garbled codes file, or too few codes. The record is the sndr bench's own.
+
+| Record | Value |
+|---|---|
+| Input | 1.2 V + 0.2833 V sin(2 pi 121.09375 MHz t + 17 degrees), -0.5 dBFS |
+| clk | Rising through half the supply at 1.05 ns + n x 4 ns, 50% duty |
+| en | Rises 0.3 ns after edge 2 |
+| Codes | One a rising clk edge, 80 edges, the last 64 read, SNDR by glevo.post.sndr_db |
+
+The benches in `benches/model/` are `sine_record.sv` (any sine, with an offset seed and a
+threshold override as plusargs), `ramp_record.sv` (the staircase over offset draws) and
+`offset_draws.sv` (the offsets of a run of seeds, for the tests).
+
+## Tests
+
+`tests/test_model.py` runs Icarus and takes about 9 s. Each expected answer is worked out in the
+test from the same 64 samples, and a sample within 0.05 mV of a threshold fails the test setup
+rather than passing by chance.
+
+| Test | Known answer |
+|---|---|
+| Ideal record | Codes of an ideal quantiser of the source at the sampling instants, SNDR within 0.01 dB (26.07 dB) |
+| Sampler gain 0.9 | Codes and SNDR of the shrunk sine (24.93 dB). Gains of 0.8 and 1.1 would read otherwise |
+| Sampler curvature and pedestal | Codes of the cubic transfer |
+| Thresholds up half an LSB, one threshold moved up or down 15 mV, one set by set_threshold | Codes and SNDR of the moved quantiser |
+| Threshold 8 moved above threshold 9 | Codes after the encoder's majority-of-three correction, where the bubble would otherwise read 15 |
+| Track time constant 0.3 ns | First-order response with amplitude and phase of 1/(1 + j w tau) and the decay from the held value before (25.07 dB). 0.15 and 0.6 ns would read otherwise |
+| Time constant slope | A 1 ps step integration in the test, and the top of the sine followed more closely than the bottom |
+| Wake-up of 50 ns | Zeros up to the first decision that lands after en + 50 ns, then the ideal codes |
+| Offset draws | 4500 draws with a sigma within 5%, 4.6% beyond 2 sigma, unrelated neighbours, the same seed repeats |
+| Ramp | A threshold moved by LSB/4 reads DNL of +0.25 and -0.25 LSB, and drawn offsets read back within one ramp step |
+| Refusals | Missing file, missing, repeated, unknown or garbled name, third field, zero time constant, garbled codes or ramp lines |
+| Record analysis | SNDR, SFDR and the larger spur in both orders on a synthetic record, worst DNL draw in both orders, missing code |
+
+## Long records
+
+These run outside CI, one make target each, and write to `build/model/NAME/`, where NAME is the
+parameter file's name. `MODEL_PARAMETERS=path` selects the file.
+
+| Target | Record | Wall time |
+|---|---|---|
+| `make model-sndr` | The sndr record | 1 s |
+| `make model-spectrum` | 4096 points at bin 1987 (121.28 MHz, a prime number of cycles) after 40 lead edges | 27 s |
+| `make model-sweep` | 1024 points at ten prime bins from 1.2 to 124.3 MHz | 70 s |
+| `make model-ramp` | Staircase from 0.88 V in LSB/64 steps (1089 levels), one conversion a level, for offset seeds 1 to 1000 | 65 s |
+| `make model-plots` | Draws `doc/plots/model_spectrum.png` from the spectrum and sweep (needs matplotlib) | |
+
+The ramp's transitions are found as glevo.post finds them for the ramp bench (code density), and
+DNL and INL are taken against the line through T1 and T15. A code whose DNL is -1 LSB is missing.
+
+### Parameter files typed in by hand
+
+The model bench that measures the parameters at a corner was not available for these runs, so we
+typed in two files from the block pages, `model/parameters/typical_by_hand.txt` and
+`model/parameters/fast_hot_by_hand.txt`. Gain and pedestal come from the track-and-hold page,
+with no curvature. The time constant is a rough estimate, (50 ohm + the largest on-resistance) x
+the hold node's capacitance, about 0.24 ns at typical. The timing is the track-and-hold page's, with
+the extracted comparator's decision time. The thresholds are the ladder taps moved by the mean
+offset of the extracted comparator's pilot (-0.70 mV at typical, -1.10 mV at fast_hot), and
+offset_sigma_v is the pilot's sigma (2.66 and 3.50 mV). The wake time is the wake row's figure.
+No kickback is in these thresholds.
+
+### Results
+
+All figures below come from the model, with the files above.
+
+| Figure | typical | fast_hot |
+|---|---|---|
+| SNDR, sndr record (64 points, 121.09 MHz) | 26.07 dB | 25.68 dB |
+| SNDR, 4096 points at 121.28 MHz | 25.63 dB | 25.51 dB |
+| SFDR, 4096 points | 36.68 dB | 35.83 dB |
+| ENOB, 4096 points | 3.97 | 3.95 |
+| Share of 1000 draws with DNL within 0.5 LSB | 1.000 | 0.999 |
+| Share of 1000 draws with no missing code | 1.000 | 1.000 |
+| Largest DNL of a draw, median and worst (seed) | 0.19, 0.38 LSB (16) | 0.25, 0.51 LSB (16) |
+| Largest INL of a draw, median and worst | 0.17, 0.37 LSB | 0.22, 0.49 LSB |
+
+Both corners draw the same unit offsets for a seed, so the worst draw is seed 16 at both. At
+fast_hot one draw of 1000 reads 0.508 LSB, just over the specification's 0.5 LSB.
+
+| Input (MHz) | 1.2 | 10.0 | 20.3 | 39.8 | 61.3 | 80.8 | 99.9 | 111.6 | 119.9 | 124.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR (dB), typical | 25.96 | 25.95 | 25.94 | 25.93 | 25.88 | 25.84 | 25.76 | 25.69 | 25.65 | 25.61 |
+| SFDR (dB), typical | 35.75 | 35.81 | 35.65 | 35.55 | 35.80 | 35.67 | 35.72 | 36.04 | 36.43 | 36.37 |
+
+SNDR falls by 0.35 dB toward Nyquist, from the track time constant alone.
+
+![Model spectrum and SNDR against frequency](plots/model_spectrum.png)
+
+### Agreement with the transistors
+
+At typical the model reads 26.07 dB on the sndr record with the file typed in by hand, against
+the transistors' 24.06 dB in the CI run on fd34853. That is 2.0 dB apart, outside the
+specification's 1.5 dB, so the hand-typed file does not show agreement. One 64-point record is
+very sensitive to the sampling phase and the signal's amplitude at the comparators, because its
+64 samples land on the same 64 phases whichever edge starts it. On the ideal file, a time
+constant of 0.24, 0.30, 0.40 and 0.50 ns reads 26.07, 25.07, 24.68 and 24.21 dB, and a sampling
+instant 0.60, 0.75, 0.90 and 1.07 ns after the clk edge reads 26.00, 26.07, 26.06 and 26.21 dB
+(`python3 -m glevo.model_sim` on copies of `tests/cases/model_ideal.txt` with the one value
+changed). The time constant therefore has to be measured, not estimated, before the two can be
+compared, and the same holds for the thresholds with the bank's kickback in them.
+
+## What the model leaves out
+
+The model has no noise (the noise estimate of one decision is under 0.01 LSB rms), and a decision
+takes the same time at any overdrive, so it never goes metastable. The held value does not depend
+on the decisions before it, so the bank's kick on the hold node after the sampling instant, which
+the track-and-hold page gives as the settling error, is not in it beyond what the measured
+thresholds carry. The ladder's recovery after power-down is in wake_ns alone.
