@@ -40,7 +40,8 @@ def compile_bench(bench, folder):
         if not os.path.isfile(source):
             raise MeasureError(f"missing source {source}")
     program = os.path.join(folder, f"{bench}.vvp")
-    command = ["iverilog", "-g2012", "-o", program] + sources
+    # The encoder RTL has no timescale of its own and takes the model's, which is intended.
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", program] + sources
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_BASE_S)
     except (OSError, subprocess.TimeoutExpired) as error:

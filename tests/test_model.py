@@ -384,3 +384,15 @@ def test_garbled_ramp_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         model_records.read_ramp(str(path), 1, 10)
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_sim.compile_bench("no_such_record", str(tmp_path))
+
+
+def test_cli_prints_the_figure_and_fails_on_a_bad_file(tmp_path, capsys):
+    assert model_sim.main([IDEAL, str(tmp_path / "good")]) == 0
+    assert capsys.readouterr().out.startswith("sndr_db = 26.07")
+    assert model_sim.main([str(tmp_path / "none.txt"), str(tmp_path / "bad")]) == 1
+    assert model_sim.main([IDEAL]) == 2
