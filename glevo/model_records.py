@@ -22,6 +22,7 @@ RAMP_STEP = post.LSB / 64
 RAMP_LEVELS = 17 * 64 + 1
 RAMP_DRAWS = 1000
 DNL_LIMIT = 0.5
+RAMP_TIMEOUT_PER_CONVERSION_S = 3e-4
 HEX_DIGITS = "0123456789abcdef"
 
 
@@ -133,7 +134,7 @@ def ramp_record(parameters, folder, first_seed=1, draws=RAMP_DRAWS, levels=RAMP_
         "step": repr(RAMP_STEP),
         "codes": "ramp.txt",
     }
-    timeout = model_sim.TIMEOUT_BASE_S + model_sim.TIMEOUT_PER_CONVERSION_S * draws * levels
+    timeout = model_sim.TIMEOUT_BASE_S + RAMP_TIMEOUT_PER_CONVERSION_S * draws * levels
     model_sim.run_bench(program, os.path.abspath(folder), arguments, timeout)
     return read_ramp(path, draws, levels)
 

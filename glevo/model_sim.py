@@ -24,9 +24,10 @@ SNDR_EDGES = 80
 # 1 uV of the sine at 125 MHz.
 STEP_NS = 0.005
 
-# Icarus runs about 150k source steps a second, so a record gets a minute plus 1 ms a conversion.
+# A sine conversion is 800 source steps, about 7 ms in Icarus, and a ramp conversion about 60 us.
+# The time-outs leave a factor of 4 or more for a busy machine.
 TIMEOUT_BASE_S = 60
-TIMEOUT_PER_CONVERSION_S = 1e-3
+TIMEOUT_PER_CONVERSION_S = 0.03
 
 
 # building and running
