@@ -102,10 +102,11 @@ def read_codes(path, count):
 # records
 
 def sine_codes(parameters, folder, conversions=SNDR_EDGES, frequency=SNDR_FREQUENCY,
-               amplitude=AMPLITUDE, phase=PHASE_DEG, seed=0, override=None):
+               amplitude=AMPLITUDE, phase=PHASE_DEG, seed=0, override=None, sleep=None):
     """Codes read at each rising clk edge of a sine record on the model.
 
-    seed draws the comparators' offsets when above zero, and override = (k, volts) sets one threshold.
+    seed draws the comparators' offsets when above zero, override = (k, volts) sets one threshold,
+    and sleep = (first, last) lowers en just after edge first and raises it just after edge last.
     """
     arguments = {
         "parameters": parameters_argument(parameters),
@@ -120,6 +121,9 @@ def sine_codes(parameters, folder, conversions=SNDR_EDGES, frequency=SNDR_FREQUE
     if override is not None:
         arguments["override_comparator"] = int(override[0])
         arguments["override_volts"] = repr(float(override[1]))
+    if sleep is not None:
+        arguments["sleep_edge"] = int(sleep[0])
+        arguments["wake_edge"] = int(sleep[1])
     program = compile_bench("sine_record", folder)
     codes_path = os.path.join(folder, "codes.txt")
     if os.path.exists(codes_path):

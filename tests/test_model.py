@@ -226,6 +226,17 @@ def test_wake_holds_the_decisions_at_zero(tmp_path):
     assert np.array_equal(codes[first + post.LATENCY:], samples[first:-post.LATENCY])
 
 
+def test_power_down_clears_the_codes_until_the_encoder_restarts(tmp_path):
+    # en falls after edge 30 and rises after edge 40 with clk high, so latch rises with en and the
+    # synchroniser releases on the latch edge after edge 41; sample 41 is the first read again
+    codes = model_sim.sine_codes(IDEAL, str(tmp_path), sleep=(30, 40))
+    samples = np.sum(source(instants())[:, None] > TAPS[None, :], axis=1)
+    assert np.array_equal(codes[20:31], samples[18:29])
+    assert np.all(codes[31:43] == 0)
+    assert np.array_equal(codes[43:], samples[41:-post.LATENCY])
+    assert np.any(samples[29:41] != 0)
+
+
 # offsets
 
 def offset_draws(parameters, folder, first_seed, seeds):

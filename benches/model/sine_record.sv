@@ -12,6 +12,8 @@ module sine_record;
     real   phase = 17.0;
     real   step = 0.005;
     int    enable_edge = 2;
+    int    sleep_edge = 0;
+    int    wake_edge = 0;
     int    seed = 0;
     int    override_comparator = 0;
     real   override_volts = 0.0;
@@ -33,6 +35,8 @@ module sine_record;
         void'($value$plusargs("phase=%f", phase));
         void'($value$plusargs("step=%f", step));
         void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("sleep_edge=%d", sleep_edge));
+        void'($value$plusargs("wake_edge=%d", wake_edge));
         void'($value$plusargs("override_comparator=%d", override_comparator));
         void'($value$plusargs("override_volts=%f", override_volts));
         void'($value$plusargs("codes=%s", codes_path));
@@ -58,8 +62,14 @@ module sine_record;
         end
     end
 
-    // en rises just after a sampling edge
-    initial #(clock_delay + enable_edge * period + 0.3) en = 1;
+    // en rises just after a sampling edge, and a power-down can follow, also just after edges
+    initial begin
+        #(clock_delay + enable_edge * period + 0.3) en = 1;
+        if (sleep_edge > enable_edge && wake_edge > sleep_edge) begin
+            #((sleep_edge - enable_edge) * period) en = 0;
+            #((wake_edge - sleep_edge) * period) en = 1;
+        end
+    end
 
     // offsets and an override, after the model has read its parameters
     initial begin

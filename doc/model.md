@@ -102,8 +102,8 @@ garbled codes file, or too few codes. The record is the sndr bench's own.
 | en | Rises 0.3 ns after edge 2 |
 | Codes | One a rising clk edge, 80 edges, the last 64 read, SNDR by glevo.post.sndr_db |
 
-The benches in `benches/model/` are `sine_record.sv` (any sine, with an offset seed and a
-threshold override as plusargs), `ramp_record.sv` (the staircase over offset draws) and
+The benches in `benches/model/` are `sine_record.sv` (any sine, with an offset seed, a
+threshold override and a power-down as plusargs), `ramp_record.sv` (the staircase over offset draws) and
 `offset_draws.sv` (the offsets of a run of seeds, for the tests).
 
 ## Tests
@@ -122,6 +122,7 @@ rather than passing by chance.
 | Track time constant 0.3 ns | First-order response with amplitude and phase of 1/(1 + j w tau) and the decay from the held value before (25.07 dB). 0.15 and 0.6 ns would read otherwise |
 | Time constant slope | A 1 ps step integration in the test, and the top of the sine followed more closely than the bottom |
 | Wake-up of 50 ns | Zeros up to the first decision that lands after en + 50 ns, then the ideal codes |
+| Power-down from edge 30 to edge 40 | Zeros from the edge after en falls, and the ideal codes again from the sample after en rises, read two edges later |
 | Offset draws | 4500 draws with a sigma within 5%, 4.6% beyond 2 sigma, unrelated neighbours, the same seed repeats |
 | Ramp | A threshold moved by LSB/4 reads DNL of +0.25 and -0.25 LSB, and drawn offsets read back within one ramp step |
 | Refusals | Missing file, missing, repeated, unknown or garbled name, third field, zero time constant, garbled codes or ramp lines |
