@@ -103,8 +103,8 @@ garbled codes file, or too few codes. The record is the sndr bench's own.
 | Codes | One a rising clk edge, 80 edges, the last 64 read, SNDR by glevo.post.sndr_db |
 
 The benches in `benches/model/` are `sine_record.sv` (any sine, with an offset seed, a
-threshold override and a power-down as plusargs), `ramp_record.sv` (the staircase over offset draws) and
-`offset_draws.sv` (the offsets of a run of seeds, for the tests).
+threshold override and a power-down as plusargs), `ramp_record.sv` (the staircase over offset
+draws) and `offset_draws.sv` (the offsets of a run of seeds, for the tests).
 
 ## Tests
 
