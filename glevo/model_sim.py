@@ -24,9 +24,10 @@ SNDR_EDGES = 80
 # 1 uV of the sine at 125 MHz.
 STEP_NS = 0.005
 
-# Icarus runs about 150k source steps a second, so a record gets a minute plus 1 ms a conversion.
+# A sine conversion is 800 source steps, about 7 ms in Icarus, and a ramp conversion about 60 us.
+# The time-outs leave a factor of 4 or more for a busy machine.
 TIMEOUT_BASE_S = 60
-TIMEOUT_PER_CONVERSION_S = 1e-3
+TIMEOUT_PER_CONVERSION_S = 0.03
 
 
 # building and running
@@ -40,7 +41,8 @@ def compile_bench(bench, folder):
         if not os.path.isfile(source):
             raise MeasureError(f"missing source {source}")
     program = os.path.join(folder, f"{bench}.vvp")
-    command = ["iverilog", "-g2012", "-o", program] + sources
+    # The encoder RTL has no timescale of its own and takes the model's, which is intended.
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", program] + sources
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_BASE_S)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -100,10 +102,11 @@ def read_codes(path, count):
 # records
 
 def sine_codes(parameters, folder, conversions=SNDR_EDGES, frequency=SNDR_FREQUENCY,
-               amplitude=AMPLITUDE, phase=PHASE_DEG, seed=0, override=None):
+               amplitude=AMPLITUDE, phase=PHASE_DEG, seed=0, override=None, sleep=None):
     """Codes read at each rising clk edge of a sine record on the model.
 
-    seed draws the comparators' offsets when above zero, and override = (k, volts) sets one threshold.
+    seed draws the comparators' offsets when above zero, override = (k, volts) sets one threshold,
+    and sleep = (first, last) lowers en just after edge first and raises it just after edge last.
     """
     arguments = {
         "parameters": parameters_argument(parameters),
@@ -118,6 +121,9 @@ def sine_codes(parameters, folder, conversions=SNDR_EDGES, frequency=SNDR_FREQUE
     if override is not None:
         arguments["override_comparator"] = int(override[0])
         arguments["override_volts"] = repr(float(override[1]))
+    if sleep is not None:
+        arguments["sleep_edge"] = int(sleep[0])
+        arguments["wake_edge"] = int(sleep[1])
     program = compile_bench("sine_record", folder)
     codes_path = os.path.join(folder, "codes.txt")
     if os.path.exists(codes_path):

@@ -134,6 +134,34 @@ def test_one_threshold_moved(tmp_path, move):
     assert not np.array_equal(expected, quantise(source(instants()), TAPS))
 
 
+def encoded(held, thresholds):
+    """Codes after majority-of-three bubble correction and a one-hot top edge."""
+    codes = []
+    for value in np.asarray(held)[READ]:
+        padded = [1] + [int(value > threshold) for threshold in thresholds] + [0]
+        level = [0] * 17
+        for k in range(1, 16):
+            level[k] = int(padded[k - 1] + padded[k] + padded[k + 1] >= 2)
+        code = 0
+        for k in range(1, 16):
+            if level[k] and not level[k + 1]:
+                code |= k
+        codes.append(code)
+    return np.array(codes)
+
+
+def test_encoder_removes_a_bubble(tmp_path):
+    # threshold 8 above threshold 9, so samples near 1.255 V read t8 = 0 and t9 = 1
+    thresholds = TAPS.copy()
+    thresholds[7] = 1.26
+    held = source(instants())
+    expected = encoded(held, thresholds)
+    assert np.sum((held[READ] > thresholds[8]) & (held[READ] < thresholds[7])) >= 2
+    assert np.array_equal(expected, quantise(held, thresholds))
+    codes = model_codes(variant(tmp_path, threshold_8=1.26), tmp_path)
+    assert np.array_equal(codes, expected)
+
+
 def test_set_threshold_overrides_the_file(tmp_path):
     thresholds = TAPS.copy()
     thresholds[9] -= 0.02
@@ -196,6 +224,17 @@ def test_wake_holds_the_decisions_at_zero(tmp_path):
     samples = np.sum(source(instants())[:, None] > TAPS[None, :], axis=1)
     assert np.all(codes[:first + post.LATENCY] == 0)
     assert np.array_equal(codes[first + post.LATENCY:], samples[first:-post.LATENCY])
+
+
+def test_power_down_clears_the_codes_until_the_encoder_restarts(tmp_path):
+    # en falls after edge 30 and rises after edge 40 with clk high, so latch rises with en and the
+    # synchroniser releases on the latch edge after edge 41; sample 41 is the first read again
+    codes = model_sim.sine_codes(IDEAL, str(tmp_path), sleep=(30, 40))
+    samples = np.sum(source(instants())[:, None] > TAPS[None, :], axis=1)
+    assert np.array_equal(codes[20:31], samples[18:29])
+    assert np.all(codes[31:43] == 0)
+    assert np.array_equal(codes[43:], samples[41:-post.LATENCY])
+    assert np.any(samples[29:41] != 0)
 
 
 # offsets
@@ -356,3 +395,15 @@ def test_garbled_ramp_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         model_records.read_ramp(str(path), 1, 10)
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_sim.compile_bench("no_such_record", str(tmp_path))
+
+
+def test_cli_prints_the_figure_and_fails_on_a_bad_file(tmp_path, capsys):
+    assert model_sim.main([IDEAL, str(tmp_path / "good")]) == 0
+    assert capsys.readouterr().out.startswith("sndr_db = 26.07")
+    assert model_sim.main([str(tmp_path / "none.txt"), str(tmp_path / "bad")]) == 1
+    assert model_sim.main([IDEAL]) == 2
