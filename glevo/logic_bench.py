@@ -10,6 +10,7 @@ from glevo import MeasureError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMETERS = "tests/cases/model_ideal.txt"
 NETLIST = "build/encoder/glevo_encoder.v"
+FLOW_HOME = "/opt/orfs/flow"
 FLOW_WORK = "build/flow"
 FLOW_RESULTS = "glevo_encoder/base"
 
@@ -140,10 +141,11 @@ def encoder_reset(folder):
 
 
 def flow(folder):
-    if not os.path.isdir(os.environ.get("FLOW_HOME", "")):
-        raise MeasureError("FLOW_HOME does not name the ORFS flow folder")
+    flow_home = os.environ.get("FLOW_HOME") or FLOW_HOME
+    if not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        raise MeasureError(f"no ORFS flow at {flow_home}")
     work = os.path.join(ROOT, FLOW_WORK)
-    environment = dict(os.environ, FLOW_WORK=work)
+    environment = dict(os.environ, FLOW_HOME=flow_home, FLOW_WORK=work)
     with open(os.path.join(folder, "flow.log"), "w") as log:
         result = subprocess.run(["bash", "flow/encoder_flow.sh"], cwd=ROOT, env=environment, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=FLOW_SECONDS)
