@@ -124,9 +124,9 @@ With the output register's clear made synchronous, the RTL run counted 64 unknow
 
 flow/encoder_flow.sh takes rtl/glevo_encoder.sv through ORFS (platform sky130hd) up to its finish
 target, into build/flow/. The flow is taken from `$FLOW_HOME`, or from /opt/orfs/flow when that is
-unset. It then times the routed design with its extracted parasitics in
-OpenROAD (flow/encoder_sta.tcl), and `python3 -m glevo.logic_bench flow` (or `make encoder-flow`)
-reads the slack tables and the detailed router's report. The flow's lvs target is left out because
+unset. The script then times the routed design with its extracted parasitics in OpenROAD
+(flow/encoder_sta.tcl), and `python3 -m glevo.logic_bench flow` (or `make encoder-flow`) reads the
+slack tables and the detailed router's report. The flow's lvs target is left out because
 it fails as installed. KLayout stops on the tie cell's resistors in the platform's CDL, whose value
 is the word short ("Can't find a value for a R, C or L device"), before it compares anything. DRC
 of the flow's GDS is not run either.
