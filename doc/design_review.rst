@@ -286,3 +286,22 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - ``tests/test_kit_models.py`` (bins kept and dropped on a synthetic library, and a deck on
        the kit's library both ways, equal to the last digit with and without mismatch), and
        offset_mc at typical (same failure counts and ratio as before, 41% of the CPU).
+   * - A double bubble at the transition (t = 000000101011111, seven ones) left two top edges
+       after the majority correction, and the encoder ORed their positions into 14.
+     - Serious
+     - The code is the position of the highest corrected 1, which keeps every single bubble and
+       every double bubble within two places of the transition within 1 LSB of the count of ones.
+     - The encoder bench (encoder_bench row), which runs all 224 such patterns through the model,
+       and the fault_logic entry.
+   * - The model's encoder stayed unknown when en started low with no edge, so the first codes
+       of a record read x where the circuit reads 0.
+     - Minor
+     - The model gives the encoder an en that starts high and follows en after ``#0``, so the
+       encoder's reset runs at time 0. An unknown en counts as low.
+     - Every sine-record test in ``tests/test_model.py``, whose codes reader refuses anything but a
+       number.
+   * - The long records' summary file had the name of the spectrum's data and the ramp's codes,
+       and was written over them.
+     - Minor
+     - The summary is ``summary.txt`` in each record's folder.
+     - ``make model-plots``, which reads the spectrum's data and the sweep's summary.
