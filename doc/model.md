@@ -178,8 +178,11 @@ fast_hot one draw of 1000 reads 0.508 LSB, just over the specification's 0.5 LSB
 |---|---|---|---|---|---|---|---|---|---|---|
 | SNDR (dB), typical | 25.96 | 25.95 | 25.94 | 25.93 | 25.88 | 25.84 | 25.76 | 25.69 | 25.65 | 25.61 |
 | SFDR (dB), typical | 35.75 | 35.81 | 35.65 | 35.55 | 35.80 | 35.67 | 35.72 | 36.04 | 36.43 | 36.37 |
+| SNDR (dB), fast_hot | 25.93 | 25.93 | 25.92 | 25.89 | 25.84 | 25.77 | 25.66 | 25.60 | 25.53 | 25.47 |
+| SFDR (dB), fast_hot | 36.05 | 36.14 | 36.03 | 36.34 | 36.01 | 36.11 | 36.54 | 36.55 | 36.17 | 35.91 |
 
-SNDR falls by 0.35 dB toward Nyquist, from the track time constant alone.
+SNDR falls toward Nyquist by 0.35 dB at typical and 0.46 dB at fast_hot, where the time constant
+is longer. It is the only part of the model that depends on frequency.
 
 ![Model spectrum and SNDR against frequency](plots/model_spectrum.png)
 
