@@ -1,6 +1,6 @@
 # Long records on the real-number model, outside CI
 
-MODEL_PARAMETERS ?= model/parameters/typical_by_hand.txt
+MODEL_PARAMETERS ?= model/parameters/typical_model_bench.txt
 MODEL_OUT ?= build/model/$(basename $(notdir $(MODEL_PARAMETERS)))
 
 .PHONY: model-sndr model-spectrum model-sweep model-ramp model-records model-plots
@@ -19,6 +19,6 @@ model-ramp:
 
 model-records: model-sndr model-spectrum model-sweep model-ramp
 
-# needs matplotlib, and the spectrum and sweep of the typical parameters
+# needs matplotlib, and the spectrum and sweep of the same parameters
 model-plots:
 	$(PYTHON) scripts/model_plots.py $(MODEL_OUT) doc/plots/model_spectrum.png

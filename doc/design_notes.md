@@ -447,5 +447,6 @@ now `summary.txt` in each record's folder, beside `spectrum_db.txt`, `ramp.txt` 
 the model reads 26.07 dB at typical against the transistors' 24.06 dB, 2.0 dB apart. Its
 time constant is an estimate and its thresholds have no kickback in them. A single 64-point record
 moves by more than that with the track time constant alone (26.07 to 24.21 dB from 0.24 to
-0.50 ns on the ideal file), so the comparison waits for the parameters that the model bench
-measures. No term was added to the model to close the gap.
+0.50 ns on the ideal file). With the model bench's file at typical, whose time constant is
+0.42 ns and whose thresholds were measured through the track-and-hold, the model reads 24.30 dB,
+0.24 dB from the transistors (`make model-sndr`). No term was added to the model to close the gap.

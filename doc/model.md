@@ -131,7 +131,8 @@ rather than passing by chance.
 ## Long records
 
 These run outside CI, one make target each, and write to `build/model/NAME/`, where NAME is the
-parameter file's name. `MODEL_PARAMETERS=path` selects the file.
+parameter file's name. `MODEL_PARAMETERS=path` selects the file, and the default is the model
+bench's file at typical.
 
 | Target | Record | Wall time |
 |---|---|---|
@@ -144,60 +145,71 @@ parameter file's name. `MODEL_PARAMETERS=path` selects the file.
 The ramp's transitions are found as glevo.post finds them for the ramp bench (code density), and
 DNL and INL are taken against the line through T1 and T15. A code whose DNL is -1 LSB is missing.
 
-### Parameter files typed in by hand
+### Parameter files
 
-The model bench that measures the parameters at a corner was not available for these runs, so we
-typed in two files from the block pages, `model/parameters/typical_by_hand.txt` and
-`model/parameters/fast_hot_by_hand.txt`. Gain and pedestal come from the track-and-hold page,
-with no curvature. The time constant is a rough estimate, (50 ohm + the largest on-resistance) x
-the hold node's capacitance, about 0.24 ns at typical. The timing is the track-and-hold page's, with
-the extracted comparator's decision time. The thresholds are the ladder taps moved by the mean
-offset of the extracted comparator's pilot (-0.70 mV at typical, -1.10 mV at fast_hot), and
-offset_sigma_v is the pilot's sigma (2.66 and 3.50 mV). The wake time is the wake row's figure.
-No kickback is in these thresholds.
+`model/parameters/typical_model_bench.txt` is the model bench's file at typical, taken from one
+run of that bench (its first two lines say which). Its thresholds on the held node sit 3.5 to
+5.9 mV above the taps, and its time constant is 0.42 ns. It is the default of the make targets. We have no file of the bench at another corner.
+
+Before the bench's file existed we typed in two files from the block pages,
+`model/parameters/typical_by_hand.txt` and `model/parameters/fast_hot_by_hand.txt`. Gain and
+pedestal come from the track-and-hold page, with no curvature. The time constant is a rough
+estimate, (50 ohm + the largest on-resistance) x the hold node's capacitance, about 0.24 ns at
+typical. The timing is the track-and-hold page's, with the extracted comparator's decision time.
+The thresholds are the ladder taps moved by the mean offset of the extracted comparator's pilot
+(-0.70 mV at typical, -1.10 mV at fast_hot), so no kickback is in them, and offset_sigma_v is the
+pilot's sigma (2.66 and 3.50 mV). The wake time is the wake row's figure. We keep them because
+they are the only fast_hot figures, and because they show what the measured thresholds and time
+constant are worth.
 
 ### Results
 
-All figures below come from the model, with the files above.
+All figures below come from the model, with the files above, by the make targets above
+(`MODEL_PARAMETERS=model/parameters/NAME.txt`).
 
-| Figure | typical | fast_hot |
-|---|---|---|
-| SNDR, sndr record (64 points, 121.09 MHz) | 26.07 dB | 25.68 dB |
-| SNDR, 4096 points at 121.28 MHz | 25.63 dB | 25.51 dB |
-| SFDR, 4096 points | 36.68 dB | 35.83 dB |
-| ENOB, 4096 points | 3.97 | 3.95 |
-| Share of 1000 draws with DNL within 0.5 LSB | 1.000 | 0.999 |
-| Share of 1000 draws with no missing code | 1.000 | 1.000 |
-| Largest DNL of a draw, median and worst (seed) | 0.19, 0.38 LSB (16) | 0.25, 0.51 LSB (16) |
-| Largest INL of a draw, median and worst | 0.17, 0.37 LSB | 0.22, 0.49 LSB |
+| Figure | typical, model bench | typical, by hand | fast_hot, by hand |
+|---|---|---|---|
+| SNDR, sndr record (64 points, 121.09 MHz) | 24.30 dB | 26.07 dB | 25.68 dB |
+| SNDR, 4096 points at 121.28 MHz | 24.30 dB | 25.63 dB | 25.51 dB |
+| SFDR, 4096 points | 35.03 dB | 36.68 dB | 35.83 dB |
+| ENOB, 4096 points | 3.74 | 3.97 | 3.95 |
+| offset_sigma_v | 3.43 mV | 2.66 mV | 3.50 mV |
+| Share of 1000 draws with DNL within 0.5 LSB | 0.999 | 1.000 | 0.999 |
+| Share of 1000 draws with no missing code | 1.000 | 1.000 | 1.000 |
+| Largest DNL of a draw, median and worst (seed) | 0.25, 0.53 LSB (16) | 0.19, 0.38 LSB (16) | 0.25, 0.51 LSB (16) |
+| Largest INL of a draw, median and worst | 0.23, 0.51 LSB | 0.17, 0.37 LSB | 0.22, 0.49 LSB |
 
-Both corners draw the same unit offsets for a seed, so the worst draw is seed 16 at both. At
-fast_hot one draw of 1000 reads 0.508 LSB, just over the specification's 0.5 LSB.
+Every file draws the same unit offsets for a seed, so the worst draw is seed 16 in each. With
+the model bench's typical file and at fast_hot by hand, one draw of 1000 reads just over the
+specification's 0.5 LSB (0.525 and 0.508 LSB). The fixed-seed ramp row on the transistors covers
+three draws a corner, and in these records one draw in a thousand misses the limit at an offset
+sigma near 3.5 mV.
 
 | Input (MHz) | 1.2 | 10.0 | 20.3 | 39.8 | 61.3 | 80.8 | 99.9 | 111.6 | 119.9 | 124.3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB), typical | 25.96 | 25.95 | 25.94 | 25.93 | 25.88 | 25.84 | 25.76 | 25.69 | 25.65 | 25.61 |
-| SFDR (dB), typical | 35.75 | 35.81 | 35.65 | 35.55 | 35.80 | 35.67 | 35.72 | 36.04 | 36.43 | 36.37 |
-| SNDR (dB), fast_hot | 25.93 | 25.93 | 25.92 | 25.89 | 25.84 | 25.77 | 25.66 | 25.60 | 25.53 | 25.47 |
-| SFDR (dB), fast_hot | 36.05 | 36.14 | 36.03 | 36.34 | 36.01 | 36.11 | 36.54 | 36.55 | 36.17 | 35.91 |
+| SNDR (dB), typical, model bench | 25.82 | 25.81 | 25.77 | 25.66 | 25.44 | 25.14 | 24.76 | 24.51 | 24.33 | 24.24 |
+| SFDR (dB), typical, model bench | 35.76 | 35.63 | 35.86 | 36.87 | 36.27 | 34.94 | 34.52 | 34.32 | 34.87 | 35.32 |
+| SNDR (dB), typical, by hand | 25.96 | 25.95 | 25.94 | 25.93 | 25.88 | 25.84 | 25.76 | 25.69 | 25.65 | 25.61 |
+| SNDR (dB), fast_hot, by hand | 25.93 | 25.93 | 25.92 | 25.89 | 25.84 | 25.77 | 25.66 | 25.60 | 25.53 | 25.47 |
 
-SNDR falls toward Nyquist by 0.35 dB at typical and 0.46 dB at fast_hot, where the time constant
-is longer. It is the only part of the model that depends on frequency.
+With the model bench's file SNDR falls by 1.6 dB from low frequency to Nyquist, because the
+0.42 ns time constant shrinks the held sine by 5% at 121 MHz. The hand-typed files, with about
+0.25 ns, lose 0.35 to 0.46 dB. The plot is drawn from the model bench's file.
 
 ![Model spectrum and SNDR against frequency](plots/model_spectrum.png)
 
 ### Agreement with the transistors
 
-At typical the model reads 26.07 dB on the sndr record with the file typed in by hand, against
-the transistors' 24.06 dB in the CI run on fd34853. That is 2.0 dB apart, outside the
-specification's 1.5 dB, so the hand-typed file does not show agreement. One 64-point record is
-very sensitive to the sampling phase and the signal's amplitude at the comparators, because its
-64 samples land on the same 64 phases whichever edge starts it. On the ideal file, a time
-constant of 0.24, 0.30, 0.40 and 0.50 ns reads 26.07, 25.07, 24.68 and 24.21 dB, and a sampling
-instant 0.60, 0.75, 0.90 and 1.07 ns after the clk edge reads 26.00, 26.07, 26.06 and 26.21 dB
-(`python3 -m glevo.model_sim` on copies of `tests/cases/model_ideal.txt` with the one value
-changed). The time constant therefore has to be measured, not estimated, before the two can be
-compared, and the same holds for the thresholds with the bank's kickback in them.
+At typical the model reads 24.30 dB on the sndr record with the model bench's file, against the
+transistors' 24.06 dB in the CI run on fd34853, so the two agree within 0.24 dB. The hand-typed
+file reads 26.07 dB, 2.0 dB away. One 64-point record is very sensitive to the amplitude of the
+held sine, because its 64 samples land on the same 64 phases whichever edge starts it. On the
+ideal file, a time constant of 0.24, 0.30, 0.40 and 0.50 ns reads 26.07, 25.07, 24.68 and
+24.21 dB, while a sampling instant 0.60, 0.75, 0.90 and 1.07 ns after the clk edge reads 26.00,
+26.07, 26.06 and 26.21 dB (`python3 -m glevo.model_sim` on copies of `tests/cases/model_ideal.txt`
+with the one value changed). The measured time constant and the thresholds measured through the
+track-and-hold are what bring the model to the transistors. No term was fitted to close the
+gap.
 
 ## What the model leaves out
 
