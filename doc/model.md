@@ -149,7 +149,8 @@ DNL and INL are taken against the line through T1 and T15. A code whose DNL is -
 
 `model/parameters/typical_model_bench.txt` is the model bench's file at typical, taken from one
 run of that bench (its first two lines say which). Its thresholds on the held node sit 3.5 to
-5.9 mV above the taps, and its time constant is 0.42 ns. It is the default of the make targets. We have no file of the bench at another corner.
+5.9 mV above the taps, and its time constant is 0.42 ns. It is the default of the make
+targets. We have no file of the bench at another corner.
 
 Before the bench's file existed we typed in two files from the block pages,
 `model/parameters/typical_by_hand.txt` and `model/parameters/fast_hot_by_hand.txt`. Gain and
@@ -207,9 +208,9 @@ held sine, because its 64 samples land on the same 64 phases whichever edge star
 ideal file, a time constant of 0.24, 0.30, 0.40 and 0.50 ns reads 26.07, 25.07, 24.68 and
 24.21 dB, while a sampling instant 0.60, 0.75, 0.90 and 1.07 ns after the clk edge reads 26.00,
 26.07, 26.06 and 26.21 dB (`python3 -m glevo.model_sim` on copies of `tests/cases/model_ideal.txt`
-with the one value changed). The measured time constant and the thresholds measured through the
-track-and-hold are what bring the model to the transistors. No term was fitted to close the
-gap.
+with the one value changed). The two typical files differ mostly in their time constant and
+thresholds, and the time constant alone moves this record by up to 1.9 dB. No term was fitted to
+close the gap.
 
 ## What the model leaves out
 
