@@ -76,7 +76,10 @@ make test
 CI (`bash .ci/run`) runs both, then prints `signoff/pending` and the CPU and wall time of each
 bench.
 Single benches run at one corner with `make bench-sndr CORNER=slow_cold`, and the block benches
-with `make track-hold` and `make comparator`. `make layout` draws the comparator
+with `make track-hold` and `make comparator`. `make logic` runs the encoder's testbench, reset test
+and flow on their own, and `make model-records MODEL_PARAMETERS=FILE` the model's long records
+(spectrum, SNDR against frequency, DNL over 1000 offset draws). `make powerup` runs the first
+conversions from power-up at slow_cold. `make layout` draws the comparator
 (build/layout/glevo_comparator.gds), and `make crossings` runs the block benches and the wake
 bench at the crossings of the supply and temperature ranges with the process and passive corners,
 writing doc/crossings.md. The offset benches run their decks in a pool of
@@ -88,7 +91,8 @@ The project needs the `signoff` command, which judges the benches against the sp
 limits (the locked copy is `signoff/glevo.limits.toml`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason. The other tools are the ones installed on this machine:
-ngspice 45, yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
+ngspice 45, yosys with read_slang, Icarus Verilog 13, OpenROAD with its flow scripts under
+`$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Layout of the project
 
@@ -97,10 +101,12 @@ ngspice 45, yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 | cells/ | Hand-written SPICE of each block, and the top level glevo_adc |
 | layout/ | The comparator's layout, a Magic Tcl script on the PDK's device generators |
 | rtl/ | The encoder in SystemVerilog |
-| synth/, scripts/ | The yosys script and the netlisters |
-| benches/ | Whole-circuit testbenches, and block benches under benches/blocks/ |
-| glevo/ | Measurements (SNDR, power, DNL and INL, wake time, scaled-sigma sampling, noise estimate) |
-| tests/ | pytest tests of the measurements, which build their synthetic inputs in the test itself |
+| model/ | The real-number model in SystemVerilog, and parameter files of one corner |
+| flow/ | The encoder's OpenROAD flow: configuration, constraints, script and timing script |
+| synth/, scripts/ | The yosys script, the netlisters and the plot scripts |
+| benches/ | Whole-circuit testbenches, block benches under benches/blocks/, the model's record benches under benches/model/ and the encoder's testbench and reset test under benches/logic/ |
+| glevo/ | Measurements (SNDR, power, DNL and INL, wake time, scaled-sigma sampling, noise estimate), the model's parameter bench and runner, and the logic benches |
+| tests/ | pytest tests of the measurements, which build their synthetic inputs in the test itself, test cases in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | The converter's configuration (glevo.toml), the drawn comparator's (glevo_comparator.toml), the locked limits and the pending list |
 | mk/ | Make targets of the block benches, the layout and the crossings |
 | doc/ | Datasheet (doc/datasheet.md), design review, design notes and block pages |
