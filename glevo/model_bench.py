@@ -1,0 +1,667 @@
+"""Model command bench: the model's parameters from block simulations, then its SNDR."""
+
+import math
+import os
+import queue
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from glevo import MeasureError, offset_bench, post, sss
+
+PERIOD = 4e-9
+CLOCK_DELAY = 1e-9
+EDGE = 100e-12
+LSB = 0.0375
+VREFN = 0.9
+VREFP = 1.5
+CENTRE = 1.2
+TAPS = [VREFN + LSB * k for k in range(1, 16)]
+
+# The input moves 2.1 ns after each clk rising edge, after the latch has risen at every corner
+# and before track starts, so the next track phase settles the whole step.
+INPUT_MOVE = 2.1e-9
+INPUT_RAMP = 50e-12
+# held value and preamp outputs are read just ahead of the latch edge
+READ_LEAD = 30e-12
+# the main switch's gate this far above vhold marks the sampling instant, as in the block bench
+CLOSING = 0.4
+LEAD_CYCLES = 2
+
+# transfer levels, each held two periods: the ends of the range and the midpoints between taps
+TRANSFER_LEVELS = [VREFN] + [VREFN + LSB * (k + 0.5) for k in range(16)] + [VREFP]
+TRANSFER_REPEAT = 2
+
+# track fit window, as shares of the step still to settle
+FIT_UPPER = 0.5
+FIT_LOWER = 0.03
+
+# refining pass: levels this far either side of each estimate, in held volts
+REFINE_STEP = 0.2e-3
+BRACKET_LIMIT = 0.6e-3
+REFINE_ROUNDS = 3
+
+# offset run: the offset benches' pilot ramps at both end taps, on seeds no other bench draws
+OFFSET_SAMPLES = 32
+OFFSET_SEED = 9000
+
+# wake-up: en rises just after the third rising clk edge, as the wake bench raises it after an edge
+WAKE_ENABLE = CLOCK_DELAY + 2 * PERIOD + 0.25e-9
+WAKE_AFTER = 130e-9
+WAKE_LEVEL = 1.181
+
+# encoder inputs on each t, a few hd gate inputs
+ENCODER_LOAD = "10f"
+
+PARAMETER_NAMES = (
+    ["corner", "hold_c0", "hold_c1", "hold_c2", "hold_c3", "tau_ns", "tau_slope_ns_per_v",
+     "sample_delay_ns", "track_delay_ns", "decision_ns", "latch_delay_ns"]
+    + [f"threshold_{k}" for k in range(1, 16)]
+    + ["offset_sigma_v", "wake_ns"])
+
+
+# converter core
+
+def core_text(path):
+    """glevo_adc without its encoder, as glevo_core, with the encoder's inputs as loads on t."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    starts = [n for n, line in enumerate(lines) if line.lower().startswith(".subckt glevo_adc ")]
+    ends = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
+        raise MeasureError(f"{path} holds no single glevo_adc subcircuit")
+
+    body, encoders, comparators = [], 0, 0
+    for line in lines[starts[0] + 1:ends[-1]]:
+        words = line.split()
+        if words and words[0].lower() == "xencoder":
+            encoders += 1
+            continue
+        if words and words[-1] == "glevo_comparator":
+            comparators += 1
+        body.append(" ".join({"dvss": "avss", "dvdd": "avdd"}.get(word, word) for word in words))
+    if encoders != 1 or comparators != 15:
+        raise MeasureError(f"{path}: {encoders} encoder(s) and {comparators} comparators, expected 1 and 15")
+
+    text = [".subckt glevo_core avdd avss vin vrefp vrefn ibias clk en"] + body
+    text += ["* encoder inputs"] + [f"cencoder{k} t{k} avss {ENCODER_LOAD}" for k in range(1, 16)]
+    return "\n".join(text + [".ends glevo_core"])
+
+
+def harness_lines():
+    return [
+        "* supplies, ladder ends through their package resistance, bias current",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        "vrefp_source vrefp_pad 0 1.5",
+        "rrefp vrefp_pad vrefp 2",
+        "vrefn_source vrefn_pad 0 0.9",
+        "rrefn vrefn_pad vrefn 2",
+        "vbench vbench 0 1.8",
+        "ibench vbench ibias 20u",
+        "",
+        "* clock and input through 50 ohm",
+        f"vclock clock_source 0 pulse(0 {{dvdd}} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        "rclock clock_source clk 50",
+        "rsource vsrc vin 50",
+    ]
+
+
+def staircase(levels):
+    """PWL of one level a cycle, each taken INPUT_MOVE after the clk edge of the cycle before."""
+    points = [f"0 {levels[0]:.7f}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            move = CLOCK_DELAY + (cycle - 1) * PERIOD + INPUT_MOVE
+            points.append(f"{move:.5e} {levels[cycle - 1]:.7f} {move + INPUT_RAMP:.5e} {levels[cycle]:.7f}")
+    return " ".join(points)
+
+
+def static_deck(title, header, netlist, core, levels):
+    """Deck of the converter core clocked through levels, one a cycle, with one spare cycle."""
+    stop = CLOCK_DELAY + len(levels) * PERIOD + 0.2e-9
+    saves = ["v(clk)", "v(vsrc)", "v(xcore.vhold)", "v(xcore.latch)", "v(xcore.trk)", "v(xcore.trkb)",
+             "v(xcore.xsampler.gate)"]
+    saves += [f"v(xcore.t{k})" for k in range(1, 16)]
+    saves += [f"v(xcore.xcomparator{k}.{side})" for k in range(1, 16) for side in ("pre_p", "pre_n")]
+    lines = [title, f".include {header}", f".include {netlist}", "", core, ""]
+    lines += harness_lines()
+    lines += ["", "* en held high, input one level a cycle",
+              "ven en 0 {dvdd}",
+              f"vsource vsrc 0 pwl({staircase(levels + [levels[-1]])})",
+              "xcore avdd 0 vin vrefp vrefn ibias clk en glevo_core", ""]
+    lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary",
+              f"tran 10p {stop:.5e} 0 20p", "write wave.raw", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wake_deck(title, header, netlist, root, cells):
+    """Whole converter from the power-down operating point, woken just after a clk edge."""
+    stop = WAKE_ENABLE + WAKE_AFTER
+    lines = [title, f".include {header}", f".include {netlist}",
+             f".include {os.path.join(root, 'cells', 'glevo_adc.spice')}",
+             f".include {os.path.join(root, 'build', 'encoder', 'glevo_encoder.spice')}",
+             f".include {cells}", ""]
+    lines += harness_lines()
+    lines += ["cload3 d3 0 10f", "cload2 d2 0 10f", "cload1 d1 0 10f", "cload0 d0 0 10f", "",
+              "* input at code 7 throughout; en low from the operating point",
+              f"vsource vsrc 0 {WAKE_LEVEL}",
+              f"ven en 0 pwl(0 0 {WAKE_ENABLE:.5e} 0 {WAKE_ENABLE + EDGE:.5e} {{dvdd}})",
+              "xadc avdd 0 dvdd 0 vin vrefp vrefn ibias clk en d3 d2 d1 d0 glevo_adc", "",
+              ".save v(clk) v(d3) v(d2) v(d1) v(d0) v(en)",
+              ".control", "set num_threads=1", "set filetype=binary",
+              f"tran 50p {stop:.5e}", "write wave.raw", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# reading the static runs
+
+def crossings(time, values, level, rising):
+    """Times where values cross level in one direction, by linear interpolation."""
+    return post.crossings(np.asarray(time, dtype=float), np.asarray(values, dtype=float), level, rising)
+
+
+def first_after(times, start, limit=PERIOD):
+    """First of times after start and within limit of it."""
+    later = times[(times > start) & (times <= start + limit)]
+    if len(later) == 0:
+        raise MeasureError(f"no edge within {limit * 1e9:g} ns after {start * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def cycle_timing(vectors, cycles, vdd):
+    """Clock edges, latch rise, sampling instant and track start of each cycle."""
+    time = vectors["time"]
+    threshold = vdd / 2
+    clock = crossings(time, vectors["clk"], threshold, True)
+    clock_falls = crossings(time, vectors["clk"], threshold, False)
+    if len(clock) < cycles + 1:
+        raise MeasureError(f"clk rose {len(clock)} times, {cycles + 1} are needed")
+    latch = crossings(time, vectors["xcore.latch"], threshold, True)
+    gate = vectors["xcore.xsampler.gate"] - vectors["xcore.vhold"]
+    closing = crossings(time, gate, CLOSING, False)
+    trkb_falls = crossings(time, vectors["xcore.trkb"], threshold, False)
+    trk_rises = crossings(time, vectors["xcore.trk"], threshold, True)
+
+    rows = []
+    for cycle in range(cycles):
+        edge = clock[cycle]
+        fall = first_after(clock_falls, edge)
+        track = min(first_after(trkb_falls, fall), first_after(trk_rises, fall))
+        rows.append({"clock": edge, "clock_fall": fall, "latch": first_after(latch, edge),
+                     "instant": first_after(closing, edge), "track": track, "next_clock": clock[cycle + 1]})
+    for row in rows:
+        if not row["instant"] < row["latch"] < row["track"] < row["next_clock"]:
+            raise MeasureError(f"cycle at {row['clock'] * 1e9:.2f} ns: instant, latch rise and track start "
+                               "are out of order")
+    return rows
+
+
+def sample_cycles(vectors, rows, vdd):
+    """Held value, decisions and preamp outputs of each cycle.
+
+    The held value and preamp outputs are read READ_LEAD ahead of the latch edge, and the
+    decision just ahead of the next cycle's latch edge, while the SR latch holds it.
+    """
+    time = vectors["time"]
+    reads = np.array([row["latch"] for row in rows]) - READ_LEAD
+    ends = np.array([row["next_clock"] for row in rows])
+    held = np.interp(reads, time, vectors["xcore.vhold"])
+    decided = np.zeros((15, len(rows)), dtype=int)
+    preamp = np.zeros((15, len(rows)))
+    for k in range(1, 16):
+        for name in (f"xcore.t{k}", f"xcore.xcomparator{k}.pre_p", f"xcore.xcomparator{k}.pre_n"):
+            if name not in vectors:
+                raise MeasureError(f"vector {name} missing from the run")
+        decided[k - 1] = np.interp(ends, time, vectors[f"xcore.t{k}"]) > vdd / 2
+        preamp[k - 1] = (np.interp(reads, time, vectors[f"xcore.xcomparator{k}.pre_p"])
+                         - np.interp(reads, time, vectors[f"xcore.xcomparator{k}.pre_n"]))
+    return held, decided, preamp
+
+
+# track-and-hold
+
+def fit_transfer(vtrack, held):
+    """Cubic of held against vtrack about 1.2 V, lowest order first; it must rise over the range."""
+    x = np.asarray(vtrack, dtype=float) - CENTRE
+    y = np.asarray(held, dtype=float) - CENTRE
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 6:
+        raise MeasureError(f"{x.size} transfer points, at least 6 equal pairs are needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a transfer point is not finite")
+    coefficients = np.polyfit(x, y, 3)[::-1]
+    grid = np.linspace(x.min(), x.max(), 601)
+    slope = coefficients[1] + 2 * coefficients[2] * grid + 3 * coefficients[3] * grid ** 2
+    if np.min(slope) <= 0:
+        worst = grid[np.argmin(slope)] + CENTRE
+        raise MeasureError(f"the fitted transfer is not monotonic: slope {np.min(slope):.3g} at {worst:.3f} V")
+    residual = y - np.polyval(coefficients[::-1], x)
+    return [float(value) for value in coefficients], float(np.max(np.abs(residual)))
+
+
+def transfer(coefficients, vtrack):
+    x = np.asarray(vtrack, dtype=float) - CENTRE
+    return CENTRE + np.polyval(np.asarray(coefficients)[::-1], x)
+
+
+def inverse_transfer(coefficients, held, iterations=30):
+    """vtrack that holds held, by Newton steps from the straight line."""
+    c0, c1, c2, c3 = coefficients
+    target = np.asarray(held, dtype=float) - CENTRE
+    x = (target - c0) / c1
+    for _ in range(iterations):
+        x = x - (c0 + c1 * x + c2 * x ** 2 + c3 * x ** 3 - target) / (c1 + 2 * c2 * x + 3 * c3 * x ** 2)
+    return CENTRE + x
+
+
+def step_time_constant(time, response, step, upper=FIT_UPPER, lower=FIT_LOWER):
+    """Time constant of a settling error that decays from step towards zero.
+
+    ln|error| is fitted against time where the error lies between lower and upper shares of
+    the step, from its last entry below upper on.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(response, dtype=float) / step
+    if time.shape != error.shape or time.size < 3 or not step:
+        raise MeasureError("a step response needs a nonzero step and equal time and error records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
+        raise MeasureError("a step response holds values that are not finite")
+    above = np.nonzero(error > upper)[0]
+    if len(above) == 0 or above[-1] + 1 >= len(error):
+        raise MeasureError(f"the step response never falls from above {upper:g} of the step")
+    begin = above[-1] + 1
+    inside = np.nonzero(error[begin:] < lower)[0]
+    if len(inside) == 0:
+        raise MeasureError(f"the step response does not settle within {lower:g} of the step")
+    end = begin + inside[0]
+    window = slice(begin, end)
+    if end - begin < 4 or np.any(error[window] <= 0) or np.any(np.diff(error[window]) >= 0):
+        raise MeasureError("the step response does not decay steadily between "
+                           f"{upper:g} and {lower:g} of the step")
+    if np.any(np.abs(error[end:]) > lower):
+        raise MeasureError(f"the step response leaves {lower:g} of the step again after settling")
+    slope = np.polyfit(time[window], np.log(error[window]), 1)[0]
+    return float(-1.0 / slope)
+
+
+def time_constant_line(levels, constants):
+    """Time constant at 1.2 V and its slope per volt, from a straight line."""
+    levels = np.asarray(levels, dtype=float)
+    constants = np.asarray(constants, dtype=float)
+    if levels.size < 3 or levels.shape != constants.shape or np.ptp(levels) <= 0:
+        raise MeasureError("a time-constant line needs three or more levels")
+    if np.any(constants <= 0) or not np.all(np.isfinite(constants)):
+        raise MeasureError("a track time constant is not positive")
+    slope, value = np.polyfit(levels - CENTRE, constants, 1)
+    return float(value), float(slope)
+
+
+# comparators
+
+def decision_bracket(held, decided):
+    """Highest held value that decided 0 and lowest that decided 1; they must not overlap."""
+    held = np.asarray(held, dtype=float)
+    decided = np.asarray(decided)
+    if held.shape != decided.shape or held.size == 0:
+        raise MeasureError("decisions and held values differ in number")
+    if not np.all((decided == 0) | (decided == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    if not np.any(decided == 0) or not np.any(decided == 1):
+        raise MeasureError(f"every decision is {int(decided[0])}, so no threshold lies between them")
+    low = float(np.max(held[decided == 0]))
+    high = float(np.min(held[decided == 1]))
+    if low >= high:
+        raise MeasureError(f"decisions are not monotonic in the held value: 0 at {low:.5f} V, 1 at {high:.5f} V")
+    return low, high
+
+
+def preamp_crossing(held, differential):
+    """Held value where the preamp's differential output passes zero, between the nearest samples either side."""
+    held = np.asarray(held, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    below = differential < 0
+    if not np.any(below) or np.all(below):
+        raise MeasureError("the preamp output does not change sign over the samples")
+    low = np.argmax(np.where(below, held, -np.inf))
+    high = np.argmin(np.where(~below, held, np.inf))
+    if held[low] >= held[high]:
+        raise MeasureError("the preamp output is not monotonic in the held value")
+    return float(held[low] + (held[high] - held[low]) * -differential[low] / (differential[high] - differential[low]))
+
+
+def decision_delays(time, latch, output, vdd):
+    """Delay from each latch rise to every edge of t that follows it within a period."""
+    time = np.asarray(time, dtype=float)
+    rises = crossings(time, latch, vdd / 2, True)
+    edges = np.sort(np.concatenate([crossings(time, output, vdd / 2, True),
+                                    crossings(time, output, vdd / 2, False)]))
+    delays = []
+    for edge in edges:
+        before = rises[rises < edge]
+        if len(before) == 0:
+            continue
+        delay = edge - before[-1]
+        if delay < PERIOD:
+            delays.append(delay)
+    return np.array(delays)
+
+
+# parameter file
+
+def parameter_text(parameters):
+    """The model's parameter file: every name once, in the contract's order."""
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    unknown = [name for name in parameters if name not in PARAMETER_NAMES]
+    if missing or unknown:
+        raise MeasureError(f"parameters missing: {' '.join(missing) or 'none'}; unknown: {' '.join(unknown) or 'none'}")
+    lines = [f"# model parameters from block simulations at {parameters['corner']}, written by glevo.model_bench"]
+    for name in PARAMETER_NAMES:
+        value = parameters[name]
+        if name == "corner":
+            if not str(value) or len(str(value).split()) != 1:
+                raise MeasureError(f"corner {value!r} is not one word")
+            lines.append(f"corner {value}")
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"parameter {name} is {value}")
+        lines.append(f"{name} {value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+# pool
+
+class Pool:
+    """Single-threaded ngspice runs on a pool of workers, one folder each."""
+
+    def __init__(self, folder, width):
+        self.width = width
+        self.folders = queue.Queue()
+        for worker in range(width):
+            self.folders.put(os.path.join(folder, f"worker{worker}"))
+        self.executor = ThreadPoolExecutor(max_workers=width)
+        self.cpu = {}
+
+    def submit(self, label, job):
+        def run():
+            folder = self.folders.get()
+            try:
+                result, cpu = job(folder)
+            finally:
+                self.folders.put(folder)
+            self.cpu[label] = cpu
+            return result
+        return self.executor.submit(run)
+
+    def close(self):
+        self.executor.shutdown(wait=True, cancel_futures=True)
+
+
+def worker_count(tasks, environment=None, cpus=None):
+    """GLEVO_WORKERS if set, else the CPUs we may use, never more than the runs at hand."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("GLEVO_WORKERS", "").strip()
+    if text:
+        try:
+            width = int(text)
+        except ValueError as error:
+            raise MeasureError(f"GLEVO_WORKERS={text!r} is not a whole number") from error
+        if width < 1:
+            raise MeasureError(f"GLEVO_WORKERS={width} leaves no worker")
+        return width
+    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
+    return max(1, min(cpus, tasks))
+
+
+# runs
+
+class Bench:
+    def __init__(self, setting, root):
+        self.setting = setting
+        self.root = root
+        self.core = core_text(os.path.join(root, "cells", "glevo_adc.spice"))
+        self.fallbacks = []
+
+    def title(self, what):
+        return f"Glevo model parameters, {what}, {self.setting.corner}"
+
+    def staircase_job(self, label, levels):
+        def job(folder):
+            text = static_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
+            vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels) + 1)
+            if fallback:
+                self.fallbacks.append(label)
+            rows = cycle_timing(vectors, len(levels), self.setting.vdd)
+            held, decided, preamp = sample_cycles(vectors, rows, self.setting.vdd)
+            return {"vectors": vectors, "rows": rows, "held": held, "decided": decided, "preamp": preamp}, cpu
+        return job
+
+    def wake_job(self):
+        def job(folder):
+            cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                                 "spice", "sky130_fd_sc_hd.spice")
+            encoder = os.path.join(self.root, "build", "encoder", "glevo_encoder.spice")
+            for path in (cells, encoder):
+                if not os.path.isfile(path):
+                    raise MeasureError(f"{path} is missing (make build writes the encoder)")
+            text = wake_deck(self.title("wake-up"), self.setting.header, self.setting.netlist, self.root, cells)
+            vectors, fallback, cpu = offset_bench.simulate(folder, text, int((WAKE_ENABLE + WAKE_AFTER) / PERIOD))
+            if fallback:
+                raise MeasureError("the wake deck's power-down operating point fell back to a transient one")
+            wave = {("time" if name == "time" else f"v({name})"): values for name, values in vectors.items()}
+            figures, notes = post.measure_wake(wave, self.setting.vdd)
+            return (figures["wake_ns"], notes), cpu
+        return job
+
+
+def static_levels():
+    return [TRANSFER_LEVELS[0]] * LEAD_CYCLES + [level for level in TRANSFER_LEVELS for _ in range(TRANSFER_REPEAT)]
+
+
+def measure_track(result, levels):
+    """Static transfer from the settled cycles, and the track time constant of every step.
+
+    A step's response is the difference between its first cycle and the settled cycle after
+    it, aligned on their clk edges, which takes out the track-start kick that both share.
+    """
+    rows, vectors = result["rows"], result["vectors"]
+    time, vhold = vectors["time"], vectors["xcore.vhold"]
+    settled = [cycle for cycle in range(LEAD_CYCLES + 1, len(levels), TRANSFER_REPEAT)]
+    coefficients, residual = fit_transfer([levels[cycle] for cycle in settled], result["held"][settled])
+
+    constants, at = [], []
+    for cycle in range(LEAD_CYCLES, len(levels), TRANSFER_REPEAT):
+        step = levels[cycle] - levels[cycle - 1]
+        if step == 0:
+            continue
+        moved, still = rows[cycle - 1], rows[cycle]
+        grid = np.arange(moved["track"] - moved["clock"], moved["next_clock"] - moved["clock"], 5e-12)
+        response = (np.interp(moved["clock"] + grid, time, vhold) - np.interp(still["clock"] + grid, time, vhold))
+        try:
+            constants.append(step_time_constant(grid, -response, step))
+        except MeasureError as error:
+            raise MeasureError(f"track step to {levels[cycle]:.4f} V: {error}") from error
+        at.append(levels[cycle])
+    tau, slope = time_constant_line(at, constants)
+    return coefficients, residual, tau, slope, constants
+
+
+def comparator_samples(results):
+    """Held values, decisions and preamp outputs of each comparator over every counted cycle."""
+    held = np.concatenate([result["held"][LEAD_CYCLES:] for result in results])
+    decided = np.concatenate([result["decided"][:, LEAD_CYCLES:] for result in results], axis=1)
+    preamp = np.concatenate([result["preamp"][:, LEAD_CYCLES:] for result in results], axis=1)
+    return held, decided, preamp
+
+
+def threshold_state(held, decided, preamp):
+    """Decision bracket and next level of each comparator."""
+    state = []
+    for k in range(15):
+        try:
+            low, high = decision_bracket(held, decided[k])
+        except MeasureError as error:
+            raise MeasureError(f"comparator {k + 1}: {error}") from error
+        try:
+            estimate = preamp_crossing(held, preamp[k])
+        except MeasureError:
+            estimate = 0.5 * (low + high)
+        if not low < estimate < high:
+            estimate = 0.5 * (low + high)
+        state.append((low, high, estimate))
+    return state
+
+
+def refine_levels(state, coefficients, step):
+    """Input levels a round: each unresolved comparator below, then above, its estimate."""
+    targets = []
+    for low, high, estimate in state:
+        if high - low > BRACKET_LIMIT:
+            targets += [estimate - step, estimate + step]
+    levels = [float(level) for level in inverse_transfer(coefficients, targets)]
+    return [levels[0]] * LEAD_CYCLES + levels
+
+
+def offset_schedule():
+    ramp = [offset_bench.RAMP_START_MV + offset_bench.RAMP_STEP_MV * step for step in range(offset_bench.RAMP_STEPS)]
+    return ([(offset_bench.LOW_TAP, overdrive) for overdrive in ramp]
+            + [(offset_bench.HIGH_TAP, overdrive) for overdrive in ramp])
+
+
+def offset_job(runner, deck):
+    def job(folder):
+        decided, _, _, cpu = runner.run_deck(folder, deck)
+        return decided, cpu
+    return job
+
+
+def offset_sigma(decided):
+    """Mean and sigma in mV at each end tap from the pilot ramps of every sample."""
+    steps = offset_bench.RAMP_STEPS
+    taps = {}
+    for name, columns in (("low", slice(0, steps)), ("high", slice(steps, 2 * steps))):
+        offsets = []
+        for sample, row in enumerate(decided[:, columns]):
+            try:
+                offsets.append(sss.ramp_offset(row, offset_bench.RAMP_START_MV, offset_bench.RAMP_STEP_MV))
+            except MeasureError as error:
+                raise MeasureError(f"offset sample {sample} at the {name} tap: {error}") from error
+        taps[name] = sss.offset_statistics(offsets, offset_bench.RAMP_STEP_MV)
+    return taps
+
+
+def run(setting, root, workers):
+    bench = Bench(setting, root)
+    pool = Pool(setting.folder, workers)
+    notes = []
+    try:
+        levels = static_levels()
+        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels))
+        wake = pool.submit("wake", bench.wake_job())
+        runner = offset_bench.Runner(setting, OFFSET_SEED, 1)
+        decks = offset_bench.plan_decks(runner.seeds, "model_offset", 1, offset_schedule(), OFFSET_SAMPLES,
+                                        save_preamp=False)
+        offsets = [pool.submit(f"offset{deck.number}", offset_job(runner, deck)) for deck in decks]
+
+        result = static.result()
+        coefficients, residual, tau, slope, constants = measure_track(result, levels)
+        rows = result["rows"][LEAD_CYCLES:]
+        results = [result]
+        for round_number, step in enumerate([2e-3] + [REFINE_STEP] * (REFINE_ROUNDS - 1), start=1):
+            state = threshold_state(*comparator_samples(results))
+            if all(high - low <= BRACKET_LIMIT for low, high, _ in state):
+                break
+            round_levels = refine_levels(state, coefficients, step)
+            results.append(pool.submit(f"round{round_number}",
+                                       bench.staircase_job(f"threshold round {round_number}", round_levels)).result())
+        state = threshold_state(*comparator_samples(results))
+        wide = [k + 1 for k, (low, high, _) in enumerate(state) if high - low > BRACKET_LIMIT]
+        if wide:
+            raise MeasureError(f"comparators {' '.join(map(str, wide))} are not bracketed within "
+                               f"{BRACKET_LIMIT * 1e3:g} mV after {REFINE_ROUNDS} rounds")
+
+        wake_ns, wake_notes = wake.result()
+        decided = np.concatenate([future.result() for future in offsets])
+        taps = offset_sigma(decided)
+    finally:
+        pool.close()
+
+    vectors = result["vectors"]
+    delays = np.concatenate([decision_delays(vectors["time"], vectors["xcore.latch"], vectors[f"xcore.t{k}"],
+                                             setting.vdd) for k in range(1, 16)])
+    if len(delays) < 15:
+        raise MeasureError(f"only {len(delays)} decisions reached t")
+
+    parameters = {"corner": setting.corner}
+    parameters.update({f"hold_c{order}": value for order, value in enumerate(coefficients)})
+    parameters.update({
+        "tau_ns": tau * 1e9,
+        "tau_slope_ns_per_v": slope * 1e9,
+        "sample_delay_ns": 1e9 * float(np.median([row["instant"] - row["clock"] for row in rows])),
+        "track_delay_ns": 1e9 * float(np.median([row["track"] - row["clock_fall"] for row in rows])),
+        "decision_ns": 1e9 * float(np.median(delays)),
+        "latch_delay_ns": 1e9 * float(np.median([row["latch"] - row["clock"] for row in rows])),
+        "offset_sigma_v": 1e-3 * max(sigma for _, sigma in taps.values()),
+        "wake_ns": wake_ns,
+    })
+    parameters.update({f"threshold_{k + 1}": 0.5 * (low + high) for k, (low, high, _) in enumerate(state)})
+
+    notes.append(f"transfer residual {residual * 1e3:.3f} mV; track time constants "
+                 + " ".join(f"{value * 1e9:.3f}" for value in constants) + " ns")
+    notes.append(f"decision delay {np.min(delays) * 1e9:.3f} to {np.max(delays) * 1e9:.3f} ns over {len(delays)} edges")
+    notes.append("threshold brackets mV: " + " ".join(f"{(high - low) * 1e3:.2f}" for low, high, _ in state))
+    notes.append("thresholds less tap mV: " + " ".join(f"{(0.5 * (low + high) - tap) * 1e3:+.2f}"
+                                                         for (low, high, _), tap in zip(state, TAPS)))
+    notes += [f"offset at the {name} tap: mean {mean:+.3f} mV, sigma {sigma:.3f} mV" for name, (mean, sigma) in taps.items()]
+    notes += wake_notes
+    if bench.fallbacks:
+        notes.append(f"operating point by the transient fallback in: {', '.join(bench.fallbacks)}")
+    notes.append(f"{len(pool.cpu)} runs on {pool.width} worker(s), {len(results) - 1} refining round(s), "
+                 f"offset seeds {OFFSET_SEED} to {OFFSET_SEED + len(decks) - 1}")
+    notes.append("ngspice CPU seconds: " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in pool.cpu.items())
+                 + f"; total {sum(pool.cpu.values()):.0f}")
+    return parameters, notes
+
+
+def model_sndr(path, folder):
+    try:
+        from glevo import model_sim
+    except ImportError as error:
+        raise MeasureError(f"the model cannot run: {error}") from error
+    return model_sim.record_sndr(path, folder)
+
+
+def main():
+    started = time.monotonic()
+    try:
+        setting = offset_bench.setting_from_environment()
+        parameters, notes = run(setting, os.getcwd(), worker_count(4 + math.ceil(OFFSET_SAMPLES / offset_bench.DECK_SAMPLES)))
+        path = os.path.join(setting.folder, "model_parameters.txt")
+        with open(path, "w") as handle:
+            handle.write(parameter_text(parameters))
+        for note in notes:
+            print(note)
+        for name in PARAMETER_NAMES[1:]:
+            print(f"parameter {name} {parameters[name]:.6g}")
+        sys.stdout.flush()
+        model_folder = os.path.join(setting.folder, "model")
+        os.makedirs(model_folder, exist_ok=True)
+        sndr = model_sndr(path, model_folder)
+        if not math.isfinite(sndr):
+            raise MeasureError(f"model SNDR is {sndr}")
+    except (MeasureError, OSError) as error:
+        print(f"glevo.model_bench: error: {error}", file=sys.stderr)
+        return 1
+    print(f"wall {time.monotonic() - started:.0f} s")
+    print(f"sndr_db = {sndr:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,257 @@
+"""Measurements of the model bench on records with known answers, without ngspice."""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from glevo import MeasureError, model_bench as bench
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD = 1.8
+
+
+# static transfer
+
+def test_known_cubic_is_recovered():
+    coefficients = [0.004, 0.995, -0.02, 0.05]
+    vtrack = np.linspace(0.9, 1.5, 18)
+    held = bench.transfer(coefficients, vtrack)
+    fitted, residual = bench.fit_transfer(vtrack, held)
+    assert fitted == pytest.approx(coefficients, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_transfer_is_about_the_centre():
+    # a pure offset of 5 mV must land in c0 alone, and a gain of 0.9 in c1 alone
+    vtrack = np.linspace(0.9, 1.5, 10)
+    fitted, _ = bench.fit_transfer(vtrack, 1.2 + 0.005 + 0.9 * (vtrack - 1.2))
+    assert fitted == pytest.approx([0.005, 0.9, 0.0, 0.0], abs=1e-9)
+
+
+def test_inverse_transfer_round_trip():
+    coefficients = [0.004, 0.995, -0.02, 0.05]
+    vtrack = np.linspace(0.9, 1.5, 7)
+    assert bench.inverse_transfer(coefficients, bench.transfer(coefficients, vtrack)) == pytest.approx(vtrack, abs=1e-12)
+
+
+def test_transfer_that_folds_back_fails():
+    vtrack = np.linspace(0.9, 1.5, 12)
+    held = 1.2 + (vtrack - 1.2) - 8 * (vtrack - 1.2) ** 3
+    with pytest.raises(MeasureError, match="not monotonic"):
+        bench.fit_transfer(vtrack, held)
+
+
+@pytest.mark.parametrize("vtrack, held", [
+    ([0.9, 1.0, 1.1], [0.9, 1.0, 1.1]),
+    (np.linspace(0.9, 1.5, 8), np.linspace(0.9, 1.5, 7)),
+    (np.linspace(0.9, 1.5, 8), [1.0, 1.1, float("nan"), 1.2, 1.3, 1.4, 1.45, 1.5]),
+])
+def test_short_or_garbled_transfer_fails(vtrack, held):
+    with pytest.raises(MeasureError):
+        bench.fit_transfer(vtrack, held)
+
+
+# track time constant
+
+@pytest.mark.parametrize("step", [0.0375, -0.0375])
+def test_time_constant_of_a_known_exponential(step):
+    time = np.arange(0, 2e-9, 5e-12)
+    response = step * np.exp(-time / 0.3e-9)
+    assert bench.step_time_constant(time, response, step) == pytest.approx(0.3e-9, rel=1e-6)
+
+
+def test_time_constant_ignores_a_flat_start():
+    # the switch opens 0.3 ns late, so the error stays at the whole step until then
+    time = np.arange(0, 2.5e-9, 5e-12)
+    response = np.where(time < 0.3e-9, 1.0, np.exp(-(time - 0.3e-9) / 0.25e-9))
+    assert bench.step_time_constant(time, response, 1.0) == pytest.approx(0.25e-9, rel=1e-3)
+
+
+def test_time_constant_from_twice_the_rate_is_half():
+    time = np.arange(0, 2e-9, 5e-12)
+    slow = bench.step_time_constant(time, np.exp(-time / 0.4e-9), 1.0)
+    fast = bench.step_time_constant(time, np.exp(-time / 0.2e-9), 1.0)
+    assert slow / fast == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("response", [
+    np.full(400, 1.0),
+    np.exp(-np.arange(400) * 5e-12 / 0.3e-9) + 0.2,
+    -np.exp(-np.arange(400) * 5e-12 / 0.3e-9),
+])
+def test_response_that_does_not_settle_fails(response):
+    with pytest.raises(MeasureError):
+        bench.step_time_constant(np.arange(400) * 5e-12, response, 1.0)
+
+
+def test_ringing_response_fails():
+    time = np.arange(0, 2e-9, 5e-12)
+    response = np.exp(-time / 0.3e-9) * np.cos(2 * np.pi * time / 0.5e-9)
+    with pytest.raises(MeasureError):
+        bench.step_time_constant(time, response, 1.0)
+
+
+def test_time_constant_line_both_orders():
+    levels = [0.95, 1.2, 1.45]
+    constants = [0.33e-9, 0.30e-9, 0.27e-9]
+    assert bench.time_constant_line(levels, constants) == pytest.approx((0.30e-9, -0.12e-9))
+    assert bench.time_constant_line(levels[::-1], constants[::-1]) == pytest.approx((0.30e-9, -0.12e-9))
+
+
+def test_time_constant_line_refuses_a_negative_constant():
+    with pytest.raises(MeasureError):
+        bench.time_constant_line([0.95, 1.2, 1.45], [0.3e-9, -0.1e-9, 0.3e-9])
+
+
+# thresholds from decisions
+
+def test_bracket_of_known_threshold_in_both_orders():
+    held = np.array([1.1990, 1.1998, 1.2002, 1.2010])
+    decided = (held > 1.2).astype(int)
+    assert bench.decision_bracket(held, decided) == (1.1998, 1.2002)
+    assert bench.decision_bracket(held[::-1], decided[::-1]) == (1.1998, 1.2002)
+
+
+def test_bracket_keeps_the_decision_sign():
+    # a comparator that answers 1 below its tap has its inputs swapped, and must not pass
+    held = np.array([1.19, 1.21])
+    with pytest.raises(MeasureError, match="not monotonic"):
+        bench.decision_bracket(held, np.array([1, 0]))
+
+
+@pytest.mark.parametrize("held, decided", [
+    ([1.19, 1.21], [0, 0]),
+    ([1.19, 1.21], [1, 1]),
+    ([1.19, 1.20, 1.21], [0, 1, 0]),
+    ([1.19, 1.21], [0, 2]),
+    ([1.19], [0, 1]),
+    ([], []),
+])
+def test_bad_decisions_fail(held, decided):
+    with pytest.raises(MeasureError):
+        bench.decision_bracket(np.array(held), np.array(decided))
+
+
+def test_preamp_crossing_of_a_straight_line():
+    held = np.array([1.15, 1.19, 1.21, 1.25])
+    differential = 6.0 * (held - 1.2031)
+    assert bench.preamp_crossing(held, differential) == pytest.approx(1.2031, abs=1e-12)
+    assert bench.preamp_crossing(held[::-1], differential[::-1]) == pytest.approx(1.2031, abs=1e-12)
+
+
+def test_preamp_without_a_sign_change_fails():
+    with pytest.raises(MeasureError):
+        bench.preamp_crossing(np.array([1.19, 1.21]), np.array([0.1, 0.2]))
+
+
+def test_threshold_state_settles_on_the_decisions():
+    # preamp zero 0.3 mV away from where the decisions change, as a StrongARM offset would put it
+    truth = np.array(bench.TAPS) + 0.004
+    held = np.concatenate([np.array(bench.TRANSFER_LEVELS), truth - 0.0002, truth + 0.0002])
+    decided = (held[None, :] > truth[:, None]).astype(int)
+    preamp = 6.0 * (held[None, :] - truth[:, None] - 0.0003)
+    state = bench.threshold_state(held, decided, preamp)
+    for (low, high, _), value in zip(state, truth):
+        assert low < value < high
+        assert high - low == pytest.approx(0.0004, abs=1e-9)
+
+
+def test_refine_levels_skip_resolved_comparators():
+    coefficients = [0.0, 1.0, 0.0, 0.0]
+    state = [(1.0, 1.0004, 1.0002), (1.1, 1.12, 1.105)]
+    levels = bench.refine_levels(state, coefficients, 0.002)
+    assert levels == pytest.approx([1.103] * bench.LEAD_CYCLES + [1.103, 1.107])
+
+
+# decision time
+
+def test_decision_delay_of_both_edges():
+    time = np.arange(0, 12e-9, 1e-12)
+    latch = VDD * (((time - 1.4e-9) % 4e-9) < 2e-9) * (time > 1.4e-9)
+    # t rises 0.5 ns after the first latch edge and falls 0.7 ns after the third
+    output = VDD * ((time > 1.9e-9) & (time < 9.4e-9 + 0.7e-9))
+    delays = bench.decision_delays(time, latch, output, VDD)
+    assert delays == pytest.approx([0.5e-9, 0.7e-9], abs=2e-12)
+
+
+# parameter file
+
+def parameters():
+    values = {name: 0.0 for name in bench.PARAMETER_NAMES}
+    values.update(corner="typical", hold_c1=1.0, tau_ns=0.3, wake_ns=21.0)
+    values.update({f"threshold_{k}": 0.9 + k * 0.0375 for k in range(1, 16)})
+    return values
+
+
+def test_parameter_file_lists_every_name_once():
+    text = bench.parameter_text(parameters())
+    lines = [line.split() for line in text.splitlines() if line and not line.startswith("#")]
+    assert [fields[0] for fields in lines] == bench.PARAMETER_NAMES
+    assert all(len(fields) == 2 for fields in lines)
+    values = {fields[0]: fields[1] for fields in lines}
+    assert values["corner"] == "typical"
+    assert float(values["threshold_15"]) == pytest.approx(1.4625)
+
+
+def test_parameter_file_refuses_missing_unknown_or_garbled_values():
+    values = parameters()
+    del values["wake_ns"]
+    with pytest.raises(MeasureError, match="wake_ns"):
+        bench.parameter_text(values)
+    values = parameters()
+    values["tau"] = 0.3
+    with pytest.raises(MeasureError, match="tau"):
+        bench.parameter_text(values)
+    values = parameters()
+    values["tau_ns"] = math.nan
+    with pytest.raises(MeasureError):
+        bench.parameter_text(values)
+
+
+# decks
+
+def test_core_drops_the_encoder_and_keeps_the_comparators():
+    core = bench.core_text(os.path.join(ROOT, "cells", "glevo_adc.spice"))
+    lines = core.splitlines()
+    assert lines[0] == ".subckt glevo_core avdd avss vin vrefp vrefn ibias clk en"
+    assert not any(line.startswith("xencoder") for line in lines)
+    assert sum(line.endswith("glevo_comparator") for line in lines) == 15
+    assert not any("dvss" in line.split() or "dvdd" in line.split() for line in lines)
+    assert "cencoder15 t15 avss 10f" in lines
+
+
+def test_core_without_its_encoder_fails(tmp_path):
+    path = tmp_path / "adc.spice"
+    path.write_text(".subckt glevo_adc a b\nxcomparator1 a b glevo_comparator\n.ends\n")
+    with pytest.raises(MeasureError):
+        bench.core_text(str(path))
+    with pytest.raises(MeasureError):
+        bench.core_text(str(tmp_path / "missing.spice"))
+
+
+def test_staircase_moves_in_the_hold_phase_before_each_cycle():
+    points = [float(value) for value in bench.staircase([0.9, 0.9, 1.0]).split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels == [0.9, 0.9, 1.0]
+    assert times[1] == pytest.approx(bench.CLOCK_DELAY + bench.PERIOD + bench.INPUT_MOVE)
+    assert times[2] - times[1] == pytest.approx(bench.INPUT_RAMP)
+
+
+def test_static_deck_probes_and_title():
+    text = bench.static_deck("Model check", "/kit/header.spice", "/cells/cells.spice", ".subckt glevo_core\n.ends",
+                             [0.9, 1.0])
+    lines = text.splitlines()
+    assert lines[0] == "Model check"
+    assert lines.index(".include /kit/header.spice") < lines.index(".include /cells/cells.spice")
+    assert "set num_threads=1" in lines
+    assert "v(xcore.xcomparator15.pre_n)" in text and "v(xcore.xsampler.gate)" in text
+
+
+def test_worker_count():
+    assert bench.worker_count(7, environment={}, cpus=8) == 7
+    assert bench.worker_count(7, environment={}, cpus=3) == 3
+    assert bench.worker_count(7, environment={"GLEVO_WORKERS": "2"}, cpus=8) == 2
+    with pytest.raises(MeasureError):
+        bench.worker_count(7, environment={"GLEVO_WORKERS": "two"}, cpus=8)
