@@ -30,18 +30,21 @@ READ_LEAD = 30e-12
 CLOSING = 0.4
 LEAD_CYCLES = 2
 
-# transfer levels, each held two periods: the ends of the range and the midpoints between taps
+# Transfer levels are the ends of the range and the midpoints between taps, each held two
+# periods. They are visited in mirror pairs about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on),
+# so each is reached by a step to the far side as a sine near Nyquist takes them.
 TRANSFER_LEVELS = [VREFN] + [VREFN + LSB * (k + 0.5) for k in range(16)] + [VREFP]
+TRANSFER_ORDER = [level for pair in zip(TRANSFER_LEVELS[:9], TRANSFER_LEVELS[::-1][:9]) for level in pair]
 TRANSFER_REPEAT = 2
+# steps below this leave too small a residual to time
+TRACK_STEP = 0.15
 
-# track fit window, as shares of the step still to settle
-FIT_UPPER = 0.5
-FIT_LOWER = 0.03
-
-# refining pass: levels this far either side of each estimate, in held volts
-REFINE_STEP = 0.2e-3
+# Refining rounds place levels evenly over each comparator's search window, four in the first
+# round and three after. The decision sits up to 2 mV off the preamp's zero, so the first window
+# spans 4 mV either side of it.
+SEARCH_WINDOW = 4e-3
+ROUND_LEVELS = [4, 3, 3, 3]
 BRACKET_LIMIT = 0.6e-3
-REFINE_ROUNDS = 3
 
 # offset run: the offset benches' pilot ramps at both end taps, on seeds no other bench draws
 OFFSET_SAMPLES = 32
@@ -126,8 +129,7 @@ def staircase(levels):
 def static_deck(title, header, netlist, core, levels):
     """Deck of the converter core clocked through levels, one a cycle, with one spare cycle."""
     stop = CLOCK_DELAY + len(levels) * PERIOD + 0.2e-9
-    saves = ["v(clk)", "v(vsrc)", "v(xcore.vhold)", "v(xcore.latch)", "v(xcore.trk)", "v(xcore.trkb)",
-             "v(xcore.xsampler.gate)"]
+    saves = ["v(clk)", "v(xcore.vhold)", "v(xcore.latch)", "v(xcore.xsampler.gate)"]
     saves += [f"v(xcore.t{k})" for k in range(1, 16)]
     saves += [f"v(xcore.xcomparator{k}.{side})" for k in range(1, 16) for side in ("pre_p", "pre_n")]
     lines = [title, f".include {header}", f".include {netlist}", "", core, ""]
@@ -177,7 +179,11 @@ def first_after(times, start, limit=PERIOD):
 
 
 def cycle_timing(vectors, cycles, vdd):
-    """Clock edges, latch rise, sampling instant and track start of each cycle."""
+    """Clock edges, latch rise, sampling instant and track start of each cycle.
+
+    Track starts where the main switch's gate rises CLOSING above vhold, the mirror of the
+    sampling instant, about 0.3 ns after trk and trkb have switched.
+    """
     time = vectors["time"]
     threshold = vdd / 2
     clock = crossings(time, vectors["clk"], threshold, True)
@@ -187,14 +193,13 @@ def cycle_timing(vectors, cycles, vdd):
     latch = crossings(time, vectors["xcore.latch"], threshold, True)
     gate = vectors["xcore.xsampler.gate"] - vectors["xcore.vhold"]
     closing = crossings(time, gate, CLOSING, False)
-    trkb_falls = crossings(time, vectors["xcore.trkb"], threshold, False)
-    trk_rises = crossings(time, vectors["xcore.trk"], threshold, True)
+    opening = crossings(time, gate, CLOSING, True)
 
     rows = []
     for cycle in range(cycles):
         edge = clock[cycle]
         fall = first_after(clock_falls, edge)
-        track = min(first_after(trkb_falls, fall), first_after(trk_rises, fall))
+        track = first_after(opening, fall)
         rows.append({"clock": edge, "clock_fall": fall, "latch": first_after(latch, edge),
                      "instant": first_after(closing, edge), "track": track, "next_clock": clock[cycle + 1]})
     for row in rows:
@@ -261,34 +266,15 @@ def inverse_transfer(coefficients, held, iterations=30):
     return CENTRE + x
 
 
-def step_time_constant(time, response, step, upper=FIT_UPPER, lower=FIT_LOWER):
-    """Time constant of a settling error that decays from step towards zero.
-
-    ln|error| is fitted against time where the error lies between lower and upper shares of
-    the step, from its last entry below upper on.
-    """
-    time = np.asarray(time, dtype=float)
-    error = np.asarray(response, dtype=float) / step
-    if time.shape != error.shape or time.size < 3 or not step:
-        raise MeasureError("a step response needs a nonzero step and equal time and error records")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
-        raise MeasureError("a step response holds values that are not finite")
-    above = np.nonzero(error > upper)[0]
-    if len(above) == 0 or above[-1] + 1 >= len(error):
-        raise MeasureError(f"the step response never falls from above {upper:g} of the step")
-    begin = above[-1] + 1
-    inside = np.nonzero(error[begin:] < lower)[0]
-    if len(inside) == 0:
-        raise MeasureError(f"the step response does not settle within {lower:g} of the step")
-    end = begin + inside[0]
-    window = slice(begin, end)
-    if end - begin < 4 or np.any(error[window] <= 0) or np.any(np.diff(error[window]) >= 0):
-        raise MeasureError("the step response does not decay steadily between "
-                           f"{upper:g} and {lower:g} of the step")
-    if np.any(np.abs(error[end:]) > lower):
-        raise MeasureError(f"the step response leaves {lower:g} of the step again after settling")
-    slope = np.polyfit(time[window], np.log(error[window]), 1)[0]
-    return float(-1.0 / slope)
+def residual_time_constant(window, step, residual):
+    """First-order time constant that leaves residual of step after window."""
+    if not (window > 0 and step and math.isfinite(step) and math.isfinite(residual)):
+        raise MeasureError(f"a step of {step} V over {window} s cannot be timed")
+    share = residual / step
+    if not 0 < share < 0.5:
+        raise MeasureError(f"{share * 100:.3g}% of the step is left at the sampling instant, "
+                           "so the track is not a settling one")
+    return window / math.log(1 / share)
 
 
 def time_constant_line(levels, constants):
@@ -306,7 +292,12 @@ def time_constant_line(levels, constants):
 # comparators
 
 def decision_bracket(held, decided):
-    """Highest held value that decided 0 and lowest that decided 1; they must not overlap."""
+    """Highest held value that decided 0 and lowest that decided 1.
+
+    Near its threshold a comparator's decision also depends a little on the cycles before, so
+    the two may cross by up to BRACKET_LIMIT, and the threshold then lies in that band. A
+    wider crossing means the decision does not follow the held value.
+    """
     held = np.asarray(held, dtype=float)
     decided = np.asarray(decided)
     if held.shape != decided.shape or held.size == 0:
@@ -317,7 +308,7 @@ def decision_bracket(held, decided):
         raise MeasureError(f"every decision is {int(decided[0])}, so no threshold lies between them")
     low = float(np.max(held[decided == 0]))
     high = float(np.min(held[decided == 1]))
-    if low >= high:
+    if low - high > BRACKET_LIMIT:
         raise MeasureError(f"decisions are not monotonic in the held value: 0 at {low:.5f} V, 1 at {high:.5f} V")
     return low, high
 
@@ -434,12 +425,13 @@ class Bench:
     def staircase_job(self, label, levels):
         def job(folder):
             text = static_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
-            vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels) + 1)
+            vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels))
             if fallback:
                 self.fallbacks.append(label)
             rows = cycle_timing(vectors, len(levels), self.setting.vdd)
             held, decided, preamp = sample_cycles(vectors, rows, self.setting.vdd)
-            return {"vectors": vectors, "rows": rows, "held": held, "decided": decided, "preamp": preamp}, cpu
+            return {"vectors": vectors, "rows": rows, "levels": np.array(levels), "held": held, "decided": decided,
+                    "preamp": preamp}, cpu
         return job
 
     def wake_job(self):
@@ -461,30 +453,27 @@ class Bench:
 
 
 def static_levels():
-    return [TRANSFER_LEVELS[0]] * LEAD_CYCLES + [level for level in TRANSFER_LEVELS for _ in range(TRANSFER_REPEAT)]
+    return [TRANSFER_ORDER[0]] * LEAD_CYCLES + [level for level in TRANSFER_ORDER for _ in range(TRANSFER_REPEAT)]
 
 
 def measure_track(result, levels):
-    """Static transfer from the settled cycles, and the track time constant of every step.
+    """Static transfer from the settled cycles, and the track time constant from each large step.
 
-    A step's response is the difference between its first cycle and the settled cycle after
-    it, aligned on their clk edges, which takes out the track-start kick that both share.
+    A step's residual is the held value of its first cycle against the settled one after it,
+    and its window runs from track start to the sampling instant of that first cycle.
     """
-    rows, vectors = result["rows"], result["vectors"]
-    time, vhold = vectors["time"], vectors["xcore.vhold"]
-    settled = [cycle for cycle in range(LEAD_CYCLES + 1, len(levels), TRANSFER_REPEAT)]
-    coefficients, residual = fit_transfer([levels[cycle] for cycle in settled], result["held"][settled])
+    rows, held = result["rows"], result["held"]
+    settled = list(range(LEAD_CYCLES + 1, len(levels), TRANSFER_REPEAT))
+    coefficients, residual = fit_transfer([levels[cycle] for cycle in settled], held[settled])
 
     constants, at = [], []
     for cycle in range(LEAD_CYCLES, len(levels), TRANSFER_REPEAT):
         step = levels[cycle] - levels[cycle - 1]
-        if step == 0:
+        if abs(step) < TRACK_STEP:
             continue
-        moved, still = rows[cycle - 1], rows[cycle]
-        grid = np.arange(moved["track"] - moved["clock"], moved["next_clock"] - moved["clock"], 5e-12)
-        response = (np.interp(moved["clock"] + grid, time, vhold) - np.interp(still["clock"] + grid, time, vhold))
+        window = rows[cycle]["instant"] - rows[cycle - 1]["track"]
         try:
-            constants.append(step_time_constant(grid, -response, step))
+            constants.append(residual_time_constant(window, step, held[cycle + 1] - held[cycle]))
         except MeasureError as error:
             raise MeasureError(f"track step to {levels[cycle]:.4f} V: {error}") from error
         at.append(levels[cycle])
@@ -493,39 +482,69 @@ def measure_track(result, levels):
 
 
 def comparator_samples(results):
-    """Held values, decisions and preamp outputs of each comparator over every counted cycle."""
+    """Input level, held value, decisions and preamp outputs of every counted cycle."""
+    level = np.concatenate([result["levels"][LEAD_CYCLES:] for result in results])
     held = np.concatenate([result["held"][LEAD_CYCLES:] for result in results])
     decided = np.concatenate([result["decided"][:, LEAD_CYCLES:] for result in results], axis=1)
     preamp = np.concatenate([result["preamp"][:, LEAD_CYCLES:] for result in results], axis=1)
-    return held, decided, preamp
+    return level, held, decided, preamp
 
 
-def threshold_state(held, decided, preamp):
-    """Decision bracket and next level of each comparator."""
+def threshold_state(level, held, decided, preamp, coefficients):
+    """For each comparator its decision bracket in held volts, and in input volts with an estimate.
+
+    The search runs on the input level, which the deck sets exactly, while the threshold is
+    read from the held values that the decisions saw. The estimate is the preamp's zero, taken
+    back to the input through the static transfer.
+    """
     state = []
     for k in range(15):
         try:
             low, high = decision_bracket(held, decided[k])
         except MeasureError as error:
             raise MeasureError(f"comparator {k + 1}: {error}") from error
+        level_low = float(np.max(level[decided[k] == 0]))
+        level_high = float(np.min(level[decided[k] == 1]))
+        level_low, level_high = min(level_low, level_high), max(level_low, level_high)
         try:
-            estimate = preamp_crossing(held, preamp[k])
+            estimate = float(inverse_transfer(coefficients, preamp_crossing(held, preamp[k])))
         except MeasureError:
-            estimate = 0.5 * (low + high)
-        if not low < estimate < high:
-            estimate = 0.5 * (low + high)
-        state.append((low, high, estimate))
+            estimate = 0.5 * (level_low + level_high)
+        state.append((low, high, level_low, level_high, estimate))
     return state
 
 
-def refine_levels(state, coefficients, step):
-    """Input levels a round: each unresolved comparator below, then above, its estimate."""
-    targets = []
-    for low, high, estimate in state:
-        if high - low > BRACKET_LIMIT:
-            targets += [estimate - step, estimate + step]
-    levels = [float(level) for level in inverse_transfer(coefficients, targets)]
+def refine_levels(state, count):
+    """Input levels of a round, count of them spread evenly over each unresolved comparator's window.
+
+    The window is the input bracket, or SEARCH_WINDOW either side of the estimate, moved to lie
+    inside the bracket, while the bracket is wider than that.
+    """
+    levels = []
+    for low, high, level_low, level_high, estimate in state:
+        if abs(high - low) <= BRACKET_LIMIT:
+            continue
+        if level_high - level_low > 2 * SEARCH_WINDOW:
+            centre = min(max(estimate, level_low + SEARCH_WINDOW), level_high - SEARCH_WINDOW)
+            level_low, level_high = centre - SEARCH_WINDOW, centre + SEARCH_WINDOW
+        levels += [level_low + (level_high - level_low) * (number + 1) / (count + 1) for number in range(count)]
     return [levels[0]] * LEAD_CYCLES + levels
+
+
+def search_thresholds(first, simulate_round, coefficients):
+    """Refining rounds after the first run until every comparator is bracketed within BRACKET_LIMIT."""
+    results = [first]
+    for number, count in enumerate(ROUND_LEVELS, start=1):
+        state = threshold_state(*comparator_samples(results), coefficients)
+        if all(abs(high - low) <= BRACKET_LIMIT for low, high, *_ in state):
+            break
+        results.append(simulate_round(number, refine_levels(state, count)))
+    state = threshold_state(*comparator_samples(results), coefficients)
+    wide = [k + 1 for k, (low, high, *_) in enumerate(state) if abs(high - low) > BRACKET_LIMIT]
+    if wide:
+        raise MeasureError(f"comparators {' '.join(map(str, wide))} are not bracketed within "
+                           f"{BRACKET_LIMIT * 1e3:g} mV after {len(ROUND_LEVELS)} rounds")
+    return state, results
 
 
 def offset_schedule():
@@ -572,19 +591,12 @@ def run(setting, root, workers):
         result = static.result()
         coefficients, residual, tau, slope, constants = measure_track(result, levels)
         rows = result["rows"][LEAD_CYCLES:]
-        results = [result]
-        for round_number, step in enumerate([2e-3] + [REFINE_STEP] * (REFINE_ROUNDS - 1), start=1):
-            state = threshold_state(*comparator_samples(results))
-            if all(high - low <= BRACKET_LIMIT for low, high, _ in state):
-                break
-            round_levels = refine_levels(state, coefficients, step)
-            results.append(pool.submit(f"round{round_number}",
-                                       bench.staircase_job(f"threshold round {round_number}", round_levels)).result())
-        state = threshold_state(*comparator_samples(results))
-        wide = [k + 1 for k, (low, high, _) in enumerate(state) if high - low > BRACKET_LIMIT]
-        if wide:
-            raise MeasureError(f"comparators {' '.join(map(str, wide))} are not bracketed within "
-                               f"{BRACKET_LIMIT * 1e3:g} mV after {REFINE_ROUNDS} rounds")
+
+        def simulate_round(number, round_levels):
+            job = bench.staircase_job(f"threshold round {number}", round_levels)
+            return pool.submit(f"round{number}", job).result()
+
+        state, results = search_thresholds(result, simulate_round, coefficients)
 
         wake_ns, wake_notes = wake.result()
         decided = np.concatenate([future.result() for future in offsets])
@@ -610,14 +622,15 @@ def run(setting, root, workers):
         "offset_sigma_v": 1e-3 * max(sigma for _, sigma in taps.values()),
         "wake_ns": wake_ns,
     })
-    parameters.update({f"threshold_{k + 1}": 0.5 * (low + high) for k, (low, high, _) in enumerate(state)})
+    parameters.update({f"threshold_{k + 1}": 0.5 * (low + high) for k, (low, high, *_) in enumerate(state)})
 
     notes.append(f"transfer residual {residual * 1e3:.3f} mV; track time constants "
                  + " ".join(f"{value * 1e9:.3f}" for value in constants) + " ns")
     notes.append(f"decision delay {np.min(delays) * 1e9:.3f} to {np.max(delays) * 1e9:.3f} ns over {len(delays)} edges")
-    notes.append("threshold brackets mV: " + " ".join(f"{(high - low) * 1e3:.2f}" for low, high, _ in state))
+    notes.append("threshold brackets mV (negative where decisions cross): "
+                 + " ".join(f"{(high - low) * 1e3:.2f}" for low, high, *_ in state))
     notes.append("thresholds less tap mV: " + " ".join(f"{(0.5 * (low + high) - tap) * 1e3:+.2f}"
-                                                         for (low, high, _), tap in zip(state, TAPS)))
+                                                         for (low, high, *_), tap in zip(state, TAPS)))
     notes += [f"offset at the {name} tap: mean {mean:+.3f} mV, sigma {sigma:.3f} mV" for name, (mean, sigma) in taps.items()]
     notes += wake_notes
     if bench.fallbacks:

@@ -55,42 +55,30 @@ def test_short_or_garbled_transfer_fails(vtrack, held):
 
 # track time constant
 
-@pytest.mark.parametrize("step", [0.0375, -0.0375])
-def test_time_constant_of_a_known_exponential(step):
-    time = np.arange(0, 2e-9, 5e-12)
-    response = step * np.exp(-time / 0.3e-9)
-    assert bench.step_time_constant(time, response, step) == pytest.approx(0.3e-9, rel=1e-6)
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_time_constant_of_a_known_residual(step):
+    # 2 ns of track at 0.4 ns leaves exp(-5) of the step
+    residual = step * math.exp(-5)
+    assert bench.residual_time_constant(2e-9, step, residual) == pytest.approx(0.4e-9, rel=1e-12)
 
 
-def test_time_constant_ignores_a_flat_start():
-    # the switch opens 0.3 ns late, so the error stays at the whole step until then
-    time = np.arange(0, 2.5e-9, 5e-12)
-    response = np.where(time < 0.3e-9, 1.0, np.exp(-(time - 0.3e-9) / 0.25e-9))
-    assert bench.step_time_constant(time, response, 1.0) == pytest.approx(0.25e-9, rel=1e-3)
+def test_longer_window_same_residual_is_slower():
+    assert (bench.residual_time_constant(4e-9, 0.3, 0.001) / bench.residual_time_constant(2e-9, 0.3, 0.001)
+            == pytest.approx(2.0))
 
 
-def test_time_constant_from_twice_the_rate_is_half():
-    time = np.arange(0, 2e-9, 5e-12)
-    slow = bench.step_time_constant(time, np.exp(-time / 0.4e-9), 1.0)
-    fast = bench.step_time_constant(time, np.exp(-time / 0.2e-9), 1.0)
-    assert slow / fast == pytest.approx(2.0, rel=1e-6)
-
-
-@pytest.mark.parametrize("response", [
-    np.full(400, 1.0),
-    np.exp(-np.arange(400) * 5e-12 / 0.3e-9) + 0.2,
-    -np.exp(-np.arange(400) * 5e-12 / 0.3e-9),
+@pytest.mark.parametrize("window, step, residual", [
+    (2e-9, 0.3, -0.001),
+    (2e-9, -0.3, 0.001),
+    (2e-9, 0.3, 0.0),
+    (2e-9, 0.3, 0.2),
+    (2e-9, 0.0, 0.001),
+    (0.0, 0.3, 0.001),
+    (2e-9, 0.3, float("nan")),
 ])
-def test_response_that_does_not_settle_fails(response):
+def test_residual_of_the_wrong_sign_or_size_fails(window, step, residual):
     with pytest.raises(MeasureError):
-        bench.step_time_constant(np.arange(400) * 5e-12, response, 1.0)
-
-
-def test_ringing_response_fails():
-    time = np.arange(0, 2e-9, 5e-12)
-    response = np.exp(-time / 0.3e-9) * np.cos(2 * np.pi * time / 0.5e-9)
-    with pytest.raises(MeasureError):
-        bench.step_time_constant(time, response, 1.0)
+        bench.residual_time_constant(window, step, residual)
 
 
 def test_time_constant_line_both_orders():
@@ -112,6 +100,13 @@ def test_bracket_of_known_threshold_in_both_orders():
     decided = (held > 1.2).astype(int)
     assert bench.decision_bracket(held, decided) == (1.1998, 1.2002)
     assert bench.decision_bracket(held[::-1], decided[::-1]) == (1.1998, 1.2002)
+
+
+def test_bracket_accepts_a_narrow_crossing():
+    # 1 at 0.1 mV below a 0, as a decision that leans on the cycle before gives
+    held = np.array([1.1990, 1.20010, 1.20000, 1.2010])
+    low, high = bench.decision_bracket(held, np.array([0, 0, 1, 1]))
+    assert (low, high) == (1.2001, 1.2)
 
 
 def test_bracket_keeps_the_decision_sign():
@@ -146,23 +141,66 @@ def test_preamp_without_a_sign_change_fails():
         bench.preamp_crossing(np.array([1.19, 1.21]), np.array([0.1, 0.2]))
 
 
-def test_threshold_state_settles_on_the_decisions():
-    # preamp zero 0.3 mV away from where the decisions change, as a StrongARM offset would put it
-    truth = np.array(bench.TAPS) + 0.004
-    held = np.concatenate([np.array(bench.TRANSFER_LEVELS), truth - 0.0002, truth + 0.0002])
-    decided = (held[None, :] > truth[:, None]).astype(int)
-    preamp = 6.0 * (held[None, :] - truth[:, None] - 0.0003)
-    state = bench.threshold_state(held, decided, preamp)
-    for (low, high, _), value in zip(state, truth):
-        assert low < value < high
-        assert high - low == pytest.approx(0.0004, abs=1e-9)
+class FakeBank:
+    """Fifteen comparators on a held node that sits 4.5 mV above the input and keeps 0.5% of each step.
+
+    Each decision leans 0.1 mV towards the one before, and the preamp's zero is 1.5 mV above the
+    decision threshold, as the StrongARM's own offset puts it.
+    """
+
+    def __init__(self, truth):
+        self.truth = np.asarray(truth)
+        self.cycles = 0
+
+    def run(self, levels):
+        levels = np.asarray(levels, dtype=float)
+        held = levels + 0.0045 - 0.005 * np.diff(levels, prepend=levels[0])
+        decided = np.zeros((15, len(levels)), dtype=int)
+        previous = np.zeros(15, dtype=int)
+        for cycle, value in enumerate(held):
+            decided[:, cycle] = value > self.truth + 1e-4 * (0.5 - previous)
+            previous = decided[:, cycle]
+        preamp = 6.0 * (held[None, :] - self.truth[:, None] - 0.0015)
+        self.cycles += len(levels)
+        return {"levels": levels, "held": held, "decided": decided, "preamp": preamp}
 
 
-def test_refine_levels_skip_resolved_comparators():
-    coefficients = [0.0, 1.0, 0.0, 0.0]
-    state = [(1.0, 1.0004, 1.0002), (1.1, 1.12, 1.105)]
-    levels = bench.refine_levels(state, coefficients, 0.002)
-    assert levels == pytest.approx([1.103] * bench.LEAD_CYCLES + [1.103, 1.107])
+@pytest.mark.parametrize("shift", [0.004, -0.003])
+def test_search_finds_known_thresholds(shift):
+    truth = np.array(bench.TAPS) + shift + 0.0007 * np.sin(np.arange(15))
+    fake = FakeBank(truth)
+    rounds = []
+
+    def simulate_round(number, levels):
+        rounds.append(number)
+        return fake.run(levels)
+
+    state, _ = bench.search_thresholds(fake.run(bench.static_levels()), simulate_round, [0.0045, 1.0, 0.0, 0.0])
+    found = np.array([0.5 * (low + high) for low, high, *_ in state])
+    assert np.max(np.abs(found - truth)) < bench.BRACKET_LIMIT / 2 + 0.1e-3
+    assert len(rounds) <= 3
+
+
+def test_search_refuses_a_comparator_with_swapped_inputs():
+    fake = FakeBank(np.array(bench.TAPS))
+    first = fake.run(bench.static_levels())
+    first["decided"][7] = 1 - first["decided"][7]
+    with pytest.raises(MeasureError, match="comparator 8"):
+        bench.search_thresholds(first, lambda number, levels: fake.run(levels), [0.0045, 1.0, 0.0, 0.0])
+
+
+def test_refine_levels_spread_over_the_window():
+    # resolved, then a bracket narrower than the search window, then a wide one around its estimate,
+    # and one whose estimate lies at the bracket's edge
+    window = bench.SEARCH_WINDOW
+    state = [(1.0, 1.0004, 1.0, 1.0004, 1.0002),
+             (1.1, 1.104, 1.1, 1.104, 1.102),
+             (1.2, 1.24, 1.2, 1.24, 1.21),
+             (1.3, 1.34, 1.3, 1.34, 1.3)]
+    levels = bench.refine_levels(state, 3)
+    expected = [1.101, 1.102, 1.103, 1.21 - window / 2, 1.21, 1.21 + window / 2,
+                1.3 + window / 2, 1.3 + window, 1.3 + 1.5 * window]
+    assert levels == pytest.approx([expected[0]] * bench.LEAD_CYCLES + expected)
 
 
 # decision time
@@ -229,6 +267,13 @@ def test_core_without_its_encoder_fails(tmp_path):
         bench.core_text(str(path))
     with pytest.raises(MeasureError):
         bench.core_text(str(tmp_path / "missing.spice"))
+
+
+def test_transfer_levels_come_in_mirror_pairs():
+    order = bench.TRANSFER_ORDER
+    assert sorted(order) == pytest.approx(bench.TRANSFER_LEVELS)
+    assert order[:4] == pytest.approx([0.9, 1.5, 0.91875, 1.48125])
+    assert all(a + b == pytest.approx(2.4) for a, b in zip(order[0::2], order[1::2]))
 
 
 def test_staircase_moves_in_the_hold_phase_before_each_cycle():
