@@ -30,11 +30,12 @@ READ_LEAD = 30e-12
 CLOSING = 0.4
 LEAD_CYCLES = 2
 
-# Transfer levels are the ends of the range and the midpoints between taps, each held two
-# periods. They are visited in mirror pairs about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on),
-# so each is reached by a step to the far side as a sine near Nyquist takes them.
+# Transfer levels are the ends of the range and the midpoints between taps. They are first
+# climbed in order, each held two periods, for the static transfer. Then they are visited once
+# each in mirror pairs about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on), so that each is
+# reached by a step to the far side as a sine near Nyquist takes them, for the track time.
 TRANSFER_LEVELS = [VREFN] + [VREFN + LSB * (k + 0.5) for k in range(16)] + [VREFP]
-TRANSFER_ORDER = [level for pair in zip(TRANSFER_LEVELS[:9], TRANSFER_LEVELS[::-1][:9]) for level in pair]
+MIRROR_ORDER = [level for pair in zip(TRANSFER_LEVELS[:9], TRANSFER_LEVELS[::-1][:9]) for level in pair]
 TRANSFER_REPEAT = 2
 # steps below this leave too small a residual to time
 TRACK_STEP = 0.15
@@ -47,7 +48,7 @@ ROUND_LEVELS = [4, 3, 3, 3]
 BRACKET_LIMIT = 0.6e-3
 
 # offset run: the offset benches' pilot ramps at both end taps, on seeds no other bench draws
-OFFSET_SAMPLES = 32
+OFFSET_SAMPLES = 48
 OFFSET_SEED = 9000
 
 # wake-up: en rises just after the third rising clk edge, as the wake bench raises it after an edge
@@ -453,27 +454,30 @@ class Bench:
 
 
 def static_levels():
-    return [TRANSFER_ORDER[0]] * LEAD_CYCLES + [level for level in TRANSFER_ORDER for _ in range(TRANSFER_REPEAT)]
+    climb = [level for level in TRANSFER_LEVELS for _ in range(TRANSFER_REPEAT)]
+    return [TRANSFER_LEVELS[0]] * LEAD_CYCLES + climb + MIRROR_ORDER
 
 
 def measure_track(result, levels):
-    """Static transfer from the settled cycles, and the track time constant from each large step.
+    """Static transfer from the settled cycles of the climb, and the track time constant of each large mirror step.
 
-    A step's residual is the held value of its first cycle against the settled one after it,
-    and its window runs from track start to the sampling instant of that first cycle.
+    A step runs from the held value of the cycle before to the static transfer at the new
+    level, its residual is what the first cycle at that level still lacks, and its window runs
+    from track start to that cycle's sampling instant.
     """
     rows, held = result["rows"], result["held"]
-    settled = list(range(LEAD_CYCLES + 1, len(levels), TRANSFER_REPEAT))
+    mirror = LEAD_CYCLES + TRANSFER_REPEAT * len(TRANSFER_LEVELS)
+    settled = list(range(LEAD_CYCLES + TRANSFER_REPEAT - 1, mirror, TRANSFER_REPEAT))
     coefficients, residual = fit_transfer([levels[cycle] for cycle in settled], held[settled])
 
     constants, at = [], []
-    for cycle in range(LEAD_CYCLES, len(levels), TRANSFER_REPEAT):
-        step = levels[cycle] - levels[cycle - 1]
-        if abs(step) < TRACK_STEP:
+    for cycle in range(mirror, len(levels)):
+        if abs(levels[cycle] - levels[cycle - 1]) < TRACK_STEP:
             continue
+        target = float(transfer(coefficients, levels[cycle]))
         window = rows[cycle]["instant"] - rows[cycle - 1]["track"]
         try:
-            constants.append(residual_time_constant(window, step, held[cycle + 1] - held[cycle]))
+            constants.append(residual_time_constant(window, target - held[cycle - 1], target - held[cycle]))
         except MeasureError as error:
             raise MeasureError(f"track step to {levels[cycle]:.4f} V: {error}") from error
         at.append(levels[cycle])

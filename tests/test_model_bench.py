@@ -81,6 +81,27 @@ def test_residual_of_the_wrong_sign_or_size_fails(window, step, residual):
         bench.residual_time_constant(window, step, residual)
 
 
+def first_order_run(tau, offset=0.004):
+    """Held values of a first-order track with a fixed window, and a transfer that adds offset."""
+    levels = bench.static_levels()
+    rows = [{"instant": cycle * 4e-9 + 0.75e-9, "track": cycle * 4e-9 + 2.6e-9} for cycle in range(len(levels))]
+    window = 4e-9 + 0.75e-9 - 2.6e-9
+    vtrack, held = levels[0], []
+    for level in levels:
+        vtrack = level + (vtrack - level) * math.exp(-window / tau)
+        held.append(vtrack + offset)
+    return {"rows": rows, "held": np.array(held)}, levels
+
+
+@pytest.mark.parametrize("tau", [0.3e-9, 0.45e-9])
+def test_track_time_constant_of_a_first_order_track(tau):
+    result, levels = first_order_run(tau)
+    coefficients, residual, value, slope, _ = bench.measure_track(result, levels)
+    assert coefficients[0] == pytest.approx(0.004, abs=1e-5)
+    assert value == pytest.approx(tau, rel=0.02)
+    assert abs(slope) < 0.02 * tau
+
+
 def test_time_constant_line_both_orders():
     levels = [0.95, 1.2, 1.45]
     constants = [0.33e-9, 0.30e-9, 0.27e-9]
@@ -269,8 +290,12 @@ def test_core_without_its_encoder_fails(tmp_path):
         bench.core_text(str(tmp_path / "missing.spice"))
 
 
-def test_transfer_levels_come_in_mirror_pairs():
-    order = bench.TRANSFER_ORDER
+def test_transfer_levels_climb_then_come_in_mirror_pairs():
+    levels = bench.static_levels()
+    climb = levels[bench.LEAD_CYCLES:bench.LEAD_CYCLES + 2 * len(bench.TRANSFER_LEVELS)]
+    assert climb[::2] == climb[1::2] == sorted(climb[::2])
+    order = levels[bench.LEAD_CYCLES + 2 * len(bench.TRANSFER_LEVELS):]
+    assert order == bench.MIRROR_ORDER
     assert sorted(order) == pytest.approx(bench.TRANSFER_LEVELS)
     assert order[:4] == pytest.approx([0.9, 1.5, 0.91875, 1.48125])
     assert all(a + b == pytest.approx(2.4) for a, b in zip(order[0::2], order[1::2]))
