@@ -283,3 +283,20 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - Minor
      - The summary is ``summary.txt`` in each record's folder.
      - ``make model-plots``, which reads the spectrum's data and the sweep's summary.
+   * - The model with a track time constant estimated from the on-resistance and the hold
+       capacitance (0.24 ns) and thresholds on the taps read 26.07 dB at typical, against the
+       transistors' 24.06 dB, outside the specification's 1.5 dB.
+     - Serious
+     - The model bench measures every parameter at the corner judged: the transfer and timing on
+       the sampler with its clock buffer and bank, track start where the switch opens, the time
+       constant that leaves each large step's residual at the sampling instant, and thresholds
+       from decisions on the bank and ladder driven through the sampler.
+     - The model_sndr row and the model_sndr_error_db goal at typical (24.06 dB against 24.06 dB),
+       and ``tests/test_model_bench.py``.
+   * - The model bench stopped at typical when a comparator read 0 at 0.1 mV above a held value
+       where it had read 1, a lean on the decisions before.
+     - Minor
+     - A crossing within the 0.6 mV bracket counts as the threshold's band, and a wider one still
+       stops the bench.
+     - ``tests/test_model_bench.py`` (a 0.1 mV crossing accepted, a comparator with swapped
+       inputs refused).

@@ -206,3 +206,134 @@ takes the same time at any overdrive, so it never goes metastable. The held valu
 on the decisions before it, so the bank's kick on the hold node after the sampling instant, which
 the track-and-hold page gives as the settling error, is not in it beyond what the measured
 thresholds carry. The ladder's recovery after power-down is in wake_ns alone.
+
+## Parameters
+
+The `model` bench (`glevo/model_bench.py`) measures every parameter at the corner being judged,
+writes `model_parameters.txt` in its run folder and runs the model on it. Its runs use the
+header and netlist that signoff writes for that corner. The track-and-hold, clock buffer, ladder
+and bias are schematics, and the comparator is the one extracted from its layout. The block runs
+use the top level `glevo_adc` with its encoder taken out and 10 fF on each t in place of the
+encoder's inputs. Only the wake-up run has the encoder, as kit cells.
+
+| Run | Circuit | Gives |
+|---|---|---|
+| Transfer and coarse thresholds, 56 periods | Converter without encoder | Static transfer, track time constant, all timing, first estimate of each threshold |
+| Threshold rounds, one to four, up to 62 periods each | Converter without encoder | Thresholds |
+| Wake-up, 35 periods | Whole converter | wake_ns |
+| Offset, 48 comparators in 6 decks of 8 | The offset benches' deck | offset_sigma_v |
+
+The runs share a pool of single-threaded ngspice workers, one folder each, sized like the offset
+benches' pool (`GLEVO_WORKERS` sets it by hand). A failed simulation, a missing vector, a
+transfer that does not rise over the range, a step that does not settle or a comparator that is
+not bracketed stops the bench with a non-zero exit.
+
+### Held value and transfer
+
+Every held value is vhold read 30 ps before latch rises, when the preamps have settled on it, and
+the thresholds are read from the same value. The held value then already carries the pedestal
+compensation's step and the bank's kick, so hold_c0 comes out near +4.6 mV and every threshold
+sits 3.4 to 5.9 mV above its tap. The two offsets cancel in a decision.
+
+The input climbs from 0.9 V to 1.5 V over the ends of the range and the 16 midpoints between
+taps, two periods at each level, and the transfer is the cubic through the second period's held
+values. Each level moves 2.1 ns after a clk edge, after latch has risen and before track starts,
+so the next track phase carries the whole step.
+
+### Timing and track time constant
+
+The sampling instant is where the main switch's gate falls to 0.4 V above vhold, as in the
+track-and-hold block bench. Track starts where the gate rises back through 0.4 V above vhold. That
+is about 0.3 ns after trk and trkb switch at typical, since the bootstrap takes that long to lift
+the gate. latch_delay_ns is taken at half the supply on latch, and decision_ns is the median
+delay from latch rising to an edge of t. Each is the median over the periods of the run.
+
+After the climb, the input visits the same levels once each in mirror pairs about 1.2 V (0.9 V,
+1.5 V, 0.91875 V, 1.48125 V and so on). A sine near Nyquist reaches its samples the same way,
+from the far side. For each step of 0.15 V or more we take the step from the held value before
+to the static transfer at the new level, and the residual that the first held value still lacks.
+The time constant is the one that leaves that residual after the track window,
+
+    tau = (sampling instant - track start) / ln(step / residual)
+
+and tau_ns and tau_slope_ns_per_v come from a straight line through the time constants against
+the level. For example, a 0.6 V step that still lacks 3.3 mV after a 2.13 ns window gives
+2.13 ns / ln(182) = 0.41 ns, as at typical.
+
+We do not fit an exponential to the settling waveform. The gate rises slowly at track start, the
+tail of the settling is slower than its middle, and the bank kicks the hold node near the instant.
+A fit between 50% and 3% of a step read 0.30 to 0.34 ns at typical, and a first order with that
+time constant keeps only about a quarter of the residual that the circuit keeps at the instant.
+The ideal quantizer comes closest to the transistors' sndr record at typical (7 codes of 64
+differ) for a signal of 0.93 to 0.95 times the amplitude sampled 0.38 to 0.41 ns after the clk
+edge, a lag of about 0.35 ns behind the 0.75 ns instant. A first order that leaves the circuit's
+residual gives the model that lag and loss of amplitude.
+
+### Thresholds
+
+A comparator's threshold is the held value where its decision changes. All 15 comparators decide
+in every period, so one period tests one level for all of them, and the search runs in rounds.
+The first run gives each comparator a bracket between the midpoints next to its tap, and an
+estimate where its preamp's differential output crosses zero, read with the held value. The
+decision sits up to 2 mV from that zero, because the extracted StrongARM has an offset of its own,
+so the first round puts four levels over 4 mV either side of the estimate. Each later round puts
+three levels evenly across the bracket left. A comparator is done when the highest held value
+that decided 0 and the lowest that decided 1 lie within 0.6 mV, and the threshold is their
+midpoint. The rounds search on the input level, which the deck sets exactly, since the held value
+of a period also carries some of the period before.
+
+Near its threshold a decision also depends a little on the decisions before it. At typical a
+comparator read 0 at 0.1 mV above a held value where it had read 1. Such a crossing is accepted
+within 0.6 mV, and the threshold is then the middle of the band. A wider crossing, as a comparator
+with its inputs swapped would give, stops the bench.
+
+### Offset and wake-up
+
+offset_sigma_v comes from the offset benches' pilot, run on 48 extracted comparators with seeds
+9000 to 9005, which no other bench draws. Each comparator's offset is read from a ramp of 3 mV
+steps at the low and the high tap, the step's quantization is taken out of the variance, and the
+larger sigma of the two taps is kept. With 48 samples the sigma is uncertain by about 10%.
+
+wake_ns is measured on the output code as the wake row measures it (`glevo.post`), on the whole
+converter with the input at code 7. The wake bench spends 150 ns in power-down before en rises,
+and we start from the power-down operating point instead, with en raised just after the third
+rising clk edge. In power-down the ladder switch is open and the taps discharge to vrefn through
+the string, whose slowest time constant is near 24 ns (1 pF a tap, 4 kohm in all, open at the top),
+so after 150 ns the taps are within about 1 mV of the operating point. The hold node, the SR
+latches, the encoder's reset and vbn are in the same state either way. At typical both forms read
+23.75 ns with the same codes after en, and the short form took 87 ngspice CPU seconds against 146.
+
+### Results
+
+The figures below come from `GLEVO_WORKERS=2 signoff sim signoff/glevo.toml model --corner
+typical --out build/model_typical`, on the schematic blocks with the extracted comparator.
+
+| Parameter | typical |
+|---|---|
+| hold_c0 | +4.56 mV |
+| hold_c1 | 0.9984 |
+| hold_c2 | 0.0012 V^-1 |
+| hold_c3 | 0.0115 V^-2 |
+| Largest distance of a level from the cubic | 0.08 mV |
+| tau_ns | 0.409 ns |
+| tau_slope_ns_per_v | -0.014 ns/V |
+| sample_delay_ns | 0.748 ns |
+| track_delay_ns | 0.622 ns |
+| latch_delay_ns | 1.435 ns |
+| decision_ns | 0.523 ns (0.44 to 0.57 ns over 185 edges) |
+| Thresholds less their tap | +3.41 to +5.91 mV |
+| Widest threshold bracket | 0.58 mV |
+| offset_sigma_v | 3.08 mV (mean -0.31 mV) |
+| wake_ns | 23.75 ns |
+| ngspice CPU | 552 s |
+| model.sndr_db | 24.06 dB |
+
+| Threshold | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Less its tap (mV) | +3.45 | +3.41 | +4.42 | +4.84 | +4.41 | +4.37 | +4.62 | +4.96 | +5.24 | +5.91 | +5.54 | +5.27 | +5.08 | +4.55 | +4.51 |
+
+The model reads 24.06 dB on the sndr record, and the transistors read 24.06 dB at typical
+(`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB). The time constants of the 14
+steps lie within 0.404 to 0.416 ns. The offset sigma is 0.42 mV above the 2.66 mV that the
+120-sample pilot of offset_tail read at typical, about one and a half times the sampling error of
+48 samples (about 10%).
