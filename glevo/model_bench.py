@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from glevo import MeasureError, offset_bench, post, sss
+from glevo import MeasureError, model_sim, offset_bench, post, sss
 
 PERIOD = 4e-9
 CLOCK_DELAY = 1e-9
@@ -127,8 +127,8 @@ def staircase(levels):
     return " ".join(points)
 
 
-def static_deck(title, header, netlist, core, levels):
-    """Deck of the converter core clocked through levels, one a cycle, with one spare cycle."""
+def staircase_deck(title, header, netlist, core, levels):
+    """Deck of the converter core clocked through levels, one a cycle, up to the clk edge after the last."""
     stop = CLOCK_DELAY + len(levels) * PERIOD + 0.2e-9
     saves = ["v(clk)", "v(xcore.vhold)", "v(xcore.latch)", "v(xcore.xsampler.gate)"]
     saves += [f"v(xcore.t{k})" for k in range(1, 16)]
@@ -154,7 +154,7 @@ def wake_deck(title, header, netlist, root, cells):
              f".include {cells}", ""]
     lines += harness_lines()
     lines += ["cload3 d3 0 10f", "cload2 d2 0 10f", "cload1 d1 0 10f", "cload0 d0 0 10f", "",
-              "* input at code 7 throughout; en low from the operating point",
+              "* input at code 7, en low from the operating point",
               f"vsource vsrc 0 {WAKE_LEVEL}",
               f"ven en 0 pwl(0 0 {WAKE_ENABLE:.5e} 0 {WAKE_ENABLE + EDGE:.5e} {{dvdd}})",
               "xadc avdd 0 dvdd 0 vin vrefp vrefn ibias clk en d3 d2 d1 d0 glevo_adc", "",
@@ -164,7 +164,7 @@ def wake_deck(title, header, netlist, root, cells):
     return "\n".join(lines) + "\n"
 
 
-# reading the static runs
+# reading the staircase runs
 
 def crossings(time, values, level, rising):
     """Times where values cross level in one direction, by linear interpolation."""
@@ -214,7 +214,7 @@ def sample_cycles(vectors, rows, vdd):
     """Held value, decisions and preamp outputs of each cycle.
 
     The held value and preamp outputs are read READ_LEAD ahead of the latch edge, and the
-    decision just ahead of the next cycle's latch edge, while the SR latch holds it.
+    decision at the next clk edge, while the SR latch holds it.
     """
     time = vectors["time"]
     reads = np.array([row["latch"] for row in rows]) - READ_LEAD
@@ -425,7 +425,7 @@ class Bench:
 
     def staircase_job(self, label, levels):
         def job(folder):
-            text = static_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
+            text = staircase_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
             vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels))
             if fallback:
                 self.fallbacks.append(label)
@@ -437,8 +437,10 @@ class Bench:
 
     def wake_job(self):
         def job(folder):
-            cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                                 "spice", "sky130_fd_sc_hd.spice")
+            if not os.environ.get("PDK_ROOT"):
+                raise MeasureError("PDK_ROOT is not set, so the encoder's kit cells cannot be found")
+            cells = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                                 "sky130_fd_sc_hd.spice")
             encoder = os.path.join(self.root, "build", "encoder", "glevo_encoder.spice")
             for path in (cells, encoder):
                 if not os.path.isfile(path):
@@ -628,7 +630,7 @@ def run(setting, root, workers):
     })
     parameters.update({f"threshold_{k + 1}": 0.5 * (low + high) for k, (low, high, *_) in enumerate(state)})
 
-    notes.append(f"transfer residual {residual * 1e3:.3f} mV; track time constants "
+    notes.append(f"transfer residual {residual * 1e3:.3f} mV, track time constants "
                  + " ".join(f"{value * 1e9:.3f}" for value in constants) + " ns")
     notes.append(f"decision delay {np.min(delays) * 1e9:.3f} to {np.max(delays) * 1e9:.3f} ns over {len(delays)} edges")
     notes.append("threshold brackets mV (negative where decisions cross): "
@@ -642,23 +644,16 @@ def run(setting, root, workers):
     notes.append(f"{len(pool.cpu)} runs on {pool.width} worker(s), {len(results) - 1} refining round(s), "
                  f"offset seeds {OFFSET_SEED} to {OFFSET_SEED + len(decks) - 1}")
     notes.append("ngspice CPU seconds: " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in pool.cpu.items())
-                 + f"; total {sum(pool.cpu.values()):.0f}")
+                 + f", total {sum(pool.cpu.values()):.0f}")
     return parameters, notes
-
-
-def model_sndr(path, folder):
-    try:
-        from glevo import model_sim
-    except ImportError as error:
-        raise MeasureError(f"the model cannot run: {error}") from error
-    return model_sim.record_sndr(path, folder)
 
 
 def main():
     started = time.monotonic()
     try:
         setting = offset_bench.setting_from_environment()
-        parameters, notes = run(setting, os.getcwd(), worker_count(4 + math.ceil(OFFSET_SAMPLES / offset_bench.DECK_SAMPLES)))
+        first_runs = 2 + math.ceil(OFFSET_SAMPLES / offset_bench.DECK_SAMPLES)
+        parameters, notes = run(setting, os.getcwd(), worker_count(first_runs))
         path = os.path.join(setting.folder, "model_parameters.txt")
         with open(path, "w") as handle:
             handle.write(parameter_text(parameters))
@@ -669,7 +664,7 @@ def main():
         sys.stdout.flush()
         model_folder = os.path.join(setting.folder, "model")
         os.makedirs(model_folder, exist_ok=True)
-        sndr = model_sndr(path, model_folder)
+        sndr = model_sim.record_sndr(path, model_folder)
         if not math.isfinite(sndr):
             raise MeasureError(f"model SNDR is {sndr}")
     except (MeasureError, OSError) as error:

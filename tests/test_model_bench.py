@@ -224,6 +224,56 @@ def test_refine_levels_spread_over_the_window():
     assert levels == pytest.approx([expected[0]] * bench.LEAD_CYCLES + expected)
 
 
+# reading a run
+
+def clocked_vectors(cycles=3, latch=True):
+    time = np.arange(0, bench.CLOCK_DELAY + (cycles + 0.5) * 4e-9, 5e-12)
+    phase = (time - bench.CLOCK_DELAY) % 4e-9
+    started = time >= bench.CLOCK_DELAY
+    clock = VDD * ((phase < 2e-9) & started)
+    # gate closes 0.75 ns after clk rises and opens 0.6 ns after it falls, latch is high 1.4 to 3.4 ns
+    gate = np.where((phase > 0.75e-9) & (phase < 2.6e-9) | ~started, 0.0, 1.0)
+    vectors = {"time": time, "clk": clock, "xcore.vhold": np.full(time.size, 1.2),
+               "xcore.xsampler.gate": 1.2 + gate,
+               "xcore.latch": VDD * ((phase > 1.4e-9) & (phase < 3.4e-9) & started) if latch else np.zeros(time.size)}
+    for k in range(1, 16):
+        vectors[f"xcore.t{k}"] = np.full(time.size, VDD * (k < 8))
+        vectors[f"xcore.xcomparator{k}.pre_p"] = np.full(time.size, 1.0 + 0.01 * (8 - k))
+        vectors[f"xcore.xcomparator{k}.pre_n"] = np.full(time.size, 1.0)
+    return vectors
+
+
+def test_cycle_timing_and_reads():
+    vectors = clocked_vectors()
+    rows = bench.cycle_timing(vectors, 3, VDD)
+    first = rows[0]
+    assert first["instant"] - first["clock"] == pytest.approx(0.75e-9, abs=10e-12)
+    assert first["latch"] - first["clock"] == pytest.approx(1.4e-9, abs=10e-12)
+    assert first["track"] - first["clock_fall"] == pytest.approx(0.6e-9, abs=10e-12)
+    held, decided, preamp = bench.sample_cycles(vectors, rows, VDD)
+    assert held == pytest.approx([1.2] * 3)
+    assert list(decided[:, 0]) == [1] * 7 + [0] * 8
+    assert preamp[0, 0] == pytest.approx(0.07) and preamp[14, 0] == pytest.approx(-0.07)
+
+
+def test_run_without_latch_edges_fails():
+    with pytest.raises(MeasureError, match="no edge"):
+        bench.cycle_timing(clocked_vectors(latch=False), 3, VDD)
+
+
+def test_run_that_stops_short_fails():
+    with pytest.raises(MeasureError, match="clk rose"):
+        bench.cycle_timing(clocked_vectors(cycles=2), 3, VDD)
+
+
+def test_run_without_a_preamp_vector_fails():
+    vectors = clocked_vectors()
+    rows = bench.cycle_timing(vectors, 3, VDD)
+    del vectors["xcore.xcomparator9.pre_n"]
+    with pytest.raises(MeasureError, match="pre_n"):
+        bench.sample_cycles(vectors, rows, VDD)
+
+
 # decision time
 
 def test_decision_delay_of_both_edges():
@@ -310,7 +360,7 @@ def test_staircase_moves_in_the_hold_phase_before_each_cycle():
 
 
 def test_static_deck_probes_and_title():
-    text = bench.static_deck("Model check", "/kit/header.spice", "/cells/cells.spice", ".subckt glevo_core\n.ends",
+    text = bench.staircase_deck("Model check", "/kit/header.spice", "/cells/cells.spice", ".subckt glevo_core\n.ends",
                              [0.9, 1.0])
     lines = text.splitlines()
     assert lines[0] == "Model check"
