@@ -423,7 +423,8 @@ class Bench:
     def title(self, what):
         return f"Glevo model parameters, {what}, {self.setting.corner}"
 
-    def staircase_job(self, label, levels):
+    def staircase_job(self, label, levels, counted=None):
+        """A staircase run, whose cycles from LEAD_CYCLES up to counted take part in the threshold search."""
         def job(folder):
             text = staircase_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
             vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels))
@@ -432,7 +433,7 @@ class Bench:
             rows = cycle_timing(vectors, len(levels), self.setting.vdd)
             held, decided, preamp = sample_cycles(vectors, rows, self.setting.vdd)
             return {"vectors": vectors, "rows": rows, "levels": np.array(levels), "held": held, "decided": decided,
-                    "preamp": preamp}, cpu
+                    "preamp": preamp, "counted": slice(LEAD_CYCLES, counted)}, cpu
         return job
 
     def wake_job(self):
@@ -460,6 +461,11 @@ def static_levels():
     return [TRANSFER_LEVELS[0]] * LEAD_CYCLES + climb + MIRROR_ORDER
 
 
+# The mirror steps leave several mV on the held value and on the preamps, so their decisions do
+# not follow the held value read before the latch. They take no part in the threshold search.
+MIRROR_START = LEAD_CYCLES + TRANSFER_REPEAT * len(TRANSFER_LEVELS)
+
+
 def measure_track(result, levels):
     """Static transfer from the settled cycles of the climb, and the track time constant of each large mirror step.
 
@@ -468,7 +474,7 @@ def measure_track(result, levels):
     from track start to that cycle's sampling instant.
     """
     rows, held = result["rows"], result["held"]
-    mirror = LEAD_CYCLES + TRANSFER_REPEAT * len(TRANSFER_LEVELS)
+    mirror = MIRROR_START
     settled = list(range(LEAD_CYCLES + TRANSFER_REPEAT - 1, mirror, TRANSFER_REPEAT))
     coefficients, residual = fit_transfer([levels[cycle] for cycle in settled], held[settled])
 
@@ -489,10 +495,10 @@ def measure_track(result, levels):
 
 def comparator_samples(results):
     """Input level, held value, decisions and preamp outputs of every counted cycle."""
-    level = np.concatenate([result["levels"][LEAD_CYCLES:] for result in results])
-    held = np.concatenate([result["held"][LEAD_CYCLES:] for result in results])
-    decided = np.concatenate([result["decided"][:, LEAD_CYCLES:] for result in results], axis=1)
-    preamp = np.concatenate([result["preamp"][:, LEAD_CYCLES:] for result in results], axis=1)
+    level = np.concatenate([result["levels"][result["counted"]] for result in results])
+    held = np.concatenate([result["held"][result["counted"]] for result in results])
+    decided = np.concatenate([result["decided"][:, result["counted"]] for result in results], axis=1)
+    preamp = np.concatenate([result["preamp"][:, result["counted"]] for result in results], axis=1)
     return level, held, decided, preamp
 
 
@@ -511,6 +517,8 @@ def threshold_state(level, held, decided, preamp, coefficients):
             raise MeasureError(f"comparator {k + 1}: {error}") from error
         level_low = float(np.max(level[decided[k] == 0]))
         level_high = float(np.min(level[decided[k] == 1]))
+        if level_high - level_low < BRACKET_LIMIT / 4:
+            level_low, level_high = (float(value) for value in inverse_transfer(coefficients, sorted((low, high))))
         level_low, level_high = min(level_low, level_high), max(level_low, level_high)
         try:
             estimate = float(inverse_transfer(coefficients, preamp_crossing(held, preamp[k])))
@@ -587,7 +595,7 @@ def run(setting, root, workers):
     notes = []
     try:
         levels = static_levels()
-        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels))
+        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels, MIRROR_START))
         wake = pool.submit("wake", bench.wake_job())
         runner = offset_bench.Runner(setting, OFFSET_SEED, 1)
         decks = offset_bench.plan_decks(runner.seeds, "model_offset", 1, offset_schedule(), OFFSET_SAMPLES,

@@ -183,7 +183,9 @@ class FakeBank:
             previous = decided[:, cycle]
         preamp = 6.0 * (held[None, :] - self.truth[:, None] - 0.0015)
         self.cycles += len(levels)
-        return {"levels": levels, "held": held, "decided": decided, "preamp": preamp}
+        counted = bench.MIRROR_START if len(levels) == len(bench.static_levels()) else None
+        return {"levels": levels, "held": held, "decided": decided, "preamp": preamp,
+                "counted": slice(bench.LEAD_CYCLES, counted)}
 
 
 @pytest.mark.parametrize("shift", [0.004, -0.003])
