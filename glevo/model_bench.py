@@ -199,14 +199,20 @@ def cycle_timing(vectors, cycles, vdd):
     rows = []
     for cycle in range(cycles):
         edge = clock[cycle]
-        fall = first_after(clock_falls, edge)
-        track = first_after(opening, fall)
-        rows.append({"clock": edge, "clock_fall": fall, "latch": first_after(latch, edge),
-                     "instant": first_after(closing, edge), "track": track, "next_clock": clock[cycle + 1]})
-    for row in rows:
-        if not row["instant"] < row["latch"] < row["track"] < row["next_clock"]:
-            raise MeasureError(f"cycle at {row['clock'] * 1e9:.2f} ns: instant, latch rise and track start "
-                               "are out of order")
+        try:
+            fall = first_after(clock_falls, edge)
+            row = {"clock": edge, "clock_fall": fall, "latch": first_after(latch, edge),
+                   "instant": first_after(closing, edge), "track": first_after(opening, fall),
+                   "next_clock": clock[cycle + 1]}
+        except MeasureError:
+            # the lead-in starts from the operating point, where the sampler may not switch at once
+            if cycle >= LEAD_CYCLES:
+                raise
+            row = {name: math.nan for name in ("clock_fall", "latch", "instant", "track")}
+            row.update(clock=edge, next_clock=clock[cycle + 1])
+        if cycle >= LEAD_CYCLES and not row["instant"] < row["latch"] < row["track"] < row["next_clock"]:
+            raise MeasureError(f"cycle at {edge * 1e9:.2f} ns: instant, latch rise and track start are out of order")
+        rows.append(row)
     return rows
 
 

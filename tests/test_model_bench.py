@@ -263,6 +263,18 @@ def test_run_without_latch_edges_fails():
         bench.cycle_timing(clocked_vectors(latch=False), 3, VDD)
 
 
+def test_lead_in_may_start_without_a_sampling_edge():
+    vectors = clocked_vectors()
+    # the sampler does not close in the first period after the operating point
+    vectors["xcore.xsampler.gate"][vectors["time"] < bench.CLOCK_DELAY + 4.9e-9] = 2.2
+    rows = bench.cycle_timing(vectors, 3, VDD)
+    assert math.isnan(rows[0]["instant"])
+    assert rows[2]["instant"] - rows[2]["clock"] == pytest.approx(0.75e-9, abs=10e-12)
+    vectors["xcore.xsampler.gate"][vectors["time"] < bench.CLOCK_DELAY + (bench.LEAD_CYCLES * 4 + 4.5) * 1e-9] = 2.2
+    with pytest.raises(MeasureError, match="no edge"):
+        bench.cycle_timing(vectors, 3, VDD)
+
+
 def test_run_that_stops_short_fails():
     with pytest.raises(MeasureError, match="clk rose"):
         bench.cycle_timing(clocked_vectors(cycles=2), 3, VDD)
