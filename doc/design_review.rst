@@ -291,7 +291,7 @@ were worked for that change with the clock buffer's own deck and the whole-circu
        the sampler with its clock buffer and bank, track start where the switch opens, the time
        constant that leaves each large step's residual at the sampling instant, and thresholds
        from decisions on the bank and ladder driven through the sampler.
-     - The model_sndr row and the model_sndr_error_db goal at typical (24.06 dB against 24.06 dB),
+     - The model_sndr row and the model_sndr_error_db goal at typical (23.94 dB against 24.06 dB),
        and ``tests/test_model_bench.py``.
    * - The model bench stopped at typical when a comparator read 0 at 0.1 mV above a held value
        where it had read 1, a lean on the decisions before.

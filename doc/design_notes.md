@@ -460,7 +460,7 @@ transistors behave like a signal of 0.93 to 0.95 times the amplitude sampled abo
 the instant, which such a lag does not reach (the model page gives 25.07 dB for 0.30 ns on the
 ideal file). The bench now starts the track where the gate rises 0.4 V above vhold, the mirror of
 the sampling instant, and takes the time constant that leaves the residual each large step still
-has at the instant. It reads 0.41 ns, and the model reads 24.06 dB at typical against the
+has at the instant. It reads 0.41 ns, and the model reads 23.94 dB at typical against the
 transistors' 24.06 dB.
 
 **Transfer read after mirror steps.** With the transfer levels visited in mirror pairs, the
@@ -482,3 +482,13 @@ still read from the held values. It brackets all 15 in two to four rounds.
 1, so the bench stopped on decisions that were not monotonic. The decision leans on the
 decisions before it by that much. A crossing of up to 0.6 mV, the bracket the bench asks for,
 now counts as the threshold's band.
+
+**Thresholds read after mirror steps.** With the planted ladder fault at typical, and on the
+unchanged circuit at slow_cold, the search failed. At slow_cold comparator 13 read 0 at a held
+value 2.1 mV above one where it had read 1. Under the fault, comparator 1 read both 0 and 1 at the
+same input level of 0.91875 V, once in the climb and once after a mirror step, so its input
+bracket closed while the held one was still 3.3 mV wide, and the rounds made no progress. The
+decisions after a step of several tenths of a volt do not follow the held value read before the
+latch, so the mirror steps now serve the time constant alone and the search uses the climb and
+its own rounds. Where an input bracket still closes, the next window is the held bracket taken
+through the transfer.

@@ -273,8 +273,10 @@ residual gives the model that lag and loss of amplitude.
 
 A comparator's threshold is the held value where its decision changes. All 15 comparators decide
 in every period, so one period tests one level for all of them, and the search runs in rounds.
-The first run gives each comparator a bracket between the midpoints next to its tap, and an
-estimate where its preamp's differential output crosses zero, read with the held value. The
+The climb of the first run gives each comparator a bracket between the midpoints next to its tap,
+and an estimate where its preamp's differential output crosses zero, read with the held value.
+The mirror steps take no part, since after a step of several tenths of a volt the held value
+and the preamps still carry millivolts of the step before. The
 decision sits up to 2 mV from that zero, because the extracted StrongARM has an offset of its own,
 so the first round puts four levels over 4 mV either side of the estimate. Each later round puts
 three levels evenly across the bracket left. A comparator is done when the highest held value
@@ -305,7 +307,7 @@ latches, the encoder's reset and vbn are in the same state either way. At typica
 
 ### Results
 
-The figures below come from `GLEVO_WORKERS=2 signoff sim signoff/glevo.toml model --corner
+The figures below come from `GLEVO_WORKERS=1 signoff sim signoff/glevo.toml model --corner
 typical --out build/model_typical`, on the schematic blocks with the extracted comparator.
 
 | Parameter | typical |
@@ -321,19 +323,22 @@ typical --out build/model_typical`, on the schematic blocks with the extracted c
 | track_delay_ns | 0.622 ns |
 | latch_delay_ns | 1.435 ns |
 | decision_ns | 0.523 ns (0.44 to 0.57 ns over 185 edges) |
-| Thresholds less their tap | +3.41 to +5.91 mV |
-| Widest threshold bracket | 0.58 mV |
+| Widest threshold bracket | 0.59 mV, after three rounds |
 | offset_sigma_v | 3.08 mV (mean -0.31 mV) |
 | wake_ns | 23.75 ns |
-| ngspice CPU | 552 s |
-| model.sndr_db | 24.06 dB |
+| ngspice CPU | 635 s |
+| model.sndr_db | 23.94 dB |
 
 | Threshold | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Less its tap (mV) | +3.45 | +3.41 | +4.42 | +4.84 | +4.41 | +4.37 | +4.62 | +4.96 | +5.24 | +5.91 | +5.54 | +5.27 | +5.08 | +4.55 | +4.51 |
+| Less its tap (mV) | +3.16 | +3.56 | +3.99 | +3.72 | +4.38 | +4.46 | +4.72 | +4.99 | +5.16 | +5.26 | +5.27 | +5.16 | +4.88 | +4.44 | +3.97 |
 
-The model reads 24.06 dB on the sndr record, and the transistors read 24.06 dB at typical
-(`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB). The time constants of the 14
-steps lie within 0.404 to 0.416 ns. The offset sigma is 0.42 mV above the 2.66 mV that the
-120-sample pilot of offset_tail read at typical, about one and a half times the sampling error of
-48 samples (about 10%).
+The model reads 23.94 dB on the sndr record, and the transistors read 24.06 dB at typical
+(`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB), 0.11 dB apart. The time
+constants of the 14 steps lie within 0.404 to 0.416 ns. The offset sigma is 0.42 mV above the
+2.66 mV that the 120-sample pilot of offset_tail read at typical, about one and a half times the
+sampling error of 48 samples (about 10%).
+
+With the planted fault `tests/faults/ladder_segment_length.patch` applied to a copy of the
+project, the same command reads 13.06 dB. The measured thresholds then sit 7.6 to 70.3 mV below
+their taps under the long segment and 14.8 to 92.2 mV above them over it.
