@@ -46,6 +46,9 @@ TRACK_STEP = 0.15
 SEARCH_WINDOW = 4e-3
 ROUND_LEVELS = [4, 3, 3, 3]
 BRACKET_LIMIT = 0.6e-3
+# A decision leans on the ones before by up to 0.8 mV at slow_cold, so the highest 0 and the lowest 1
+# may cross by this much, and the threshold is then the middle of the band.
+CROSSING_LIMIT = 1e-3
 
 # offset run: the offset benches' pilot ramps at both end taps, on seeds no other bench draws
 OFFSET_SAMPLES = 48
@@ -302,7 +305,7 @@ def decision_bracket(held, decided):
     """Highest held value that decided 0 and lowest that decided 1.
 
     Near its threshold a comparator's decision also depends a little on the cycles before, so
-    the two may cross by up to BRACKET_LIMIT, and the threshold then lies in that band. A
+    the two may cross by up to CROSSING_LIMIT, and the threshold then lies in that band. A
     wider crossing means the decision does not follow the held value.
     """
     held = np.asarray(held, dtype=float)
@@ -315,7 +318,7 @@ def decision_bracket(held, decided):
         raise MeasureError(f"every decision is {int(decided[0])}, so no threshold lies between them")
     low = float(np.max(held[decided == 0]))
     high = float(np.min(held[decided == 1]))
-    if low - high > BRACKET_LIMIT:
+    if low - high > CROSSING_LIMIT:
         raise MeasureError(f"decisions are not monotonic in the held value: 0 at {low:.5f} V, 1 at {high:.5f} V")
     return low, high
 
@@ -542,7 +545,7 @@ def refine_levels(state, count):
     """
     levels = []
     for low, high, level_low, level_high, estimate in state:
-        if abs(high - low) <= BRACKET_LIMIT:
+        if high - low <= BRACKET_LIMIT:
             continue
         if level_high - level_low > 2 * SEARCH_WINDOW:
             centre = min(max(estimate, level_low + SEARCH_WINDOW), level_high - SEARCH_WINDOW)
@@ -552,15 +555,18 @@ def refine_levels(state, count):
 
 
 def search_thresholds(first, simulate_round, coefficients):
-    """Refining rounds after the first run until every comparator is bracketed within BRACKET_LIMIT."""
+    """Refining rounds after the first run until every comparator is bracketed within BRACKET_LIMIT.
+
+    A comparator whose decisions cross is done, since more levels would not narrow its band.
+    """
     results = [first]
     for number, count in enumerate(ROUND_LEVELS, start=1):
         state = threshold_state(*comparator_samples(results), coefficients)
-        if all(abs(high - low) <= BRACKET_LIMIT for low, high, *_ in state):
+        if all(high - low <= BRACKET_LIMIT for low, high, *_ in state):
             break
         results.append(simulate_round(number, refine_levels(state, count)))
     state = threshold_state(*comparator_samples(results), coefficients)
-    wide = [k + 1 for k, (low, high, *_) in enumerate(state) if abs(high - low) > BRACKET_LIMIT]
+    wide = [k + 1 for k, (low, high, *_) in enumerate(state) if high - low > BRACKET_LIMIT]
     if wide:
         raise MeasureError(f"comparators {' '.join(map(str, wide))} are not bracketed within "
                            f"{BRACKET_LIMIT * 1e3:g} mV after {len(ROUND_LEVELS)} rounds")

@@ -130,6 +130,16 @@ def test_bracket_accepts_a_narrow_crossing():
     assert (low, high) == (1.2001, 1.2)
 
 
+@pytest.mark.parametrize("band, passes", [(0.8e-3, True), (1.2e-3, False)])
+def test_crossing_band_limit(band, passes):
+    held = np.array([1.2 - band, 1.2])
+    if passes:
+        assert bench.decision_bracket(held, np.array([1, 0])) == (1.2, 1.2 - band)
+    else:
+        with pytest.raises(MeasureError, match="not monotonic"):
+            bench.decision_bracket(held, np.array([1, 0]))
+
+
 def test_bracket_keeps_the_decision_sign():
     # a comparator that answers 1 below its tap has its inputs swapped, and must not pass
     held = np.array([1.19, 1.21])
