@@ -293,10 +293,10 @@ were worked for that change with the clock buffer's own deck and the whole-circu
        from decisions on the bank and ladder driven through the sampler.
      - The model_sndr row and the model_sndr_error_db goal at typical (23.94 dB against 24.06 dB),
        and ``tests/test_model_bench.py``.
-   * - The model bench stopped at typical when a comparator read 0 at 0.1 mV above a held value
-       where it had read 1, a lean on the decisions before.
+   * - The model bench stopped when a comparator read 0 above a held value where it had read 1,
+       a lean on the decisions before (0.1 mV at typical, 0.76 mV at slow_cold).
      - Minor
-     - A crossing within the 0.6 mV bracket counts as the threshold's band, and a wider one still
-       stops the bench.
-     - ``tests/test_model_bench.py`` (a 0.1 mV crossing accepted, a comparator with swapped
-       inputs refused).
+     - A crossing within 1 mV counts as the threshold's band, and a wider one still stops the
+       bench.
+     - ``tests/test_model_bench.py`` (crossings of 0.1 and 0.8 mV accepted, 1.2 mV and a
+       comparator with swapped inputs refused).

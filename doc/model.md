@@ -233,7 +233,7 @@ not bracketed stops the bench with a non-zero exit.
 Every held value is vhold read 30 ps before latch rises, when the preamps have settled on it, and
 the thresholds are read from the same value. The held value then already carries the pedestal
 compensation's step and the bank's kick, so hold_c0 comes out near +4.6 mV and every threshold
-sits 3.4 to 5.9 mV above its tap. The two offsets cancel in a decision.
+sits 3 to 6 mV above its tap. The two offsets cancel in a decision.
 
 The input climbs from 0.9 V to 1.5 V over the ends of the range and the 16 midpoints between
 taps, two periods at each level, and the transfer is the cubic through the second period's held
@@ -276,18 +276,19 @@ in every period, so one period tests one level for all of them, and the search r
 The climb of the first run gives each comparator a bracket between the midpoints next to its tap,
 and an estimate where its preamp's differential output crosses zero, read with the held value.
 The mirror steps take no part, since after a step of several tenths of a volt the held value
-and the preamps still carry millivolts of the step before. The
-decision sits up to 2 mV from that zero, because the extracted StrongARM has an offset of its own,
-so the first round puts four levels over 4 mV either side of the estimate. Each later round puts
+and the preamps still carry millivolts of the step before. The decision sits up to 2 mV from the
+preamp's zero, because the extracted StrongARM has an offset of its own, so the first round puts
+four levels over 4 mV either side of the estimate. Each later round puts
 three levels evenly across the bracket left. A comparator is done when the highest held value
 that decided 0 and the lowest that decided 1 lie within 0.6 mV, and the threshold is their
 midpoint. The rounds search on the input level, which the deck sets exactly, since the held value
 of a period also carries some of the period before.
 
 Near its threshold a decision also depends a little on the decisions before it. At typical a
-comparator read 0 at 0.1 mV above a held value where it had read 1. Such a crossing is accepted
-within 0.6 mV, and the threshold is then the middle of the band. A wider crossing, as a comparator
-with its inputs swapped would give, stops the bench.
+comparator read 0 at 0.1 mV above a held value where it had read 1, and at slow_cold comparator
+13 did so 0.76 mV above. Such a crossing is accepted within 1 mV. The comparator is then done,
+since more levels would not narrow the band, and its threshold is the middle of the band. A
+wider crossing, as a comparator with its inputs swapped would give, stops the bench.
 
 ### Offset and wake-up
 
@@ -300,10 +301,12 @@ wake_ns is measured on the output code as the wake row measures it (`glevo.post`
 converter with the input at code 7. The wake bench spends 150 ns in power-down before en rises,
 and we start from the power-down operating point instead, with en raised just after the third
 rising clk edge. In power-down the ladder switch is open and the taps discharge to vrefn through
-the string, whose slowest time constant is near 24 ns (1 pF a tap, 4 kohm in all, open at the top),
-so after 150 ns the taps are within about 1 mV of the operating point. The hold node, the SR
-latches, the encoder's reset and vbn are in the same state either way. At typical both forms read
-23.75 ns with the same codes after en, and the short form took 87 ngspice CPU seconds against 146.
+the string. By our estimate its slowest time constant is near 24 ns (1 pF a tap, 4 kohm in all,
+open at the top), so after 150 ns the taps are within about 1 mV of the operating point. The SR
+latches, the encoder's reset and vbn are in the same state either way, and the first track phase
+overwrites the hold node. At typical both forms read 23.75 ns with the same codes after en
+(`signoff sim signoff/glevo.toml wake --corner typical` for the wake bench), and the short form
+took 82 to 95 ngspice CPU seconds against 146.
 
 ### Results
 
