@@ -20,8 +20,10 @@ VREFP = 1.5
 CENTRE = 1.2
 TAPS = [VREFN + LSB * k for k in range(1, 16)]
 
-# The input moves 2.1 ns after each clk rising edge, after the latch has risen at every corner
-# and before track starts, so the next track phase settles the whole step.
+# The input moves 2.1 ns after each clk rising edge, after the held value has been read and
+# before track starts at every corner, so the next track phase settles the whole step. At
+# slow_cold latch rises 7 ps after the move starts, and the sampler passes about 1e-3 of the move
+# to vhold in hold.
 INPUT_MOVE = 2.1e-9
 INPUT_RAMP = 50e-12
 # held value and preamp outputs are read just ahead of the latch edge

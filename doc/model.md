@@ -237,8 +237,8 @@ sits 3 to 6 mV above its tap. The two offsets cancel in a decision.
 
 The input climbs from 0.9 V to 1.5 V over the ends of the range and the 16 midpoints between
 taps, two periods at each level, and the transfer is the cubic through the second period's held
-values. Each level moves 2.1 ns after a clk edge, after latch has risen and before track starts,
-so the next track phase carries the whole step.
+values. Each level moves 2.1 ns after a clk edge, after the held value has been read and before
+track starts at every corner, so the next track phase carries the whole step.
 
 ### Timing and track time constant
 
