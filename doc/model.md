@@ -158,189 +158,42 @@ No kickback is in these thresholds.
 
 ### Results
 
-All figures below come from the model, with the files above.
-
-| Figure | typical | fast_hot |
-|---|---|---|
-| SNDR, sndr record (64 points, 121.09 MHz) | 26.07 dB | 25.68 dB |
-| SNDR, 4096 points at 121.28 MHz | 25.63 dB | 25.51 dB |
-| SFDR, 4096 points | 36.68 dB | 35.83 dB |
-| ENOB, 4096 points | 3.97 | 3.95 |
-| Share of 1000 draws with DNL within 0.5 LSB | 1.000 | 0.999 |
-| Share of 1000 draws with no missing code | 1.000 | 1.000 |
-| Largest DNL of a draw, median and worst (seed) | 0.19, 0.38 LSB (16) | 0.25, 0.51 LSB (16) |
-| Largest INL of a draw, median and worst | 0.17, 0.37 LSB | 0.22, 0.49 LSB |
-
-Both corners draw the same unit offsets for a seed, so the worst draw is seed 16 at both. At
-fast_hot one draw of 1000 reads 0.508 LSB, just over the specification's 0.5 LSB.
-
-| Input (MHz) | 1.2 | 10.0 | 20.3 | 39.8 | 61.3 | 80.8 | 99.9 | 111.6 | 119.9 | 124.3 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB), typical | 25.96 | 25.95 | 25.94 | 25.93 | 25.88 | 25.84 | 25.76 | 25.69 | 25.65 | 25.61 |
-| SFDR (dB), typical | 35.75 | 35.81 | 35.65 | 35.55 | 35.80 | 35.67 | 35.72 | 36.04 | 36.43 | 36.37 |
-| SNDR (dB), fast_hot | 25.93 | 25.93 | 25.92 | 25.89 | 25.84 | 25.77 | 25.66 | 25.60 | 25.53 | 25.47 |
-| SFDR (dB), fast_hot | 36.05 | 36.14 | 36.03 | 36.34 | 36.01 | 36.11 | 36.54 | 36.55 | 36.17 | 35.91 |
-
-SNDR falls toward Nyquist by 0.35 dB at typical and 0.46 dB at fast_hot, where the time constant
-is longer. It is the only part of the model that depends on frequency.
-
-![Model spectrum and SNDR against frequency](plots/model_spectrum.png)
-
-### Agreement with the transistors
-
-At typical the model reads 26.07 dB on the sndr record with the file typed in by hand, against
-the transistors' 24.06 dB in the CI run on fd34853. That is 2.0 dB apart, outside the
-specification's 1.5 dB, so the hand-typed file does not show agreement. One 64-point record is
-very sensitive to the sampling phase and the signal's amplitude at the comparators, because its
-64 samples land on the same 64 phases whichever edge starts it. On the ideal file, a time
-constant of 0.24, 0.30, 0.40 and 0.50 ns reads 26.07, 25.07, 24.68 and 24.21 dB, and a sampling
-instant 0.60, 0.75, 0.90 and 1.07 ns after the clk edge reads 26.00, 26.07, 26.06 and 26.21 dB
-(`python3 -m glevo.model_sim` on copies of `tests/cases/model_ideal.txt` with the one value
-changed). The time constant therefore has to be measured, not estimated, before the two can be
-compared, and the same holds for the thresholds with the bank's kickback in them.
-
-## What the model leaves out
-
-The model has no noise (the noise estimate of one decision is under 0.01 LSB rms), and a decision
-takes the same time at any overdrive, so it never goes metastable. The held value does not depend
-on the decisions before it, so the bank's kick on the hold node after the sampling instant, which
-the track-and-hold page gives as the settling error, is not in it beyond what the measured
-thresholds carry. The ladder's recovery after power-down is in wake_ns alone.
-
-## Parameters
-
-The `model` bench (`glevo/model_bench.py`) measures every parameter at the corner being judged,
-writes `model_parameters.txt` in its run folder and runs the model on it. Its runs use the
-header and netlist that signoff writes for that corner. The track-and-hold, clock buffer, ladder
-and bias are schematics, and the comparator is the one extracted from its layout. The block runs
-use the top level `glevo_adc` with its encoder taken out and 10 fF on each t in place of the
-encoder's inputs. Only the wake-up run has the encoder, as kit cells.
-
-| Run | Circuit | Gives |
-|---|---|---|
-| Transfer and coarse thresholds, 56 periods | Converter without encoder | Static transfer, track time constant, all timing, first estimate of each threshold |
-| Threshold rounds, one to four, up to 62 periods each | Converter without encoder | Thresholds |
-| Wake-up, 35 periods | Whole converter | wake_ns |
-| Offset, 48 comparators in 6 decks of 8 | The offset benches' deck | offset_sigma_v |
-
-The runs share a pool of single-threaded ngspice workers, one folder each, sized like the offset
-benches' pool (`GLEVO_WORKERS` sets it by hand). A failed simulation, a missing vector, a
-transfer that does not rise over the range, a step that does not settle or a comparator that is
-not bracketed stops the bench with a non-zero exit.
-
-### Held value and transfer
-
-Every held value is vhold read 30 ps before latch rises, when the preamps have settled on it, and
-the thresholds are read from the same value. The held value then already carries the pedestal
-compensation's step and the bank's kick, so hold_c0 comes out near +4.6 mV and every threshold
-sits 3 to 6 mV above its tap. The two offsets cancel in a decision.
-
-The input climbs from 0.9 V to 1.5 V over the ends of the range and the 16 midpoints between
-taps, two periods at each level, and the transfer is the cubic through the second period's held
-values. Each level moves 2.1 ns after a clk edge, after the held value has been read and before
-track starts at every corner, so the next track phase carries the whole step.
-
-### Timing and track time constant
-
-The sampling instant is where the main switch's gate falls to 0.4 V above vhold, as in the
-track-and-hold block bench. Track starts where the gate rises back through 0.4 V above vhold. That
-is about 0.3 ns after trk and trkb switch at typical, since the bootstrap takes that long to lift
-the gate. latch_delay_ns is taken at half the supply on latch, and decision_ns is the median
-delay from latch rising to an edge of t. Each is the median over the periods of the run.
-
-After the climb, the input visits the same levels once each in mirror pairs about 1.2 V (0.9 V,
-1.5 V, 0.91875 V, 1.48125 V and so on). A sine near Nyquist reaches its samples the same way,
-from the far side. For each step of 0.15 V or more we take the step from the held value before
-to the static transfer at the new level, and the residual that the first held value still lacks.
-The time constant is the one that leaves that residual after the track window,
-
-    tau = (sampling instant - track start) / ln(step / residual)
-
-and tau_ns and tau_slope_ns_per_v come from a straight line through the time constants against
-the level. For example, a 0.6 V step that still lacks 3.3 mV after a 2.13 ns window gives
-2.13 ns / ln(182) = 0.41 ns, as at typical.
-
-We do not fit an exponential to the settling waveform. The gate rises slowly at track start, the
-tail of the settling is slower than its middle, and the bank kicks the hold node near the instant.
-A fit between 50% and 3% of a step read 0.30 to 0.34 ns at typical, and a first order with that
-time constant keeps only about a quarter of the residual that the circuit keeps at the instant.
-The ideal quantizer comes closest to the transistors' sndr record at typical (7 codes of 64
-differ) for a signal of 0.93 to 0.95 times the amplitude sampled 0.38 to 0.41 ns after the clk
-edge, a lag of about 0.35 ns behind the 0.75 ns instant. A first order that leaves the circuit's
-residual gives the model that lag and loss of amplitude.
-
-### Thresholds
-
-A comparator's threshold is the held value where its decision changes. All 15 comparators decide
-in every period, so one period tests one level for all of them, and the search runs in rounds.
-The climb of the first run gives each comparator a bracket between the midpoints next to its tap,
-and an estimate where its preamp's differential output crosses zero, read with the held value.
-The mirror steps take no part, since after a step of several tenths of a volt the held value
-and the preamps still carry millivolts of the step before. The decision sits up to 2 mV from the
-preamp's zero, because the extracted StrongARM has an offset of its own, so the first round puts
-four levels over 4 mV either side of the estimate. Each later round puts
-three levels evenly across the bracket left. A comparator is done when the highest held value
-that decided 0 and the lowest that decided 1 lie within 0.6 mV, and the threshold is their
-midpoint. The rounds search on the input level, which the deck sets exactly, since the held value
-of a period also carries some of the period before.
-
-Near its threshold a decision also depends a little on the decisions before it. At typical a
-comparator read 0 at 0.1 mV above a held value where it had read 1, and at slow_cold comparator
-13 did so 0.76 mV above. Such a crossing is accepted within 1 mV. The comparator is then done,
-since more levels would not narrow the band, and its threshold is the middle of the band. A
-wider crossing, as a comparator with its inputs swapped would give, stops the bench.
-
-### Offset and wake-up
-
-offset_sigma_v comes from the offset benches' pilot, run on 48 extracted comparators with seeds
-9000 to 9005, which no other bench draws. Each comparator's offset is read from a ramp of 3 mV
-steps at the low and the high tap, the step's quantization is taken out of the variance, and the
-larger sigma of the two taps is kept. With 48 samples the sigma is uncertain by about 10%.
-
-wake_ns is measured on the output code as the wake row measures it (`glevo.post`), on the whole
-converter with the input at code 7. The wake bench spends 150 ns in power-down before en rises,
-and we start from the power-down operating point instead, with en raised just after the third
-rising clk edge. In power-down the ladder switch is open and the taps discharge to vrefn through
-the string. By our estimate its slowest time constant is near 24 ns (1 pF a tap, 4 kohm in all,
-open at the top), so after 150 ns the taps are within about 1 mV of the operating point. The SR
-latches, the encoder's reset and vbn are in the same state either way, and the first track phase
-overwrites the hold node. At typical both forms read 23.75 ns with the same codes after en
-(`signoff sim signoff/glevo.toml wake --corner typical` for the wake bench), and the short form
-took 82 to 95 ngspice CPU seconds against 146.
-
-### Results
-
 The figures below come from `GLEVO_WORKERS=1 signoff sim signoff/glevo.toml model --corner
-typical --out build/model_typical`, on the schematic blocks with the extracted comparator.
+typical --out build/model_typical`, and the same at slow_cold with two workers, on the schematic
+blocks with the extracted comparator.
 
-| Parameter | typical |
-|---|---|
-| hold_c0 | +4.56 mV |
-| hold_c1 | 0.9984 |
-| hold_c2 | 0.0012 V^-1 |
-| hold_c3 | 0.0115 V^-2 |
-| Largest distance of a level from the cubic | 0.08 mV |
-| tau_ns | 0.409 ns |
-| tau_slope_ns_per_v | -0.014 ns/V |
-| sample_delay_ns | 0.748 ns |
-| track_delay_ns | 0.622 ns |
-| latch_delay_ns | 1.435 ns |
-| decision_ns | 0.523 ns (0.44 to 0.57 ns over 185 edges) |
-| Widest threshold bracket | 0.59 mV, after three rounds |
-| offset_sigma_v | 3.08 mV (mean -0.31 mV) |
-| wake_ns | 23.75 ns |
-| ngspice CPU | 635 s |
-| model.sndr_db | 23.94 dB |
+| Parameter | typical | slow_cold |
+|---|---|---|
+| hold_c0 | +4.56 mV | +9.77 mV |
+| hold_c1 | 0.9984 | 1.0121 |
+| hold_c2 | 0.0012 V^-1 | 0.0440 V^-1 |
+| hold_c3 | 0.0115 V^-2 | 0.0432 V^-2 |
+| Largest distance of a level from the cubic | 0.08 mV | 0.84 mV |
+| tau_ns | 0.409 ns | 0.514 ns |
+| tau_slope_ns_per_v | -0.014 ns/V | +0.223 ns/V |
+| sample_delay_ns | 0.748 ns | 1.078 ns |
+| track_delay_ns | 0.622 ns | 1.003 ns |
+| latch_delay_ns | 1.435 ns | 2.107 ns |
+| decision_ns | 0.523 ns (0.44 to 0.57 ns) | 0.767 ns (0.55 to 0.83 ns) |
+| Widest threshold bracket | 0.59 mV, three rounds | 0.57 mV, and a crossing of 0.75 mV, four rounds |
+| offset_sigma_v | 3.08 mV (mean -0.31 mV) | 2.99 mV (mean -1.19 mV) |
+| wake_ns | 23.75 ns | 27.75 ns |
+| ngspice CPU | 574 s | 620 s |
+| model.sndr_db | 23.94 dB | 24.50 dB |
 
-| Threshold | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+| Threshold less its tap (mV) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Less its tap (mV) | +3.16 | +3.56 | +3.99 | +3.72 | +4.38 | +4.46 | +4.72 | +4.99 | +5.16 | +5.26 | +5.27 | +5.16 | +4.88 | +4.44 | +3.97 |
+| typical | +3.16 | +3.56 | +3.99 | +3.72 | +4.38 | +4.46 | +4.72 | +4.99 | +5.16 | +5.26 | +5.27 | +5.16 | +4.88 | +4.44 | +3.97 |
+| slow_cold | +4.63 | +4.97 | +4.59 | +5.02 | +5.32 | +5.56 | +5.72 | +5.80 | +5.84 | +6.16 | +6.19 | +6.82 | +7.10 | +6.83 | +7.32 |
 
-The model reads 23.94 dB on the sndr record, and the transistors read 24.06 dB at typical
-(`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB), 0.11 dB apart. The time
-constants of the 14 steps lie within 0.404 to 0.416 ns. The offset sigma is 0.42 mV above the
-2.66 mV that the 120-sample pilot of offset_tail read at typical, about one and a half times the
-sampling error of 48 samples (about 10%).
+At typical the model reads 23.94 dB on the sndr record, and the transistors read 24.06 dB
+(`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB), 0.11 dB apart. The sndr
+bench was not run at slow_cold for this comparison. The time constants of the 14 steps lie within
+0.404 to 0.416 ns at typical. At slow_cold the steps down read 0.46 to 0.48 ns and the steps up
+0.51 to 0.63 ns, and since the steps down end low and the steps up end high, the slope of the
+line carries that difference. The offset sigma at typical is 0.42 mV above the 2.66 mV that the
+120-sample pilot of offset_tail read there, about one and a half times the sampling error of 48
+samples (about 10%).
 
 With the planted fault `tests/faults/ladder_segment_length.patch` applied to a copy of the
 project, the same command reads 13.06 dB. The measured thresholds then sit 7.6 to 70.3 mV below
