@@ -454,44 +454,43 @@ measures. No term was added to the model to close the gap.
 
 **Track time constant from a fitted exponential.** The first model bench fitted an exponential to
 the hold node's settling after a step and started the track at the trk and trkb edges. It read
-0.30 to 0.34 ns at typical, while the gate only reaches 0.4 V above vhold about 0.3 ns after
-those edges and the settling's tail is slower than its middle. Against the sndr record the
-transistors behave like a signal of 0.93 to 0.95 times the amplitude sampled about 0.37 ns before
-the instant, which such a lag does not reach (the model page gives 25.07 dB for 0.30 ns on the
-ideal file). The bench now starts the track where the gate rises 0.4 V above vhold, the mirror of
-the sampling instant, and takes the time constant that leaves the residual each large step still
-has at the instant. It reads 0.41 ns, and the model reads 23.94 dB at typical against the
-transistors' 24.06 dB.
+0.30 to 0.34 ns at typical, while the gate only reaches 0.4 V above vhold about 0.3 ns after those
+edges and the settling's tail is slower than its middle. Against the sndr record the transistors
+behave like a signal of 0.93 to 0.95 times the amplitude sampled about 0.37 ns before the instant,
+which such a lag does not reach (the model page gives 25.07 dB for 0.30 ns on the ideal file). The
+bench now starts the track where the gate rises 0.4 V above vhold, the mirror of the sampling
+instant, and takes the time constant that leaves the residual each large step still has at the
+instant. It reads 0.41 ns, and the model reads 23.94 dB at typical against the transistors' 24.06
+dB.
 
-**Transfer read after mirror steps.** With the transfer levels visited in mirror pairs, the
-second period at a level still carried the step before, about +3.4 mV at 1.5 V after a 0.6 V
-step up, where the first period had read 3.7 mV short. The cubic then missed its levels by up to
-1.03 mV. The transfer now comes from a climb in order, two periods a level, where the cubic fits
-within 0.08 mV, and the mirror steps follow for the time constant alone.
+**Transfer read after mirror steps.** With the transfer levels visited in mirror pairs, the second
+period at a level still carried the step before, about +3.4 mV at 1.5 V after a 0.6 V step up,
+where the first period had read 3.7 mV short. The cubic then missed its levels by up to 1.03 mV.
+The transfer now comes from a climb in order, two periods a level, where the cubic fits within
+0.08 mV, and the mirror steps follow for the time constant alone.
 
-**Threshold search on the held value.** The first search placed its levels at held values
-through the inverse of the static transfer, in a window around each preamp's zero. The held
-values did not land where the search asked, and the decision sits 1 to 2 mV from the preamp's
-zero. In three rounds comparator 15 got the same three held values (1464.7, 1465.2 and
-1465.5 mV), all deciding 0, and comparators 11 to 15 were still not bracketed within 0.6 mV after
-four rounds. The search now runs on the input level, which the
-deck sets exactly, from the preamp's zero mapped through the transfer, and the threshold is
-still read from the held values. It brackets all 15 in two to four rounds.
+**Threshold search on the held value.** The first search placed its levels at held values through
+the inverse of the static transfer, in a window around each preamp's zero. The held values did not
+land where the search asked, and the decision sits 1 to 2 mV from the preamp's zero. In three
+rounds comparator 15 got the same three held values (1464.7, 1465.2 and 1465.5 mV), all deciding
+0, and comparators 11 to 15 were still not bracketed within 0.6 mV after four rounds. The search
+now runs on the input level, which the deck sets exactly, from the preamp's zero mapped through
+the transfer, and the threshold is still read from the held values. It brackets all 15 in two to
+four rounds.
 
 **Decisions that cross.** Comparator 9 read 0 at a held value 0.1 mV above one where it had read
-1, so the bench stopped on decisions that were not monotonic. The decision leans on the
-decisions before it by that much, and at slow_cold comparator 13 crossed by 0.76 mV even without
-the mirror steps. This fits the two lanes that flipped on the slow ramp in the extracted cell's
-mismatch run at slow_cold, noted above. A crossing of up to 1 mV now counts as the threshold's band, and the comparator
-is then done.
+1, so the bench stopped on decisions that were not monotonic. The decision leans on the decisions
+before it by that much, and at slow_cold comparator 13 crossed by 0.76 mV even without the mirror
+steps. This fits the two lanes that flipped on the slow ramp in the extracted cell's mismatch run
+at slow_cold, noted above. A crossing of up to 1 mV now counts as the threshold's band, and the
+comparator is then done.
 
 **Thresholds read after mirror steps.** With the planted ladder fault at typical, and on the
 unchanged circuit at slow_cold, the search failed. At slow_cold comparator 13 read 0 at a held
-value 2.1 mV above one where it had read 1, and 0.76 mV above once the mirror steps were left
-out. Under the fault, comparator 1 read both 0 and 1 at the
-same input level of 0.91875 V, once in the climb and once after a mirror step, so its input
-bracket closed while the held one was still 3.3 mV wide, and the rounds made no progress. The
-decisions after a step of several tenths of a volt do not follow the held value read before the
-latch, so the mirror steps now serve the time constant alone and the search uses the climb and
-its own rounds. Where an input bracket still closes, the next window is the held bracket taken
-through the transfer.
+value 2.1 mV above one where it had read 1, and 0.76 mV above once the mirror steps were left out.
+Under the fault, comparator 1 read both 0 and 1 at the same input level of 0.91875 V, which the
+first run visits in the climb and again after a mirror step, so its input bracket closed while the
+held one was still 3.3 mV wide, and the rounds made no progress. The decisions after a step of
+several tenths of a volt do not follow the held value read before the latch, so the mirror steps
+now serve the time constant alone and the search uses the climb and its own rounds. Where an input
+bracket still closes, the next window is the held bracket taken through the transfer.
