@@ -1,0 +1,401 @@
+"""Measurements of the model bench on records with known answers, without ngspice."""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from glevo import MeasureError, model_bench as bench
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD = 1.8
+
+
+# static transfer
+
+def test_known_cubic_is_recovered():
+    coefficients = [0.004, 0.995, -0.02, 0.05]
+    vtrack = np.linspace(0.9, 1.5, 18)
+    held = bench.transfer(coefficients, vtrack)
+    fitted, residual = bench.fit_transfer(vtrack, held)
+    assert fitted == pytest.approx(coefficients, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_transfer_is_about_the_centre():
+    # a pure offset of 5 mV must land in c0 alone, and a gain of 0.9 in c1 alone
+    vtrack = np.linspace(0.9, 1.5, 10)
+    fitted, _ = bench.fit_transfer(vtrack, 1.2 + 0.005 + 0.9 * (vtrack - 1.2))
+    assert fitted == pytest.approx([0.005, 0.9, 0.0, 0.0], abs=1e-9)
+
+
+def test_inverse_transfer_round_trip():
+    coefficients = [0.004, 0.995, -0.02, 0.05]
+    vtrack = np.linspace(0.9, 1.5, 7)
+    assert bench.inverse_transfer(coefficients, bench.transfer(coefficients, vtrack)) == pytest.approx(vtrack, abs=1e-12)
+
+
+def test_transfer_that_folds_back_fails():
+    vtrack = np.linspace(0.9, 1.5, 12)
+    held = 1.2 + (vtrack - 1.2) - 8 * (vtrack - 1.2) ** 3
+    with pytest.raises(MeasureError, match="not monotonic"):
+        bench.fit_transfer(vtrack, held)
+
+
+@pytest.mark.parametrize("vtrack, held", [
+    ([0.9, 1.0, 1.1], [0.9, 1.0, 1.1]),
+    (np.linspace(0.9, 1.5, 8), np.linspace(0.9, 1.5, 7)),
+    (np.linspace(0.9, 1.5, 8), [1.0, 1.1, float("nan"), 1.2, 1.3, 1.4, 1.45, 1.5]),
+])
+def test_short_or_garbled_transfer_fails(vtrack, held):
+    with pytest.raises(MeasureError):
+        bench.fit_transfer(vtrack, held)
+
+
+# track time constant
+
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_time_constant_of_a_known_residual(step):
+    # 2 ns of track at 0.4 ns leaves exp(-5) of the step
+    residual = step * math.exp(-5)
+    assert bench.residual_time_constant(2e-9, step, residual) == pytest.approx(0.4e-9, rel=1e-12)
+
+
+def test_longer_window_same_residual_is_slower():
+    assert (bench.residual_time_constant(4e-9, 0.3, 0.001) / bench.residual_time_constant(2e-9, 0.3, 0.001)
+            == pytest.approx(2.0))
+
+
+@pytest.mark.parametrize("window, step, residual", [
+    (2e-9, 0.3, -0.001),
+    (2e-9, -0.3, 0.001),
+    (2e-9, 0.3, 0.0),
+    (2e-9, 0.3, 0.2),
+    (2e-9, 0.0, 0.001),
+    (0.0, 0.3, 0.001),
+    (2e-9, 0.3, float("nan")),
+])
+def test_residual_of_the_wrong_sign_or_size_fails(window, step, residual):
+    with pytest.raises(MeasureError):
+        bench.residual_time_constant(window, step, residual)
+
+
+def first_order_run(tau, offset=0.004):
+    """Held values of a first-order track with a fixed window, and a transfer that adds offset."""
+    levels = bench.static_levels()
+    rows = [{"instant": cycle * 4e-9 + 0.75e-9, "track": cycle * 4e-9 + 2.6e-9} for cycle in range(len(levels))]
+    window = 4e-9 + 0.75e-9 - 2.6e-9
+    vtrack, held = levels[0], []
+    for level in levels:
+        vtrack = level + (vtrack - level) * math.exp(-window / tau)
+        held.append(vtrack + offset)
+    return {"rows": rows, "held": np.array(held)}, levels
+
+
+@pytest.mark.parametrize("tau", [0.3e-9, 0.45e-9])
+def test_track_time_constant_of_a_first_order_track(tau):
+    result, levels = first_order_run(tau)
+    coefficients, residual, value, slope, _ = bench.measure_track(result, levels)
+    assert coefficients[0] == pytest.approx(0.004, abs=1e-5)
+    assert value == pytest.approx(tau, rel=0.02)
+    assert abs(slope) < 0.02 * tau
+
+
+def test_time_constant_line_both_orders():
+    levels = [0.95, 1.2, 1.45]
+    constants = [0.33e-9, 0.30e-9, 0.27e-9]
+    assert bench.time_constant_line(levels, constants) == pytest.approx((0.30e-9, -0.12e-9))
+    assert bench.time_constant_line(levels[::-1], constants[::-1]) == pytest.approx((0.30e-9, -0.12e-9))
+
+
+def test_time_constant_line_refuses_a_negative_constant():
+    with pytest.raises(MeasureError):
+        bench.time_constant_line([0.95, 1.2, 1.45], [0.3e-9, -0.1e-9, 0.3e-9])
+
+
+# thresholds from decisions
+
+def test_bracket_of_known_threshold_in_both_orders():
+    held = np.array([1.1990, 1.1998, 1.2002, 1.2010])
+    decided = (held > 1.2).astype(int)
+    assert bench.decision_bracket(held, decided) == (1.1998, 1.2002)
+    assert bench.decision_bracket(held[::-1], decided[::-1]) == (1.1998, 1.2002)
+
+
+def test_bracket_accepts_a_narrow_crossing():
+    # 1 at 0.1 mV below a 0, as a decision that leans on the cycle before gives
+    held = np.array([1.1990, 1.20010, 1.20000, 1.2010])
+    low, high = bench.decision_bracket(held, np.array([0, 0, 1, 1]))
+    assert (low, high) == (1.2001, 1.2)
+
+
+@pytest.mark.parametrize("band, passes", [(0.8e-3, True), (1.2e-3, False)])
+def test_crossing_band_limit(band, passes):
+    held = np.array([1.2 - band, 1.2])
+    if passes:
+        assert bench.decision_bracket(held, np.array([1, 0])) == (1.2, 1.2 - band)
+    else:
+        with pytest.raises(MeasureError, match="not monotonic"):
+            bench.decision_bracket(held, np.array([1, 0]))
+
+
+def test_bracket_keeps_the_decision_sign():
+    # a comparator that answers 1 below its tap has its inputs swapped, and must not pass
+    held = np.array([1.19, 1.21])
+    with pytest.raises(MeasureError, match="not monotonic"):
+        bench.decision_bracket(held, np.array([1, 0]))
+
+
+@pytest.mark.parametrize("held, decided", [
+    ([1.19, 1.21], [0, 0]),
+    ([1.19, 1.21], [1, 1]),
+    ([1.19, 1.20, 1.21], [0, 1, 0]),
+    ([1.19, 1.21], [0, 2]),
+    ([1.19], [0, 1]),
+    ([], []),
+])
+def test_bad_decisions_fail(held, decided):
+    with pytest.raises(MeasureError):
+        bench.decision_bracket(np.array(held), np.array(decided))
+
+
+def test_preamp_crossing_of_a_straight_line():
+    held = np.array([1.15, 1.19, 1.21, 1.25])
+    differential = 6.0 * (held - 1.2031)
+    assert bench.preamp_crossing(held, differential) == pytest.approx(1.2031, abs=1e-12)
+    assert bench.preamp_crossing(held[::-1], differential[::-1]) == pytest.approx(1.2031, abs=1e-12)
+
+
+def test_preamp_without_a_sign_change_fails():
+    with pytest.raises(MeasureError):
+        bench.preamp_crossing(np.array([1.19, 1.21]), np.array([0.1, 0.2]))
+
+
+class FakeBank:
+    """Fifteen comparators on a held node that sits 4.5 mV above the input and keeps 0.5% of each step.
+
+    Each decision leans 0.1 mV towards the one before, and the preamp's zero is 1.5 mV above the
+    decision threshold, as the StrongARM's own offset puts it.
+    """
+
+    def __init__(self, truth):
+        self.truth = np.asarray(truth)
+        self.cycles = 0
+
+    def run(self, levels):
+        levels = np.asarray(levels, dtype=float)
+        held = levels + 0.0045 - 0.005 * np.diff(levels, prepend=levels[0])
+        decided = np.zeros((15, len(levels)), dtype=int)
+        previous = np.zeros(15, dtype=int)
+        for cycle, value in enumerate(held):
+            decided[:, cycle] = value > self.truth + 1e-4 * (0.5 - previous)
+            previous = decided[:, cycle]
+        preamp = 6.0 * (held[None, :] - self.truth[:, None] - 0.0015)
+        self.cycles += len(levels)
+        counted = bench.MIRROR_START if len(levels) == len(bench.static_levels()) else None
+        return {"levels": levels, "held": held, "decided": decided, "preamp": preamp,
+                "counted": slice(bench.LEAD_CYCLES, counted)}
+
+
+@pytest.mark.parametrize("shift", [0.004, -0.003])
+def test_search_finds_known_thresholds(shift):
+    truth = np.array(bench.TAPS) + shift + 0.0007 * np.sin(np.arange(15))
+    fake = FakeBank(truth)
+    rounds = []
+
+    def simulate_round(number, levels):
+        rounds.append(number)
+        return fake.run(levels)
+
+    state, _ = bench.search_thresholds(fake.run(bench.static_levels()), simulate_round, [0.0045, 1.0, 0.0, 0.0])
+    found = np.array([0.5 * (low + high) for low, high, *_ in state])
+    assert np.max(np.abs(found - truth)) < bench.BRACKET_LIMIT / 2 + 0.1e-3
+    assert len(rounds) <= 3
+
+
+def test_search_refuses_a_comparator_with_swapped_inputs():
+    fake = FakeBank(np.array(bench.TAPS))
+    first = fake.run(bench.static_levels())
+    first["decided"][7] = 1 - first["decided"][7]
+    with pytest.raises(MeasureError, match="comparator 8"):
+        bench.search_thresholds(first, lambda number, levels: fake.run(levels), [0.0045, 1.0, 0.0, 0.0])
+
+
+def test_refine_levels_spread_over_the_window():
+    # resolved, then a bracket narrower than the search window, then a wide one around its estimate,
+    # and one whose estimate lies at the bracket's edge
+    window = bench.SEARCH_WINDOW
+    state = [(1.0, 1.0004, 1.0, 1.0004, 1.0002),
+             (1.1, 1.104, 1.1, 1.104, 1.102),
+             (1.2, 1.24, 1.2, 1.24, 1.21),
+             (1.3, 1.34, 1.3, 1.34, 1.3)]
+    levels = bench.refine_levels(state, 3)
+    expected = [1.101, 1.102, 1.103, 1.21 - window / 2, 1.21, 1.21 + window / 2,
+                1.3 + window / 2, 1.3 + window, 1.3 + 1.5 * window]
+    assert levels == pytest.approx([expected[0]] * bench.LEAD_CYCLES + expected)
+
+
+# reading a run
+
+def clocked_vectors(cycles=3, latch=True):
+    time = np.arange(0, bench.CLOCK_DELAY + (cycles + 0.5) * 4e-9, 5e-12)
+    phase = (time - bench.CLOCK_DELAY) % 4e-9
+    started = time >= bench.CLOCK_DELAY
+    clock = VDD * ((phase < 2e-9) & started)
+    # gate closes 0.75 ns after clk rises and opens 0.6 ns after it falls, latch is high 1.4 to 3.4 ns
+    gate = np.where((phase > 0.75e-9) & (phase < 2.6e-9) | ~started, 0.0, 1.0)
+    vectors = {"time": time, "clk": clock, "xcore.vhold": np.full(time.size, 1.2),
+               "xcore.xsampler.gate": 1.2 + gate,
+               "xcore.latch": VDD * ((phase > 1.4e-9) & (phase < 3.4e-9) & started) if latch else np.zeros(time.size)}
+    for k in range(1, 16):
+        vectors[f"xcore.t{k}"] = np.full(time.size, VDD * (k < 8))
+        vectors[f"xcore.xcomparator{k}.pre_p"] = np.full(time.size, 1.0 + 0.01 * (8 - k))
+        vectors[f"xcore.xcomparator{k}.pre_n"] = np.full(time.size, 1.0)
+    return vectors
+
+
+def test_cycle_timing_and_reads():
+    vectors = clocked_vectors()
+    rows = bench.cycle_timing(vectors, 3, VDD)
+    first = rows[0]
+    assert first["instant"] - first["clock"] == pytest.approx(0.75e-9, abs=10e-12)
+    assert first["latch"] - first["clock"] == pytest.approx(1.4e-9, abs=10e-12)
+    assert first["track"] - first["clock_fall"] == pytest.approx(0.6e-9, abs=10e-12)
+    held, decided, preamp = bench.sample_cycles(vectors, rows, VDD)
+    assert held == pytest.approx([1.2] * 3)
+    assert list(decided[:, 0]) == [1] * 7 + [0] * 8
+    assert preamp[0, 0] == pytest.approx(0.07) and preamp[14, 0] == pytest.approx(-0.07)
+
+
+def test_run_without_latch_edges_fails():
+    with pytest.raises(MeasureError, match="no edge"):
+        bench.cycle_timing(clocked_vectors(latch=False), 3, VDD)
+
+
+def test_lead_in_may_start_without_a_sampling_edge():
+    vectors = clocked_vectors()
+    # the sampler does not close in the first period after the operating point
+    vectors["xcore.xsampler.gate"][vectors["time"] < bench.CLOCK_DELAY + 4.9e-9] = 2.2
+    rows = bench.cycle_timing(vectors, 3, VDD)
+    assert math.isnan(rows[0]["instant"])
+    assert rows[2]["instant"] - rows[2]["clock"] == pytest.approx(0.75e-9, abs=10e-12)
+    vectors["xcore.xsampler.gate"][vectors["time"] < bench.CLOCK_DELAY + (bench.LEAD_CYCLES * 4 + 4.5) * 1e-9] = 2.2
+    with pytest.raises(MeasureError, match="no edge"):
+        bench.cycle_timing(vectors, 3, VDD)
+
+
+def test_run_that_stops_short_fails():
+    with pytest.raises(MeasureError, match="clk rose"):
+        bench.cycle_timing(clocked_vectors(cycles=2), 3, VDD)
+
+
+def test_run_without_a_preamp_vector_fails():
+    vectors = clocked_vectors()
+    rows = bench.cycle_timing(vectors, 3, VDD)
+    del vectors["xcore.xcomparator9.pre_n"]
+    with pytest.raises(MeasureError, match="pre_n"):
+        bench.sample_cycles(vectors, rows, VDD)
+
+
+# decision time
+
+def test_decision_delay_of_both_edges():
+    time = np.arange(0, 12e-9, 1e-12)
+    latch = VDD * (((time - 1.4e-9) % 4e-9) < 2e-9) * (time > 1.4e-9)
+    # t rises 0.5 ns after the first latch edge and falls 0.7 ns after the third
+    output = VDD * ((time > 1.9e-9) & (time < 9.4e-9 + 0.7e-9))
+    delays = bench.decision_delays(time, latch, output, VDD)
+    assert delays == pytest.approx([0.5e-9, 0.7e-9], abs=2e-12)
+
+
+# parameter file
+
+def parameters():
+    values = {name: 0.0 for name in bench.PARAMETER_NAMES}
+    values.update(corner="typical", hold_c1=1.0, tau_ns=0.3, wake_ns=21.0)
+    values.update({f"threshold_{k}": 0.9 + k * 0.0375 for k in range(1, 16)})
+    return values
+
+
+def test_parameter_file_lists_every_name_once():
+    text = bench.parameter_text(parameters())
+    lines = [line.split() for line in text.splitlines() if line and not line.startswith("#")]
+    assert [fields[0] for fields in lines] == bench.PARAMETER_NAMES
+    assert all(len(fields) == 2 for fields in lines)
+    values = {fields[0]: fields[1] for fields in lines}
+    assert values["corner"] == "typical"
+    assert float(values["threshold_15"]) == pytest.approx(1.4625)
+
+
+def test_parameter_file_refuses_missing_unknown_or_garbled_values():
+    values = parameters()
+    del values["wake_ns"]
+    with pytest.raises(MeasureError, match="wake_ns"):
+        bench.parameter_text(values)
+    values = parameters()
+    values["tau"] = 0.3
+    with pytest.raises(MeasureError, match="tau"):
+        bench.parameter_text(values)
+    values = parameters()
+    values["tau_ns"] = math.nan
+    with pytest.raises(MeasureError):
+        bench.parameter_text(values)
+
+
+# decks
+
+def test_core_drops_the_encoder_and_keeps_the_comparators():
+    core = bench.core_text(os.path.join(ROOT, "cells", "glevo_adc.spice"))
+    lines = core.splitlines()
+    assert lines[0] == ".subckt glevo_core avdd avss vin vrefp vrefn ibias clk en"
+    assert not any(line.startswith("xencoder") for line in lines)
+    assert sum(line.endswith("glevo_comparator") for line in lines) == 15
+    assert not any("dvss" in line.split() or "dvdd" in line.split() for line in lines)
+    assert "cencoder15 t15 avss 10f" in lines
+
+
+def test_core_without_its_encoder_fails(tmp_path):
+    path = tmp_path / "adc.spice"
+    path.write_text(".subckt glevo_adc a b\nxcomparator1 a b glevo_comparator\n.ends\n")
+    with pytest.raises(MeasureError):
+        bench.core_text(str(path))
+    with pytest.raises(MeasureError):
+        bench.core_text(str(tmp_path / "missing.spice"))
+
+
+def test_transfer_levels_climb_then_come_in_mirror_pairs():
+    levels = bench.static_levels()
+    climb = levels[bench.LEAD_CYCLES:bench.LEAD_CYCLES + 2 * len(bench.TRANSFER_LEVELS)]
+    assert climb[::2] == climb[1::2] == sorted(climb[::2])
+    order = levels[bench.LEAD_CYCLES + 2 * len(bench.TRANSFER_LEVELS):]
+    assert order == bench.MIRROR_ORDER
+    assert sorted(order) == pytest.approx(bench.TRANSFER_LEVELS)
+    assert order[:4] == pytest.approx([0.9, 1.5, 0.91875, 1.48125])
+    assert all(a + b == pytest.approx(2.4) for a, b in zip(order[0::2], order[1::2]))
+
+
+def test_staircase_moves_in_the_hold_phase_before_each_cycle():
+    points = [float(value) for value in bench.staircase([0.9, 0.9, 1.0]).split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels == [0.9, 0.9, 1.0]
+    assert times[1] == pytest.approx(bench.CLOCK_DELAY + bench.PERIOD + bench.INPUT_MOVE)
+    assert times[2] - times[1] == pytest.approx(bench.INPUT_RAMP)
+
+
+def test_static_deck_probes_and_title():
+    text = bench.staircase_deck("Model check", "/kit/header.spice", "/cells/cells.spice", ".subckt glevo_core\n.ends",
+                             [0.9, 1.0])
+    lines = text.splitlines()
+    assert lines[0] == "Model check"
+    assert lines.index(".include /kit/header.spice") < lines.index(".include /cells/cells.spice")
+    assert "set num_threads=1" in lines
+    assert "v(xcore.xcomparator15.pre_n)" in text and "v(xcore.xsampler.gate)" in text
+
+
+def test_worker_count():
+    assert bench.worker_count(7, environment={}, cpus=8) == 7
+    assert bench.worker_count(7, environment={}, cpus=3) == 3
+    assert bench.worker_count(7, environment={"GLEVO_WORKERS": "2"}, cpus=8) == 2
+    with pytest.raises(MeasureError):
+        bench.worker_count(7, environment={"GLEVO_WORKERS": "two"}, cpus=8)

@@ -212,6 +212,49 @@ with the one value changed). The two typical files differ mostly in their time c
 thresholds, and the time constant alone moves this record by up to 1.9 dB. No term was fitted to
 close the gap.
 
+## Parameters from the model bench
+
+The figures below come from `GLEVO_WORKERS=1 signoff sim signoff/glevo.toml model --corner
+typical --out build/model_typical`, and the same at slow_cold with two workers, on the schematic
+blocks with the extracted comparator.
+
+| Parameter | typical | slow_cold |
+|---|---|---|
+| hold_c0 | +4.56 mV | +9.77 mV |
+| hold_c1 | 0.9984 | 1.0121 |
+| hold_c2 | 0.0012 V^-1 | 0.0440 V^-1 |
+| hold_c3 | 0.0115 V^-2 | 0.0432 V^-2 |
+| Largest distance of a level from the cubic | 0.08 mV | 0.84 mV |
+| tau_ns | 0.409 ns | 0.514 ns |
+| tau_slope_ns_per_v | -0.014 ns/V | +0.223 ns/V |
+| sample_delay_ns | 0.748 ns | 1.078 ns |
+| track_delay_ns | 0.622 ns | 1.003 ns |
+| latch_delay_ns | 1.435 ns | 2.107 ns |
+| decision_ns | 0.523 ns (0.44 to 0.57 ns) | 0.767 ns (0.55 to 0.83 ns) |
+| Widest threshold bracket | 0.59 mV, three rounds | 0.57 mV, and a crossing of 0.75 mV, four rounds |
+| offset_sigma_v | 3.08 mV (mean -0.31 mV) | 2.99 mV (mean -1.19 mV) |
+| wake_ns | 23.75 ns | 27.75 ns |
+| ngspice CPU | 574 s | 620 s |
+| model.sndr_db | 23.94 dB | 24.50 dB |
+
+| Threshold less its tap (mV) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | +3.16 | +3.56 | +3.99 | +3.72 | +4.38 | +4.46 | +4.72 | +4.99 | +5.16 | +5.26 | +5.27 | +5.16 | +4.88 | +4.44 | +3.97 |
+| slow_cold | +4.63 | +4.97 | +4.59 | +5.02 | +5.32 | +5.56 | +5.72 | +5.80 | +5.84 | +6.16 | +6.19 | +6.82 | +7.10 | +6.83 | +7.32 |
+
+At typical the model reads 23.94 dB on the sndr record, and the transistors read 24.06 dB
+(`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB), 0.11 dB apart. The sndr
+bench was not run at slow_cold for this comparison. The time constants of the 14 steps lie within
+0.404 to 0.416 ns at typical. At slow_cold the steps down read 0.46 to 0.48 ns and the steps up
+0.51 to 0.63 ns, and since the steps down end low and the steps up end high, the slope of the
+line carries that difference. The offset sigma at typical is 0.42 mV above the 2.66 mV that the
+120-sample pilot of offset_tail read there, about one and a half times the sampling error of 48
+samples (about 10%).
+
+With the planted fault `tests/faults/ladder_segment_length.patch` applied to a copy of the
+project, the same command reads 13.06 dB. The measured thresholds then sit 7.6 to 70.3 mV below
+their taps under the long segment and 14.8 to 92.2 mV above them over it.
+
 ## What the model leaves out
 
 The model has no noise (the noise estimate of one decision is under 0.01 LSB rms), and a decision
