@@ -320,9 +320,21 @@ module glevo_adc_model (
     assign clock_inner = clk | ~en;
     assign latch = en & window;
 
+    // sampling edge of the conversion under way, and the clk period
+    real conversion_edge = 0.0;
+    real last_clock_edge = -1.0;
+    real clock_period_ns = 0.0;
+
+    always @(posedge clk) begin
+        if (last_clock_edge >= 0.0)
+            clock_period_ns = $realtime - last_clock_edge;
+        last_clock_edge = $realtime;
+    end
+
     always @(posedge clock_inner) begin
         if (en === 1'b1 && !loaded)
             $fatal(1, "glevo_adc_model: clk runs with en high but no parameter file was loaded");
+        conversion_edge = $realtime;
         if (loaded) begin
             window = 1'b0;
             fork
@@ -348,6 +360,8 @@ module glevo_adc_model (
             join_none
 
     // decisions
+    // wake_ns runs from en to the clk edge that reads the first valid code, as the wake row
+    // measures it, so a conversion counts when its code is read, two clk edges after its own.
     real awake_time = 0.0;
 
     always @(posedge en) awake_time = $realtime + wake_ns;
@@ -358,23 +372,25 @@ module glevo_adc_model (
 
     // Each decision travels with a toggle bit, so it lands even when it equals the one before, and
     // a decision still under way when the next latch edge comes keeps its own value.
-    logic [16:1] landing = '0;
+    logic [17:1] landing = '0;
     bit          landing_toggle = 0;
 
     // A latch edge ahead of the parameter file can only come from en rising at time 0, and the
     // clock check above stops a run that goes on without the file.
     always @(posedge latch) begin : decide
         logic [15:1] decisions;
+        bit          awake;
         if (!loaded) disable decide;
         settle_flat();
         for (int k = 1; k <= 15; k++)
             decisions[k] = held > comparator_threshold(k);
+        awake = conversion_edge + 2.0 * clock_period_ns >= awake_time;
         landing_toggle = ~landing_toggle;
-        landing <= #(decision_ns) {landing_toggle, decisions};
+        landing <= #(decision_ns) {landing_toggle, awake, decisions};
     end
 
     always @(landing)
-        t = (en === 1'b1 && $realtime >= awake_time) ? landing[15:1] : '0;
+        t = (en === 1'b1 && landing[16]) ? landing[15:1] : '0;
 
     // encoder
     // The encoder's en starts high and follows en after #0, so its reset runs at time 0 even when

@@ -213,17 +213,19 @@ def test_track_time_constant_slope(tmp_path):
     assert np.mean(error[level > 1.4]) < 0.5 * np.mean(error[level < 1.0])
 
 
-def test_wake_holds_the_decisions_at_zero(tmp_path):
-    # en rises 0.3 ns after edge 2; a decision lands latch_delay + decision_ns after its edge and
-    # reaches d at the next latch edge, to be read on the edge after that
+def test_wake_holds_the_codes_at_zero(tmp_path):
+    # en rises 0.3 ns after edge 2, and wake_ns runs to the clk edge that reads the first valid
+    # code, whose sample was taken two edges before
     wake = 50.0
     enable = model_sim.CLOCK_DELAY_NS + model_sim.CLOCK_EDGE_NS / 2 + 2 * model_sim.PERIOD_NS + 0.3
-    landing = model_sim.CLOCK_DELAY_NS + model_sim.CLOCK_EDGE_NS / 2 + model_sim.PERIOD_NS * EDGES + 1.43 + 0.64
-    first = int(np.argmax(landing >= enable + wake))
+    reads = model_sim.CLOCK_DELAY_NS + model_sim.CLOCK_EDGE_NS / 2 + model_sim.PERIOD_NS * EDGES
+    first = int(np.argmax(reads >= enable + wake))
+    assert 0 < first < len(reads) - 1
     codes = model_sim.sine_codes(variant(tmp_path, wake_ns=wake), str(tmp_path))
     samples = np.sum(source(instants())[:, None] > TAPS[None, :], axis=1)
-    assert np.all(codes[:first + post.LATENCY] == 0)
-    assert np.array_equal(codes[first + post.LATENCY:], samples[first:-post.LATENCY])
+    assert np.all(codes[:first] == 0)
+    assert np.array_equal(codes[first:], samples[first - post.LATENCY:-post.LATENCY])
+    assert samples[first - post.LATENCY] != 0
 
 
 def test_power_down_clears_the_codes_until_the_encoder_restarts(tmp_path):

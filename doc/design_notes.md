@@ -531,3 +531,10 @@ held one was still 3.3 mV wide, and the rounds made no progress. The decisions a
 several tenths of a volt do not follow the held value read before the latch, so the mirror steps
 now serve the time constant alone and the search uses the climb and its own rounds. Where an input
 bracket still closes, the next window is the held bracket taken through the transfer.
+
+**Wake-up counted twice in the model.** The model bench writes wake_ns as the wake row measures
+it, from en to the clk edge that reads the first valid code, but the model let decisions through
+once they landed after en plus wake_ns, and such a decision is read about two periods later. A
+wake run of the model would have come about 8 ns late. The model now passes a conversion when the
+edge that reads its code, two clk edges after its own, comes at or after en plus wake_ns
+(`tests/test_model.py`, the wake test).

@@ -59,8 +59,9 @@ which of the two it is.
 The model gates the clock as the buffer does. The inner clock is clk OR NOT en, so en falling
 with clk low is a hold, and en rising with clk low starts a track phase. latch is held low in
 power-down, and rises when en rises once its window after the last clk edge has ended. en falling
-clears t at once. A decision that lands before en rose plus wake_ns reads all zeros, since the
-codes before the wake-up time are not valid.
+clears t at once. wake_ns runs from en rising to the clk edge that reads the first valid code,
+as the wake row measures it. A conversion whose code would be read before that edge (two clk
+edges after its own) decides all zeros.
 
 The offsets come from Box-Muller on a splitmix64 stream started from the seed. We avoid
 `$dist_normal`, because its first draws for neighbouring seeds are nearly equal, and seeds 1 to
@@ -81,7 +82,7 @@ stops the model with `$fatal` and exit code 1. Voltages are in volts and times i
 | sample_delay_ns, track_delay_ns, latch_delay_ns, decision_ns | Timing, as in the table above |
 | threshold_1 ... threshold_15 | Thresholds on the held node, measured through the track-and-hold |
 | offset_sigma_v | Input-referred offset sigma of one comparator |
-| wake_ns | From en rising to the first valid code |
+| wake_ns | From en rising to the clk edge that reads the first valid code |
 
 `tests/cases/model_ideal.txt` is the ideal converter: identity transfer, a 1 ps time constant,
 thresholds on the ladder taps (0.9 V + k x 37.5 mV), no offset and no wake-up time, with the
@@ -121,7 +122,7 @@ rather than passing by chance.
 | Threshold 8 moved above threshold 9 | Codes after the encoder's majority-of-three correction, where the bubble would otherwise read 15 |
 | Track time constant 0.3 ns | First-order response with amplitude and phase of 1/(1 + j w tau) and the decay from the held value before (25.07 dB). 0.15 and 0.6 ns would read otherwise |
 | Time constant slope | A 1 ps step integration in the test, and the top of the sine followed more closely than the bottom |
-| Wake-up of 50 ns | Zeros up to the first decision that lands after en + 50 ns, then the ideal codes |
+| Wake-up of 50 ns | Zeros read up to en + 50 ns, then the ideal codes from the first edge after it |
 | Power-down from edge 30 to edge 40 | Zeros from the edge after en falls, and the ideal codes again from the sample after en rises, read two edges later |
 | Offset draws | 4500 draws with a sigma within 5%, 4.6% beyond 2 sigma, unrelated neighbours, the same seed repeats |
 | Ramp | A threshold moved by LSB/4 reads DNL of +0.25 and -0.25 LSB, and drawn offsets read back within one ramp step |
