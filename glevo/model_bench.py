@@ -210,7 +210,7 @@ def cycle_timing(vectors, cycles, vdd):
                    "instant": first_after(closing, edge), "track": first_after(opening, fall),
                    "next_clock": clock[cycle + 1]}
         except MeasureError:
-            # the lead-in starts from the operating point, where the sampler may not switch at once
+            # the run-in starts from the operating point, where the sampler may not switch at once
             if cycle >= LEAD_CYCLES:
                 raise
             row = {name: math.nan for name in ("clock_fall", "latch", "instant", "track")}

@@ -59,7 +59,7 @@ def spectrum_db(codes):
 
 
 def sine_record(parameters, folder, points, signal_bin):
-    """Codes of a coherent record of POINTS conversions on the model, after the lead-in."""
+    """Codes of a coherent record of POINTS conversions on the model, after the run-in."""
     frequency = signal_bin * SAMPLE_RATE / points
     codes = model_sim.sine_codes(parameters, folder, conversions=LEAD_EDGES + points, frequency=frequency)
     return codes[LEAD_EDGES:]

@@ -138,7 +138,7 @@ bench's file at typical.
 | Target | Record | Wall time |
 |---|---|---|
 | `make model-sndr` | The sndr record | 1 s |
-| `make model-spectrum` | 4096 points at bin 1987 (121.28 MHz, a prime number of cycles) after 40 lead edges | 27 s |
+| `make model-spectrum` | 4096 points at bin 1987 (121.28 MHz, a prime number of cycles) after a run-in of 40 edges | 27 s |
 | `make model-sweep` | 1024 points at ten prime bins from 1.2 to 124.3 MHz | 70 s |
 | `make model-ramp` | Staircase from 0.88 V in LSB/64 steps (1089 levels), one conversion a level, for offset seeds 1 to 1000 | 65 s |
 | `make model-plots` | Draws `doc/plots/model_spectrum.png` from the spectrum and sweep (needs matplotlib) | |
