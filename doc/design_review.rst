@@ -32,16 +32,17 @@ as such, and its row stays in ``signoff/pending`` until it exists.
      - Serious
      - The model takes the sampler's transfer and time constant from its block bench, and
        thresholds measured on the comparator bank driven through the sampler.
-     - Not built yet: the model_sndr row, the model_sndr_error_db goal and a model test with a
-       known sampler nonlinearity.
+     - The model_sndr row (23.94 dB at typical) and the model_sndr_error_db goal (0.07 dB) in the
+       CI run of 4863214, the planted ladder segment fault, and ``tests/test_model.py`` (sampler
+       gain, curvature and pedestal, thresholds and time constant against worked answers).
    * - With the post-wake input at code 14, a dead ladder or bias still reads within 1 LSB, so
        the wake bench cannot fail. Recharging the tail gates from 20 uA would take 30 to 85 ns.
      - Serious
      - Wake to mid-scale (code 7, 1.181 V) from code 1 after 150 ns of power-down, en raised just
        after a sampling edge, every later code within 1 LSB of code 7. Tail gates stay on vbn and
        pfet headers open the preamp loads.
-     - The wake row at every corner. The run with the ladder switch held open is a planted fault
-       that is not built yet.
+     - The wake row at every corner, and the planted fault with the ladder switch held open,
+       which the wake row catches.
    * - With scales 2 to 4 and 300 samples a scale, a three-parameter fit of the scaled-sigma data
        is refused in 46% of seeds, and 22% of the rest read above 1e-4 for a true 2e-9.
      - Serious
@@ -74,7 +75,8 @@ as such, and its row stays in ``signoff/pending`` until it exists.
      - Serious
      - The StrongARMs decide until the next sampling edge, and the encoder register is clocked by
        the latch clock.
-     - The sndr_400 stretch row. The flow's slack is not built yet.
+     - The sndr_400 stretch row, and the flow's setup and hold slack with input delays from the
+       latch's delay after eclk and the comparator's decision time.
    * - The lvt pair's Vgs at slow_cold is near 0.70 V, not 0.60 V.
      - Minor
      - Tails are sized for a Vdsat of at most 0.15 V.
@@ -82,7 +84,7 @@ as such, and its row stays in ``signoff/pending`` until it exists.
    * - The latch clock delay spans 0.5 to 1.0 ns over the corners.
      - Minor
      - The encoder is timed to the slow_cold arrival.
-     - Not built yet: the flow's slack.
+     - The flow's setup slack at the slow corner, with the slow_cold arrival as input delay.
    * - The SNDR allowance is 0.31 LSB rms, and one ideal 64-sample record reads 24.4 to 26.2 dB.
      - Minor
      - Budgets use these figures.
@@ -155,8 +157,8 @@ were worked for that change with the clock buffer's own deck and the whole-circu
      - Minor
      - None needed. The pipeline latency in clk cycles is unchanged, and the encoder's inputs
        still change one decision time after its clock.
-     - The sndr and ramp rows, which read codes two clk edges after the sample. The flow's
-       slack is not built yet.
+     - The sndr and ramp rows, which read codes two clk edges after the sample, and the flow's
+       slack.
    * - Kickback caps from latch to the preamp outputs also kick them at the reset edge, 0.29 ns
        before the sample, and their recovery lifts the held voltage by up to 50 mV before the
        decision.

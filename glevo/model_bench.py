@@ -666,7 +666,7 @@ def run(setting, root, workers):
     notes.append(f"{len(pool.cpu)} runs on {pool.width} worker(s), {len(results) - 1} refining round(s), "
                  f"offset seeds {OFFSET_SEED} to {OFFSET_SEED + len(decks) - 1}")
     notes.append("ngspice CPU seconds: " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in pool.cpu.items())
-                 + f", total {sum(pool.cpu.values()):.0f}")
+                 + f"; total {sum(pool.cpu.values()):.0f}")
     return parameters, notes
 
 

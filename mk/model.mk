@@ -1,6 +1,6 @@
 # Long records on the real-number model, outside CI
 
-MODEL_PARAMETERS ?= model/parameters/typical_model_bench.txt
+MODEL_PARAMETERS ?= model/parameters/typical.txt
 MODEL_OUT ?= build/model/$(basename $(notdir $(MODEL_PARAMETERS)))
 
 .PHONY: model-sndr model-spectrum model-sweep model-ramp model-records model-plots

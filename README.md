@@ -21,46 +21,47 @@ bubbles, converts the thermometer code to binary and registers it. Only 1.8 V de
 ## Results
 
 Results of the CI run (`bash .ci/run`, which runs `signoff run` on signoff/glevo.toml and
-signoff/glevo_comparator.toml) on a clean clone of commit fd34853, from spec/table.md and the
-bench logs of that run. The converter's verdict was SIGNOFF OPEN, since every item that failed is
-on signoff/pending, and the drawn comparator's was SIGNOFF PASS. The whole-circuit rows come from
-schematic transistors with estimated wire loads between the blocks, the encoder as kit cells and
-the comparator extracted from its layout (capacitance only). The offset rows and the noise
-estimate simulate the extracted comparator with the schematic bias block, which is why
-signoff's table labels them "on the schematic". The rows of the model, the encoder's benches and
-its flow are not built yet and stand in signoff/pending.
+signoff/glevo_comparator.toml) on a clean clone of commit 4863214, from spec/table.md and the
+bench logs of that run. Both configurations read SIGNOFF PASS, and the four planted faults were
+caught. The whole-circuit rows come from schematic transistors with estimated wire loads between
+the blocks, the encoder as kit cells and the comparator extracted from its layout (capacitance
+only). The offset rows, the noise estimate and the model's parameters simulate the extracted
+comparator with the other blocks on their schematics, which is why signoff's table labels them
+"on the schematic". doc/datasheet.md gives every corner.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.78 dB | fast_hot | 23.78 to 24.22 dB | met |
+| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.78 dB | fast_hot | 23.78 to 24.27 dB | met |
 | DNL, static ramp, 3 fixed-seed samples a corner | at most 0.5 LSB | 0.375 LSB | fast_hot sample 3 | 0.18 to 0.375 LSB | met |
 | Offset above 18 mV, scaled-sigma sampling, extracted comparator | at most 1e-4 | 1.7e-6 | fast_hot | 3.8e-10 to 1.7e-6 | met |
 | Wake-up | at most 100 ns | 27.8 ns | slow_cold | 19.8 to 27.8 ns | met |
 | avdd current in power-down | at most 10 uA | 1.58 uA | fast_hot | | met |
-| Active power at 250 MS/s | at most 8 mW | 5.15 mW | typical | | met |
-| SNDR at typical | at least 22 dB | 24.06 dB | typical | | met |
+| Active power at 250 MS/s | at most 8 mW | 5.16 mW | typical | | met |
+| SNDR at typical | at least 22 dB | 24.01 dB | typical | | met |
 | Scaled-sigma over plain Monte Carlo near 1e-2, extracted comparator | 1/3 to 3 | 0.60 | typical | | met |
-| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.84 dB | slow_cold | | met |
+| SNDR of the real-number model (model) | at least 22 dB | 23.94 dB | typical | | met |
+| Model against transistors at typical (goal) | at most 1.5 dB | 0.07 dB | typical | | met |
+| Encoder testbench around the model, failures | 0 | 0 | | | met |
+| Encoder reset test in Icarus, unknown outputs | 0 | 0 | | | met |
+| Encoder setup and hold slack, 5% derate, routed | at least 0 ns | 0.204 ns setup, 0.215 ns hold | | | met |
+| Encoder routing violations | 0 | 0 | | | met |
+| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.91 dB | slow_cold | | met |
 | Offset above 18 mV (stretch) | at most 1e-6 | 1.7e-6 | fast_hot | | missed (stretch, gates nothing) |
 | Device noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0087 LSB | fast_hot | 0.0047 to 0.0087 LSB | met |
 | Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | met |
 | Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.96 | | | met |
 | Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.98 | | | met |
 | Comparator decision time at 1 mV, 400 MS/s latch window, extracted (own configuration) | at most 1.16 ns | 1.04 ns | slow_cold | 0.51 to 1.04 ns | met, with DRC, LVS, extraction and the layout fault |
-| Model SNDR, encoder bench and reset test, encoder flow slack and routing | | | | | not built yet |
 
-The run took 52.8 minutes on 8 cores and, by the CPU times that CI prints, 458 ngspice CPU
-minutes: offset_tail 213, ramp 153, offset_mc 40, wake 23, sndr 14, sndr_400 10, powerdown 4,
-and under a minute for noise, sss_synthetic and the comparator's decision bench. That misses the
-aims of 30 minutes and 150 CPU minutes, by 23 minutes and about 300 CPU minutes. Two causes were
-measured. The extracted comparator has 66 devices (the input pair, tail and header drawn as
-fingers) and 146 capacitors against 40 devices in the schematic, so an offset deck costs about
-1.6 times as much. The offset benches' worker pools and the ramp's runs together kept about 17
-processes on 8 cores, and the same runs took less CPU on a quieter machine: offset_tail at
-slow_cold alone took 52 CPU minutes with 8 workers against 70 in CI, and a ramp run took about
-9 CPU minutes against 17. The estimator keeps its 3000 samples a scale, which the synthetic rows
-need, and the ramp and offset decks keep their timesteps, which a coarser setting was shown to
-move (doc/design_notes.md). The miss stays on signoff/pending as ci_time.
+The run took 51.5 minutes on 8 cores. By the CPU times that CI prints, the benches spent 364
+ngspice CPU minutes: ramp 152, offset_tail 130, offset_mc 21, wake 20, sndr 15, model 13 (printed
+as n/a in that run, and read from the model bench's own log), sndr_400 9 and powerdown 5. The
+three faults of the converter reran the wake row at three corners, the model at typical and the
+encoder's testbench, in 8 minutes more. That misses the aim of 30 minutes. The offset benches now
+include a copy of the kit's FET library cut to the bins their devices use, which took their CPU
+from 253 to 151 minutes with the same figures. The ramp's nine runs of about 17 minutes each are
+now the largest part, and each is one single-threaded ngspice run that the 240 conversions of its
+staircase set. The miss stays on signoff/pending as ci_time.
 
 ## Running it
 

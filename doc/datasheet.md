@@ -6,6 +6,16 @@ input onto a 1.0 pF MIM capacitor, 15 comparators compare the held voltage with 
 res_high_po ladder, and a sky130_fd_sc_hd encoder removes bubbles and registers the binary code.
 Only 1.8 V devices are used.
 
+Unless a figure names another run, it comes from the CI run (`bash .ci/run`, which runs
+`signoff run` on signoff/glevo.toml and signoff/glevo_comparator.toml) on a clean clone of commit
+4863214, read from spec/table.md, spec/values.csv and the bench logs of that run. Both
+configurations read SIGNOFF PASS. The whole-circuit figures come from schematic transistors with
+estimated wire loads between the blocks, the encoder as kit cells and the comparator extracted
+from its layout (capacitance only). The offset figures, the noise estimate and the model's
+parameters also simulate the extracted comparator with the other blocks on their schematics,
+which is why signoff's table labels them "on the schematic". Model figures come from the
+real-number model and say so.
+
 ## Ports
 
 | Port | Direction | Level | Description |
@@ -14,10 +24,10 @@ Only 1.8 V devices are used.
 | dvdd, dvss | supply | 1.62 to 1.98 V | Encoder cells |
 | vin | analog in | 0.9 to 1.5 V | From a 50 ohm source, one LSB is 37.5 mV |
 | vrefp, vrefn | analog in | 1.5 V, 0.9 V | Ladder ends |
-| ibias | analog in | 20 uA | Sunk from a source that is not avdd; it keeps flowing in power-down |
-| clk | digital in | 250 MHz | 50% duty |
-| en | digital in | 1 runs, 0 powers down | Asynchronous, also resets the encoder |
-| d[3:0] | digital out | | Output code |
+| ibias | analog in | 20 uA | Sunk from a source that is not avdd, it keeps flowing in power-down |
+| clk | digital in | 0 to dvdd | 250 MHz, 50% duty |
+| en | digital in | 0 to dvdd, 1 runs, 0 powers down | Asynchronous, also resets the encoder |
+| d[3:0] | digital out | 0 to dvdd | Output code, tested with 10 fF each |
 
 ## Timing
 
@@ -34,113 +44,179 @@ Only 1.8 V devices are used.
 Every edge comes from the track-and-hold block bench
 (`make -f mk/track_hold.mk track-hold TRACK_HOLD_CORNERS=CORNER`, schematic), which drives the
 converter's clock buffer with the top level's wire loads and loads vhold, latch and cancel with
-15 comparators. cancel therefore carries the 30 caps of 7 fF and 60 fF of wire, about 0.27 pF as
-at the top level. Clock edges are taken at half the supply. The sampling instant is where the main
-switch's gate falls to 0.4 V above vhold, and it follows trkb by 0.06 to 0.12 ns. The code of the
-sample taken after clk edge n reaches d[3:0] on the encoder clock that follows clk edge n + 1,
-and the benches read it at edge n + 2. After en rises the encoder leaves reset on the second clk
-edge.
+15 comparators. Clock edges are taken at half the supply. The sampling instant is where the main
+switch's gate falls to 0.4 V above vhold, and it follows trkb by 0.06 to 0.12 ns. The model bench
+of the CI run measured 0.748 ns to the instant and 1.435 ns to latch at typical on the whole
+converter without its encoder, in line with the table.
+
+| Timing of the code | Value |
+|---|---|
+| Latency | The code of the sample taken after clk edge n is registered on the encoder clock of edge n + 1 and read at edge n + 2 |
+| Decision time, latch rising to t | 0.51 ns (fast_hot) to 1.04 ns (slow_cold) at 1 mV overdrive, extracted comparator |
+| Reset release | d is held at 0 while en is low, and the first code comes at the second or third encoder clock edge after en rises |
+| Wake-up | 19.8 ns (fast_hot) to 27.8 ns (slow_cold) from en to the first code within 1 LSB |
 
 ## Performance
 
 Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
 high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The ramp rows run three
-fixed-seed mismatch samples a corner.
+fixed-seed mismatch samples a corner. Margin is the distance from the worst figure to the limit.
 
-Results of the CI run (`bash .ci/run`, which runs `signoff run` on signoff/glevo.toml and
-signoff/glevo_comparator.toml) on a clean clone of commit fd34853, from spec/table.md and the
-bench logs of that run. The converter's verdict was SIGNOFF OPEN, since every item that failed is
-on signoff/pending, and the drawn comparator's was SIGNOFF PASS. The whole-circuit rows come from
-schematic transistors with estimated wire loads between the blocks, the encoder as kit cells and
-the comparator extracted from its layout (capacitance only). The offset rows and the noise
-estimate simulate the extracted comparator with the schematic bias block, which is why
-signoff's table labels them "on the schematic". The rows of the model, the encoder's benches and
-its flow are not built yet and stand in signoff/pending.
+| Row | Limit | typical | slow_cold | fast_hot | Margin | From |
+|---|---|---|---|---|---|---|
+| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 24.01 dB | 24.27 dB | 23.78 dB | 1.78 dB | schematic, extracted comparator |
+| DNL, static ramp, samples 1 to 3 | at most 0.5 LSB | 0.19, 0.25, 0.26 | 0.18, 0.24, 0.24 | 0.25, 0.31, 0.38 | 0.125 LSB | schematic, extracted comparator |
+| Offset above 18 mV, scaled-sigma sampling | at most 1e-4 | 6.4e-9 | 3.8e-10 | 1.7e-6 | factor 57 | extracted comparator |
+| Wake-up | at most 100 ns | 23.8 ns | 27.8 ns | 19.8 ns | 72 ns | schematic, extracted comparator |
+| avdd current in power-down | at most 10 uA | | | 1.58 uA | 8.4 uA | schematic, extracted comparator |
+| Active power at 250 MS/s, ladder current excluded | at most 8 mW | 5.16 mW | | | 2.84 mW | schematic, extracted comparator |
+| SNDR at typical | at least 22 dB | 24.01 dB | | | 2.01 dB | schematic, extracted comparator |
+| Scaled-sigma over plain Monte Carlo near 1e-2 | 1/3 to 3 | 0.60 | | | factor 1.8 | extracted comparator |
+| SNDR of the model, parameters from the blocks at the same corner | at least 22 dB | 23.94 dB | | | 1.94 dB | model |
+| Model against transistors, SNDR at typical (goal) | at most 1.5 dB | 0.07 dB | | | 1.43 dB | model and schematic |
+| Failures of the encoder's testbench around the model | 0 | 0 of 1525 checks | | | | Icarus, RTL in the model |
+| Unknown outputs after reset | 0 | 0 of 4096 checks | | | | Icarus, RTL and kit-cell netlist |
+| Encoder setup slack, slow corner, 5% derate | at least 0 ns | 0.204 ns | | | 0.204 ns | routed encoder |
+| Encoder hold slack, fast corner, 5% derate | at least 0 ns | 0.215 ns | | | 0.215 ns | routed encoder |
+| Violations in the routed encoder | 0 | 0 | | | | routed encoder |
+| SNDR at 400 MS/s (stretch) | at least 20 dB | | 23.91 dB | | 3.91 dB | schematic, extracted comparator |
+| Offset above 18 mV (stretch) | at most 1e-6 | 6.4e-9 | 3.8e-10 | 1.7e-6 | missed by 1.7x | extracted comparator |
+| Noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0063 | 0.0047 | 0.0087 LSB | 0.19 LSB | extracted comparator |
+| Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | 0.10 | synthetic |
+| Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.96 | | | 0.06 | synthetic |
+| Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.98 | | | 0.08 | synthetic |
+| Comparator decision time at 1 mV, 400 MS/s latch window (own configuration) | at most 1.16 ns | 0.64 ns | 1.04 ns | 0.51 ns | 0.12 ns | extracted layout |
 
-| Row | Limit | Worst | Where | Range over corners | Status |
-|---|---|---|---|---|---|
-| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.78 dB | fast_hot | 23.78 to 24.22 dB | met |
-| DNL, static ramp, 3 fixed-seed samples a corner | at most 0.5 LSB | 0.375 LSB | fast_hot sample 3 | 0.18 to 0.375 LSB | met |
-| Offset above 18 mV, scaled-sigma sampling, extracted comparator | at most 1e-4 | 1.7e-6 | fast_hot | 3.8e-10 to 1.7e-6 | met |
-| Wake-up | at most 100 ns | 27.8 ns | slow_cold | 19.8 to 27.8 ns | met |
-| avdd current in power-down | at most 10 uA | 1.58 uA | fast_hot | | met |
-| Active power at 250 MS/s | at most 8 mW | 5.15 mW | typical | | met |
-| SNDR at typical | at least 22 dB | 24.06 dB | typical | | met |
-| Scaled-sigma over plain Monte Carlo near 1e-2, extracted comparator | 1/3 to 3 | 0.60 | typical | | met |
-| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.84 dB | slow_cold | | met |
-| Offset above 18 mV (stretch) | at most 1e-6 | 1.7e-6 | fast_hot | | missed (stretch, gates nothing) |
-| Device noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0087 LSB | fast_hot | 0.0047 to 0.0087 LSB | met |
-| Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | met |
-| Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.96 | | | met |
-| Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.98 | | | met |
-| Comparator decision time at 1 mV, 400 MS/s latch window, extracted (own configuration) | at most 1.16 ns | 1.04 ns | slow_cold | 0.51 to 1.04 ns | met, with DRC, LVS, extraction and the layout fault |
-| Model SNDR, encoder bench and reset test, encoder flow slack and routing | | | | | not built yet |
+Rows with one column hold at the corner the specification names for them, and the logic rows run
+in Icarus and the flow, where no transistor corner applies. Every row is met except the 1e-6
+stretch limit of the offset tail, which gates nothing. The drawn comparator's own configuration
+also passed DRC in Magic and KLayout, LVS and the capacitance extraction.
 
-The figures of each corner, from the same run:
-
-| Figure | typical | slow_cold | fast_hot |
+| Other figures of the same run | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at 250 MS/s | 24.06 dB | 24.22 dB | 23.78 dB |
-| avdd power at 250 MS/s | 5.15 mW | 4.24 mW | 6.25 mW |
-| DNL, samples 1 to 3 | 0.19, 0.25, 0.26 LSB | 0.18, 0.24, 0.24 LSB | 0.25, 0.31, 0.38 LSB |
+| avdd power at 250 MS/s | 5.16 mW | 4.24 mW | 6.25 mW |
 | INL, samples 1 to 3 | 0.19, 0.19, 0.28 LSB | 0.22, 0.21, 0.16 LSB | 0.20, 0.24, 0.31 LSB |
-| Wake-up | 23.8 ns | 27.8 ns | 19.8 ns |
-| Offset sigma, pilot of 120 samples at the low tap | 2.66 mV | 2.35 mV | 3.50 mV |
-| Offset above 18 mV, p_fail | 6.4e-9 | 3.8e-10 | 1.7e-6 |
-| Bootstrap 95% upper bound, p_fail_upper | 1.2e-8 | 8.0e-10 | 2.7e-6 |
 
-The comparator's offset grew from schematic to layout. The last CI run on the schematic
-comparator (commit 0f7e708) read a pilot sigma of 3.18 mV and p_fail 3.7e-7 at fast_hot, and
-this run reads 3.50 mV and 1.7e-6 on the extracted cell, whose pilot also shows a mean of about
--1.1 mV. The offset row holds with a margin of about 60, and the 1e-6 stretch row is missed.
+Four planted faults, each a patch applied by signoff to a copy of the project, were caught in the
+same run. The ladder switch's gate drawn on avdd left the taps at vrefn, and the wake row read
+129.95 ns at every corner (the record's span, since no code came within 1 LSB). One ladder segment
+drawn ten times too long dropped the model's SNDR to 13.06 dB at typical. A slip in the majority
+vote that passes a lone 1 gave 103 failures in the encoder's testbench. An input-pair drain stripe
+left without its via in the comparator's layout failed LVS.
 
-## Plots
-
-![Spectrum of the sndr bench at typical](plots/sndr_spectrum.png)
-
-![DNL and INL of the three ramp samples at typical](plots/ramp_linearity.png)
-
-Both are written by `make plots` (scripts/plots.py) from the waves of the sign-off run named
-above.
-
-## Power-down
+## Power-down, wake-up and power-up
 
 With en low every internal clock stops at the first stage of the clock buffer, the ladder switch
 and the preamp load headers open, the StrongARMs sit in reset and the SR latches are cleared. The
 20 uA bias current keeps flowing from its own source and is not part of the avdd figure. The
 preamp tails stay on vbn, so the wake time is set by the ladder taps recharging and the encoder's
-two-edge reset release.
+two-edge reset release. The wake bench holds the input at code 1, powers down for 150 ns, moves
+the input to code 7 and raises en just after a sampling edge. At typical the codes after en read
+0, 0, 11, 10, 9, 8, 8 and then 7 from the eighth edge on.
+
+Glevo has no feedback amplifier and no self-biased block. The preamps are open-loop pairs on
+resistive loads, the latches regenerate only within a conversion, and the bias mirror takes its
+current from the bench at ibias, so it has no state without current to leave. No stability or
+start-up row therefore applies. The one circuit that must charge up from an empty state is the
+bootstrap of the sampling switch, whose 0.30 pF boost capacitor is charged in every hold phase.
+
+The power-up run (`make powerup`, benches/powerup.sp at slow_cold, schematic with the extracted
+comparator, on the circuits of commit 4863214) starts from zero on every node, with the supplies,
+the ladder ends and the bench current rising over 20 ns and en rising with them. The boost
+capacitor holds 0.04 V at the first sampling edge and 1.38 V at the second, so the bootstrap is
+charged after one conversion. The first six codes are too high (11, 9, 7, 6, 6 and 5 against
+0 to 4), because the ladder taps charge from zero through the string as they do after a wake-up,
+and every code from 30.1 ns after avdd reaches 90% of its value is within 1 LSB of the input.
+
+## Offset yield
+
+The comparator's untrimmed offset tail is found by scaled-sigma sampling on the extracted cell.
+A pilot of 120 comparators at each end tap gives the sigma that sets four mismatch scales, then
+3000 comparators are decided at +18 and -18 mV at each scale. Each tail is fitted as a straight
+line of the probit of its failure share against 1/s through the origin, and the two tails are
+added at s = 1. A bootstrap over the samples gives the 95% upper bound.
+
+| offset_tail | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Pilot at the low tap, mean and sigma | -0.70, 2.66 mV | -1.13, 2.35 mV | -1.10, 3.50 mV |
+| Pilot at the high tap, mean and sigma | -0.78, 2.64 mV | -1.08, 2.28 mV | -1.15, 3.24 mV |
+| Scales (low tap) | 2.80 to 4.32 | 3.08 to 4.99 | 2.08 to 3.35 |
+| Probit slope, tail above +18 mV | z = 6.59 | z = 7.25 | z = 5.72 |
+| Probit slope, tail below -18 mV | z = 5.69 | z = 6.15 | z = 4.64 |
+| P above +18 mV, P below -18 mV | 2.2e-11, 6.3e-9 | 2.1e-13, 3.8e-10 | 5.5e-9, 1.7e-6 |
+| p_fail, sum of both tails | 6.4e-9 | 3.8e-10 | 1.7e-6 |
+| Bootstrap 95% upper bound | 1.2e-8 | 8.0e-10 | 2.7e-6 |
+| Three-parameter check (Sun et al.) | 1.9e-12 | 5.7e-17 | 9.1e-9 |
+
+The low tail dominates because the extracted cell's mean offset is about -1 mV. At fast_hot the
+pilot sigma is 3.50 mV against the 3.0 mV of the offset budget, which is why the 1e-6 stretch
+limit is missed there. The row holds with a factor of 57. The same failure counts and ratio as in
+the run before the offset benches' model library was cut to its bins (doc/design_notes.md) show
+that the cut moved no sample.
+
+![Probit of the failure share against 1/s at each corner](plots/offset_probit.png)
 
 ## Noise
 
 The noise figures are an estimate from .noise, since ngspice has no periodic noise analysis and
-its devices are silent in transient. They come from the noise bench of the CI run named above, on
-the extracted comparator (`signoff sim signoff/glevo.toml noise --corner CORNER` runs it alone). The bench holds one comparator at its operating point with its ladder tap
-(r8, the tap with the highest source resistance) and the bias, enabled and with the StrongARM in
-reset, as while the preamp settles on the held input. The preamp's differential output noise is
-integrated from 1 kHz to 1 THz, so its own output pole sets the bandwidth that reaches the
-StrongARM's decision, and is divided by the gain at 1 MHz. The tap's noise reaches the preamp and
-is part of that figure. The hold node adds kT/C of the 1.0 pF hold capacitor alone, which
-overstates it a little, since the node holds about 1.6 pF. The StrongARM's own noise is not in the
-estimate.
+its devices are silent in transient. The noise bench holds one extracted comparator at its
+operating point with its ladder tap (r8, the tap with the highest source resistance) and the bias,
+enabled and with the StrongARM in reset, as while the preamp settles on the held input. The
+preamp's differential output noise is integrated from 1 kHz to 1 THz and divided by the gain at
+1 MHz. The hold node adds kT/C of the 1.0 pF hold capacitor alone. The StrongARM's own noise is
+not in the estimate.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Preamp gain | 6.32 | 7.54 | 5.09 |
-| Preamp noise bandwidth | 0.59 GHz | 0.48 GHz | 0.72 GHz |
-| Preamp with its tap, input-referred | 228 uV | 169 uV | 316 uV |
-| Ladder tap alone | 64 uV | 53 uV | 78 uV |
-| Hold capacitor, kT/C | 64 uV | 54 uV | 79 uV |
-| Total | 237 uV | 177 uV | 325 uV |
+| Total input-referred noise | 237 uV | 177 uV | 325 uV |
 | Total in LSB | 0.0063 | 0.0047 | 0.0087 |
 | SNDR lost against quantization alone | 0.002 dB | 0.001 dB | 0.004 dB |
 | Width of a code transition, 10% to 90% | 0.016 LSB | 0.012 LSB | 0.022 LSB |
 
-The noise-like part of the SNDR budget is 0.2 LSB rms, of which 0.12 LSB goes to the
-track-and-hold, 0.08 LSB to the comparator thresholds and 0.12 LSB to kickback and late
-decisions. The estimate uses about a twentieth of it at fast_hot, and every code transition of the
-ramp is widened by the same 0.02 LSB at most, because each comparator sees the same preamp and a
-tap of at most the same source resistance.
+The noise-like part of the SNDR budget is 0.2 LSB rms, and the estimate uses about a twentieth of
+it at fast_hot.
+
+## Model and long records
+
+The real-number model (model/glevo_adc_model.sv, doc/model.md) takes its parameters from the model
+bench, which simulates the track-and-hold, the ladder and the comparator bank at the corner being
+judged. In the CI run at typical it measured a track time constant of 0.41 ns, thresholds 3.2 to
+5.3 mV above their taps on the held node, an offset sigma of 3.08 mV from 48 extracted comparators
+and a wake time of 23.75 ns, and the model read 23.94 dB on the sndr record against the
+transistors' 24.01 dB. That parameter file is committed as model/parameters/typical.txt, and the
+long records below were run on it with `make model-records MODEL_PARAMETERS=model/parameters/typical.txt`.
+Every figure in this section comes from the model.
+
+| Long record on the model, typical | Figure |
+|---|---|
+| SNDR, 4096 points at 121.28 MHz | 24.35 dB |
+| SFDR, 4096 points | 35.48 dB |
+| ENOB, 4096 points | 3.75 |
+| SNDR at 1.2, 39.8, 80.8, 99.9 and 124.3 MHz, 1024 points each | 25.83, 25.68, 25.14, 24.79, 24.30 dB |
+| Share of 1000 offset draws with DNL within 0.5 LSB | 1.000 |
+| Share of 1000 offset draws with no missing code | 1.000 |
+| Largest DNL of a draw, median and worst | 0.22, 0.45 LSB |
+| Largest INL of a draw, median and worst | 0.20, 0.43 LSB |
+
+SNDR falls by 1.5 dB from low frequency to Nyquist, mostly because the 0.41 ns track time constant
+shrinks the held sine by 5% at 121 MHz.
+
+![Model spectrum and SNDR against input frequency](plots/model_spectrum.png)
+
+## Encoder
+
+The encoder (rtl/glevo_encoder.sv, doc/encoder.md) takes a majority of three over the
+thermometer code and then the position of the highest corrected 1, so a single bubble anywhere and
+a double bubble next to the transition read within 1 LSB of the count of ones. Its testbench runs
+all 224 such patterns, the sine record and a ramp through the model. The stock OpenROAD flow for
+sky130_fd_sc_hd at 250 MHz, with the clock on the latch clock and input delays of 1.23 ns (max)
+and 0.26 ns (min) from the latch's delay after eclk and the comparator's decision time, placed
+105 cells in 918 um2 (956 um2 with taps). The routed encoder met setup by 0.204 ns at the slow
+corner (ss, -40 C, 1.60 V) and hold by 0.215 ns at the fast corner (ff, -40 C, 1.95 V) with a 5%
+derate, with no routing violation. The flow's own lvs target is not run, because it fails as
+installed (KLayout cannot read the tie cell's resistors in the platform's CDL), and DRC of the
+flow's GDS is not run either.
 
 ## Layout
 
@@ -149,18 +225,29 @@ tap of at most the same source resistance.
 The comparator is drawn by layout/glevo_comparator.tcl on the PDK's Magic device generators, 38 by
 63 um (2408 um2). The input pair is two rows of four 6/0.5 lvt fingers in an ABBA over BAAB
 common centroid with dummies, inside a p-tap guard ring, and the load resistors lie side by side
-between dummies. In the CI run named above its configuration (signoff/glevo_comparator.toml)
-passed DRC in Magic and KLayout, LVS and the capacitance extraction, caught the planted layout
-fault by LVS, and met its decision-time row. The extracted netlist keeps the eight input
-fingers as separate devices, so each draws its own mismatch. The other blocks are not drawn.
-The plot is written by scripts/layout_plot.py from the built GDS. doc/comparator.md gives the
-figures of the comparator alone on the schematic and after extraction.
+between dummies. The extracted netlist keeps the eight input fingers as separate devices, so each
+draws its own mismatch. The other blocks are not drawn.
 
-## Not yet shown
+## Plots
 
-The real-number model, the encoder's own benches and its OpenROAD flow are not built yet. Device
-noise is in no transient figure, since ngspice devices are silent in transient, and is given above
-as an estimate from .noise. The track-and-hold's settling after a full-scale step, its largest
-device voltage at fast_hot (2.06 V for a few tens of picoseconds) and its settling at 400 MS/s
-miss the project's own targets, and the comparator's input-referred sigma at fast_hot is above
-the 3.0 mV budget. These and the CI time are listed in signoff/pending.
+The plots in doc/plots are written by `make plots` (scripts/plots.py, scripts/layout_plot.py) from
+the waves of the sign-off run in build/signoff and the power-up run, and by `make model-plots`
+from the model's long records. The ones in this page and below come from the runs named above.
+
+![Spectrum of the sndr bench at typical](plots/sndr_spectrum.png)
+
+![DNL and INL of the three ramp samples at typical](plots/ramp_linearity.png)
+
+![Wake-up at typical](plots/wake.png)
+
+![Power-up at slow_cold](plots/powerup.png)
+
+## Open items
+
+Device noise is in no transient figure, since ngspice devices are silent in transient, and is
+given above as an estimate from .noise. The project's own block targets that are missed are
+listed in signoff/pending with their best figures and attempts: the track-and-hold's settling
+after a full-scale step, its largest device voltage at fast_hot (2.06 V for a few tens of
+picoseconds against 1.98 V) and its settling at 400 MS/s, the comparator's input-referred sigma
+at fast_hot against the 3.0 mV budget, and one mismatch run of the extracted comparator at
+slow_cold. The CI run took 51.5 minutes on 8 cores against the aim of 30, which is also listed.

@@ -148,10 +148,10 @@ DNL and INL are taken against the line through T1 and T15. A code whose DNL is -
 
 ### Parameter files
 
-`model/parameters/typical_model_bench.txt` is the model bench's file at typical, taken from one
-run of that bench (its first two lines say which). Its thresholds on the held node sit 3.5 to
-5.9 mV above the taps, and its time constant is 0.42 ns. It is the default of the make
-targets. We have no file of the bench at another corner.
+`model/parameters/typical.txt` is the model bench's file at typical from the CI run of commit
+4863214, copied unchanged from that run's folder (its first two lines say so). Its thresholds on
+the held node sit 3.2 to 5.3 mV above the taps, and its time constant is 0.41 ns. It is the
+default of the make targets. We have no file of the bench at another corner from a CI run.
 
 Before the bench's file existed we typed in two files from the block pages,
 `model/parameters/typical_by_hand.txt` and `model/parameters/fast_hot_by_hand.txt`. Gain and
@@ -166,52 +166,51 @@ constant are worth.
 
 ### Results
 
-All figures below come from the model, with the files above, by the make targets above
-(`MODEL_PARAMETERS=model/parameters/NAME.txt`).
+All figures below come from the model, with the files above, by `make model-records
+MODEL_PARAMETERS=model/parameters/NAME.txt` on commit 4863214's model.
 
 | Figure | typical, model bench | typical, by hand | fast_hot, by hand |
 |---|---|---|---|
-| SNDR, sndr record (64 points, 121.09 MHz) | 24.30 dB | 26.07 dB | 25.68 dB |
-| SNDR, 4096 points at 121.28 MHz | 24.30 dB | 25.63 dB | 25.51 dB |
-| SFDR, 4096 points | 35.03 dB | 36.68 dB | 35.83 dB |
-| ENOB, 4096 points | 3.74 | 3.97 | 3.95 |
-| offset_sigma_v | 3.43 mV | 2.66 mV | 3.50 mV |
-| Share of 1000 draws with DNL within 0.5 LSB | 0.999 | 1.000 | 0.999 |
+| SNDR, sndr record (64 points, 121.09 MHz) | 23.94 dB | 26.07 dB | 25.68 dB |
+| SNDR, 4096 points at 121.28 MHz | 24.35 dB | 25.63 dB | 25.51 dB |
+| SFDR, 4096 points | 35.48 dB | 36.68 dB | 35.83 dB |
+| ENOB, 4096 points | 3.75 | 3.97 | 3.95 |
+| offset_sigma_v | 3.08 mV | 2.66 mV | 3.50 mV |
+| Share of 1000 draws with DNL within 0.5 LSB | 1.000 | 1.000 | 0.999 |
 | Share of 1000 draws with no missing code | 1.000 | 1.000 | 1.000 |
-| Largest DNL of a draw, median and worst (seed) | 0.25, 0.53 LSB (16) | 0.19, 0.38 LSB (16) | 0.25, 0.51 LSB (16) |
-| Largest INL of a draw, median and worst | 0.23, 0.51 LSB | 0.17, 0.37 LSB | 0.22, 0.49 LSB |
+| Largest DNL of a draw, median and worst (seed) | 0.22, 0.45 LSB (16) | 0.19, 0.38 LSB (16) | 0.25, 0.51 LSB (16) |
+| Largest INL of a draw, median and worst | 0.20, 0.43 LSB | 0.17, 0.37 LSB | 0.22, 0.49 LSB |
 
 Every file draws the same unit offsets for a seed, so the worst draw is seed 16 in each. With
-the model bench's typical file and at fast_hot by hand, one draw of 1000 reads just over the
-specification's 0.5 LSB (0.525 and 0.508 LSB). The fixed-seed ramp row on the transistors covers
-three draws a corner, and in these records one draw in a thousand misses the limit at an offset
-sigma near 3.5 mV.
+the fast_hot file, whose offset sigma is 3.50 mV, one draw of 1000 reads just over the
+specification's 0.5 LSB (0.508 LSB). The fixed-seed ramp row on the transistors covers three
+draws a corner.
 
 | Input (MHz) | 1.2 | 10.0 | 20.3 | 39.8 | 61.3 | 80.8 | 99.9 | 111.6 | 119.9 | 124.3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB), typical, model bench | 25.82 | 25.81 | 25.77 | 25.66 | 25.44 | 25.14 | 24.76 | 24.51 | 24.33 | 24.24 |
-| SFDR (dB), typical, model bench | 35.76 | 35.63 | 35.86 | 36.87 | 36.27 | 34.94 | 34.52 | 34.32 | 34.87 | 35.32 |
+| SNDR (dB), typical, model bench | 25.83 | 25.82 | 25.79 | 25.68 | 25.47 | 25.14 | 24.79 | 24.55 | 24.37 | 24.30 |
+| SFDR (dB), typical, model bench | 36.01 | 36.03 | 35.92 | 36.37 | 35.52 | 34.68 | 34.21 | 34.59 | 35.18 | 35.69 |
 | SNDR (dB), typical, by hand | 25.96 | 25.95 | 25.94 | 25.93 | 25.88 | 25.84 | 25.76 | 25.69 | 25.65 | 25.61 |
 | SNDR (dB), fast_hot, by hand | 25.93 | 25.93 | 25.92 | 25.89 | 25.84 | 25.77 | 25.66 | 25.60 | 25.53 | 25.47 |
 
-With the model bench's file SNDR falls by 1.6 dB from low frequency to Nyquist, because the
-0.42 ns time constant shrinks the held sine by 5% at 121 MHz. The hand-typed files, with about
+With the model bench's file SNDR falls by 1.5 dB from low frequency to Nyquist, because the
+0.41 ns time constant shrinks the held sine by 5% at 121 MHz. The hand-typed files, with about
 0.25 ns, lose 0.35 to 0.46 dB. The plot is drawn from the model bench's file.
 
 ![Model spectrum and SNDR against frequency](plots/model_spectrum.png)
 
 ### Agreement with the transistors
 
-At typical the model reads 24.30 dB on the sndr record with the model bench's file, against the
-transistors' 24.06 dB in the CI run on fd34853, so the two agree within 0.24 dB. The hand-typed
-file reads 26.07 dB, 2.0 dB away. One 64-point record is very sensitive to the amplitude of the
-held sine, because its 64 samples land on the same 64 phases whichever edge starts it. On the
-ideal file, a time constant of 0.24, 0.30, 0.40 and 0.50 ns reads 26.07, 25.07, 24.68 and
-24.21 dB, while a sampling instant 0.60, 0.75, 0.90 and 1.07 ns after the clk edge reads 26.00,
-26.07, 26.06 and 26.21 dB (`python3 -m glevo.model_sim` on copies of `tests/cases/model_ideal.txt`
-with the one value changed). The two typical files differ mostly in their time constant and
-thresholds, and the time constant alone moves this record by up to 1.9 dB. No term was fitted to
-close the gap.
+In the CI run of commit 4863214 the model read 23.94 dB on the sndr record at typical with the
+parameters its bench measured, and the transistors read 24.01 dB, so the two agree within
+0.07 dB. The hand-typed file reads 26.07 dB, 2.1 dB away. One 64-point record is very sensitive
+to the amplitude of the held sine, because its 64 samples land on the same 64 phases whichever
+edge starts it. On the ideal file, a time constant of 0.24, 0.30, 0.40 and 0.50 ns reads 26.07,
+25.07, 24.68 and 24.21 dB, while a sampling instant 0.60, 0.75, 0.90 and 1.07 ns after the clk
+edge reads 26.00, 26.07, 26.06 and 26.21 dB (`python3 -m glevo.model_sim` on copies of
+`tests/cases/model_ideal.txt` with the one value changed). The two typical files differ mostly in
+their time constant and thresholds, and the time constant alone moves this record by up to
+1.9 dB. No term was fitted to close the gap.
 
 ## Parameters from the model bench
 
@@ -244,7 +243,9 @@ blocks with the extracted comparator.
 | slow_cold | +4.63 | +4.97 | +4.59 | +5.02 | +5.32 | +5.56 | +5.72 | +5.80 | +5.84 | +6.16 | +6.19 | +6.82 | +7.10 | +6.83 | +7.32 |
 
 At typical the model reads 23.94 dB on the sndr record, and the transistors read 24.06 dB
-(`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB), 0.11 dB apart. The sndr
+(`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB), 0.11 dB apart. The CI run
+of commit 4863214 measured the same typical parameters to the digits above, and its sndr bench
+read 24.01 dB with the encoder as it now is. The sndr
 bench was not run at slow_cold for this comparison. The time constants of the 14 steps lie within
 0.404 to 0.416 ns at typical. At slow_cold the steps down read 0.46 to 0.48 ns and the steps up
 0.51 to 0.63 ns, and since the steps down end low and the steps up end high, the slope of the
