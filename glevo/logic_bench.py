@@ -11,7 +11,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMETERS = "tests/cases/model_ideal.txt"
 NETLIST = "build/encoder/glevo_encoder.v"
 FLOW_HOME = "/opt/orfs/flow"
-FLOW_WORK = "build/flow"
 FLOW_RESULTS = "glevo_encoder/base"
 
 SIMULATION_SECONDS = 600
@@ -144,7 +143,7 @@ def flow(folder):
     flow_home = os.environ.get("FLOW_HOME") or FLOW_HOME
     if not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise MeasureError(f"no ORFS flow at {flow_home}")
-    work = os.path.join(ROOT, FLOW_WORK)
+    work = os.path.join(folder, "flow")
     environment = dict(os.environ, FLOW_HOME=flow_home, FLOW_WORK=work)
     with open(os.path.join(folder, "flow.log"), "w") as log:
         result = subprocess.run(["bash", "flow/encoder_flow.sh"], cwd=ROOT, env=environment, stdout=log,

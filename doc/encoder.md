@@ -123,8 +123,8 @@ With the output register's clear made synchronous, the RTL run counted 64 unknow
 ## OpenROAD flow
 
 flow/encoder_flow.sh takes rtl/glevo_encoder.sv through ORFS (platform sky130hd) up to its finish
-target, into build/flow/. The flow is taken from `$FLOW_HOME`, or from /opt/orfs/flow when that is
-unset. The script then times the routed design with its extracted parasitics in OpenROAD
+target, into the folder flow/ of the bench's run folder (build/flow/ when the script runs alone).
+The flow is taken from `$FLOW_HOME`, or from /opt/orfs/flow when that is unset. The script then times the routed design with its extracted parasitics in OpenROAD
 (flow/encoder_sta.tcl), and `python3 -m glevo.logic_bench flow` (or `make encoder-flow`) reads the
 slack tables and the detailed router's report. The flow's lvs target is left out because
 it fails as installed. KLayout stops on the tie cell's resistors in the platform's CDL, whose value
