@@ -408,15 +408,8 @@ class Pool:
 
 def worker_count(tasks, environment=None, cpus=None):
     """GLEVO_WORKERS if set, else the CPUs we may use, never more than the runs at hand."""
-    environment = os.environ if environment is None else environment
-    text = environment.get("GLEVO_WORKERS", "").strip()
-    if text:
-        try:
-            width = int(text)
-        except ValueError as error:
-            raise MeasureError(f"GLEVO_WORKERS={text!r} is not a whole number") from error
-        if width < 1:
-            raise MeasureError(f"GLEVO_WORKERS={width} leaves no worker")
+    width = offset_bench.requested_workers(environment)
+    if width is not None:
         return width
     cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
     return max(1, min(cpus, tasks))

@@ -287,17 +287,25 @@ def decisions(vectors, count, cycles, vdd):
     return result, preamp
 
 
-def worker_count(bench, environment=None, cpus=None):
-    """Width of the deck pool: GLEVO_WORKERS if set, else this corner's share of the CPUs we may use."""
+def requested_workers(environment=None):
+    """The pool width that GLEVO_WORKERS asks for, or None where it is not set."""
     environment = os.environ if environment is None else environment
     text = environment.get("GLEVO_WORKERS", "").strip()
-    if text:
-        try:
-            width = int(text)
-        except ValueError as error:
-            raise MeasureError(f"GLEVO_WORKERS={text!r} is not a whole number") from error
-        if width < 1:
-            raise MeasureError(f"GLEVO_WORKERS={width} leaves no worker")
+    if not text:
+        return None
+    try:
+        width = int(text)
+    except ValueError as error:
+        raise MeasureError(f"GLEVO_WORKERS={text!r} is not a whole number") from error
+    if width < 1:
+        raise MeasureError(f"GLEVO_WORKERS={width} leaves no worker")
+    return width
+
+
+def worker_count(bench, environment=None, cpus=None):
+    """Width of the deck pool: GLEVO_WORKERS if set, else this corner's share of the CPUs we may use."""
+    width = requested_workers(environment)
+    if width is not None:
         return width
     cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
     return max(1, math.ceil(cpus / BENCH_CORNERS[bench]))
