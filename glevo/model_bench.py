@@ -11,12 +11,12 @@ import numpy as np
 
 from glevo import MeasureError, model_sim, offset_bench, post, sss
 
-PERIOD = 4e-9
+PERIOD = offset_bench.PERIOD
 CLOCK_DELAY = 1e-9
-EDGE = 100e-12
-LSB = 0.0375
-VREFN = 0.9
-VREFP = 1.5
+EDGE = offset_bench.EDGE
+LSB = post.LSB
+VREFN = post.VREFN
+VREFP = VREFN + 16 * LSB
 CENTRE = 1.2
 TAPS = [VREFN + LSB * k for k in range(1, 16)]
 
@@ -604,7 +604,7 @@ def run(setting, root, workers):
         levels = static_levels()
         static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels, MIRROR_START))
         wake = pool.submit("wake", bench.wake_job())
-        runner = offset_bench.Runner(setting, OFFSET_SEED, 1)
+        runner = offset_bench.Runner(offset_bench.with_pruned_header(setting), OFFSET_SEED, 1)
         decks = offset_bench.plan_decks(runner.seeds, "model_offset", 1, offset_schedule(), OFFSET_SAMPLES,
                                         save_preamp=False)
         offsets = [pool.submit(f"offset{deck.number}", offset_job(runner, deck)) for deck in decks]
