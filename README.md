@@ -53,7 +53,10 @@ comparator with the other blocks on their schematics, which is why signoff's tab
 | Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.98 | | | met |
 | Comparator decision time at 1 mV, 400 MS/s latch window, extracted (own configuration) | at most 1.16 ns | 1.04 ns | slow_cold | 0.51 to 1.04 ns | met, with DRC, LVS, extraction and the layout fault |
 
-The run took 51.5 minutes on 8 cores. By the CPU times that CI prints, the benches spent 364
+A second CI run on commit 02b1433, after the review changes, read every figure the same, and
+took 52.8 minutes and 385 ngspice CPU minutes (ramp 165, offset_tail 135, offset_mc 23, wake 20,
+sndr 16, model 13, sndr_400 10, powerdown 5), with the model's CPU now printed. The run on
+4863214 took 51.5 minutes on 8 cores. By the CPU times that CI prints, the benches spent 364
 ngspice CPU minutes: ramp 152, offset_tail 130, offset_mc 21, wake 20, sndr 15, model 13 (printed
 as n/a in that run, and read from the model bench's own log), sndr_400 9 and powerdown 5. The
 three faults of the converter reran the wake row at three corners, the model at typical and the

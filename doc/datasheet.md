@@ -250,4 +250,5 @@ listed in signoff/pending with their best figures and attempts: the track-and-ho
 after a full-scale step, its largest device voltage at fast_hot (2.06 V for a few tens of
 picoseconds against 1.98 V) and its settling at 400 MS/s, the comparator's input-referred sigma
 at fast_hot against the 3.0 mV budget, and one mismatch run of the extracted comparator at
-slow_cold. The CI run took 51.5 minutes on 8 cores against the aim of 30, which is also listed.
+slow_cold. The CI run took 51.5 minutes on 8 cores against the aim of 30, and a second run on
+commit 02b1433, which read the same figures, took 52.8 minutes. The miss is also listed.
