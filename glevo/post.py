@@ -21,6 +21,9 @@ WAKE_CODE = 7
 # writes the staircase from it.
 RAMP_LEAD_EDGES = 26
 WAKE_LIMIT = 100e-9
+# the wake-up budget gives the ladder 25 ns to come within 1 LSB
+LADDER_SETTLE = 25e-9
+TAPS = 15
 FALLBACK_TEXT = "Transient op started"
 
 
@@ -278,6 +281,36 @@ def measure_powerdown(wave, vdd, periods=25, wait=100e-9):
     return {"iavdd_ua": 1e6 * time_average(wave, "iavdd", start, stop)}
 
 
+# ladder wake
+
+def measure_ladder_wake(wave, vdd, settle=LADDER_SETTLE):
+    """Largest tap error against the ideal ladder, settle after en rises from a discharged ladder."""
+    rises = crossings(wave["time"], wave["v(en)"], vdd / 2)
+    if len(rises) == 0 or wave["v(en)"][-1] < vdd / 2:
+        raise MeasureError("v(en) does not rise through vdd/2 and stay high")
+    enable = rises[-1]
+    read = enable + settle
+    if read > wave["time"][-1]:
+        raise MeasureError(f"the record ends {(wave['time'][-1] - enable) * 1e9:.2f} ns after en rises, "
+                           f"before the tap error is read at {settle * 1e9:g} ns")
+
+    # A ladder that was not discharged when en rose shows no wake-up, so such a record is refused.
+    names = [f"v(r{k})" for k in range(1, TAPS + 1)]
+    start = np.array([value_at(wave, name, enable) for name in names])
+    if np.max(np.abs(start - VREFN)) > LSB:
+        k = int(np.argmax(np.abs(start - VREFN)))
+        raise MeasureError(f"tap {k + 1} is at {start[k]:.4f} V when en rises, not within 1 LSB of vrefn, "
+                           f"so the ladder was not powered down")
+
+    ideal = VREFN + LSB * np.arange(1, TAPS + 1)
+    error = np.array([value_at(wave, name, read) for name in names]) - ideal
+    worst = int(np.argmax(np.abs(error)))
+    notes = [f"tap error {settle * 1e9:g} ns after en, mV, taps 1..{TAPS}: "
+             + " ".join(f"{1e3 * value:+.2f}" for value in error),
+             f"worst tap {worst + 1}"]
+    return {"tap_error_mv": 1e3 * float(abs(error[worst]))}, notes
+
+
 # power-up
 
 def ideal_codes(volts):
@@ -319,6 +352,7 @@ BENCHES = {
     "wake": ("v(clk)",) + BITS + ("v(en)",),
     "powerdown": ("v(clk)",) + BITS + ("v(en)", "iavdd"),
     "powerup": ("v(clk)",) + BITS + ("v(en)", "v(vsrc)", "v(avdd)", "boost"),
+    "ladder_wake": ("v(en)",) + tuple(f"v(r{k})" for k in range(1, TAPS + 1)),
 }
 
 
@@ -337,6 +371,9 @@ def measure(bench, folder, vdd):
         figures, notes = measure_wake(wave, vdd)
     elif bench == "powerup":
         figures, notes = measure_powerup(wave, vdd)
+    elif bench == "ladder_wake":
+        check_operating_point(os.path.join(folder, "run.log"))
+        figures, notes = measure_ladder_wake(wave, vdd)
     else:
         check_operating_point(os.path.join(folder, "run.log"))
         figures = measure_powerdown(wave, vdd)
