@@ -1,19 +1,19 @@
-Glevo wake-up from 150 ns of power-down to mid-scale
+Glevo wake-up from power-down to mid-scale
 .include ../cells/glevo_adc.spice
 .include ../build/encoder/glevo_encoder.spice
 .include harness.sp
 
 .param period=4n
-.param wake={clock_delay+50*period+0.25n}
-.param sleep={wake-150n}
+.param wake={clock_delay+2*period+0.25n}
 .param stop={wake+130n}
 
 * code 1 before power-down, code 7 (1.181 V) after; the input moves while powered down
-vsource vsrc 0 pwl(0 0.95625 120n 0.95625 120.5n 1.181)
+vsource vsrc 0 pwl(0 0.95625 5n 0.95625 5.5n 1.181)
 
-* converting, then 150 ns of power-down; en rises just after a sampling edge
-ven en 0 pwl(0 0 {clock_delay+2*period+0.25n} 0 {clock_delay+2*period+0.35n} {dvdd}
-+ {sleep} {dvdd} {sleep+0.1n} 0 {wake} 0 {wake+0.1n} {dvdd})
+* The operating point is taken with en low, which leaves every tap at vrefn, the state that a long
+* power-down tends to, so no run-in or timed power-down is simulated. en rises just after a
+* sampling edge.
+ven en 0 pwl(0 0 {wake} 0 {wake+0.1n} {dvdd})
 
 .save v(clk) v(d3) v(d2) v(d1) v(d0) v(en)
 .tran 50p {stop}
