@@ -86,12 +86,27 @@ def model_codes(parameters, folder, **options):
 
 # conversions against the worked answer
 
+def exact_sndr_db(codes, signal_bin=post.SIGNAL_BIN):
+    """SNDR of a coherent record from its projection on the signal's sine and cosine, without an FFT."""
+    x = np.asarray(codes, dtype=float)
+    x = x - x.mean()
+    angle = 2 * math.pi * signal_bin * np.arange(len(x)) / len(x)
+    cosine = 2 * np.mean(x * np.cos(angle))
+    sine = 2 * np.mean(x * np.sin(angle))
+    signal = (cosine ** 2 + sine ** 2) / 2
+    return 10 * math.log10(signal / (np.mean(x ** 2) - signal))
+
+
 def test_ideal_record_reads_the_ideal_quantiser(tmp_path):
     expected = quantise(source(instants()))
     codes = model_codes(IDEAL, tmp_path)
     assert np.array_equal(codes, expected)
-    assert model_sim.record_sndr(IDEAL, str(tmp_path)) == pytest.approx(post.sndr_db(expected), abs=0.01)
-    assert 24.4 < post.sndr_db(expected) < 26.2
+
+    # an exact 4-bit quantizer reads 25.6 to 26.2 dB over the phase, and this record its own figure
+    figure = exact_sndr_db(expected)
+    assert 25.59 < figure < 26.22
+    assert model_sim.record_sndr(IDEAL, str(tmp_path)) == pytest.approx(figure, abs=0.01)
+    assert post.sndr_db(expected) == pytest.approx(figure, abs=0.01)
 
 
 def test_sampler_gain_shrinks_the_signal(tmp_path):
@@ -406,6 +421,8 @@ def test_missing_bench_fails(tmp_path):
 
 def test_cli_prints_the_figure_and_fails_on_a_bad_file(tmp_path, capsys):
     assert model_sim.main([IDEAL, str(tmp_path / "good")]) == 0
-    assert capsys.readouterr().out.startswith("sndr_db = 26.07")
+    printed = capsys.readouterr().out
+    assert printed.startswith("sndr_db = ")
+    assert float(printed.split()[2]) == pytest.approx(exact_sndr_db(quantise(source(instants()))), abs=0.01)
     assert model_sim.main([str(tmp_path / "none.txt"), str(tmp_path / "bad")]) == 1
     assert model_sim.main([IDEAL]) == 2

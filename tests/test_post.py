@@ -102,19 +102,41 @@ def sine_wave(phase, periods=80, power=None):
     frequency = 31 / 64 / PERIOD
     samples = [1.2 + amplitude * math.sin(2 * math.pi * frequency * wave.sampling_edge(n) + phase)
                for n in range(periods)]
-    wave.codes([0] * post.LATENCY + [quantize(v) for v in samples[:-post.LATENCY]])
+    read = [0] * post.LATENCY + [quantize(v) for v in samples[:-post.LATENCY]]
+    wave.codes(read)
+    wave.read = read[-64:]
     if power is not None:
         wave.signals["psupply"] = power(wave)
     return wave
 
 
+def exact_sndr_db(codes, signal_bin=31):
+    """SNDR of a coherent record from its projection on the signal's sine and cosine, without an FFT."""
+    x = np.asarray(codes, dtype=float)
+    x = x - x.mean()
+    angle = 2 * math.pi * signal_bin * np.arange(len(x)) / len(x)
+    cosine = 2 * np.mean(x * np.cos(angle))
+    sine = 2 * np.mean(x * np.sin(angle))
+    signal = (cosine ** 2 + sine ** 2) / 2
+    return 10 * math.log10(signal / (np.mean(x ** 2) - signal))
+
+
+def test_exact_sndr_known_record():
+    n = np.arange(64)
+    codes = 7.0 * np.sin(2 * np.pi * 31 * n / 64 + 0.3) + 0.7 * np.sin(2 * np.pi * 5 * n / 64)
+    assert exact_sndr_db(codes) == pytest.approx(20.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("phase", [0.0, 0.4, 1.1, 2.3, 3.0, 4.4, 5.9])
 def test_ideal_quantizer_sndr(tmp_path, phase):
-    sine_wave(phase).write(tmp_path / "wave.txt")
+    wave = sine_wave(phase)
+    wave.write(tmp_path / "wave.txt")
     result = run_post("sndr_400", tmp_path)
     assert result.returncode == 0, result.stderr
-    # an exact 4-bit quantizer peaks at 26.213 dB, so the range is held to 0.1 dB
-    assert 24.4 <= round(figures_of(result.stdout)["sndr_db"], 1) <= 26.2
+    # over the phase an exact 4-bit quantizer reads 25.6 to 26.2 dB, and each record its own figure
+    expected = exact_sndr_db(wave.read)
+    assert 25.59 < expected < 26.22
+    assert figures_of(result.stdout)["sndr_db"] == pytest.approx(expected, abs=0.01)
 
 
 def test_sndr_known_tone():
@@ -156,7 +178,7 @@ def test_power_is_time_weighted_over_the_window(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     assert figures["power_mw"] == pytest.approx(5.5, abs=0.02)
-    assert 24.4 <= round(figures["sndr_db"], 1) <= 26.2
+    assert figures["sndr_db"] == pytest.approx(exact_sndr_db(wave.read), abs=0.01)
 
 
 # ramp
