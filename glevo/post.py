@@ -16,10 +16,10 @@ SNDR_CODES = 64
 SNDR_CONVERSIONS = 72
 SIGNAL_BIN = 31
 WAKE_CODE = 7
-# The ramp bench raises en just after clk edge 0 and holds the staircase's first level up to this
-# sampling edge, 104 ns after edge 0, so that the converter has woken. scripts/write_ramp_source.py
-# writes the staircase from it.
-RAMP_LEAD_EDGES = 26
+# The ramp bench holds en high from its operating point on and the staircase's first level up to
+# this sampling edge, which flushes the latches, the encoder's flops and the boost capacitor.
+# scripts/write_ramp_source.py writes the staircase from it.
+RAMP_LEAD_EDGES = 6
 WAKE_LIMIT = 100e-9
 FALLBACK_TEXT = "Transient op started"
 
@@ -191,6 +191,20 @@ def linearity(transitions):
     return dnl, inl
 
 
+def check_awake(wave, first, vdd):
+    """Refuse a staircase whose first sample, at time first, might still see the converter wake."""
+    enable = wave["v(en)"]
+    if np.all(enable > vdd / 2):
+        return
+    enables = crossings(wave["time"], enable, vdd / 2)
+    if len(enables) == 0 or enable[-1] < vdd / 2:
+        raise MeasureError("v(en) is neither high from the start nor rises through vdd/2 and stays high")
+    lead = first - enables[-1]
+    if lead < WAKE_LIMIT:
+        raise MeasureError(f"the staircase's first conversion is sampled {lead * 1e9:.2f} ns after en rises, "
+                           f"before the wake-up limit of {WAKE_LIMIT * 1e9:g} ns")
+
+
 def ramp_record(wave, vdd):
     """Input level and code of each conversion of the staircase."""
     # Conversions ahead of the staircase are dropped, since the encoder reads 0 there while it
@@ -199,14 +213,9 @@ def ramp_record(wave, vdd):
     if len(edges) <= RAMP_LEAD_EDGES + LATENCY:
         raise MeasureError(f"{len(edges)} rising clk edges hold no conversion of the staircase")
 
-    # Every conversion of the staircase must come after the specified wake-up time.
-    enables = crossings(wave["time"], wave["v(en)"], vdd / 2)
-    if len(enables) == 0 or wave["v(en)"][-1] < vdd / 2:
-        raise MeasureError("v(en) does not rise through vdd/2 and stay high")
-    lead = edges[RAMP_LEAD_EDGES] - enables[-1]
-    if lead < WAKE_LIMIT:
-        raise MeasureError(f"the staircase's first conversion is sampled {lead * 1e9:.2f} ns after en rises, "
-                           f"before the wake-up limit of {WAKE_LIMIT * 1e9:g} ns")
+    # A record that starts awake, with en high from its operating point on, never wakes. Any other
+    # must sample its whole staircase after the specified wake-up time.
+    check_awake(wave, edges[RAMP_LEAD_EDGES], vdd)
     codes = codes_at(wave, edges[RAMP_LEAD_EDGES + LATENCY:], vdd)
     levels = value_at(wave, "v(vsrc)", edges[RAMP_LEAD_EDGES:-LATENCY])
     return levels, codes

@@ -161,14 +161,16 @@ def test_power_is_time_weighted_over_the_window(tmp_path):
 
 # ramp
 
-def ramp_wave(transitions, steps=240, start=0.92, flips=(), reset_reads=4, enable=None):
-    """The bench's record: en rising just after edge 0, the first level held up to sampling edge
-    RAMP_LEAD_EDGES, then one step a conversion, with the first reset_reads codes read as 0 while
-    the encoder leaves reset."""
+def ramp_wave(transitions, steps=240, start=0.92, flips=(), flush=(15, 13, 0, 0), enable=None):
+    """The bench's record: en high from the start (or rising at enable), the first level held up to
+    sampling edge RAMP_LEAD_EDGES, then one step a conversion. The first reads are flush, as left
+    by the operating point and the encoder's reset."""
     lead = post.RAMP_LEAD_EDGES
     wave = Wave(lead + steps + post.LATENCY + 1)
-    enable = round(wave.sampling_edge(0) + 0.2e-9 if enable is None else enable, 12)
-    wave.steps("v(en)", [enable - 50e-12], [VDD], 0.0, ramp=100e-12)
+    if enable is None:
+        wave.steps("v(en)", [], [], VDD)
+    else:
+        wave.steps("v(en)", [round(enable, 12) - 50e-12], [VDD], 0.0, ramp=100e-12)
     step = post.LSB / 16
     levels = [start] * lead + [start + step * n for n in range(steps)]
     level_times = [wave.sampling_edge(n) + 0.25 * PERIOD for n in range(len(levels))]
@@ -177,7 +179,7 @@ def ramp_wave(transitions, steps=240, start=0.92, flips=(), reset_reads=4, enabl
     for index, code in flips:
         codes[lead + index] = code
     read = [0] * post.LATENCY + codes + [codes[-1]]
-    read[:reset_reads] = [0] * reset_reads
+    read[:len(flush)] = flush
     wave.codes(read)
     return wave
 
@@ -251,7 +253,7 @@ def test_ramp_non_monotonic_record_uses_code_density():
 
 
 def test_ramp_refuses_first_transition_below_the_staircase(tmp_path):
-    # T1 below the first level: only the reset zeros ahead of the staircase read code 0
+    # T1 below the first level: only the flushing reads ahead of the staircase read code 0
     transitions = ideal_transitions()
     transitions[0] = 0.91
     ramp_wave(transitions).write(tmp_path / "wave.txt")
@@ -269,35 +271,77 @@ def test_ramp_refuses_unreached_code(tmp_path):
     assert "code 15" in result.stderr
 
 
-def test_ramp_refuses_staircase_before_wake_up(tmp_path):
+def test_ramp_ignores_flushing_reads(tmp_path):
+    # the operating point's codes ahead of the staircase would put T1 to T15 below its first level
+    ramp_wave(ideal_transitions(), flush=(15, 15, 15, 15)).write(tmp_path / "wave.txt")
+    figures, _ = post.measure("ramp", tmp_path, VDD)
+    assert figures["dnl_lsb"] < 0.07
+
+
+def test_ramp_awake_record_needs_en_high_throughout(tmp_path):
+    transitions = ideal_transitions()
+    first = DELAY + post.RAMP_LEAD_EDGES * PERIOD + EDGE / 2
+
+    # en high from the start passes, en rising in the first period wakes the converter too late
+    ramp_wave(transitions).write(tmp_path / "wave.txt")
+    assert post.measure("ramp", tmp_path, VDD)[0]["dnl_lsb"] < 0.07
+    ramp_wave(transitions, enable=0.3e-9).write(tmp_path / "wave.txt")
+    result = run_post("ramp", tmp_path)
+    assert result.returncode != 0
+    assert f"sampled {(first - 0.3e-9) * 1e9:.2f} ns after en rises" in result.stderr
+
+    # a dip of en anywhere, even after the staircase starts, counts as a wake-up
+    for dip in (5e-9, round(first + 40.3e-9, 12)):
+        wave = ramp_wave(transitions)
+        wave.steps("v(en)", [dip, dip + 2e-9], [0.0, VDD], VDD)
+        wave.write(tmp_path / "wave.txt")
+        with pytest.raises(MeasureError, match="after en rises"):
+            post.measure("ramp", tmp_path, VDD)
+
+
+def test_ramp_refuses_staircase_before_wake_up(tmp_path, monkeypatch):
+    # a record whose en rises must hold the first level for the wake-up limit
+    monkeypatch.setattr(post, "RAMP_LEAD_EDGES", 30)
     transitions = ideal_transitions()
     first = DELAY + post.RAMP_LEAD_EDGES * PERIOD + EDGE / 2
 
     # 0.98 ns inside the limit fails, 0.98 ns outside it passes
     ramp_wave(transitions, enable=first - post.WAKE_LIMIT + 0.98e-9).write(tmp_path / "wave.txt")
-    result = run_post("ramp", tmp_path)
-    assert result.returncode != 0
-    assert "sampled 99.02 ns after en rises, before the wake-up limit of 100 ns" in result.stderr
+    with pytest.raises(MeasureError, match="sampled 99.02 ns after en rises, before the wake-up limit of 100 ns"):
+        post.measure("ramp", tmp_path, VDD)
     ramp_wave(transitions, enable=first - post.WAKE_LIMIT - 0.98e-9).write(tmp_path / "wave.txt")
-    result = run_post("ramp", tmp_path)
-    assert result.returncode == 0, result.stderr
+    assert post.measure("ramp", tmp_path, VDD)[0]["dnl_lsb"] < 0.07
 
 
 def test_ramp_refuses_record_without_enable(tmp_path):
     wave = ramp_wave(ideal_transitions())
     wave.steps("v(en)", [], [], 0.0)
     wave.write(tmp_path / "wave.txt")
-    with pytest.raises(MeasureError, match="v\\(en\\) does not rise"):
+    with pytest.raises(MeasureError, match="neither high from the start nor rises"):
         post.measure("ramp", tmp_path, VDD)
     # en that rises and falls again leaves the converter powered down
     wave.steps("v(en)", [2e-9, 20e-9], [VDD, 0.0], 0.0)
     wave.write(tmp_path / "wave.txt")
-    with pytest.raises(MeasureError, match="stay high"):
+    with pytest.raises(MeasureError, match="stays high"):
         post.measure("ramp", tmp_path, VDD)
     del wave.signals["v(en)"]
     wave.write(tmp_path / "wave.txt")
     with pytest.raises(MeasureError, match="lacks column"):
         post.measure("ramp", tmp_path, VDD)
+
+
+@pytest.mark.parametrize("column", ["v(vsrc)", "v(d1)", "v(clk)"])
+def test_ramp_refuses_garbled_column(tmp_path, column):
+    path = ramp_wave(ideal_transitions()).write(tmp_path / "wave.txt")
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index(column)
+    fields = lines[700].split()
+    fields[index] = "1.2O"
+    lines[700] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post("ramp", tmp_path)
+    assert result.returncode != 0
+    assert "line 701" in result.stderr
 
 
 # wake
