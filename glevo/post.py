@@ -192,7 +192,12 @@ def linearity(transitions):
 
 
 def check_awake(wave, first, vdd):
-    """Refuse a staircase whose first sample, at time first, might still see the converter wake."""
+    """Refuse a staircase whose first sample, at time first, may come before the converter is awake."""
+    # With en high at every point the record starts from the operating point of the running
+    # converter, where the ladder taps, bias and preamp loads that the wake-up limit waits for have
+    # settled. Only clocked state is left (latches, the encoder's flops, the boost capacitor), and
+    # the conversions ahead of RAMP_LEAD_EDGES flush it. A record in which en rises or dips anywhere
+    # must sample its whole staircase at least the wake-up limit after en's last rise.
     enable = wave["v(en)"]
     if np.all(enable > vdd / 2):
         return
@@ -207,14 +212,12 @@ def check_awake(wave, first, vdd):
 
 def ramp_record(wave, vdd):
     """Input level and code of each conversion of the staircase."""
-    # Conversions ahead of the staircase are dropped, since the encoder reads 0 there while it
-    # leaves reset, and those zeros would place T1 at the first level.
+    # Conversions ahead of the staircase are dropped, since their codes come from the operating
+    # point and the encoder's reset, and would place T1 at the first level.
     edges = clock_edges(wave, vdd)
     if len(edges) <= RAMP_LEAD_EDGES + LATENCY:
         raise MeasureError(f"{len(edges)} rising clk edges hold no conversion of the staircase")
 
-    # A record that starts awake, with en high from its operating point on, never wakes. Any other
-    # must sample its whole staircase after the specified wake-up time.
     check_awake(wave, edges[RAMP_LEAD_EDGES], vdd)
     codes = codes_at(wave, edges[RAMP_LEAD_EDGES + LATENCY:], vdd)
     levels = value_at(wave, "v(vsrc)", edges[RAMP_LEAD_EDGES:-LATENCY])
