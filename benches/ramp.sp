@@ -5,7 +5,7 @@ Glevo static ramp, 0.92 to 1.48 V in 1/16 LSB steps
 .include ramp_source.sp
 
 * The encoder runs as its RTL in d_cosim, loaded as its kit cells load the comparators, because
-* the kit cells took almost half of this deck's CPU time. The other benches keep the kit cells.
+* the kit cells took about a third of this deck's CPU time. The other benches keep the kit cells.
 
 * en is high from the operating point on, so the converter starts awake with its ladder, bias and
 * preamps settled. The staircase's 240 levels start at sampling edge 6, once the latches, the
