@@ -604,7 +604,7 @@ def run(setting, root, workers):
         levels = static_levels()
         static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels, MIRROR_START))
         wake = pool.submit("wake", bench.wake_job())
-        runner = offset_bench.Runner(offset_bench.with_pruned_header(setting), OFFSET_SEED, 1)
+        runner = offset_bench.Runner(offset_bench.with_sized_models(setting), OFFSET_SEED, 1)
         decks = offset_bench.plan_decks(runner.seeds, "model_offset", 1, offset_schedule(), OFFSET_SAMPLES,
                                         save_preamp=False)
         offsets = [pool.submit(f"offset{deck.number}", offset_job(runner, deck)) for deck in decks]

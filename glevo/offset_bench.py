@@ -58,6 +58,7 @@ class Setting:
     netlist: str
     vdd: float
     corner: str
+    devices: dict = None
 
 
 def setting_from_environment():
@@ -173,7 +174,10 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
         "",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    if setting.devices is not None:
+        text = kit_models.rename_devices(text, setting.devices)
+    return text
 
 
 # running and reading
@@ -533,12 +537,15 @@ def cpu_notes(runner):
     return lines
 
 
-def with_pruned_header(setting):
-    """The setting on a header whose FET library holds only the bins of this bench's devices.
+def with_sized_models(setting):
+    """The setting on a FET library with one subcircuit for each size the decks use, and the netlist calling them.
 
-    Expanding the kit's 40 to 48 binned cards for every transistor took about 80% of each deck's
-    CPU. The cards kept are the kit's own and select the same bins, and under signoff's start-up
-    file (ngbehavior=hsa) a deck gives the same waveforms, mismatch draws included, to the last digit.
+    With the kit's library every transistor expands its own copy of each of its device's 40 to 48
+    binned cards, which took about 80% of a deck's CPU. Cut to the bins in use, expansion and
+    parsing still took half of it, so each size now gets its own subcircuit whose cards are shared
+    by all its instances. The cards and the mismatch expressions are the kit's, and a deck reads
+    the same nominal waveforms. The mismatch draws are as many and as wide, but ngspice hands them
+    out in another order than with the kit's library.
     """
     sample = deck_text("sizes", setting, 1, 1.0, [(LOW_TAP, 0.0)], 1, False)
     try:
@@ -547,9 +554,12 @@ def with_pruned_header(setting):
     except OSError as error:
         raise MeasureError(f"cannot read {setting.netlist}: {error}") from error
     sizes = kit_models.device_sizes([netlist, sample])
-    header = kit_models.write_header(setting.header, sizes, setting.folder)
-    return Setting(folder=setting.folder, header=header, netlist=setting.netlist, vdd=setting.vdd,
-                   corner=setting.corner)
+    header, names = kit_models.write_header(setting.header, sizes, setting.folder)
+    sized_netlist = os.path.join(setting.folder, "cells_sized.spice")
+    with open(sized_netlist, "w") as handle:
+        handle.write(kit_models.rename_devices(netlist, names))
+    return Setting(folder=setting.folder, header=header, netlist=sized_netlist, vdd=setting.vdd,
+                   corner=setting.corner, devices=names)
 
 
 def main(argv):
@@ -558,7 +568,7 @@ def main(argv):
         print("usage: python3 -m glevo.offset_bench tail|mc", file=sys.stderr)
         return 2
     try:
-        setting = with_pruned_header(setting_from_environment())
+        setting = with_sized_models(setting_from_environment())
         figures, notes = benches[argv[0]](setting, worker_count(argv[0]))
         for name, value in figures.items():
             if not math.isfinite(value):
