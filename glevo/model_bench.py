@@ -383,8 +383,9 @@ def parameter_text(parameters):
 class Pool:
     """Single-threaded ngspice runs on a pool of workers, one folder each."""
 
-    def __init__(self, folder, width):
+    def __init__(self, folder, width, gate=None):
         self.width = width
+        self.gate = gate
         self.folders = queue.Queue()
         for worker in range(width):
             self.folders.put(os.path.join(folder, f"worker{worker}"))
@@ -395,7 +396,11 @@ class Pool:
         def run():
             folder = self.folders.get()
             try:
-                result, cpu = job(folder)
+                if self.gate is None:
+                    result, cpu = job(folder)
+                else:
+                    with self.gate:
+                        result, cpu = job(folder)
             finally:
                 self.folders.put(folder)
             self.cpu[label] = cpu
@@ -406,13 +411,12 @@ class Pool:
         self.executor.shutdown(wait=True, cancel_futures=True)
 
 
-def worker_count(tasks, environment=None, cpus=None):
-    """GLEVO_WORKERS if set, else the CPUs we may use, never more than the runs at hand."""
-    width = offset_bench.requested_workers(environment)
-    if width is not None:
-        return width
-    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
-    return max(1, min(cpus, tasks))
+def pool_plan(tasks, environment=None, cpus=None):
+    """GLEVO_WORKERS, fixed, if set, else the CPUs we may use, never more than the runs at hand, behind a gate."""
+    width, gate = offset_bench.pool_plan(environment, cpus)
+    if gate is None:
+        return width, None
+    return max(1, min(width, tasks)), gate
 
 
 # runs
@@ -596,9 +600,9 @@ def offset_sigma(decided):
     return taps
 
 
-def run(setting, root, workers):
+def run(setting, root, workers, gate=None):
     bench = Bench(setting, root)
-    pool = Pool(setting.folder, workers)
+    pool = Pool(setting.folder, workers, gate)
     notes = []
     try:
         levels = static_levels()
@@ -668,7 +672,7 @@ def main():
     try:
         setting = offset_bench.setting_from_environment()
         first_runs = 2 + math.ceil(OFFSET_SAMPLES / offset_bench.DECK_SAMPLES)
-        parameters, notes = run(setting, os.getcwd(), worker_count(first_runs))
+        parameters, notes = run(setting, os.getcwd(), *pool_plan(first_runs))
         path = os.path.join(setting.folder, "model_parameters.txt")
         with open(path, "w") as handle:
             handle.write(parameter_text(parameters))

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from glevo import MeasureError, kit_models, sss
+from glevo import MeasureError, cpu_gate, kit_models, sss
 
 PERIOD = 4e-9
 LATCH_RISE = 0.75e-9
@@ -45,10 +45,6 @@ DECK_SAMPLES = 8
 # first deck seed of each bench
 TAIL_SEED = 1000
 MC_SEED = 5000
-
-# signoff starts the corners of a command bench together, each as one job, so each corner takes
-# its share of the CPUs, rounded up to keep every core busy once the short benches are done
-BENCH_CORNERS = {"tail": 3, "mc": 1}
 
 
 @dataclass
@@ -306,13 +302,17 @@ def requested_workers(environment=None):
     return width
 
 
-def worker_count(bench, environment=None, cpus=None):
-    """Width of the deck pool: GLEVO_WORKERS if set, else this corner's share of the CPUs we may use."""
+def pool_plan(environment=None, cpus=None):
+    """Pool width and gate: GLEVO_WORKERS fixed and ungated, else a worker for each CPU we may use.
+
+    signoff runs the corners of a bench, the ramp's decks and the other benches side by side, so
+    without GLEVO_WORKERS each deck waits at the gate until a CPU is free of all of them.
+    """
     width = requested_workers(environment)
     if width is not None:
-        return width
-    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
-    return max(1, math.ceil(cpus / BENCH_CORNERS[bench]))
+        return width, None
+    cpus = os.sched_getaffinity(0) if cpus is None else cpus
+    return len(cpus), cpu_gate.Gate(cpus)
 
 
 @dataclass
@@ -357,10 +357,11 @@ def plan_decks(book, label, scale, schedule, samples, save_preamp):
 class Runner:
     """Runs the decks of a bench in a pool of single-threaded ngspice workers, one folder each."""
 
-    def __init__(self, setting, first_seed, workers, simulate_deck=None):
+    def __init__(self, setting, first_seed, workers, simulate_deck=None, gate=None):
         self.setting = setting
         self.seeds = SeedBook(first_seed)
         self.workers = workers
+        self.gate = gate
         self.simulate_deck = simulate_deck or self.run_deck
         self.cpu = {}
         self.decks = 0
@@ -384,7 +385,10 @@ class Runner:
         def run(deck):
             folder = folders.get()
             try:
-                return self.simulate_deck(folder, deck)
+                if self.gate is None:
+                    return self.simulate_deck(folder, deck)
+                with self.gate:
+                    return self.simulate_deck(folder, deck)
             finally:
                 folders.put(folder)
 
@@ -478,8 +482,8 @@ def describe(tallies, reference, estimate):
     return lines
 
 
-def tail_bench(setting, workers):
-    runner = Runner(setting, TAIL_SEED, workers)
+def tail_bench(setting, workers, gate=None):
+    runner = Runner(setting, TAIL_SEED, workers, gate=gate)
     taps, spreads = pilot(runner)
     worse = sss.worse_tap(taps, THRESHOLD_MV)
     mean, sigma = taps[worse]
@@ -496,8 +500,8 @@ def tail_bench(setting, workers):
     return figures, notes
 
 
-def mc_bench(setting, workers):
-    runner = Runner(setting, MC_SEED, workers)
+def mc_bench(setting, workers, gate=None):
+    runner = Runner(setting, MC_SEED, workers, gate=gate)
     taps, spreads = pilot(runner)
     worse = sss.worse_tap(taps, THRESHOLD_MV)
     mean, sigma = taps[worse]
@@ -529,7 +533,9 @@ def cpu_notes(runner):
     total = sum(runner.cpu.values())
     seeds = sorted(runner.seeds.owners)
     parts = ", ".join(f"{label} {seconds:.0f}" for label, seconds in runner.cpu.items())
-    lines = [f"{runner.decks} decks on {runner.workers} worker(s), seeds {seeds[0]} to {seeds[-1]}, all distinct; "
+    width = f"{runner.workers} worker(s)" if runner.gate is None else \
+        f"up to {runner.workers} worker(s) as CPUs came free ({runner.gate.waits} waits)"
+    lines = [f"{runner.decks} decks on {width}, seeds {seeds[0]} to {seeds[-1]}, all distinct; "
              f"wall {time.monotonic() - runner.started:.0f} s",
              f"ngspice CPU seconds: {parts}; total {total:.0f}"]
     if runner.fallbacks:
@@ -569,7 +575,8 @@ def main(argv):
         return 2
     try:
         setting = with_sized_models(setting_from_environment())
-        figures, notes = benches[argv[0]](setting, worker_count(argv[0]))
+        width, gate = pool_plan()
+        figures, notes = benches[argv[0]](setting, width, gate)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")

@@ -393,9 +393,12 @@ def test_static_deck_probes_and_title():
     assert "v(xcore.xcomparator15.pre_n)" in text and "v(xcore.xsampler.gate)" in text
 
 
-def test_worker_count():
-    assert bench.worker_count(7, environment={}, cpus=8) == 7
-    assert bench.worker_count(7, environment={}, cpus=3) == 3
-    assert bench.worker_count(7, environment={"GLEVO_WORKERS": "2"}, cpus=8) == 2
-    with pytest.raises(MeasureError):
-        bench.worker_count(7, environment={"GLEVO_WORKERS": "two"}, cpus=8)
+def test_pool_plan():
+    width, gate = bench.pool_plan(7, environment={}, cpus=set(range(8)))
+    assert width == 7 and gate.cpus == frozenset(range(8))
+    width, gate = bench.pool_plan(7, environment={}, cpus={0, 1, 2})
+    assert width == 3 and gate is not None
+    assert bench.pool_plan(7, environment={"GLEVO_WORKERS": "2"}, cpus=set(range(8))) == (2, None)
+    assert bench.pool_plan(7, environment={"GLEVO_WORKERS": "9"}, cpus=set(range(8))) == (9, None)
+    with pytest.raises(MeasureError, match="GLEVO_WORKERS"):
+        bench.pool_plan(7, environment={"GLEVO_WORKERS": "two"}, cpus=set(range(8)))

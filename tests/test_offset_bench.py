@@ -10,7 +10,7 @@ import time
 import numpy as np
 import pytest
 
-from glevo import MeasureError, offset_bench as bench
+from glevo import MeasureError, cpu_gate, offset_bench as bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
@@ -267,12 +267,36 @@ def test_a_failed_deck_stops_the_batch(tmp_path):
         runner.batch("plain", 1, [(bench.LOW_TAP, 5.0)], 80, False)
 
 
-def test_worker_count():
-    assert bench.worker_count("tail", {}, cpus=8) == 3
-    assert bench.worker_count("tail", {}, cpus=6) == 2
-    assert bench.worker_count("mc", {}, cpus=8) == 8
-    assert bench.worker_count("tail", {}, cpus=1) == 1
-    assert bench.worker_count("tail", {"GLEVO_WORKERS": "3"}, cpus=8) == 3
+def test_pool_plan():
+    width, gate = bench.pool_plan({}, cpus={0, 1, 2, 3, 4, 5, 6, 7})
+    assert width == 8 and gate.cpus == frozenset(range(8))
+    width, gate = bench.pool_plan({}, cpus={2, 5})
+    assert width == 2 and gate.cpus == frozenset({2, 5})
+    assert bench.pool_plan({"GLEVO_WORKERS": "3"}, cpus=set(range(8))) == (3, None)
     for text in ("0", "two", "-1"):
         with pytest.raises(MeasureError, match="GLEVO_WORKERS"):
-            bench.worker_count("tail", {"GLEVO_WORKERS": text}, cpus=8)
+            bench.pool_plan({"GLEVO_WORKERS": text}, cpus=set(range(8)))
+
+
+def test_gated_pool_gives_the_same_results_and_holds_decks_back(tmp_path):
+    schedule = [(bench.LOW_TAP, 18.0), (bench.LOW_TAP, -18.0)]
+    inside, peak = [0], [0]
+    lock = threading.Lock()
+    seen = []
+    plain = fake_deck(seen)
+
+    def simulate_deck(folder, deck):
+        with lock:
+            inside[0] += 1
+            peak[0] = max(peak[0], inside[0])
+        time.sleep(0.003)
+        with lock:
+            inside[0] -= 1
+        return plain(folder, deck)
+
+    # six workers on eight CPUs, five of them busy with other jobs
+    gate = cpu_gate.Gate(range(8), others=lambda: 5, pause=0.001)
+    gated = bench.Runner(setting(tmp_path), 1000, 6, simulate_deck, gate).batch("tail_s0", 3.0, schedule, 83, True)
+    alone = bench.Runner(setting(tmp_path), 1000, 1, fake_deck([])).batch("tail_s0", 3.0, schedule, 83, True)
+    assert peak[0] == 3
+    assert np.array_equal(gated[0], alone[0]) and np.array_equal(gated[1], alone[1])
