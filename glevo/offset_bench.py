@@ -27,6 +27,12 @@ HIGH_TAP = 1.4625
 THRESHOLD_MV = 18.0
 MC_PROBABILITY = 1e-2
 
+# hold node of the converter: its MIM (22.21 um square), the pedestal MIM (2.5 um) and the wire
+HOLD_SIDE = 22.21
+PEDESTAL_SIDE = 2.5
+HOLD_WIRE = "50f"
+TRACK_OHMS = 100
+
 RAMP_START_MV = -21.0
 RAMP_STEP_MV = 3.0
 RAMP_STEPS = 15
@@ -124,6 +130,10 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
         f"vcancel cancel_source 0 pulse(0 {{vdd}} {LATCH_RISE - EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
         f"{CANCEL_WIDTH:.4e} {PERIOD:.4e})",
         "rcancel cancel_source cancel_clock 50",
+        "",
+        "* hold, open from just before the clock edge until cancel falls",
+        f"vhold hold_control 0 pulse(1 0 {LATCH_RISE - 2 * EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{CANCEL_WIDTH + EDGE:.4e} {PERIOD:.4e})",
     ]
 
     groups = math.ceil(count / GROUP)
@@ -143,12 +153,24 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
         ]
 
     lines += ["", "* comparators with the ladder tap's impedance, the hold node's and the encoder's load"]
+    # Each input sees the hold node as in the converter while the comparators decide: the hold
+    # and pedestal MIMs and the column's wire, with the sampling switch open. The bench resets the
+    # StrongARM 0.75 ns ahead of latch where the converter does so 1.05 ns ahead, so the switch
+    # opens 0.15 ns before the clock edge rather than at the converter's 0.68 ns, and the held
+    # value does not keep the reset's kick. It closes as cancel falls, as track starts in the
+    # converter. The switch is a conductance that follows the control's 100 ps edges, because an
+    # ideal switch cost 12% more timepoints. The other 14 comparators' inputs are left out, since
+    # their kick would come with them and move all 15 thresholds alike, which the whole-circuit
+    # benches measure.
     saves = ["v(latch0)"]
     for index in range(count):
         lines += [
             f"rref{index} tap ref{index} 250",
             f"cref{index} ref{index} 0 1p",
-            f"rin{index} input in{index} 300",
+            f"ghold{index} input in{index} cur={{v(hold_control)*(v(input)-v(in{index}))/{TRACK_OHMS}}}",
+            f"xhold{index} in{index} 0 sky130_fd_pr__cap_mim_m3_1 w={HOLD_SIDE} l={HOLD_SIDE}",
+            f"xpedestal{index} in{index} 0 sky130_fd_pr__cap_mim_m3_1 w={PEDESTAL_SIDE} l={PEDESTAL_SIDE}",
+            f"cwire{index} in{index} 0 {HOLD_WIRE}",
             f"x{index} in{index} ref{index} latch{index // GROUP} cancel{index // GROUP} 0 avdd vbn t{index} avdd 0 "
             "glevo_comparator",
             f"ct{index} t{index} 0 12f",

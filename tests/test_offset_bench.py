@@ -38,6 +38,10 @@ def test_deck_order_and_loads(tmp_path):
     assert sum(" glevo_bias" in line for line in lines) == 1
     assert "x19 in19 ref19 latch1 cancel1 0 avdd vbn t19 avdd 0 glevo_comparator" in lines
     assert "ct19 t19 0 12f" in lines and "rref19 tap ref19 250" in lines and "cref19 ref19 0 1p" in lines
+    assert "ghold19 input in19 cur={v(hold_control)*(v(input)-v(in19))/100}" in lines
+    assert "xhold19 in19 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21" in lines
+    assert "cwire19 in19 0 50f" in lines
+    assert not any(line.startswith("rin") for line in lines)
     assert sum(line.startswith("xdrive") for line in lines) == 4 * 2
     assert sum(line.startswith("xcancel") for line in lines) == 4 * 2
     assert "v(x19.pre_p)" in text and "v(x19.pre_n)" in text
