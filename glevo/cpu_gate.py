@@ -57,7 +57,8 @@ def may_start(ours, others, cpus):
 class Gate:
     """Holds each run until may_start allows it, so pools side by side fill the CPUs and no more."""
 
-    def __init__(self, cpus, others=None, pause=0.1):
+    # one look at /proc takes about 6 ms of CPU, so a waiting bench costs a few percent of a core
+    def __init__(self, cpus, others=None, pause=0.25):
         self.cpus = frozenset(cpus)
         self.others = others or (lambda: runnable_elsewhere(self.cpus))
         self.pause = pause
