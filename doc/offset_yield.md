@@ -4,30 +4,40 @@ The specification asks how often an untrimmed comparator offset exceeds 18 mV, a
 
 ## Testbench
 
-Each deck holds a few comparators, and every instance draws its own mismatch from the kit's models. The deck sets its own `.option seed` ahead of the corner header and sets `mc_mm_switch = 1` and `mismatch_factor = s` after it. Each instance is loaded as it is in the converter:
+Each deck holds 8 comparators, and every instance draws its own mismatch from the kit's models. The deck sets its own `.option seed` ahead of the corner header and sets `mc_mm_switch = 1` and `mismatch_factor = s` after it. Each instance is loaded as it is in the converter:
 
 | Node | Drive or load |
 |---|---|
 | vref | ideal tap source through 250 Ω, with 1 pF to ground |
-| vin | ideal source through 300 Ω (the hold node's impedance) |
-| latch | two kit inverters (24/12, then the converter's 72/36 latch driver), one pair for every 15 comparators, from a clock with 100 ps edges |
+| vin | the hold node: the hold MIM (22.21 µm square, 1.0 pF), the pedestal MIM (2.5 µm square) and 50 fF of wire to ground, charged from an ideal source through 100 Ω while the sampling switch is closed |
+| latch | two kit inverters (12/6, then the converter's 36/18 latch driver), one pair for every 15 comparators, from a clock with 100 ps edges |
+| cancel | the same pair of inverters, high for 0.9 ns from latch rising |
 | vbn | one shared glevo_bias, 20 µA from a bench supply |
 | t | 12 fF |
 | pd, pdb | avss, avdd |
 
 The period is 4 ns. Latch rises 0.75 ns into each cycle and falls at the end of it. The input moves 2.5 ns into a cycle, after that cycle's decision, so the preamp has settled by the next one. The decision is read 50 ps before latch falls, and the preamp outputs v(pre_p) − v(pre_n) are read 30 ps before it rises.
 
-A deck holds only 8 comparators. ngspice copies the kit's whole set of binned model cards (about 5300 lines for nfet_01v8) into every device instance. At 8 comparators a sample costs about 0.16 to 0.19 CPU seconds at typical, and the number of samples, not the number of decisions, sets the cost. The table gives one 8-comparator deck of two cycles at typical, from ngspice's `rusage all` with the start-up file that signoff writes. These figures vary by about 30% from run to run on a shared machine.
+### The input's source
 
-| Part of one deck | CPU seconds |
-|---|---|
-| Reading the header and the kit's model files | 0.2 to 0.35 |
-| Subcircuit and parameter expansion | 0.5 to 0.9 |
-| Parsing | 0.2 to 0.3 |
-| Transient, 200 accepted timepoints | 0.7 to 0.9 |
-| Whole deck | 1.4 to 2.0 |
+In the converter the sampling switch is open while the comparators decide, so each comparator's kick lands on the hold node and stays there until track begins. The decks used to drive vin through 300 Ω alone, and the StrongARM's kick then moved vin by about 14 mV at latch rising, which left a mean offset near −1.1 mV at every corner. The decks now give each input the hold node's own capacitors and open a switch (a conductance that follows a control with 100 ps edges) from 0.15 ns before the clock edge until cancel falls. In the converter the switch opens 0.68 ns before latch rises and closes 0.87 ns after it. Our deck resets the StrongARM 0.75 ns before it releases it, against 1.05 ns in the converter, so at the converter's 0.68 ns the held value would keep part of the reset's kick, which the converter lets settle for 0.37 ns. The switch closes with the cancel edge, 0.9 ns after latch rises, which saves the timepoints of a separate edge. The other 14 comparators' inputs are left out of each node, since their kick would come with them and would move all 15 thresholds alike, which the whole-circuit benches measure. With the switch open vin moved by at most 1.9 mV during a decision in a deck at typical, where the 300 Ω source let it swing 14 mV.
 
-Decks of 15 and 30 comparators cost 0.20 to 0.24 and 0.31 to 0.42 CPU seconds a sample, so 8 stays. KLU made no difference that the run-to-run spread could show.
+### Cost
+
+Almost all of the benches' time goes into 2-cycle decks of 8 comparators, about 1500 a corner for `offset_tail`. The FET library is cut to one subcircuit for each size the decks use (`glevo/kit_models.py`), named after its device and size, for example `sky130_fd_pr__nfet_01v8__l0p15_w2_nf1`. Each holds the kit's subcircuit with its parameters and mismatch expressions, and the kit's model cards of its bin sit outside it under a name of their own, with the one parameter they take from the instance (the sheet resistance, from w and nf) written in as a number. The bench renames the devices of signoff's netlist and of its own latch drivers to match. The kit's library copies all 40 to 48 cards of a device into every instance, and the earlier cut, which kept the bins in use inside each device's subcircuit, still copied 2 to 14 into every instance, so that expansion and parsing took about half of a deck. Now every instance of a size shares one copy. Without mismatch a deck gives the kit's waveforms to within a microvolt, the last digits moving because ngspice loads the devices in another order. With mismatch the draws are as many and as wide (a test compares 200 devices' spread with the kit's), but ngspice hands them out in another order, so a seed gives other samples than before and the figures move within their sampling error.
+
+The table splits one deck's CPU at typical, taking ngspice's own `rusage all` and the process's CPU time, in medians of five runs on a machine that other jobs kept busy (`python3 -m glevo.deck_cost --repeats 5 DECKS --from-run FOLDER`, with `SPICE_USERINIT_DIR` set to the folder of signoff's start-up file). ngspice's phase times add up to more than the process's CPU under load, so they show where the time goes and the whole deck's CPU is the figure to compare.
+
+| Deck of 8 comparators, 2 cycles | Whole deck | Loading | Expansion | Parsing | Operating point | Transient |
+|---|---|---|---|---|---|---|
+| kit's library, 300 Ω source (deck of commit 70bd998 on the corner's own header) | 1.98 | 0.19 | 0.80 | 0.31 | 0.06 | 0.84 |
+| bins in use, 300 Ω source (deck of commit 70bd998) | 1.13 | 0.09 | 0.36 | 0.21 | 0.05 | 0.62 |
+| one subcircuit a size, 300 Ω source (commit b3ed805) | 0.78 | 0.11 | 0.10 | 0.05 | 0.05 | 0.51 |
+| one subcircuit a size, hold node (commit 130a309) | 0.98 | 0.12 | 0.09 | 0.04 | 0.12 | 0.65 |
+
+Loading is the reading of the header and the model files. The transient takes about 190 accepted timepoints for the two cycles, whatever the number of comparators. The hold node costs about 6% more Newton iterations (783 against 741), and a second set of five runs put the two decks at 0.90 and 1.00 s, so the split between them is within the spread. The transient is now two thirds of a deck, and it is set by the timestep and the decision timing, which stay.
+
+Larger decks do not pay. In the same five runs a deck of 4 comparators cost 0.14 CPU seconds a sample, 8 and 12 cost 0.12 and 16 cost 0.17, because the transient's time per device grows with the deck. Run by hand, 8 decks sourced one after another in one ngspice process, each with its own seed, gave the same waveforms as 8 processes and saved about 5%, within the spread of three repeats, so each deck keeps its own process. KLU made no difference that the run-to-run spread could show.
 
 The timestep was left as it is, because the decisions move with it. In 200 samples at s = 3.5 (25 decks at typical) a run at reltol 1e-4 with a 20 ps step limit gave 9 failures. The bench's own setting (reltol 1e-3, 100 ps) gave 11, with 2 decisions changed. A 250 ps limit changed 3, and reltol 2e-3 gave 17 failures with 8 changed, every change towards a failure. Every changed decision was one at -18 mV. The coarser settings would have saved about 15% of a deck.
 
@@ -37,7 +47,7 @@ Every deck draws its own seed. The decks of a bench take consecutive seeds from 
 
 ### Workers
 
-The decks run in a pool of single-threaded ngspice processes, one folder each (`worker0`, `worker1` and so on, under the run's folder). `GLEVO_WORKERS` sets the width. Without it the width is the number of CPUs that the process may use (`os.sched_getaffinity`) divided by the corners that signoff starts at once, rounded up. `signoff run -j N` counts a command bench's run as one job and started all three corners of a command bench together in a small test configuration, each with all 8 CPUs in its affinity and no variable that gives the job count. So `offset_tail` takes 3 workers a corner on 8 CPUs and `offset_mc`, which runs at typical alone, takes 8. A deck's seed is fixed by its place in the plan, the results are put back in deck order, and the CPU time is taken from each ngspice process alone (`wait4`), so no figure depends on the width.
+The decks run in a pool of single-threaded ngspice processes, one folder each (`worker0`, `worker1` and so on, under the run's folder). `GLEVO_WORKERS` sets the width and nothing else limits it. Without it the pool has a worker for each CPU that the process may use (`os.sched_getaffinity`), and each deck waits at a gate (`glevo/cpu_gate.py`) until a CPU is free. The gate counts the runnable tasks whose last CPU is one of ours, from `/proc/PID/task/TID/stat`, leaving out the bench's own threads and its ngspice processes, which it counts itself. A deck may start while our running decks and those tasks together are fewer than the CPUs, and one deck may always run. signoff starts the three corners of `offset_tail`, the ramp's nine decks and the other benches side by side, so the corners' pools take the CPUs that the others leave, and a corner whose neighbours have finished widens to fill the machine. The model bench's pool uses the same gate. A deck's seed is fixed by its place in the plan, the results are put back in deck order, and the CPU time is taken from each ngspice process alone (`wait4`), so no figure depends on the width or the gate.
 
 ## Pilot and scales
 
@@ -82,18 +92,91 @@ The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)
 | 0, 2.6 mV | 4.4e-12 | 3000 | 200 | not required (0.845 measured) | at least 0.90 (0.975 measured) |
 | cross-check flow, 0.3 mV, 2.6 mV | 1e-2 | 3000 plain, 2 × 1000 | 100 | ratio within 1/3 to 3 in at least 97 | |
 
-An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 40 ngspice CPU minutes a corner. The measured shares above come from one run of `shares` over seeds 0 to 199, with the offsets drawn deck by deck from the bench's own seed plan. Before that change, when one generator drew the pilot and each scale in turn, the four rows read 1.00 and 0.95, 0.97 and 0.985, 0.99 and 0.95, and 0.90 and 0.985. Fewer samples leave too little margin. With that earlier draw, 3 scales of 3000 brought the centred 2e-9 case down to 0.935 within 2x, and 4 scales of 2400 left the 3 mV mean case's upper bound covering the truth in 0.91 of the seeds.
+An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 26 ngspice CPU minutes a corner. The measured shares above come from one run of `shares` over seeds 0 to 199, with the offsets drawn deck by deck from the bench's own seed plan. Before that change, when one generator drew the pilot and each scale in turn, the four rows read 1.00 and 0.95, 0.97 and 0.985, 0.99 and 0.95, and 0.90 and 0.985. Fewer samples leave too little margin. With that earlier draw, 3 scales of 3000 brought the centred 2e-9 case down to 0.935 within 2x, and 4 scales of 2400 left the 3 mV mean case's upper bound covering the truth in 0.91 of the seeds.
 
-Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error, that every deck of a whole plan draws its own seed and a repeated one is refused, that the results at 1, 3 and 5 workers are the same, that a worker folder holds one deck at a time, and that a failed deck stops the batch.
+Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error, that every deck of a whole plan draws its own seed and a repeated one is refused, that the results at 1, 3 and 5 workers and behind a gate are the same, that a worker folder holds one deck at a time, and that a failed deck stops the batch.
+
+`tests/test_kit_models.py` builds the sized library from a synthetic one (one subcircuit a size, the bins kept, the sheet resistance written in, refusals of a size outside every bin, a card without its limits and a card on a parameter the size does not fix) and runs small decks on the kit both ways: without mismatch the waveforms agree to 1 µV, with it two equal inverters differ, 200 diode-connected devices spread as widely as on the kit's library (within 0.8 to 1.25 times), and doubling `mismatch_factor` doubles every device's shift. `tests/test_cpu_gate.py` reads a made-up `/proc` (a command name with a parenthesis, our own threads and child, a sleeping task, a task on another CPU, a garbled line) and checks that the gate keeps the runs at the CPUs the others leave, lets one run go on a full machine and widens as the others end. `tests/test_deck_cost.py` reads a known report and refuses missing, repeated and garbled lines.
 
 ## Results
 
-The first table comes from the extracted comparator (the layout's capacitance-only netlist with
-the schematic bias block). The later ones come from the schematic comparator
-(cells/glevo_comparator.spice with cells/glevo_bias.spice, 7 fF cancellation caps), with the
-sizes of each run's time.
+Every run in this section simulates the comparator extracted from its layout (capacitance only)
+with the schematic bias block, except the older runs at the end, which used the schematic
+comparator. Each figure comes from the bench's own log of a `signoff sim` run.
 
-### Extracted comparator, CI run
+### Hold node and one subcircuit a size
+
+These runs were made on commit 130a309 with `GLEVO_WORKERS=N signoff sim signoff/glevo.toml
+offset_tail --corner CORNER`, typical and slow_cold on 2 workers and fast_hot on 1, and
+`offset_mc --corner typical` on 1, while other jobs shared the machine. The worse tap was the
+lowest one (0.9375 V) at every corner.
+
+| Corner | Pilot mean and sigma, low tap (mV) | Failures above / below at each scale | p_fail | p_fail_upper | ngspice CPU (min) |
+|---|---|---|---|---|---|
+| typical | -0.10, 2.80 | 2.744: 42 / 42, 3.141: 78 / 71, 3.596: 126 / 139, 4.116: 222 / 190 | 1.0e-9 | 1.8e-9 | 25.8 |
+| slow_cold | -0.62, 2.71 | 2.759: 14 / 30, 3.180: 34 / 57, 3.666: 81 / 120, 4.225: 164 / 186 | 4.6e-11 | 1.1e-10 | 26.0 |
+| fast_hot | -0.03, 4.06 | 1.903: 9 / 24, 2.178: 28 / 38, 2.493: 52 / 82, 2.854: 108 / 122 | 8.1e-7 | 1.3e-6 | 25.3 |
+
+offset_mc put its threshold at 7.01 mV from a pilot of +0.35 mV and 2.70 mV. Plain Monte Carlo
+saw 55 failures in 3000 (1.8e-2), the scales of 3.475 and 5.212 counted 241 / 254 and 315 / 335,
+and the ratio read 1.00. It took 12.1 ngspice CPU minutes (pilot 142 s, plain 346 s, scales 122
+and 116 s). The CI run on fd34853 read a threshold of 7.65 mV, 53 failures in 3000 and a ratio of
+0.60, and its offset_mc took 21 to 23 CPU minutes in CI and 20.6 minutes in a `signoff sim` run
+on the cut library. Its pilot read the same mean and sigma at both taps.
+
+### Each change on its own
+
+The first column of each corner comes from the three corners of `offset_tail` run together on
+commit 70bd998 (`GLEVO_WORKERS=2 signoff sim signoff/glevo.toml offset_tail -j 3`), which read
+the same figures as the CI run on fd34853 below. The sized library alone was run from commit
+b3ed805, typical on 2 workers, slow_cold on 1 and fast_hot on 3. The mean that the tails imply
+is 18 mV × (z_low − z_high)/(z_low + z_high), and the sigma is 36 mV/(z_low + z_high), both from
+the probit slopes of the 12000 scaled samples, so they are far more precise than the pilot's.
+The CPU minutes are the bench's own sum over its ngspice processes. They depend on how busy the
+machine is, and the runs before had their three corners side by side beside other jobs.
+
+| Corner, version | Pilot mean, sigma (mV) | Above / below, all scales | Mean and sigma from the tails (mV) | p_fail | ngspice CPU (min) |
+|---|---|---|---|---|---|
+| typical, before | -0.70, 2.66 | 400 / 655 | -1.32, 2.93 | 6.4e-9 | 38.8 |
+| typical, sized library | -0.78, 2.88 | 250 / 489 | -1.52, 2.85 | 3.8e-9 | 23.8 |
+| typical, and hold node | -0.10, 2.80 | 468 / 442 | +0.11, 2.94 | 1.0e-9 | 25.8 |
+| slow_cold, before | -1.12, 2.35 | 456 / 757 | -1.47, 2.69 | 3.8e-10 | 38.1 |
+| slow_cold, sized library | -1.30, 2.72 | 234 / 449 | -1.48, 2.61 | 1.3e-10 | 22.4 |
+| slow_cold, and hold node | -0.62, 2.71 | 293 / 393 | -0.71, 2.67 | 4.6e-11 | 26.0 |
+| fast_hot, before | -1.10, 3.50 | 239 / 530 | -1.87, 3.48 | 1.7e-6 | 38.4 |
+| fast_hot, sized library | -0.72, 3.64 | 165 / 471 | -2.24, 3.41 | 1.9e-6 | 25.4 |
+| fast_hot, and hold node | -0.03, 4.06 | 197 / 266 | -0.64, 3.60 | 8.1e-7 | 25.3 |
+
+The mean and sigma from the tails have standard errors of about 0.17 mV and 1% (from 2000
+bootstrap fits of each run's counts). Each version draws the same unit mismatch for its 120 pilot
+comparators, and for its 12000 scaled ones, at all three corners, so a draw that happens to sit
+high shows at every corner.
+
+The sized library draws other samples, so its figures differ from the earlier ones by sampling
+error alone. The tails' mean moved by 0.0 to 0.4 mV, within 1.6 times the error of a difference,
+and their sigma fell by 2 to 3%. The preamp's input-referred spread per unit of s, which the
+3000 samples of each scale fix to about 1%, read 2% below the earlier runs with this draw and
+within 1% of them with the draw of the hold-node runs below, on the same library, so the
+library leaves the mismatch as wide as before. The pilots' sigma came out 4 to 16% higher, and
+p_fail changed by a factor of 1.1 to 2.8, down at typical and slow_cold and up at fast_hot. Two
+estimates that each land within a factor of 2 of the truth, as 96% do in the synthetic cases at
+these counts, can differ by up to 4.
+
+The hold node moved the mean that the tails imply by +1.4 mV at typical, +0.8 mV at slow_cold and
++1.2 mV at fast_hot against the runs before (+1.6, +0.8 and +1.6 mV against the sized library
+alone), many times its error. The tails are now about even at typical, and p_fail fell by a
+factor of 2 to 8 at every corner because the lower tail no longer carries it alone. With 300 Ω
+on vin and 1 pF on vref the two inputs saw the StrongARM's kick unequally, so the deck itself
+added about −0.8 to −1.6 mV to every comparator. A mean of −0.6 to −0.7 mV remains at slow_cold and fast_hot,
+which we have not traced. The sigma from the tails stayed within 1% at typical and slow_cold and
+rose by 3.5% at fast_hot (2.6 times the error of the difference) while the preamp's spread rose
+by 1%, so there the open switch may let each comparator's own kick widen its spread a little.
+The fast_hot pilot read 4.06 mV where the tails give 3.60 mV. The pilot sets the scales only, and
+at 4.06 mV it chose scales from 1.903 rather than 2.076, which still left 9 and 24 failures at
+the lowest scale. The fast_hot figure, 8.1e-7 with an upper bound of 1.3e-6, is now under the
+1e-6 of the stretch row.
+
+### Extracted comparator, CI run before these changes
 
 The CI run on a clean clone of commit fd34853 (`bash .ci/run`) ran both benches on the extracted
 comparator, with one seed a deck, and the latch and cancel drivers of the converter as resized.
