@@ -47,7 +47,7 @@ Every deck draws its own seed. The decks of a bench take consecutive seeds from 
 
 ### Workers
 
-The decks run in a pool of single-threaded ngspice processes, one folder each (`worker0`, `worker1` and so on, under the run's folder). `GLEVO_WORKERS` sets the width and nothing else limits it. Without it the pool has a worker for each CPU that the process may use (`os.sched_getaffinity`), and each deck waits at a gate (`glevo/cpu_gate.py`) until a CPU is free. The gate counts the runnable tasks whose last CPU is one of ours, from `/proc/PID/task/TID/stat`, leaving out the bench's own threads and its ngspice processes, which it counts itself. A deck may start while our running decks and those tasks together are fewer than the CPUs, and one deck may always run. signoff starts the three corners of `offset_tail`, the ramp's nine decks and the other benches side by side, so the corners' pools take the CPUs that the others leave, and a corner whose neighbours have finished widens to fill the machine. The model bench's pool uses the same gate. A deck's seed is fixed by its place in the plan, the results are put back in deck order, and the CPU time is taken from each ngspice process alone (`wait4`), so no figure depends on the width or the gate.
+The decks run in a pool of single-threaded ngspice processes, one folder each (`worker0`, `worker1` and so on, under the run's folder). `GLEVO_WORKERS` sets the width and nothing else limits it. Without it the pool has a worker for each CPU that the process may use (`os.sched_getaffinity`), and each deck waits at a gate (`glevo/cpu_gate.py`) until a CPU is free. The gate counts the runnable tasks whose last CPU is one of ours, from `/proc/PID/task/TID/stat`, leaving out the bench's own threads and its ngspice processes, which it counts itself. A deck may start while our running decks and those tasks together are fewer than the CPUs, and one deck may always run. signoff starts the three corners of `offset_tail`, the ramp's nine decks and the other benches side by side, so the corners' pools take the CPUs that the others leave, and a corner whose neighbours have finished widens to fill the machine. The model bench's pool uses the same gate. A deck's seed is fixed by its place in the plan, the results are put back in deck order, and the CPU time is taken from each ngspice process alone (`wait4`), so no figure depends on the width or the gate. `offset_mc` at typical under `taskset -c 0-3` without `GLEVO_WORKERS` (commit 7e1bb59) read the same figures as on one worker, ran up to 4 decks at once and waited at the gate 6 times, and took 180 s of wall time against 827 s.
 
 ## Pilot and scales
 
