@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from glevo import MeasureError, kit_models, sss
+from glevo import MeasureError, cpu_gate, kit_models, sss
 
 PERIOD = 4e-9
 LATCH_RISE = 0.75e-9
@@ -26,6 +26,12 @@ LOW_TAP = 0.9375
 HIGH_TAP = 1.4625
 THRESHOLD_MV = 18.0
 MC_PROBABILITY = 1e-2
+
+# hold node of the converter: its MIM (22.21 um square), the pedestal MIM (2.5 um) and the wire
+HOLD_SIDE = 22.21
+PEDESTAL_SIDE = 2.5
+HOLD_WIRE = "50f"
+TRACK_OHMS = 100
 
 RAMP_START_MV = -21.0
 RAMP_STEP_MV = 3.0
@@ -46,10 +52,6 @@ DECK_SAMPLES = 8
 TAIL_SEED = 1000
 MC_SEED = 5000
 
-# signoff starts the corners of a command bench together, each as one job, so each corner takes
-# its share of the CPUs, rounded up to keep every core busy once the short benches are done
-BENCH_CORNERS = {"tail": 3, "mc": 1}
-
 
 @dataclass
 class Setting:
@@ -58,6 +60,7 @@ class Setting:
     netlist: str
     vdd: float
     corner: str
+    devices: dict = None
 
 
 def setting_from_environment():
@@ -127,6 +130,10 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
         f"vcancel cancel_source 0 pulse(0 {{vdd}} {LATCH_RISE - EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
         f"{CANCEL_WIDTH:.4e} {PERIOD:.4e})",
         "rcancel cancel_source cancel_clock 50",
+        "",
+        "* hold, open from just before the clock edge until cancel falls",
+        f"vhold hold_control 0 pulse(1 0 {LATCH_RISE - 2 * EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
+        f"{CANCEL_WIDTH + EDGE:.4e} {PERIOD:.4e})",
     ]
 
     groups = math.ceil(count / GROUP)
@@ -146,12 +153,24 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
         ]
 
     lines += ["", "* comparators with the ladder tap's impedance, the hold node's and the encoder's load"]
+    # Each input sees the hold node as in the converter while the comparators decide: the hold
+    # and pedestal MIMs and the column's wire, with the sampling switch open. The bench resets the
+    # StrongARM 0.75 ns ahead of latch where the converter does so 1.05 ns ahead, so the switch
+    # opens 0.15 ns before the clock edge rather than at the converter's 0.68 ns, and the held
+    # value does not keep the reset's kick. It closes as cancel falls, as track starts in the
+    # converter. The switch is a conductance that follows the control's 100 ps edges, because an
+    # ideal switch cost 12% more timepoints. The other 14 comparators' inputs are left out, since
+    # their kick would come with them and move all 15 thresholds alike, which the whole-circuit
+    # benches measure.
     saves = ["v(latch0)"]
     for index in range(count):
         lines += [
             f"rref{index} tap ref{index} 250",
             f"cref{index} ref{index} 0 1p",
-            f"rin{index} input in{index} 300",
+            f"ghold{index} input in{index} cur={{v(hold_control)*(v(input)-v(in{index}))/{TRACK_OHMS}}}",
+            f"xhold{index} in{index} 0 sky130_fd_pr__cap_mim_m3_1 w={HOLD_SIDE} l={HOLD_SIDE}",
+            f"xpedestal{index} in{index} 0 sky130_fd_pr__cap_mim_m3_1 w={PEDESTAL_SIDE} l={PEDESTAL_SIDE}",
+            f"cwire{index} in{index} 0 {HOLD_WIRE}",
             f"x{index} in{index} ref{index} latch{index // GROUP} cancel{index // GROUP} 0 avdd vbn t{index} avdd 0 "
             "glevo_comparator",
             f"ct{index} t{index} 0 12f",
@@ -173,7 +192,10 @@ def deck_text(title, setting, seed, scale, schedule, count, save_preamp):
         "",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    if setting.devices is not None:
+        text = kit_models.rename_devices(text, setting.devices)
+    return text
 
 
 # running and reading
@@ -302,13 +324,17 @@ def requested_workers(environment=None):
     return width
 
 
-def worker_count(bench, environment=None, cpus=None):
-    """Width of the deck pool: GLEVO_WORKERS if set, else this corner's share of the CPUs we may use."""
+def pool_plan(environment=None, cpus=None):
+    """Pool width and gate: GLEVO_WORKERS fixed and ungated, else a worker for each CPU we may use.
+
+    signoff runs the corners of a bench, the ramp's decks and the other benches side by side, so
+    without GLEVO_WORKERS each deck waits at the gate until a CPU is free of all of them.
+    """
     width = requested_workers(environment)
     if width is not None:
-        return width
-    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
-    return max(1, math.ceil(cpus / BENCH_CORNERS[bench]))
+        return width, None
+    cpus = os.sched_getaffinity(0) if cpus is None else cpus
+    return len(cpus), cpu_gate.Gate(cpus)
 
 
 @dataclass
@@ -353,10 +379,11 @@ def plan_decks(book, label, scale, schedule, samples, save_preamp):
 class Runner:
     """Runs the decks of a bench in a pool of single-threaded ngspice workers, one folder each."""
 
-    def __init__(self, setting, first_seed, workers, simulate_deck=None):
+    def __init__(self, setting, first_seed, workers, simulate_deck=None, gate=None):
         self.setting = setting
         self.seeds = SeedBook(first_seed)
         self.workers = workers
+        self.gate = gate
         self.simulate_deck = simulate_deck or self.run_deck
         self.cpu = {}
         self.decks = 0
@@ -380,7 +407,10 @@ class Runner:
         def run(deck):
             folder = folders.get()
             try:
-                return self.simulate_deck(folder, deck)
+                if self.gate is None:
+                    return self.simulate_deck(folder, deck)
+                with self.gate:
+                    return self.simulate_deck(folder, deck)
             finally:
                 folders.put(folder)
 
@@ -474,8 +504,8 @@ def describe(tallies, reference, estimate):
     return lines
 
 
-def tail_bench(setting, workers):
-    runner = Runner(setting, TAIL_SEED, workers)
+def tail_bench(setting, workers, gate=None):
+    runner = Runner(setting, TAIL_SEED, workers, gate=gate)
     taps, spreads = pilot(runner)
     worse = sss.worse_tap(taps, THRESHOLD_MV)
     mean, sigma = taps[worse]
@@ -492,8 +522,8 @@ def tail_bench(setting, workers):
     return figures, notes
 
 
-def mc_bench(setting, workers):
-    runner = Runner(setting, MC_SEED, workers)
+def mc_bench(setting, workers, gate=None):
+    runner = Runner(setting, MC_SEED, workers, gate=gate)
     taps, spreads = pilot(runner)
     worse = sss.worse_tap(taps, THRESHOLD_MV)
     mean, sigma = taps[worse]
@@ -525,7 +555,9 @@ def cpu_notes(runner):
     total = sum(runner.cpu.values())
     seeds = sorted(runner.seeds.owners)
     parts = ", ".join(f"{label} {seconds:.0f}" for label, seconds in runner.cpu.items())
-    lines = [f"{runner.decks} decks on {runner.workers} worker(s), seeds {seeds[0]} to {seeds[-1]}, all distinct; "
+    width = f"{runner.workers} worker(s)" if runner.gate is None else \
+        f"up to {runner.workers} worker(s) as CPUs came free ({runner.gate.waits} waits)"
+    lines = [f"{runner.decks} decks on {width}, seeds {seeds[0]} to {seeds[-1]}, all distinct; "
              f"wall {time.monotonic() - runner.started:.0f} s",
              f"ngspice CPU seconds: {parts}; total {total:.0f}"]
     if runner.fallbacks:
@@ -533,12 +565,15 @@ def cpu_notes(runner):
     return lines
 
 
-def with_pruned_header(setting):
-    """The setting on a header whose FET library holds only the bins of this bench's devices.
+def with_sized_models(setting):
+    """The setting on a FET library with one subcircuit for each size the decks use, and the netlist calling them.
 
-    Expanding the kit's 40 to 48 binned cards for every transistor took about 80% of each deck's
-    CPU. The cards kept are the kit's own and select the same bins, and under signoff's start-up
-    file (ngbehavior=hsa) a deck gives the same waveforms, mismatch draws included, to the last digit.
+    With the kit's library every transistor expands its own copy of each of its device's 40 to 48
+    binned cards, which took about 80% of a deck's CPU. Cut to the bins in use, expansion and
+    parsing still took half of it, so each size now gets its own subcircuit whose cards are shared
+    by all its instances. The cards and the mismatch expressions are the kit's, and a deck reads
+    the same nominal waveforms. The mismatch draws are as many and as wide, but ngspice hands them
+    out in another order than with the kit's library.
     """
     sample = deck_text("sizes", setting, 1, 1.0, [(LOW_TAP, 0.0)], 1, False)
     try:
@@ -547,9 +582,12 @@ def with_pruned_header(setting):
     except OSError as error:
         raise MeasureError(f"cannot read {setting.netlist}: {error}") from error
     sizes = kit_models.device_sizes([netlist, sample])
-    header = kit_models.write_header(setting.header, sizes, setting.folder)
-    return Setting(folder=setting.folder, header=header, netlist=setting.netlist, vdd=setting.vdd,
-                   corner=setting.corner)
+    header, names = kit_models.write_header(setting.header, sizes, setting.folder)
+    sized_netlist = os.path.join(setting.folder, "cells_sized.spice")
+    with open(sized_netlist, "w") as handle:
+        handle.write(kit_models.rename_devices(netlist, names))
+    return Setting(folder=setting.folder, header=header, netlist=sized_netlist, vdd=setting.vdd,
+                   corner=setting.corner, devices=names)
 
 
 def main(argv):
@@ -558,8 +596,9 @@ def main(argv):
         print("usage: python3 -m glevo.offset_bench tail|mc", file=sys.stderr)
         return 2
     try:
-        setting = with_pruned_header(setting_from_environment())
-        figures, notes = benches[argv[0]](setting, worker_count(argv[0]))
+        setting = with_sized_models(setting_from_environment())
+        width, gate = pool_plan()
+        figures, notes = benches[argv[0]](setting, width, gate)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
