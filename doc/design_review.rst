@@ -38,11 +38,14 @@ as such, and its row stays in ``signoff/pending`` until it exists.
    * - With the post-wake input at code 14, a dead ladder or bias still reads within 1 LSB, so
        the wake bench cannot fail. Recharging the tail gates from 20 uA would take 30 to 85 ns.
      - Serious
-     - Wake to mid-scale (code 7, 1.181 V) from code 1 after 150 ns of power-down, en raised just
-       after a sampling edge, every later code within 1 LSB of code 7. Tail gates stay on vbn and
-       pfet headers open the preamp loads.
-     - The wake row at every corner, and the planted fault with the ladder switch held open,
-       which the wake row catches.
+     - Wake to mid-scale (code 7, 1.181 V) from code 1, en raised just after a sampling edge,
+       every later code within 1 LSB of code 7. Tail gates stay on vbn and pfet headers open the
+       preamp loads. The wake deck first ran 150 ns of power-down, and now starts powered down
+       from the operating point, where every tap sits at vrefn, the end state of a longer
+       power-down.
+     - The wake row at every corner, and the ladder_wake row (every tap within 1 LSB 25 ns
+       after en), which catches the planted fault with the ladder switch held open at every
+       corner. The wake row reads that fault as 129.95 ns at typical.
    * - With scales 2 to 4 and 300 samples a scale, a three-parameter fit of the scaled-sigma data
        is refused in 46% of seeds, and 22% of the rest read above 1e-4 for a true 2e-9.
      - Serious
@@ -324,3 +327,27 @@ were worked for that change with the clock buffer's own deck and the whole-circu
        bench.
      - ``tests/test_model_bench.py`` (crossings of 0.1 and 0.8 mV accepted, 1.2 mV and a
        comparator with swapped inputs refused).
+   * - The offset decks drove each comparator's vin through 300 ohm with no capacitance while
+       vref had 1 pF, so the StrongARM's kick moved vin by about 14 mV at latch rising and the
+       deck itself added about -0.8 to -1.6 mV to every comparator's offset. The low tail then
+       carried p_fail alone (1.7e-6 at fast_hot, over the 1e-6 stretch limit).
+     - Minor
+     - Each vin has the hold MIM, the pedestal MIM and the column's wire, with a switch to the
+       source that opens from just before the clock edge until cancel falls, as the sampling
+       switch is open while the converter decides. vin now moves by at most 1.9 mV in a decision.
+     - offset_tail at the three corners before and after (``signoff sim``, commits 70bd998 and
+       130a309): the tails' mean moved from -1.32, -1.47 and -1.87 mV to +0.11, -0.71 and
+       -0.64 mV, and p_fail from 6.4e-9, 3.8e-10 and 1.7e-6 to 1.0e-9, 4.6e-11 and 8.1e-7
+       (doc/offset_yield.md).
+   * - CI took 52 minutes on 8 cores and printed 373 ngspice minutes (ramp 165, offset_tail 121,
+       wake 22, offset_mc 22, sndr 17, model 12, sndr_400 9, powerdown 5), and would have taken
+       near 190 minutes on the 2 cores a machine of this kind may have, past CI's 120-minute
+       limit.
+     - Serious
+     - The ramp runs the encoder as RTL in d_cosim and starts awake (53% of its CPU). Each
+       offset deck shares one copy of each size's model cards and its pool waits for free CPUs
+       (about 25 CPU minutes a corner instead of 38). The wake deck starts powered down from the
+       operating point, and the ladder switch fault runs on a 35 ns ladder deck. Every row,
+       corner, sample count and resolution is kept.
+     - CI run once under two cores and once under six, each bench's CPU printed (README). What is
+       still missed stands in ``signoff/pending`` as ci_time.

@@ -538,3 +538,118 @@ once they landed after en plus wake_ns, and such a decision is read about two pe
 wake run of the model would have come about 8 ns late. The model now passes a conversion when the
 edge that reads its code, two clk edges after its own, comes at or after en plus wake_ns
 (`tests/test_model.py`, the wake test).
+
+## CI time
+
+The CI run on 70bd998 took 52 minutes on 8 cores and printed 373 ngspice minutes, and on a
+machine with two cores it would have needed about three hours. We measured where the time went
+before changing anything. Unless a row says otherwise, each figure is from a deck that
+`signoff sim` wrote at typical on commit 70bd998 (schematic blocks with the extracted
+comparator), cut short where noted and run again with `ngspice -b` beside signoff's start-up
+file, on this machine while other jobs ran.
+
+| Question | Figure | Run |
+|---|---|---|
+| Ramp deck alone | 157.5 CPU s and 159 s elapsed for the first 40 of 268 periods, 3.9 s a period, about 17.5 minutes for the whole deck | 40-period cut of sample 1, 4 to 6 runnable tasks on 8 cores |
+| Ramp deck beside other runs | 18.3 minutes in CI on 70bd998 beside eight other runs; the same 40 periods took 136.6 CPU s but 234 s elapsed with 13 runnable tasks on 8 cores, and the whole deck 1978 s with 13 to 14 | CI log; the same cut; `signoff sim ramp --samples 2` |
+| What CI prints as ngspice CPU | ngspice's "Total analysis time", which this OpenMP build takes from a wall clock, so a deck waiting for a core is counted as busy | the two cuts above, 229.7 s printed against 136.6 s of process CPU |
+| Ramp before the staircase | 2973 of 30431 accepted timepoints (10%), 82.4 of about 1000 CPU s (8%) | cut to the 26 run-in periods |
+| Ramp timepoints and the step limit | 114 accepted a period under `.tran 50p`, 88 without the limit (12% less CPU), but T1 and T2 of sample 1 then came one level lower, and a 100 ps limit moved them too | 56-period cuts with and without the limit |
+| Encoder's kit cells in the ramp | 438 transistors against 900 in the comparators, and about a third of the CPU: 56.5 s over 16 periods with the cells, 35.0 s with only their pin capacitance, 33.2 s with the RTL in d_cosim | 16-period cuts run side by side |
+| One offset deck of 8 samples | 1.13 CPU s: loading 0.09, expansion with the per-instance mismatch 0.36, parsing 0.21, operating point 0.05, transient 0.62 (ngspice's phase timers, which add up to more than the process's CPU under load) | `python3 -m glevo.deck_cost --repeats 5`, median of five, deck of seed 1522 |
+
+So contention added only about 5% to the ramp in CI. The cost is the deck's own, and it is the
+transistors and their timepoints. ngspice's printed time is elapsed time, and it counts the
+waiting of a run that has no core, which matters when pools of workers run beside single decks.
+The offset benches take each deck's CPU from the kernel (`wait4`), so their figure is true CPU.
+
+**Ramp encoder as RTL.** The ramp now runs the encoder as its RTL in d_cosim (Icarus), each of its
+inputs loaded by the kit cells' pin capacitance from the tt Liberty (3.8 to 10.5 fF on t[k]),
+built into build/ramp by `make build`. The sndr, wake and power rows keep the kit cells. The
+first deck took more CPU than the kit-cell deck, with 242 timepoints a period against 114,
+because ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device. The ramp deck
+sets `xtrtol=7`, and its timepoints then match a deck without bridges (1856 against 1841 over
+16 periods).
+
+**Ramp starts awake.** en is high from the operating point on, so the ladder, bias and preamp
+loads start settled, and the staircase starts at sampling edge 6 instead of 26 (248 periods
+instead of 268). The post script accepts this only for a record whose en is high at every point,
+and still refuses a staircase sampled less than 100 ns after any rise of en.
+
+**Ramp cost and codes.** Run side by side on sample 2 at typical, the old deck took 849 CPU s and
+the new one 447 s, 53% (`signoff sim` on commit 0d0a6b1 and 70bd998). Sample 1 read all 240 codes
+as before (DNL 0.1875 LSB). Sample 2 read two codes one level off, conversion 37 (1.00672 V, 2
+for 3) and conversion 102 (1.15906 V, 7 for 6), which moved T3 up and T7 down by 1/16 LSB and
+left its DNL at 0.25 LSB. In both, the comparator at the transition resolved 0.76 to 0.78 ns after
+latch rose, later than its 0.64 ns at 1 mV of overdrive, so the level lay within a millivolt of
+the threshold, and the changed time grid tipped it. A deck with the kit cells and the awake start
+read conversion 37 as before, and one with the RTL and the old run-in read it as the new deck. At
+slow_cold (sample 1) and fast_hot (sample 3) the first 28 staircase conversions read the same
+codes in both decks (36- and 56-period cuts).
+
+**Ramp windows not taken.** A staircase with 1/16 LSB steps only in windows around the ideal
+transitions would not have helped. The offset budget (3.0 mV sigma, 12 mV at four sigma) and the
+static error of the held value (0.2 LSB, 7.5 mV) place a transition up to about 19.5 mV from its
+tap, so the windows would be wider than the 37.5 mV between taps. Windows as narrow as the
+staircase's own margin at its ends (17.5 mV) would have saved one level in 16, with no margin to
+the budget, and a transition outside its window would fail the row. The ramp therefore stays at
+53% of its old CPU against the aim of half, after three recorded attempts (the step limit, the
+windows, and the RTL encoder with the awake start).
+
+**Offset decks still copied model cards into every instance.** After the cut to the bins in use,
+expansion and parsing were still about half of an offset deck, because each instance copied 2 to
+14 cards. Each size now has its own subcircuit whose cards are shared by every instance of that
+size, and a deck went from 1.13 to 0.78 CPU s. The draws are as wide as before (200 devices'
+spread against the kit's, 1.06) but come in another order, so each seed gives other samples and
+the figures moved within their sampling error (doc/offset_yield.md). Larger decks cost more a
+sample (16 comparators 0.17 s against 0.12 s at 8), and eight decks sourced in one ngspice process
+saved about 5%, within the spread, so neither was kept. The transient, set by the timestep and the
+decision timing, is now two thirds of a deck.
+
+**Offset decks' own source shifted the mean.** The offset decks drove vin through 300 ohm alone
+while vref had 250 ohm and 1 pF, so the two inputs took the StrongARM's kick unequally and the
+deck added about -0.8 to -1.6 mV to every comparator. Each vin now has the hold MIM, the pedestal
+MIM and the column's wire, with a switch open from just before the clock edge until cancel falls.
+By the tails' slopes the mean moved from -1.32, -1.47 and -1.87 mV to +0.11, -0.71 and -0.64 mV
+(typical, slow_cold, fast_hot), and p_fail from 6.4e-9, 3.8e-10 and 1.7e-6 to 1.0e-9, 4.6e-11
+and 8.1e-7 (`signoff sim offset_tail`, extracted comparator, commit 130a309). A mean of about
+-0.7 mV remains at slow_cold and fast_hot and has not been traced.
+
+**Pools sized by a fixed corner count.** The offset and model pools divided the CPUs by a fixed
+corner count, whatever else signoff ran at the time. Each pool now has a worker for each CPU, and
+each deck waits until a CPU in the process's affinity is free of every runnable task
+(`glevo/cpu_gate.py`). offset_mc at typical under `taskset -c 0-3` read the same figures as on one
+worker and took 180 s of wall time against 827 s.
+
+| Bench | Before, CPU min | After, CPU min |
+|---|---|---|
+| offset_tail, typical / slow_cold / fast_hot | 38.8 / 38.1 / 38.4 | 25.8 / 26.0 / 25.3 |
+| offset_mc, typical | 21 to 23 in CI, 20.6 in `signoff sim` | 12.1 |
+| ramp, sample 2 at typical, side by side | 14.2 | 7.5 |
+| wake, slow_cold | 3.4 | 1.9 |
+
+**Planted open ladder switch caught on a short deck.** The wake row caught the ladder switch's
+gate on avdd only as a lower bound of 129.95 ns, at three whole-circuit runs a fault run. The
+ladder_wake bench runs the ladder, bias, clock buffer and the comparator bank with clk stopped,
+from the power-down operating point, and reads the largest tap error 25 ns after en. The design
+reads 8.58, 19.10 and 2.66 mV at typical, slow_cold and fast_hot against 37.5 mV, and the fault
+538 to 539 mV, at about 10 CPU s a run (`signoff sim ladder_wake` on e554ee3 and on a patched
+copy). The wake row still reads the fault as 129.95 ns at typical.
+
+**Wake bench from the operating point.** After 150 ns of power-down the taps still sat 0.6 to
+5.5 mV above vrefn at slow_cold, with a discharge time constant of about 34 ns. The wake deck now
+starts with en low from the operating point, which leaves every tap at vrefn, the end state of any
+longer power-down, and the other power-down states (vbn, the encoder's reset, the StrongARMs'
+reset, the cleared SR latches, the open headers) are the same as after a timed power-down. It
+read the same 27.75 ns at slow_cold in 113 CPU s against 207 s, and 23.75 and 19.75 ns at typical
+and fast_hot (`signoff sim wake`, commit 13895a3). The powerdown deck was left as it is, because
+cutting its run-in saved 5%.
+
+**Ideal SNDR records held to a wrong range.** The tests held ideal 64-sample records to 24.4 to
+26.2 dB, so a measurement that lost 1 dB passed them. Over 2000 sampling phases an ideal
+coherent record reads 25.600 to 26.213 dB. Each test now computes its own record's exact figure by
+projecting the quantised record onto the signal's sine and cosine, without an FFT, and holds the
+measurement to it within 0.01 dB. On scratch copies, a measurement whose noise was 1 dB high
+failed all 10 changed tests (1 of them before), and one that counted bin 1 twice failed all 10.
+One that counted the Nyquist bin twice passed them, because these records have no power there
+(the quantiser is odd about 1.2 V, so x[n+32] = -x[n]).
