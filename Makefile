@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 ENCODER_LIB := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/glevo.toml
-BENCHES := sndr sndr_400 ramp wake powerdown offset_tail offset_mc
+BENCHES := sndr sndr_400 ramp wake powerdown ladder_wake offset_tail offset_mc
 
 .PHONY: all build encoder test signoff ramp-source blocks plots $(addprefix bench-,$(BENCHES))
 

@@ -21,24 +21,25 @@ bubbles, converts the thermometer code to binary and registers it. Only 1.8 V de
 ## Results
 
 Results of the CI run (`bash .ci/run`, which runs `signoff run` on signoff/glevo.toml and
-signoff/glevo_comparator.toml) on a clean clone of commit 4863214, from spec/table.md and the
-bench logs of that run. Both configurations read SIGNOFF PASS, and the four planted faults were
-caught. The whole-circuit rows come from schematic transistors with estimated wire loads between
-the blocks, the encoder as kit cells and the comparator extracted from its layout (capacitance
-only). The offset rows, the noise estimate and the model's parameters simulate the extracted
-comparator with the other blocks on their schematics, which is why signoff's table labels them
-"on the schematic". doc/datasheet.md gives every corner.
+signoff/glevo_comparator.toml) on a clean clone of commit 3d4f993 under `taskset -c 2-7`, with an
+empty HOME, from spec/table.md and the bench logs of that run. Both configurations read SIGNOFF
+PASS, and the four planted faults were caught. The whole-circuit rows come from schematic
+transistors with estimated wire loads between the blocks, the encoder as kit cells (in the ramp as
+its RTL in d_cosim behind the cells' input capacitance) and the comparator extracted from its
+layout (capacitance only). The offset rows, the noise estimate and the model's parameters simulate
+the extracted comparator with the other blocks on their schematics, which is why signoff's table
+labels them "on the schematic". doc/datasheet.md gives every corner.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.78 dB | fast_hot | 23.78 to 24.27 dB | met |
 | DNL, static ramp, 3 fixed-seed samples a corner | at most 0.5 LSB | 0.375 LSB | fast_hot sample 3 | 0.18 to 0.375 LSB | met |
-| Offset above 18 mV, scaled-sigma sampling, extracted comparator | at most 1e-4 | 1.7e-6 | fast_hot | 3.8e-10 to 1.7e-6 | met |
-| Wake-up | at most 100 ns | 27.8 ns | slow_cold | 19.8 to 27.8 ns | met |
+| Offset above 18 mV, scaled-sigma sampling, extracted comparator | at most 1e-4 | 8.1e-7 | fast_hot | 4.6e-11 to 8.1e-7 | met |
+| Wake-up | at most 100 ns | 27.75 ns | slow_cold | 19.75 to 27.75 ns | met |
 | avdd current in power-down | at most 10 uA | 1.58 uA | fast_hot | | met |
 | Active power at 250 MS/s | at most 8 mW | 5.16 mW | typical | | met |
 | SNDR at typical | at least 22 dB | 24.01 dB | typical | | met |
-| Scaled-sigma over plain Monte Carlo near 1e-2, extracted comparator | 1/3 to 3 | 0.60 | typical | | met |
+| Scaled-sigma over plain Monte Carlo near 1e-2, extracted comparator | 1/3 to 3 | 1.00 | typical | | met |
 | SNDR of the real-number model (model) | at least 22 dB | 23.94 dB | typical | | met |
 | Model against transistors at typical (goal) | at most 1.5 dB | 0.07 dB | typical | | met |
 | Encoder testbench around the model, failures | 0 | 0 | | | met |
@@ -46,25 +47,54 @@ comparator with the other blocks on their schematics, which is why signoff's tab
 | Encoder setup and hold slack, 5% derate, routed | at least 0 ns | 0.204 ns setup, 0.215 ns hold | | | met |
 | Encoder routing violations | 0 | 0 | | | met |
 | SNDR at 400 MS/s (stretch) | at least 20 dB | 23.91 dB | slow_cold | | met |
-| Offset above 18 mV (stretch) | at most 1e-6 | 1.7e-6 | fast_hot | | missed (stretch, gates nothing) |
+| Offset above 18 mV (stretch) | at most 1e-6 | 8.1e-7 | fast_hot | | met |
 | Device noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0087 LSB | fast_hot | 0.0047 to 0.0087 LSB | met |
+| Ladder taps 25 ns after en, short ladder deck (own row) | at most 37.5 mV | 19.10 mV | slow_cold | 2.66 to 19.10 mV | met |
 | Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | met |
 | Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.96 | | | met |
 | Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.98 | | | met |
 | Comparator decision time at 1 mV, 400 MS/s latch window, extracted (own configuration) | at most 1.16 ns | 1.04 ns | slow_cold | 0.51 to 1.04 ns | met, with DRC, LVS, extraction and the layout fault |
 
-A second CI run on commit 02b1433, after the review changes, read every figure the same, and
-took 52.8 minutes and 385 ngspice CPU minutes (ramp 165, offset_tail 135, offset_mc 23, wake 20,
-sndr 16, model 13, sndr_400 10, powerdown 5), with the model's CPU now printed. The run on
-4863214 took 51.5 minutes on 8 cores. By the CPU times that CI prints, the benches spent 364
-ngspice CPU minutes: ramp 152, offset_tail 130, offset_mc 21, wake 20, sndr 15, model 13 (printed
-as n/a in that run, and read from the model bench's own log), sndr_400 9 and powerdown 5. The
-three faults of the converter reran the wake row at three corners, the model at typical and the
-encoder's testbench, in 8 minutes more. That misses the aim of 30 minutes. The offset benches now
-include a copy of the kit's FET library cut to the bins their devices use, which took their CPU
-from 253 to 151 minutes with the same figures. The ramp's nine runs of about 17 minutes each are
-now the largest part, and each is one single-threaded ngspice run that the 240 conversions of its
-staircase set. The miss stays on signoff/pending as ci_time.
+Against the CI run on 70bd998, every figure is the same but these. The offset decks now give each
+comparator's input the hold node's capacitors with the sampling switch open, which removed about
+-1.3 mV of the decks' own offset, so the offset rows moved from 6.4e-9, 3.8e-10 and 1.7e-6 to
+1.0e-9, 4.6e-11 and 8.1e-7 and the stretch row is now met. Their model library is shared by size
+and draws other samples, and offset_mc read 1.00 in place of 0.60. The ramp's fast_hot sample 1
+read 0.316 LSB in place of 0.25, one staircase step at one transition, as the ramp's encoder and
+start changed (doc/design_notes.md). The model bench's offset sigma read 2.96 mV in place of
+3.08 mV.
+
+### CI time
+
+CI was run twice on clean clones of 3d4f993 with an empty HOME, as two pinned runs side by side,
+one under `taskset -c 2-7` (six cores) and one under `taskset -c 0,1` (two cores). The six-core
+run took 68.8 minutes and the two-core run TWO_CORE_WALL. A first two-core run was stopped after
+29 minutes, because this machine, a virtual one, was then losing 62 to 71% of its CPU time to the
+host (steal in vmstat), and the two-core run that counts started a minute later on a fresh clone.
+Steal read about a third of the machine a few minutes later and under 1% from the six-core run's
+50th minute on, so the decks of its first half hour, the ramp's nine runs most, waited for their
+cores. The aims are 30 minutes on 8 cores, 100 minutes on 2 and 150 ngspice minutes, and all three
+are missed (signoff/pending, ci_time).
+
+| Bench | Runs | Six cores, ngspice minutes | Two cores, ngspice minutes | 70bd998 on 8 cores |
+|---|---|---|---|---|
+| ramp | 9 | 167.1 | TWO_RAMP | 164.7 |
+| offset_tail | 3 | 94.0 | TWO_TAIL | 121.2 |
+| sndr | 3 | 21.2 | TWO_SNDR | 16.5 |
+| wake | 3 | 13.3 | TWO_WAKE | 22.3 |
+| offset_mc | 1 | 13.2 | TWO_MC | 22.4 |
+| model | 1 | 13.2 | TWO_MODEL | 12.1 |
+| sndr_400 | 1 | 4.5 | TWO_400 | 9.3 |
+| powerdown | 1 | 3.0 | TWO_PD | 4.6 |
+| ladder_wake | 3 | 0.6 | TWO_LW | |
+| all benches | | 330.0 | TWO_TOTAL | 373 |
+
+The figures are what CI prints. For a deck that is ngspice's own "Total analysis time", which this
+build takes from a wall clock, so it counts the time a deck waits for a core. Run alone, a ramp
+deck takes 410 to 530 s of analysis, but in the six-core run, beside the steal, 980 to 1270 s.
+The offset benches take each deck's CPU time from the kernel. The processes of the six-core run
+used 267 CPU minutes in all, tests, flow and Python included (`/usr/bin/time`). The faults took
+7.7 minutes of the six-core run's wall time, the comparator's configuration under a minute.
 
 ## Running it
 
@@ -80,15 +110,20 @@ make test
 CI (`bash .ci/run`) runs both, then prints `signoff/pending` and the CPU and wall time of each
 bench.
 Single benches run at one corner with `make bench-sndr CORNER=slow_cold`, and the block benches
-with `make track-hold` and `make comparator`. `make logic` runs the encoder's testbench, reset test
+with `make track-hold` and `make comparator`. The ramp bench runs the encoder as its RTL in
+ngspice's d_cosim with Icarus (`benches/ramp_encoder.sv`), behind the kit cells' input
+capacitance, and `make build` compiles it into build/ramp; every other whole-circuit bench runs
+the kit-cell encoder. The ladder_wake bench is a short deck of the ladder, bias, clock buffer and
+comparator bank, and the planted open ladder switch is aimed at its row. `make logic` runs the encoder's testbench, reset test
 and flow on their own, and `make model-records MODEL_PARAMETERS=FILE` the model's long records
 (spectrum, SNDR against frequency, DNL over 1000 offset draws). `make powerup` runs the first
 conversions from power-up at slow_cold. `make layout` draws the comparator
 (build/layout/glevo_comparator.gds), and `make crossings` runs the block benches and the wake
 bench at the crossings of the supply and temperature ranges with the process and passive corners,
-writing doc/crossings.md. The offset benches run their decks in a pool of
-single-threaded ngspice workers sized from the CPUs the process may use, and `GLEVO_WORKERS=3`
-sets the width by hand. `make plots` redraws the datasheet's plots from the
+writing doc/crossings.md. The offset and model benches run their decks in a pool of
+single-threaded ngspice workers, one for each CPU the process may use, and each deck waits until
+one of those CPUs is free of every other runnable task (`glevo/cpu_gate.py`), so the pools take
+the CPUs that the other benches leave. `GLEVO_WORKERS=3` fixes the width by hand. `make plots` redraws the datasheet's plots from the
 last sign-off run (it needs matplotlib).
 
 The project needs the `signoff` command, which judges the benches against the specification's

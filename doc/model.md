@@ -237,6 +237,10 @@ blocks with the extracted comparator.
 | ngspice CPU | 574 s | 620 s |
 | model.sndr_db | 23.94 dB | 24.50 dB |
 
+The CI run on commit 3d4f993 read every parameter at typical as in the first column but
+offset_sigma_v, 2.96 mV, because the offset decks now give each comparator's input the hold node's
+capacitors with the sampling switch open (doc/offset_yield.md), and model.sndr_db read 23.94 dB.
+
 | Threshold less its tap (mV) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typical | +3.16 | +3.56 | +3.99 | +3.72 | +4.38 | +4.46 | +4.72 | +4.99 | +5.16 | +5.26 | +5.27 | +5.16 | +4.88 | +4.44 | +3.97 |

@@ -109,7 +109,9 @@ comparator. Each figure comes from the bench's own log of a `signoff sim` run.
 These runs were made on commit 130a309 with `GLEVO_WORKERS=N signoff sim signoff/glevo.toml
 offset_tail --corner CORNER`, typical and slow_cold on 2 workers and fast_hot on 1, and
 `offset_mc --corner typical` on 1, while other jobs shared the machine. The worse tap was the
-lowest one (0.9375 V) at every corner.
+lowest one (0.9375 V) at every corner. The CI run on commit 3d4f993 (six cores) read the same
+failure counts, p_fail and ratio at every corner, in 31 to 32 ngspice CPU minutes a corner of
+offset_tail and 13.2 for offset_mc, on pools that shared the CPUs with the rest of CI.
 
 | Corner | Pilot mean and sigma, low tap (mV) | Failures above / below at each scale | p_fail | p_fail_upper | ngspice CPU (min) |
 |---|---|---|---|---|---|
