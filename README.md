@@ -68,7 +68,7 @@ start changed (doc/design_notes.md). The model bench's offset sigma read 2.96 mV
 
 CI was run twice on clean clones of 3d4f993 with an empty HOME, as two pinned runs side by side,
 one under `taskset -c 2-7` (six cores) and one under `taskset -c 0,1` (two cores). The six-core
-run took 68.8 minutes and the two-core run TWO_CORE_WALL. A first two-core run was stopped after
+run took 68.8 minutes and the two-core run had not finished when this was written. A first two-core run was stopped after
 29 minutes, because this machine, a virtual one, was then losing 62 to 71% of its CPU time to the
 host (steal in vmstat), and the two-core run that counts started a minute later on a fresh clone.
 Steal read about a third of the machine a few minutes later and under 1% from the six-core run's
@@ -78,16 +78,16 @@ are missed (signoff/pending, ci_time).
 
 | Bench | Runs | Six cores, ngspice minutes | Two cores, ngspice minutes | 70bd998 on 8 cores |
 |---|---|---|---|---|
-| ramp | 9 | 167.1 | TWO_RAMP | 164.7 |
-| offset_tail | 3 | 94.0 | TWO_TAIL | 121.2 |
-| sndr | 3 | 21.2 | TWO_SNDR | 16.5 |
-| wake | 3 | 13.3 | TWO_WAKE | 22.3 |
-| offset_mc | 1 | 13.2 | TWO_MC | 22.4 |
-| model | 1 | 13.2 | TWO_MODEL | 12.1 |
-| sndr_400 | 1 | 4.5 | TWO_400 | 9.3 |
-| powerdown | 1 | 3.0 | TWO_PD | 4.6 |
-| ladder_wake | 3 | 0.6 | TWO_LW | |
-| all benches | | 330.0 | TWO_TOTAL | 373 |
+| ramp | 9 | 167.1 | not finished | 164.7 |
+| offset_tail | 3 | 94.0 | not finished | 121.2 |
+| sndr | 3 | 21.2 | not finished | 16.5 |
+| wake | 3 | 13.3 | not finished | 22.3 |
+| offset_mc | 1 | 13.2 | not finished | 22.4 |
+| model | 1 | 13.2 | not finished | 12.1 |
+| sndr_400 | 1 | 4.5 | not finished | 9.3 |
+| powerdown | 1 | 3.0 | not finished | 4.6 |
+| ladder_wake | 3 | 0.6 | not finished | |
+| all benches | | 330.0 | not finished | 373 |
 
 The figures are what CI prints. For a deck that is ngspice's own "Total analysis time", which this
 build takes from a wall clock, so it counts the time a deck waits for a core. Run alone, a ramp
