@@ -93,7 +93,7 @@ def wake(folder):
     axis.set_ylabel("code")
     axis.set_ylim(-0.5, 15.5)
     axis.legend(fontsize=7, loc="upper right")
-    axis.set_title("wake at typical, input at code 7 from code 1 from the power-down operating point", fontsize=9)
+    axis.set_title("wake at typical to code 7, from the power-down operating point", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "wake.png", dpi=100)
 
