@@ -7,6 +7,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from encoder_spice import kit_ports  # noqa: E402
+
 INPUTS = ["clk", "en"] + [f"t{k}" for k in range(15, 0, -1)]
 OUTPUTS = ["d3", "d2", "d1", "d0"]
 
@@ -43,15 +46,6 @@ def pin_capacitance(liberty, cells):
     if missing:
         sys.exit(f"encoder_cosim_spice: {', '.join(missing)} not in {liberty}")
     return table
-
-
-def kit_ports(library):
-    ports = {}
-    for line in Path(library).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            ports[words[1]] = words[2:]
-    return ports
 
 
 def input_loads(netlist, library, liberty):

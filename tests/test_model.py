@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from glevo import MeasureError, model_records, model_sim, post
+from ideal_record import exact_sndr_db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IDEAL = os.path.join(ROOT, "tests", "cases", "model_ideal.txt")
@@ -85,17 +86,6 @@ def model_codes(parameters, folder, **options):
 
 
 # conversions against the worked answer
-
-def exact_sndr_db(codes, signal_bin=post.SIGNAL_BIN):
-    """SNDR of a coherent record from its projection on the signal's sine and cosine, without an FFT."""
-    x = np.asarray(codes, dtype=float)
-    x = x - x.mean()
-    angle = 2 * math.pi * signal_bin * np.arange(len(x)) / len(x)
-    cosine = 2 * np.mean(x * np.cos(angle))
-    sine = 2 * np.mean(x * np.sin(angle))
-    signal = (cosine ** 2 + sine ** 2) / 2
-    return 10 * math.log10(signal / (np.mean(x ** 2) - signal))
-
 
 def test_ideal_record_reads_the_ideal_quantiser(tmp_path):
     expected = quantise(source(instants()))

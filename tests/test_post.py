@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from glevo import MeasureError, post
+from ideal_record import exact_sndr_db
 
 VDD = 1.8
 PERIOD = 4e-9
@@ -108,17 +109,6 @@ def sine_wave(phase, periods=80, power=None):
     if power is not None:
         wave.signals["psupply"] = power(wave)
     return wave
-
-
-def exact_sndr_db(codes, signal_bin=31):
-    """SNDR of a coherent record from its projection on the signal's sine and cosine, without an FFT."""
-    x = np.asarray(codes, dtype=float)
-    x = x - x.mean()
-    angle = 2 * math.pi * signal_bin * np.arange(len(x)) / len(x)
-    cosine = 2 * np.mean(x * np.cos(angle))
-    sine = 2 * np.mean(x * np.sin(angle))
-    signal = (cosine ** 2 + sine ** 2) / 2
-    return 10 * math.log10(signal / (np.mean(x ** 2) - signal))
 
 
 def test_exact_sndr_known_record():
