@@ -653,3 +653,16 @@ measurement to it within 0.01 dB. On scratch copies, a measurement whose noise w
 failed all 10 changed tests (1 of them before), and one that counted bin 1 twice failed all 10.
 One that counted the Nyquist bin twice passed them, because these records have no power there
 (the quantiser is odd about 1.2 V, so x[n+32] = -x[n]).
+
+**Figures against the CI run on 70bd998.** The six-core CI run on 3d4f993 read every figure of
+70bd998 again except these, each with its cause.
+
+| Figure | 70bd998 | 3d4f993 | Cause |
+|---|---|---|---|
+| offset_tail p_fail, typical / slow_cold / fast_hot | 6.4e-9 / 3.8e-10 / 1.7e-6 | 1.0e-9 / 4.6e-11 / 8.1e-7 | the decks' own -0.8 to -1.6 mV removed by the hold node, and other draws from the library shared by size |
+| offset_tail sigma_mv (pilot), typical / slow_cold / fast_hot | 2.66 / 2.35 / 3.50 | 2.80 / 2.71 / 4.06 | other draws; the tails' slopes give 2.94, 2.67 and 3.60 mV against 2.93, 2.69 and 3.48 mV before |
+| offset_mc ratio | 0.60 | 1.00 | other draws and the hold node, both inside the row's 1/3 to 3 |
+| DNL, fast_hot sample 1 | 0.25 LSB | 0.316 LSB | a change of one staircase step (0.063 LSB on this sample's own LSB), as for the two codes of typical sample 2 above, not traced to its conversion |
+| INL, slow_cold sample 3 | 0.16 LSB | 0.19 LSB | a change smaller than one staircase step, not traced to its conversion |
+| model offset_sigma_v | 3.08 mV | 2.96 mV | the model bench's offset decks are the offset benches' |
+| wake codes after en, slow_cold | 0 0 11 10 9 9 8 8 7 | 0 0 12 10 9 9 8 8 7 | taps at vrefn from the operating point rather than 0.6 to 5.5 mV above after 150 ns; wake_ns the same 27.75 ns |
