@@ -68,9 +68,11 @@ start changed (doc/design_notes.md). The model bench's offset sigma read 2.96 mV
 
 CI was run twice on clean clones of 3d4f993 with an empty HOME, as two pinned runs side by side,
 one under `taskset -c 2-7` (six cores) and one under `taskset -c 0,1` (two cores). The six-core
-run took 68.8 minutes and the two-core run had not finished when this was written. A first two-core run was stopped after
+run took 68.8 minutes and the two-core run 141.4 minutes, both exit 0 with SIGNOFF PASS for the
+two configurations, 299 tests passed and the same table of figures. A first two-core run was stopped after
 29 minutes, because this machine, a virtual one, was then losing 62 to 71% of its CPU time to the
-host (steal in vmstat), and the two-core run that counts started a minute later on a fresh clone.
+host (steal in vmstat), and the two-core run that counts started a minute later on a fresh clone and shared the
+machine with the six-core run for its first 39 minutes.
 Steal read about a third of the machine a few minutes later and under 1% from the six-core run's
 50th minute on, so the decks of its first half hour, the ramp's nine runs most, waited for their
 cores. The aims are 30 minutes on 8 cores, 100 minutes on 2 and 150 ngspice minutes, and all three
@@ -78,23 +80,24 @@ are missed (signoff/pending, ci_time).
 
 | Bench | Runs | Six cores, ngspice minutes | Two cores, ngspice minutes | 70bd998 on 8 cores |
 |---|---|---|---|---|
-| ramp | 9 | 167.1 | not finished | 164.7 |
-| offset_tail | 3 | 94.0 | not finished | 121.2 |
-| sndr | 3 | 21.2 | not finished | 16.5 |
-| wake | 3 | 13.3 | not finished | 22.3 |
-| offset_mc | 1 | 13.2 | not finished | 22.4 |
-| model | 1 | 13.2 | not finished | 12.1 |
-| sndr_400 | 1 | 4.5 | not finished | 9.3 |
-| powerdown | 1 | 3.0 | not finished | 4.6 |
-| ladder_wake | 3 | 0.6 | not finished | |
-| all benches | | 330.0 | not finished | 373 |
+| ramp | 9 | 167.1 | 74.1 | 164.7 |
+| offset_tail | 3 | 94.0 | 86.9 | 121.2 |
+| sndr | 3 | 21.2 | 28.0 | 16.5 |
+| wake | 3 | 13.3 | 6.1 | 22.3 |
+| offset_mc | 1 | 13.2 | 14.8 | 22.4 |
+| model | 1 | 13.2 | 14.0 | 12.1 |
+| sndr_400 | 1 | 4.5 | 4.8 | 9.3 |
+| powerdown | 1 | 3.0 | 2.7 | 4.6 |
+| ladder_wake | 3 | 0.6 | 0.6 | |
+| all benches | | 330.0 | 232.0 | 373 |
 
 The figures are what CI prints. For a deck that is ngspice's own "Total analysis time", which this
-build takes from a wall clock, so it counts the time a deck waits for a core. Run alone, a ramp
-deck takes 410 to 530 s of analysis, but in the six-core run, beside the steal, 980 to 1270 s.
-The offset benches take each deck's CPU time from the kernel. The processes of the six-core run
-used 267 CPU minutes in all, tests, flow and Python included (`/usr/bin/time`). The faults took
-7.7 minutes of the six-core run's wall time, the comparator's configuration under a minute.
+build takes from a wall clock, so it counts the time a deck waits for a core. The two-core run's
+ramp decks took 349 to 634 s each, the six-core run's, beside the steal, 980 to 1270 s. The offset
+benches take each deck's CPU time from the kernel. The processes used 267 CPU minutes in the
+six-core run and 237 in the two-core run, tests, flow and Python included (`/usr/bin/time`). The
+faults took 7.7 and 11.6 minutes of wall time, the comparator's configuration under a minute. On
+two cores the offset_tail corners alone took 68 minutes of wall time and the ramp 54.
 
 ## Running it
 

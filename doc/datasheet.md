@@ -258,5 +258,5 @@ listed in signoff/pending with their best figures and attempts: the track-and-ho
 after a full-scale step, its largest device voltage at fast_hot (2.06 V for a few tens of
 picoseconds against 1.98 V) and its settling at 400 MS/s, the comparator's input-referred sigma
 at fast_hot against the 3.0 mV budget, and one mismatch run of the extracted comparator at
-slow_cold. CI on commit 3d4f993 took 68.8 minutes on six cores and had not finished when this was written on two, against
+slow_cold. CI on commit 3d4f993 took 68.8 minutes on six cores and 141.4 minutes on two, against
 the aims of 30 minutes on eight and 100 on two, and that miss is also listed.
