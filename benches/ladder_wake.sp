@@ -84,6 +84,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(en) v(pd) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15)
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -24,6 +24,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(en) iavdd
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -45,6 +45,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(en) v(vsrc) v(avdd) boost
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end
