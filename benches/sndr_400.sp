@@ -3,16 +3,19 @@ Glevo SNDR at 400 MS/s, coherent 193.75 MHz sine at -0.5 dBFS
 .include ../build/encoder/glevo_encoder.spice
 .include harness.sp
 
-* 31 cycles in 64 samples; 80 sampling edges, of which the last 64 are read
+* 31 cycles in 64 samples. Of the 72 sampling edges the first six flush the latches and the encoder
+* from the operating point, and the codes of the other 64 are read at the last 64 edges.
 .param period=2.5n
 .param frequency={31/64/period}
 .param amplitude={0.3*10**(-0.5/20)}
-.param stop={clock_delay+80*period}
+.param stop={clock_delay+72*period}
 
-vsource vsrc 0 sin(1.2 {amplitude} {frequency} 0 0 17)
+* The phase of 332 degrees samples the same 64 levels as the 80-edge record with en raised after
+* edge 2 and a phase of 17 degrees, whose figures this record is compared with.
+vsource vsrc 0 sin(1.2 {amplitude} {frequency} 0 0 332)
 
-* en rises just after the second sampling edge
-ven en 0 pwl(0 0 {clock_delay+2*period+0.25n} 0 {clock_delay+2*period+0.35n} {dvdd})
+* en high from the operating point, which holds every tap and bias at its running value
+ven en 0 {dvdd}
 
 .save v(clk) v(d3) v(d2) v(d1) v(d0) v(avdd) v(dvdd) v(vbench) i(vavdd) i(vdvdd) i(vbench)
 .tran 50p {stop}

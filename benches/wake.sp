@@ -15,14 +15,16 @@ vsource vsrc 0 pwl(0 0.95625 5n 0.95625 5.5n 1.181)
 * sampling edge.
 ven en 0 pwl(0 0 {wake} 0 {wake+0.1n} {dvdd})
 
+* the taps show that the ladder was discharged when en rose
 .save v(clk) v(d3) v(d2) v(d1) v(d0) v(en)
+.save v(xadc.r1) v(xadc.r2) v(xadc.r3) v(xadc.r4) v(xadc.r5) v(xadc.r6) v(xadc.r7) v(xadc.r8) v(xadc.r9) v(xadc.r10) v(xadc.r11) v(xadc.r12) v(xadc.r13) v(xadc.r14) v(xadc.r15)
 .tran 50p {stop}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(en)
+wrdata wave.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(en) v(xadc.r1) v(xadc.r2) v(xadc.r3) v(xadc.r4) v(xadc.r5) v(xadc.r6) v(xadc.r7) v(xadc.r8) v(xadc.r9) v(xadc.r10) v(xadc.r11) v(xadc.r12) v(xadc.r13) v(xadc.r14) v(xadc.r15)
 rusage time
 .endc
 

@@ -3,6 +3,7 @@
 import math
 import os
 import queue
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -32,10 +33,11 @@ READ_LEAD = 30e-12
 CLOSING = 0.4
 LEAD_CYCLES = 2
 
-# Transfer levels are the ends of the range and the midpoints between taps. They are first
-# climbed in order, each held two periods, for the static transfer. Then they are visited once
-# each in mirror pairs about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on), so that each is
-# reached by a step to the far side as a sine near Nyquist takes them, for the track time.
+# Transfer levels are the ends of the range and the midpoints between taps. They are visited in
+# mirror pairs about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on), so that each is reached by a
+# step to the far side as a sine near Nyquist takes them, and each is held two periods. The first
+# period at a level times the track, and the second, settled to within 0.2 mV at slow_cold, gives
+# the static transfer and the coarse thresholds.
 TRANSFER_LEVELS = [VREFN] + [VREFN + LSB * (k + 0.5) for k in range(16)] + [VREFP]
 MIRROR_ORDER = [level for pair in zip(TRANSFER_LEVELS[:9], TRANSFER_LEVELS[::-1][:9]) for level in pair]
 TRANSFER_REPEAT = 2
@@ -43,21 +45,25 @@ TRANSFER_REPEAT = 2
 TRACK_STEP = 0.15
 
 # Refining rounds place levels evenly over each comparator's search window, four in the first
-# round and three after. The decision sits up to 2 mV off the preamp's zero, so the first window
+# round and two after, which takes a 1.6 mV bracket inside the limit. The decision sits up to 2 mV off the preamp's zero, so the first window
 # spans 4 mV either side of it.
 SEARCH_WINDOW = 4e-3
-ROUND_LEVELS = [4, 3, 3, 3]
+ROUND_LEVELS = [4, 2, 2, 2, 2]
 BRACKET_LIMIT = 0.6e-3
 # A decision leans on the ones before by up to 0.8 mV at slow_cold, so the highest 0 and the lowest 1
 # may cross by this much, and the threshold is then the middle of the band.
 CROSSING_LIMIT = 1e-3
 
-# offset run: the offset benches' pilot ramps at both end taps, on seeds no other bench draws
-OFFSET_SAMPLES = 48
+# Offset run: the offset benches' pilot ramps at both end taps, on seeds no other bench draws.
+# Only the model's drawn offsets use the sigma, and 24 samples read it within about 14%.
+OFFSET_SAMPLES = 24
 OFFSET_SEED = 9000
 
-# wake-up: en rises just after the third rising clk edge, as the wake bench raises it after an edge
+# Wake-up: en rises just after the third rising clk edge, as the wake bench raises it after an edge.
+# The record first runs 48 ns past en, and runs again to 130 ns, past the wake-up limit, only when
+# the short one does not settle.
 WAKE_ENABLE = CLOCK_DELAY + 2 * PERIOD + 0.25e-9
+WAKE_SHORT = 48e-9
 WAKE_AFTER = 130e-9
 WAKE_LEVEL = 1.181
 
@@ -150,9 +156,9 @@ def staircase_deck(title, header, netlist, core, levels):
     return "\n".join(lines) + "\n"
 
 
-def wake_deck(title, header, netlist, root, cells):
+def wake_deck(title, header, netlist, root, cells, after=WAKE_AFTER):
     """Whole converter from the power-down operating point, woken just after a clk edge."""
-    stop = WAKE_ENABLE + WAKE_AFTER
+    stop = WAKE_ENABLE + after
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {os.path.join(root, 'cells', 'glevo_adc.spice')}",
              f".include {os.path.join(root, 'build', 'encoder', 'glevo_encoder.spice')}",
@@ -164,6 +170,7 @@ def wake_deck(title, header, netlist, root, cells):
               f"ven en 0 pwl(0 0 {WAKE_ENABLE:.5e} 0 {WAKE_ENABLE + EDGE:.5e} {{dvdd}})",
               "xadc avdd 0 dvdd 0 vin vrefp vrefn ibias clk en d3 d2 d1 d0 glevo_adc", "",
               ".save v(clk) v(d3) v(d2) v(d1) v(d0) v(en)",
+              ".save " + " ".join(f"v(xadc.r{k})" for k in range(1, 16)),
               ".control", "set num_threads=1", "set filetype=binary",
               f"tran 50p {stop:.5e}", "write wave.raw", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
@@ -432,7 +439,7 @@ class Bench:
         return f"Glevo model parameters, {what}, {self.setting.corner}"
 
     def staircase_job(self, label, levels, counted=None):
-        """A staircase run, whose cycles from LEAD_CYCLES up to counted take part in the threshold search."""
+        """A staircase run, whose cycles in counted, or all after LEAD_CYCLES, take part in the threshold search."""
         def job(folder):
             text = staircase_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
             vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels))
@@ -441,7 +448,7 @@ class Bench:
             rows = cycle_timing(vectors, len(levels), self.setting.vdd)
             held, decided, preamp = sample_cycles(vectors, rows, self.setting.vdd)
             return {"vectors": vectors, "rows": rows, "levels": np.array(levels), "held": held, "decided": decided,
-                    "preamp": preamp, "counted": slice(LEAD_CYCLES, counted)}, cpu
+                    "preamp": preamp, "counted": slice(LEAD_CYCLES, None) if counted is None else counted}, cpu
         return job
 
     def wake_job(self):
@@ -454,40 +461,50 @@ class Bench:
             for path in (cells, encoder):
                 if not os.path.isfile(path):
                     raise MeasureError(f"{path} is missing (make build writes the encoder)")
-            text = wake_deck(self.title("wake-up"), self.setting.header, self.setting.netlist, self.root, cells)
-            vectors, fallback, cpu = offset_bench.simulate(folder, text, int((WAKE_ENABLE + WAKE_AFTER) / PERIOD))
-            if fallback:
-                raise MeasureError("the wake deck's power-down operating point fell back to a transient one")
-            wave = {("time" if name == "time" else f"v({name})"): values for name, values in vectors.items()}
-            figures, notes = post.measure_wake(wave, self.setting.vdd)
+            cpu = 0.0
+            for after in (WAKE_SHORT, WAKE_AFTER):
+                text = wake_deck(self.title("wake-up"), self.setting.header, self.setting.netlist, self.root, cells,
+                                 after)
+                vectors, fallback, seconds = offset_bench.simulate(folder, text, int((WAKE_ENABLE + after) / PERIOD))
+                cpu += seconds
+                if fallback:
+                    raise MeasureError("the wake deck's power-down operating point fell back to a transient one")
+                wave = {("time" if name == "time" else f"v({name})"): values for name, values in vectors.items()}
+                try:
+                    figures, notes = post.measure_wake(wave, self.setting.vdd)
+                    break
+                except MeasureError:
+                    if after == WAKE_AFTER:
+                        raise
+            notes = [f"wake record {after * 1e9:g} ns after en"] + notes
             return (figures["wake_ns"], notes), cpu
         return job
 
 
 def static_levels():
-    climb = [level for level in TRANSFER_LEVELS for _ in range(TRANSFER_REPEAT)]
-    return [TRANSFER_LEVELS[0]] * LEAD_CYCLES + climb + MIRROR_ORDER
+    return [TRANSFER_LEVELS[0]] * LEAD_CYCLES + [level for level in MIRROR_ORDER for _ in range(TRANSFER_REPEAT)]
 
 
-# The mirror steps leave several mV on the held value and on the preamps, so their decisions do
-# not follow the held value read before the latch. They take no part in the threshold search.
-MIRROR_START = LEAD_CYCLES + TRANSFER_REPEAT * len(TRANSFER_LEVELS)
+# The first period after a mirror step leaves several mV on the held value and on the preamps, so
+# its decisions do not follow the held value read before the latch. Only the settled periods take
+# part in the threshold search.
+SETTLED_CYCLES = list(range(LEAD_CYCLES + TRANSFER_REPEAT - 1, LEAD_CYCLES + TRANSFER_REPEAT * len(MIRROR_ORDER),
+                            TRANSFER_REPEAT))
 
 
 def measure_track(result, levels):
-    """Static transfer from the settled cycles of the climb, and the track time constant of each large mirror step.
+    """Static transfer from the settled cycles, and the track time constant of each large mirror step.
 
     A step runs from the held value of the cycle before to the static transfer at the new
     level, its residual is what the first cycle at that level still lacks, and its window runs
     from track start to that cycle's sampling instant.
     """
     rows, held = result["rows"], result["held"]
-    mirror = MIRROR_START
-    settled = list(range(LEAD_CYCLES + TRANSFER_REPEAT - 1, mirror, TRANSFER_REPEAT))
+    settled = SETTLED_CYCLES
     coefficients, residual = fit_transfer([levels[cycle] for cycle in settled], held[settled])
 
     constants, at = [], []
-    for cycle in range(mirror, len(levels)):
+    for cycle in range(LEAD_CYCLES + 1, len(levels)):
         if abs(levels[cycle] - levels[cycle - 1]) < TRACK_STEP:
             continue
         target = float(transfer(coefficients, levels[cycle]))
@@ -606,7 +623,7 @@ def run(setting, root, workers, gate=None):
     notes = []
     try:
         levels = static_levels()
-        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels, MIRROR_START))
+        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels, SETTLED_CYCLES))
         wake = pool.submit("wake", bench.wake_job())
         runner = offset_bench.Runner(offset_bench.with_sized_models(setting), OFFSET_SEED, 1)
         decks = offset_bench.plan_decks(runner.seeds, "model_offset", 1, offset_schedule(), OFFSET_SAMPLES,
@@ -662,9 +679,17 @@ def run(setting, root, workers, gate=None):
         notes.append(f"operating point by the transient fallback in: {', '.join(bench.fallbacks)}")
     notes.append(f"{len(pool.cpu)} runs on {pool.width} worker(s), {len(results) - 1} refining round(s), "
                  f"offset seeds {OFFSET_SEED} to {OFFSET_SEED + len(decks) - 1}")
-    notes.append("ngspice CPU seconds: " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in pool.cpu.items())
-                 + f"; total {sum(pool.cpu.values()):.0f}")
-    return parameters, notes
+    return parameters, notes, pool.cpu
+
+
+def cpu_line(cpu):
+    return ("ngspice CPU seconds: " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in cpu.items())
+            + f"; total {sum(cpu.values()):.0f}")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -672,7 +697,7 @@ def main():
     try:
         setting = offset_bench.setting_from_environment()
         first_runs = 2 + math.ceil(OFFSET_SAMPLES / offset_bench.DECK_SAMPLES)
-        parameters, notes = run(setting, os.getcwd(), *pool_plan(first_runs))
+        parameters, notes, cpu = run(setting, os.getcwd(), *pool_plan(first_runs))
         path = os.path.join(setting.folder, "model_parameters.txt")
         with open(path, "w") as handle:
             handle.write(parameter_text(parameters))
@@ -683,7 +708,12 @@ def main():
         sys.stdout.flush()
         model_folder = os.path.join(setting.folder, "model")
         os.makedirs(model_folder, exist_ok=True)
+
+        # Icarus is the only child left running, so the children's CPU grows by its own
+        before = children_cpu()
         sndr = model_sim.record_sndr(path, model_folder)
+        cpu["icarus"] = children_cpu() - before
+        print(cpu_line(cpu))
         if not math.isfinite(sndr):
             raise MeasureError(f"model SNDR is {sndr}")
     except (MeasureError, OSError) as error:

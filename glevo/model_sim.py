@@ -17,9 +17,11 @@ PERIOD_NS = 4.0
 CLOCK_DELAY_NS = 1.0
 CLOCK_EDGE_NS = 0.1
 AMPLITUDE = 0.3 * 10 ** (-0.5 / 20)
-PHASE_DEG = 17.0
+PHASE_DEG = 332.0
 SNDR_FREQUENCY = post.SIGNAL_BIN / post.SNDR_CODES / (PERIOD_NS * 1e-9)
-SNDR_EDGES = 80
+SNDR_EDGES = 72
+# en high from time 0, as the sndr bench starts from its operating point
+ENABLE_EDGE = -1
 # The source is written every 5 ps and joined by straight lines in the model, which is within
 # 1 uV of the sine at 125 MHz.
 STEP_NS = 0.005
@@ -102,9 +104,10 @@ def read_codes(path, count):
 # records
 
 def sine_codes(parameters, folder, conversions=SNDR_EDGES, frequency=SNDR_FREQUENCY,
-               amplitude=AMPLITUDE, phase=PHASE_DEG, seed=0, override=None, sleep=None):
+               amplitude=AMPLITUDE, phase=PHASE_DEG, seed=0, override=None, sleep=None, enable_edge=ENABLE_EDGE):
     """Codes read at each rising clk edge of a sine record on the model.
 
+    en is high from time 0 when enable_edge is negative, and rises just after that edge otherwise.
     seed draws the comparators' offsets when above zero, override = (k, volts) sets one threshold,
     and sleep = (first, last) lowers en just after edge first and raises it just after edge last.
     """
@@ -116,6 +119,7 @@ def sine_codes(parameters, folder, conversions=SNDR_EDGES, frequency=SNDR_FREQUE
         "phase": repr(float(phase)),
         "step": repr(STEP_NS),
         "seed": int(seed),
+        "enable_edge": int(enable_edge),
         "codes": "codes.txt",
     }
     if override is not None:

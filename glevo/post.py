@@ -242,6 +242,7 @@ def measure_wake(wave, vdd):
     if len(enables) == 0:
         raise MeasureError("v(en) never rises through vdd/2")
     enable = enables[-1]
+    check_discharged(wave, tap_names("xadc."), enable)
     edges = clock_edges(wave, vdd)
     reads = edges[edges > enable]
     if len(reads) == 0:
@@ -266,7 +267,7 @@ def measure_wake(wave, vdd):
     return {"wake_ns": 1e9 * (reads[first] - enable)}, notes
 
 
-# powerdown
+# operating point and powerdown
 
 def check_operating_point(log_path):
     try:
@@ -295,6 +296,19 @@ def measure_powerdown(wave, vdd, periods=25, wait=100e-9):
 
 # ladder wake
 
+def tap_names(prefix):
+    return [f"v({prefix}r{k})" for k in range(1, TAPS + 1)]
+
+
+def check_discharged(wave, names, enable):
+    """Refuse a record whose ladder was not discharged when en rose, since it would show no wake-up."""
+    start = np.array([value_at(wave, name, enable) for name in names])
+    if np.max(np.abs(start - VREFN)) > LSB:
+        k = int(np.argmax(np.abs(start - VREFN)))
+        raise MeasureError(f"tap {k + 1} is at {start[k]:.4f} V when en rises, not within 1 LSB of vrefn, "
+                           f"so the ladder was not powered down")
+
+
 def measure_ladder_wake(wave, vdd, settle=LADDER_SETTLE):
     """Largest tap error against the ideal ladder, settle after en rises from a discharged ladder."""
     rises = crossings(wave["time"], wave["v(en)"], vdd / 2)
@@ -306,13 +320,8 @@ def measure_ladder_wake(wave, vdd, settle=LADDER_SETTLE):
         raise MeasureError(f"the record ends {(wave['time'][-1] - enable) * 1e9:.2f} ns after en rises, "
                            f"before the tap error is read at {settle * 1e9:g} ns")
 
-    # A ladder that was not discharged when en rose shows no wake-up, so such a record is refused.
-    names = [f"v(r{k})" for k in range(1, TAPS + 1)]
-    start = np.array([value_at(wave, name, enable) for name in names])
-    if np.max(np.abs(start - VREFN)) > LSB:
-        k = int(np.argmax(np.abs(start - VREFN)))
-        raise MeasureError(f"tap {k + 1} is at {start[k]:.4f} V when en rises, not within 1 LSB of vrefn, "
-                           f"so the ladder was not powered down")
+    names = tap_names("")
+    check_discharged(wave, names, enable)
 
     ideal = VREFN + LSB * np.arange(1, TAPS + 1)
     error = np.array([value_at(wave, name, read) for name in names]) - ideal
@@ -361,11 +370,15 @@ BENCHES = {
     "sndr": ("v(clk)",) + BITS + ("psupply",),
     "sndr_400": ("v(clk)",) + BITS,
     "ramp": ("v(clk)",) + BITS + ("v(vsrc)", "v(en)"),
-    "wake": ("v(clk)",) + BITS + ("v(en)",),
+    "wake": ("v(clk)",) + BITS + ("v(en)",) + tuple(f"v(xadc.r{k})" for k in range(1, TAPS + 1)),
     "powerdown": ("v(clk)",) + BITS + ("v(en)", "iavdd"),
     "powerup": ("v(clk)",) + BITS + ("v(en)", "v(vsrc)", "v(avdd)", "boost"),
     "ladder_wake": ("v(en)",) + tuple(f"v(r{k})" for k in range(1, TAPS + 1)),
 }
+
+# Each of these starts its record from the operating point, with en high or low, so a transient
+# fallback would leave latches and taps in an unknown state that the record could still read.
+OPERATING_POINT_BENCHES = ("sndr", "sndr_400", "wake", "powerdown", "ladder_wake")
 
 
 def measure(bench, folder, vdd):
@@ -373,6 +386,8 @@ def measure(bench, folder, vdd):
         raise MeasureError(f"unknown bench {bench!r}; known: {', '.join(BENCHES)}")
     wave = read_wave(os.path.join(folder, "wave.txt"), ("time",) + BENCHES[bench])
     notes = []
+    if bench in OPERATING_POINT_BENCHES:
+        check_operating_point(os.path.join(folder, "run.log"))
     if bench == "sndr":
         figures = measure_sndr(wave, vdd, with_power=True)
     elif bench == "sndr_400":
@@ -384,10 +399,8 @@ def measure(bench, folder, vdd):
     elif bench == "powerup":
         figures, notes = measure_powerup(wave, vdd)
     elif bench == "ladder_wake":
-        check_operating_point(os.path.join(folder, "run.log"))
         figures, notes = measure_ladder_wake(wave, vdd)
     else:
-        check_operating_point(os.path.join(folder, "run.log"))
         figures = measure_powerdown(wave, vdd)
     for name, value in figures.items():
         if not math.isfinite(value):

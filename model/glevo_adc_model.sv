@@ -362,9 +362,11 @@ module glevo_adc_model (
     // decisions
     // wake_ns runs from en to the clk edge that reads the first valid code, as the wake row
     // measures it, so a conversion counts when its code is read, two clk edges after its own.
+    // en already high at time 0 stands for an operating point with en high, which is awake.
     real awake_time = 0.0;
 
-    always @(posedge en) awake_time = $realtime + wake_ns;
+    always @(posedge en)
+        if ($realtime > 0.0) awake_time = $realtime + wake_ns;
 
     always @(negedge en) t = '0;
 
@@ -393,12 +395,15 @@ module glevo_adc_model (
         t = (en === 1'b1 && landing[16]) ? landing[15:1] : '0;
 
     // encoder
-    // The encoder's en starts high and follows en after #0, so its reset runs at time 0 even when
-    // en starts low without an edge. An unknown en counts as low.
+    // The encoder's en is pulsed low at time 0 and then follows en, so its flops start cleared
+    // whether en starts low or high. In the circuit they start wherever the operating point leaves
+    // them, and the records read no code before their flushing conversions. An unknown en counts
+    // as low.
     logic encoder_enable;
 
     initial begin
         encoder_enable = 1'b1;
+        #0 encoder_enable = 1'b0;
         #0 encoder_enable = en === 1'b1;
     end
 

@@ -226,11 +226,15 @@ def test_wake_holds_the_codes_at_zero(tmp_path):
     reads = model_sim.CLOCK_DELAY_NS + model_sim.CLOCK_EDGE_NS / 2 + model_sim.PERIOD_NS * EDGES
     first = int(np.argmax(reads >= enable + wake))
     assert 0 < first < len(reads) - 1
-    codes = model_sim.sine_codes(variant(tmp_path, wake_ns=wake), str(tmp_path))
+    parameters = variant(tmp_path, wake_ns=wake)
+    codes = model_sim.sine_codes(parameters, str(tmp_path), enable_edge=2)
     samples = np.sum(source(instants())[:, None] > TAPS[None, :], axis=1)
     assert np.all(codes[:first] == 0)
     assert np.array_equal(codes[first:], samples[first - post.LATENCY:-post.LATENCY])
     assert samples[first - post.LATENCY] != 0
+
+    # en high from time 0 is the operating point of a running converter, with no wake-up
+    assert np.array_equal(model_codes(parameters, tmp_path), quantise(source(instants())))
 
 
 def test_power_down_clears_the_codes_until_the_encoder_restarts(tmp_path):

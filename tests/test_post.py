@@ -16,6 +16,9 @@ PERIOD = 4e-9
 DELAY = 1e-9
 EDGE = 100e-12
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CLEAN_LOG = "Initial Transient Solution\n"
+FALLBACK_LOG = ("Warning: source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
 
 
 # synthetic records
@@ -55,7 +58,10 @@ class Wave:
             levels = [VDD if code & bit else 0.0 for code in read_codes]
             self.steps(name, times, levels[1:], levels[0])
 
-    def write(self, path, dense=None):
+    def write(self, path, dense=None, log=CLEAN_LOG):
+        """wave.txt at path, and beside it a run.log whose operating point was found directly."""
+        if log is not None:
+            (path.parent / "run.log").write_text(log)
         breaks = np.concatenate([np.asarray(t) for t, _ in self.signals.values()])
         spacing = self.generator.uniform(2e-12, 60e-12, int(self.stop / 2e-12))
         grid = np.cumsum(spacing)
@@ -97,7 +103,7 @@ def figures_of(stdout):
 
 # sndr
 
-def sine_wave(phase, periods=80, power=None):
+def sine_wave(phase, periods=post.SNDR_CONVERSIONS, power=None):
     wave = Wave(periods)
     amplitude = 0.3 * 10 ** (-0.5 / 20)
     frequency = 31 / 64 / PERIOD
@@ -358,10 +364,14 @@ def test_ramp_refuses_garbled_column(tmp_path, column):
 
 # wake
 
-def wake_wave(codes_after, enable_edge=10, periods=40):
+def wake_wave(codes_after, enable_edge=10, periods=40, charged=None):
+    """The bench's record, its taps at vrefn until en rises, or tap k at volts where charged = (k, volts)."""
     wave = Wave(periods)
     enable = wave.sampling_edge(enable_edge) + 0.2e-9
     wave.steps("v(en)", [enable - 50e-12], [VDD], 0.0, ramp=100e-12)
+    for k in range(1, post.TAPS + 1):
+        start = charged[1] if charged is not None and charged[0] == k else post.VREFN
+        wave.steps(f"v(xadc.r{k})", [enable + 0.1e-9], [post.VREFN + k * post.LSB], start, ramp=10e-9)
     reads = [1] * (enable_edge + 1) + list(codes_after)
     reads += [reads[-1]] * (periods - len(reads))
     wave.codes(reads[:periods])
@@ -402,6 +412,29 @@ def test_wake_dead_ladder_in_a_short_record_fails(tmp_path):
     result = run_post("wake", tmp_path)
     assert result.returncode != 0
     assert "last code read is 15" in result.stderr
+
+
+@pytest.mark.parametrize("volts, refused", [(0.9 + 0.9 * 0.0375, False), (0.9 + 1.2 * 0.0375, True),
+                                            (0.9 - 1.2 * 0.0375, True)])
+def test_wake_refuses_a_charged_tap(tmp_path, volts, refused):
+    wave, _ = wake_wave([0, 0, 15, 15, 3, 7, 8, 6, 7, 7], charged=(9, volts))
+    wave.write(tmp_path / "wave.txt")
+    result = run_post("wake", tmp_path)
+    if refused:
+        assert result.returncode != 0
+        assert "tap 9 is at" in result.stderr
+    else:
+        assert result.returncode == 0, result.stderr
+        assert figures_of(result.stdout)["wake_ns"] == pytest.approx(6 * 4 - 0.2, abs=0.01)
+
+
+def test_wake_needs_its_taps(tmp_path):
+    wave, _ = wake_wave([0, 7, 7])
+    del wave.signals["v(xadc.r15)"]
+    wave.write(tmp_path / "wave.txt")
+    result = run_post("wake", tmp_path)
+    assert result.returncode != 0
+    assert "v(xadc.r15)" in result.stderr
 
 
 def test_wake_needs_a_read_after_enable(tmp_path):
@@ -495,18 +528,43 @@ def test_powerdown_current(tmp_path):
     assert figures_of(result.stdout)["iavdd_ua"] == pytest.approx(3.0, abs=0.05)
 
 
-def test_powerdown_refuses_transient_operating_point(tmp_path):
-    powerdown_wave(tmp_path, log_text="Warning: source stepping failed\nNote: Transient op started\n"
-                                      "Note: Transient op finished successfully\n")
-    result = run_post("powerdown", tmp_path)
-    assert result.returncode != 0
-    assert "transient" in result.stderr
-
-
 def test_powerdown_needs_run_log(tmp_path):
     powerdown_wave(tmp_path)
     os.remove(tmp_path / "run.log")
     result = run_post("powerdown", tmp_path)
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
+
+
+# operating point
+
+def bench_record(bench, folder, log):
+    """A record that each bench's post reads as good, with run.log holding log."""
+    if bench == "wake":
+        wave, _ = wake_wave([0, 0, 15, 15, 3, 7, 8, 6, 7, 7])
+    elif bench == "powerdown":
+        powerdown_wave(folder, log_text=log)
+        return
+    else:
+        wave = sine_wave(1.0, power=window_power)
+    wave.write(folder / "wave.txt", log=log)
+
+
+@pytest.mark.parametrize("bench", ["sndr", "sndr_400", "wake", "powerdown"])
+def test_bench_refuses_transient_operating_point(tmp_path, bench):
+    bench_record(bench, tmp_path, CLEAN_LOG)
+    assert run_post(bench, tmp_path).returncode == 0
+    bench_record(bench, tmp_path, FALLBACK_LOG)
+    result = run_post(bench, tmp_path)
+    assert result.returncode != 0
+    assert "fell back to a transient one" in result.stderr
+
+
+@pytest.mark.parametrize("bench", ["sndr", "sndr_400", "wake"])
+@pytest.mark.parametrize("log", [None, ""])
+def test_bench_needs_its_run_log(tmp_path, bench, log):
+    bench_record(bench, tmp_path, log)
+    result = run_post(bench, tmp_path)
     assert result.returncode != 0
     assert "run.log" in result.stderr
 

@@ -4,14 +4,14 @@
 module sine_record;
 
     // record, defaults of the sndr bench
-    int    conversions = 80;
+    int    conversions = 72;
     real   period = 4.0;
     real   clock_delay = 1.0;
     real   frequency = 31.0 / 64.0 / 4.0e-9;
     real   amplitude = 0.3 * 10.0 ** (-0.5 / 20.0);
-    real   phase = 17.0;
+    real   phase = 332.0;
     real   step = 0.005;
-    int    enable_edge = 2;
+    int    enable_edge = -1;
     int    sleep_edge = 0;
     int    wake_edge = 0;
     int    seed = 0;
@@ -34,6 +34,7 @@ module sine_record;
         void'($value$plusargs("amplitude=%f", amplitude));
         void'($value$plusargs("phase=%f", phase));
         void'($value$plusargs("step=%f", step));
+        void'($value$plusargs("enable_edge=%d", enable_edge));
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("sleep_edge=%d", sleep_edge));
         void'($value$plusargs("wake_edge=%d", wake_edge));
@@ -62,11 +63,13 @@ module sine_record;
         end
     end
 
-    // en rises just after a sampling edge, and a power-down can follow, also just after edges
+    // en high from time 0, as the sndr bench's operating point, or rising just after a sampling
+    // edge when enable_edge is 0 or more, and a power-down can follow, also just after edges
     initial begin
-        #(clock_delay + enable_edge * period + 0.3) en = 1;
+        if (enable_edge < 0) en = 1;
+        else #(clock_delay + enable_edge * period + 0.3) en = 1;
         if (sleep_edge > enable_edge && wake_edge > sleep_edge) begin
-            #((sleep_edge - enable_edge) * period) en = 0;
+            #(clock_delay + sleep_edge * period + 0.3 - $realtime) en = 0;
             #((wake_edge - sleep_edge) * period) en = 1;
         end
     end
