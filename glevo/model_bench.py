@@ -33,11 +33,10 @@ READ_LEAD = 30e-12
 CLOSING = 0.4
 LEAD_CYCLES = 2
 
-# Transfer levels are the ends of the range and the midpoints between taps. They are visited in
-# mirror pairs about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on), so that each is reached by a
-# step to the far side as a sine near Nyquist takes them, and each is held two periods. The first
-# period at a level times the track, and the second, settled to within 0.2 mV at slow_cold, gives
-# the static transfer and the coarse thresholds.
+# Transfer levels are the ends of the range and the midpoints between taps. They are first
+# climbed in order, each held two periods, for the static transfer. Then they are visited once
+# each in mirror pairs about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on), so that each is
+# reached by a step to the far side as a sine near Nyquist takes them, for the track time.
 TRANSFER_LEVELS = [VREFN] + [VREFN + LSB * (k + 0.5) for k in range(16)] + [VREFP]
 MIRROR_ORDER = [level for pair in zip(TRANSFER_LEVELS[:9], TRANSFER_LEVELS[::-1][:9]) for level in pair]
 TRANSFER_REPEAT = 2
@@ -45,10 +44,10 @@ TRANSFER_REPEAT = 2
 TRACK_STEP = 0.15
 
 # Refining rounds place levels evenly over each comparator's search window, four in the first
-# round and two after, which takes a 1.6 mV bracket inside the limit. The decision sits up to 2 mV off the preamp's zero, so the first window
+# round and three after. The decision sits up to 2 mV off the preamp's zero, so the first window
 # spans 4 mV either side of it.
 SEARCH_WINDOW = 4e-3
-ROUND_LEVELS = [4, 2, 2, 2, 2]
+ROUND_LEVELS = [4, 3, 3, 3]
 BRACKET_LIMIT = 0.6e-3
 # A decision leans on the ones before by up to 0.8 mV at slow_cold, so the highest 0 and the lowest 1
 # may cross by this much, and the threshold is then the middle of the band.
@@ -439,7 +438,7 @@ class Bench:
         return f"Glevo model parameters, {what}, {self.setting.corner}"
 
     def staircase_job(self, label, levels, counted=None):
-        """A staircase run, whose cycles in counted, or all after LEAD_CYCLES, take part in the threshold search."""
+        """A staircase run, whose cycles from LEAD_CYCLES up to counted take part in the threshold search."""
         def job(folder):
             text = staircase_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
             vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels))
@@ -448,7 +447,7 @@ class Bench:
             rows = cycle_timing(vectors, len(levels), self.setting.vdd)
             held, decided, preamp = sample_cycles(vectors, rows, self.setting.vdd)
             return {"vectors": vectors, "rows": rows, "levels": np.array(levels), "held": held, "decided": decided,
-                    "preamp": preamp, "counted": slice(LEAD_CYCLES, None) if counted is None else counted}, cpu
+                    "preamp": preamp, "counted": slice(LEAD_CYCLES, counted)}, cpu
         return job
 
     def wake_job(self):
@@ -482,29 +481,29 @@ class Bench:
 
 
 def static_levels():
-    return [TRANSFER_LEVELS[0]] * LEAD_CYCLES + [level for level in MIRROR_ORDER for _ in range(TRANSFER_REPEAT)]
+    climb = [level for level in TRANSFER_LEVELS for _ in range(TRANSFER_REPEAT)]
+    return [TRANSFER_LEVELS[0]] * LEAD_CYCLES + climb + MIRROR_ORDER
 
 
-# The first period after a mirror step leaves several mV on the held value and on the preamps, so
-# its decisions do not follow the held value read before the latch. Only the settled periods take
-# part in the threshold search.
-SETTLED_CYCLES = list(range(LEAD_CYCLES + TRANSFER_REPEAT - 1, LEAD_CYCLES + TRANSFER_REPEAT * len(MIRROR_ORDER),
-                            TRANSFER_REPEAT))
+# The mirror steps leave several mV on the held value and on the preamps, so their decisions do
+# not follow the held value read before the latch. They take no part in the threshold search.
+MIRROR_START = LEAD_CYCLES + TRANSFER_REPEAT * len(TRANSFER_LEVELS)
 
 
 def measure_track(result, levels):
-    """Static transfer from the settled cycles, and the track time constant of each large mirror step.
+    """Static transfer from the settled cycles of the climb, and the track time constant of each large mirror step.
 
     A step runs from the held value of the cycle before to the static transfer at the new
     level, its residual is what the first cycle at that level still lacks, and its window runs
     from track start to that cycle's sampling instant.
     """
     rows, held = result["rows"], result["held"]
-    settled = SETTLED_CYCLES
+    mirror = MIRROR_START
+    settled = list(range(LEAD_CYCLES + TRANSFER_REPEAT - 1, mirror, TRANSFER_REPEAT))
     coefficients, residual = fit_transfer([levels[cycle] for cycle in settled], held[settled])
 
     constants, at = [], []
-    for cycle in range(LEAD_CYCLES + 1, len(levels)):
+    for cycle in range(mirror, len(levels)):
         if abs(levels[cycle] - levels[cycle - 1]) < TRACK_STEP:
             continue
         target = float(transfer(coefficients, levels[cycle]))
@@ -623,7 +622,7 @@ def run(setting, root, workers, gate=None):
     notes = []
     try:
         levels = static_levels()
-        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels, SETTLED_CYCLES))
+        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels, MIRROR_START))
         wake = pool.submit("wake", bench.wake_job())
         runner = offset_bench.Runner(offset_bench.with_sized_models(setting), OFFSET_SEED, 1)
         decks = offset_bench.plan_decks(runner.seeds, "model_offset", 1, offset_schedule(), OFFSET_SAMPLES,

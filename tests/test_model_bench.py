@@ -193,9 +193,9 @@ class FakeBank:
             previous = decided[:, cycle]
         preamp = 6.0 * (held[None, :] - self.truth[:, None] - 0.0015)
         self.cycles += len(levels)
-        static = len(levels) == len(bench.static_levels())
+        counted = bench.MIRROR_START if len(levels) == len(bench.static_levels()) else None
         return {"levels": levels, "held": held, "decided": decided, "preamp": preamp,
-                "counted": bench.SETTLED_CYCLES if static else slice(bench.LEAD_CYCLES, None)}
+                "counted": slice(bench.LEAD_CYCLES, counted)}
 
 
 @pytest.mark.parametrize("shift", [0.004, -0.003])
@@ -364,13 +364,11 @@ def test_core_without_its_encoder_fails(tmp_path):
         bench.core_text(str(tmp_path / "missing.spice"))
 
 
-def test_transfer_levels_come_in_mirror_pairs_each_held_twice():
+def test_transfer_levels_climb_then_come_in_mirror_pairs():
     levels = bench.static_levels()
-    assert levels[:bench.LEAD_CYCLES] == [0.9] * bench.LEAD_CYCLES
-    steps = levels[bench.LEAD_CYCLES::2]
-    assert steps == levels[bench.LEAD_CYCLES + 1::2]
-    assert [levels[cycle] for cycle in bench.SETTLED_CYCLES] == steps
-    order = steps
+    climb = levels[bench.LEAD_CYCLES:bench.LEAD_CYCLES + 2 * len(bench.TRANSFER_LEVELS)]
+    assert climb[::2] == climb[1::2] == sorted(climb[::2])
+    order = levels[bench.LEAD_CYCLES + 2 * len(bench.TRANSFER_LEVELS):]
     assert order == bench.MIRROR_ORDER
     assert sorted(order) == pytest.approx(bench.TRANSFER_LEVELS)
     assert order[:4] == pytest.approx([0.9, 1.5, 0.91875, 1.48125])

@@ -61,7 +61,9 @@ with clk low is a hold, and en rising with clk low starts a track phase. latch i
 power-down, and rises when en rises once its window after the last clk edge has ended. en falling
 clears t at once. wake_ns runs from en rising to the clk edge that reads the first valid code,
 as the wake row measures it. A conversion whose code would be read before that edge (two clk
-edges after its own) decides all zeros.
+edges after its own) decides all zeros. An en that is already high at time 0 stands for an
+operating point with en high, where the converter is awake, so no wake-up time applies. The
+encoder's flops start cleared either way.
 
 The offsets come from Box-Muller on a splitmix64 stream started from the seed. We avoid
 `$dist_normal`, because its first draws for neighbouring seeds are nearly equal, and seeds 1 to
@@ -98,13 +100,18 @@ garbled codes file, or too few codes. The record is the sndr bench's own.
 
 | Record | Value |
 |---|---|
-| Input | 1.2 V + 0.2833 V sin(2 pi 121.09375 MHz t + 17 degrees), -0.5 dBFS |
+| Input | 1.2 V + 0.2833 V sin(2 pi 121.09375 MHz t + 332 degrees), -0.5 dBFS |
 | clk | Rising through half the supply at 1.05 ns + n x 4 ns, 50% duty |
-| en | Rises 0.3 ns after edge 2 |
-| Codes | One a rising clk edge, 80 edges, the last 64 read, SNDR by glevo.post.sndr_db |
+| en | High from time 0 |
+| Codes | One a rising clk edge, 72 edges, the last 64 read, SNDR by glevo.post.sndr_db |
+
+Until commit 47f2f45 the record raised en 0.3 ns after edge 2, ran 80 edges and started its sine
+at 17 degrees. The present record reads its first code eight periods earlier, and 332 degrees is
+17 degrees plus eight times 31/64 of a cycle, so its 64 samples are the same levels as before.
+Every file reads the same SNDR on both records (23.94 dB with `typical.txt`).
 
 The benches in `benches/model/` are `sine_record.sv` (any sine, with an offset seed, a
-threshold override and a power-down as plusargs), `ramp_record.sv` (the staircase over offset
+threshold override, a later en (`+enable_edge=N`) and a power-down as plusargs), `ramp_record.sv` (the staircase over offset
 draws) and `offset_draws.sv` (the offsets of a run of seeds, for the tests).
 
 ## Tests
@@ -122,7 +129,7 @@ rather than passing by chance.
 | Threshold 8 moved above threshold 9 | Codes after the encoder's majority-of-three correction, where the bubble would otherwise read 15 |
 | Track time constant 0.3 ns | First-order response with amplitude and phase of 1/(1 + j w tau) and the decay from the held value before (25.07 dB). 0.15 and 0.6 ns would read otherwise |
 | Time constant slope | A 1 ps step integration in the test, and the top of the sine followed more closely than the bottom |
-| Wake-up of 50 ns | Zeros read up to en + 50 ns, then the ideal codes from the first edge after it |
+| Wake-up of 50 ns | Zeros read up to en + 50 ns, then the ideal codes from the first edge after it. With en high from time 0 the ideal codes throughout |
 | Power-down from edge 30 to edge 40 | Zeros from the edge after en falls, and the ideal codes again from the sample after en rises, read two edges later |
 | Offset draws | 4500 draws with a sigma within 5%, 4.6% beyond 2 sigma, unrelated neighbours, the same seed repeats |
 | Ramp | A threshold moved by LSB/4 reads DNL of +0.25 and -0.25 LSB, and drawn offsets read back within one ramp step |
