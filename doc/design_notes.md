@@ -666,3 +666,24 @@ One that counted the Nyquist bin twice passed them, because these records have n
 | INL, slow_cold sample 3 | 0.16 LSB | 0.19 LSB | a change smaller than one staircase step, not traced to its conversion |
 | model offset_sigma_v | 3.08 mV | 2.96 mV | the model bench's offset decks are the offset benches' |
 | wake codes after en, slow_cold | 0 0 11 10 9 9 8 8 7 | 0 0 12 10 9 9 8 8 7 | taps at vrefn from the operating point rather than 0.6 to 5.5 mV above after 150 ns; wake_ns the same 27.75 ns |
+
+## Awake sndr records and operating-point checks
+
+**sndr and sndr_400 start from a running converter.** Both decks now hold en high from the
+operating point and run 72 periods, six to flush the latches and the encoder and 64 read,
+instead of raising en after edge 2 and running 80. The sine starts at 332 degrees rather than
+17, which puts the 64 samples on the same levels as before (eight periods earlier is eight times
+31/64 of a cycle). At typical the schematic read 23.96 dB and 5.15 mW (`signoff sim
+signoff/glevo.toml sndr --corner typical`, 183 ngspice CPU seconds) against 24.01 dB and 5.16 mW
+in the CI run of 3d4f993. The old record's first sample came 48 ns after en rose, when the ladder,
+whose taps recover with a time constant of about 8 ns, could still be some tenths of a millivolt
+off its final value at the top taps. The new record starts with every tap at its running value,
+so we take the 0.05 dB as the old record's wake-up residue. This is a reading of the two runs,
+and no run separated the causes. The model's record moved with the deck (72 edges, en high from
+time 0, 332 degrees), and reads the same 23.94 dB with `model/parameters/typical.txt`.
+
+**Every whole-circuit bench but the ramp refuses a transient operating point.** sndr, sndr_400
+and wake now check run.log for the transient fallback, as powerdown and ladder_wake already did.
+The wake deck saves the 15 taps (v(xadc.r1) to v(xadc.r15)), and its post refuses a record in
+which a tap is more than 1 LSB from vrefn when en rises, the same check as ladder_wake's. The
+model bench's own wake deck saves the taps too, and goes through the same check.

@@ -268,6 +268,41 @@ With the planted fault `tests/faults/ladder_segment_length.patch` applied to a c
 project, the same command reads 13.06 dB. The measured thresholds then sit 7.6 to 70.3 mV below
 their taps under the long segment and 14.8 to 92.2 mV above them over it.
 
+### Cost of the bench
+
+The bench prints one CPU line, `ngspice CPU seconds: LABEL N, ...; total N`, with the kernel's
+CPU seconds of each ngspice run and of the Icarus run (`icarus`), and their total. The split below
+is from `GLEVO_WORKERS=2 signoff sim signoff/glevo.toml model --corner typical` on the schematic
+blocks, at commit 47f2f45.
+
+| Part | Runs | CPU seconds |
+|---|---|---|
+| Static staircase, 56 periods (climb and mirror steps) | 1 | 101 |
+| Threshold search, 62, about 47 and about 17 periods | 3 | 231 |
+| Offset decks, 8 comparators and 30 periods each | 6 | 57 |
+| Wake deck, whole converter, 139 ns | 1 | 64 |
+| Icarus, compile and sndr record | 1 | under 1 |
+| Total | | 452 |
+
+The staircases take three quarters of it, at about 1.8 s a period of the converter core, and
+their 20 ps time-step cap cannot be eased: a static staircase with a 50 ps cap used 21% less CPU
+but read hold_c0 0.43 mV lower and tau_ns 0.396 rather than 0.409 ns. The model's SNDR is also
+very sensitive to the thresholds. Moving every threshold by a uniform draw within 0.3 mV either
+side moved the sndr record by up to 0.13 dB in 12 draws (`typical` parameters, in Icarus), so any
+change in the levels that the search visits moves the figure by about as much as the present gap
+to the transistors.
+
+Two changes are kept. The offset run has 24 samples in three decks, which reads the sigma within
+about 14% rather than 10%. Only the model's drawn offsets use that sigma (the long ramp records
+over 1000 draws), so neither model.sndr_db nor the fault's figure depends on it. The wake deck
+first runs to 48 ns after en, and runs to 130 ns only when that record does not settle. Since
+the sndr record now starts with en high, wake_ns does not enter model.sndr_db either. Together
+these take about 64 CPU seconds off the bench, which leaves it near 390 s at typical.
+
+A static staircase that held each mirror level for two periods, without the climb, was tried
+and dropped. Its second period after a step of 0.6 V is not settled (transfer residual 1.03 mV
+against 0.08 mV, time constants from 0.38 to 0.47 ns), and the model then read 24.28 dB.
+
 ## What the model leaves out
 
 The model has no noise (the noise estimate of one decision is under 0.01 LSB rms), and a decision
