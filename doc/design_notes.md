@@ -675,9 +675,9 @@ instead of raising en after edge 2 and running 80. The sine starts at 332 degree
 17, which puts the 64 samples on the same levels as before (eight periods earlier is eight times
 31/64 of a cycle). At typical the schematic read 23.96 dB and 5.15 mW (`signoff sim
 signoff/glevo.toml sndr --corner typical`, 183 ngspice CPU seconds) against 24.01 dB and 5.16 mW
-in the CI run of 3d4f993. The old record's first sample came 48 ns after en rose, when the ladder,
-whose taps recover with a time constant of about 8 ns, could still be some tenths of a millivolt
-off its final value at the top taps. The new record starts with every tap at its running value,
+in the CI run of 3d4f993. The old record's first sample came 48 ns after en rose, and the ladder_wake
+row reads 8.58 mV of tap error 25 ns after en at typical, so the old record's first samples could
+still see taps a fraction of a millivolt off their final values. The new record starts with every tap at its running value,
 so we take the 0.05 dB as the old record's wake-up residue. This is a reading of the two runs,
 and no run separated the causes. The model's record moved with the deck (72 edges, en high from
 time 0, 332 degrees), and reads the same 23.94 dB with `model/parameters/typical.txt`.
