@@ -678,7 +678,9 @@ signoff/glevo.toml sndr --corner typical`, 183 ngspice CPU seconds) against 24.0
 in the CI run of 3d4f993. The old record's first sample came 48 ns after en rose, and the ladder_wake
 row reads 8.58 mV of tap error 25 ns after en at typical, so the old record's first samples could
 still see taps a fraction of a millivolt off their final values. The new record starts with every tap at its running value,
-so we take the 0.05 dB as the old record's wake-up residue. This is a reading of the two runs,
+so we take the 0.05 dB as the old record's wake-up residue. sndr_400 at slow_cold read
+23.91 dB, as in that CI run (23.907 dB, `signoff sim signoff/glevo.toml sndr_400 --corner
+slow_cold`). This is a reading of the two runs,
 and no run separated the causes. The model's record moved with the deck (72 edges, en high from
 time 0, 332 degrees), and reads the same 23.94 dB with `model/parameters/typical.txt`.
 
