@@ -3,6 +3,7 @@
 import math
 import os
 import queue
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -52,12 +53,16 @@ BRACKET_LIMIT = 0.6e-3
 # may cross by this much, and the threshold is then the middle of the band.
 CROSSING_LIMIT = 1e-3
 
-# offset run: the offset benches' pilot ramps at both end taps, on seeds no other bench draws
-OFFSET_SAMPLES = 48
+# Offset run: the offset benches' pilot ramps at both end taps, on seeds no other bench draws.
+# Only the model's drawn offsets use the sigma, and 24 samples read it within about 14%.
+OFFSET_SAMPLES = 24
 OFFSET_SEED = 9000
 
-# wake-up: en rises just after the third rising clk edge, as the wake bench raises it after an edge
+# Wake-up: en rises just after the third rising clk edge, as the wake bench raises it after an edge.
+# The record first runs 48 ns past en, and runs again to 130 ns, past the wake-up limit, only when
+# the short one does not settle.
 WAKE_ENABLE = CLOCK_DELAY + 2 * PERIOD + 0.25e-9
+WAKE_SHORT = 48e-9
 WAKE_AFTER = 130e-9
 WAKE_LEVEL = 1.181
 
@@ -150,9 +155,9 @@ def staircase_deck(title, header, netlist, core, levels):
     return "\n".join(lines) + "\n"
 
 
-def wake_deck(title, header, netlist, root, cells):
+def wake_deck(title, header, netlist, root, cells, after=WAKE_AFTER):
     """Whole converter from the power-down operating point, woken just after a clk edge."""
-    stop = WAKE_ENABLE + WAKE_AFTER
+    stop = WAKE_ENABLE + after
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {os.path.join(root, 'cells', 'glevo_adc.spice')}",
              f".include {os.path.join(root, 'build', 'encoder', 'glevo_encoder.spice')}",
@@ -164,6 +169,7 @@ def wake_deck(title, header, netlist, root, cells):
               f"ven en 0 pwl(0 0 {WAKE_ENABLE:.5e} 0 {WAKE_ENABLE + EDGE:.5e} {{dvdd}})",
               "xadc avdd 0 dvdd 0 vin vrefp vrefn ibias clk en d3 d2 d1 d0 glevo_adc", "",
               ".save v(clk) v(d3) v(d2) v(d1) v(d0) v(en)",
+              ".save " + " ".join(f"v(xadc.r{k})" for k in range(1, 16)),
               ".control", "set num_threads=1", "set filetype=binary",
               f"tran 50p {stop:.5e}", "write wave.raw", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
@@ -454,12 +460,22 @@ class Bench:
             for path in (cells, encoder):
                 if not os.path.isfile(path):
                     raise MeasureError(f"{path} is missing (make build writes the encoder)")
-            text = wake_deck(self.title("wake-up"), self.setting.header, self.setting.netlist, self.root, cells)
-            vectors, fallback, cpu = offset_bench.simulate(folder, text, int((WAKE_ENABLE + WAKE_AFTER) / PERIOD))
-            if fallback:
-                raise MeasureError("the wake deck's power-down operating point fell back to a transient one")
-            wave = {("time" if name == "time" else f"v({name})"): values for name, values in vectors.items()}
-            figures, notes = post.measure_wake(wave, self.setting.vdd)
+            cpu = 0.0
+            for after in (WAKE_SHORT, WAKE_AFTER):
+                text = wake_deck(self.title("wake-up"), self.setting.header, self.setting.netlist, self.root, cells,
+                                 after)
+                vectors, fallback, seconds = offset_bench.simulate(folder, text, int((WAKE_ENABLE + after) / PERIOD))
+                cpu += seconds
+                if fallback:
+                    raise MeasureError("the wake deck's power-down operating point fell back to a transient one")
+                wave = {("time" if name == "time" else f"v({name})"): values for name, values in vectors.items()}
+                try:
+                    figures, notes = post.measure_wake(wave, self.setting.vdd)
+                    break
+                except MeasureError:
+                    if after == WAKE_AFTER:
+                        raise
+            notes = [f"wake record {after * 1e9:g} ns after en"] + notes
             return (figures["wake_ns"], notes), cpu
         return job
 
@@ -662,9 +678,17 @@ def run(setting, root, workers, gate=None):
         notes.append(f"operating point by the transient fallback in: {', '.join(bench.fallbacks)}")
     notes.append(f"{len(pool.cpu)} runs on {pool.width} worker(s), {len(results) - 1} refining round(s), "
                  f"offset seeds {OFFSET_SEED} to {OFFSET_SEED + len(decks) - 1}")
-    notes.append("ngspice CPU seconds: " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in pool.cpu.items())
-                 + f"; total {sum(pool.cpu.values()):.0f}")
-    return parameters, notes
+    return parameters, notes, pool.cpu
+
+
+def cpu_line(cpu):
+    return ("ngspice CPU seconds: " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in cpu.items())
+            + f"; total {sum(cpu.values()):.0f}")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -672,7 +696,7 @@ def main():
     try:
         setting = offset_bench.setting_from_environment()
         first_runs = 2 + math.ceil(OFFSET_SAMPLES / offset_bench.DECK_SAMPLES)
-        parameters, notes = run(setting, os.getcwd(), *pool_plan(first_runs))
+        parameters, notes, cpu = run(setting, os.getcwd(), *pool_plan(first_runs))
         path = os.path.join(setting.folder, "model_parameters.txt")
         with open(path, "w") as handle:
             handle.write(parameter_text(parameters))
@@ -683,7 +707,12 @@ def main():
         sys.stdout.flush()
         model_folder = os.path.join(setting.folder, "model")
         os.makedirs(model_folder, exist_ok=True)
+
+        # Icarus is the only child left running, so the children's CPU grows by its own
+        before = children_cpu()
         sndr = model_sim.record_sndr(path, model_folder)
+        cpu["icarus"] = children_cpu() - before
+        print(cpu_line(cpu))
         if not math.isfinite(sndr):
             raise MeasureError(f"model SNDR is {sndr}")
     except (MeasureError, OSError) as error:
