@@ -27,6 +27,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(d3) v(d2) v(d1) v(d0) psupply
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

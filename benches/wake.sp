@@ -26,6 +26,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(en) v(xadc.r1) v(xadc.r2) v(xadc.r3) v(xadc.r4) v(xadc.r5) v(xadc.r6) v(xadc.r7) v(xadc.r8) v(xadc.r9) v(xadc.r10) v(xadc.r11) v(xadc.r12) v(xadc.r13) v(xadc.r14) v(xadc.r15)
 rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end
