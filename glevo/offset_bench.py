@@ -40,6 +40,10 @@ RAMP_STEPS = 15
 PILOT_SAMPLES = 120
 TAIL_SCALES = 4
 TAIL_SAMPLES = 3000
+# verify mode: a corner stops at VERIFY_SAMPLES a scale when its bound is under STOP_BOUND,
+# ten times under the stretch limit, and otherwise fills every scale to TAIL_SAMPLES
+VERIFY_SAMPLES = 1000
+STOP_BOUND = 1e-7
 MC_PLAIN_SAMPLES = 3000
 MC_SCALES = 2
 MC_SCALED_SAMPLES = 1000
@@ -367,12 +371,22 @@ class SeedBook:
         self.next += 1
         return seed
 
+    def reserve(self, count):
+        """First of count seeds set aside for decks that claim them later; take skips them."""
+        first = self.next
+        self.next += count
+        return first
 
-def plan_decks(book, label, scale, schedule, samples, save_preamp):
+
+def plan_decks(book, label, scale, schedule, samples, save_preamp, first_seed=None, first_number=0):
+    """Decks of samples comparators, numbered on from first_number, seeded on from first_seed if given."""
     decks = []
-    for number, start in enumerate(range(0, samples, DECK_SAMPLES)):
-        decks.append(Deck(label=label, number=number, seed=book.take(f"{label} deck {number}"), scale=scale,
-                          schedule=schedule, count=min(DECK_SAMPLES, samples - start), save_preamp=save_preamp))
+    for index, start in enumerate(range(0, samples, DECK_SAMPLES)):
+        number = first_number + index
+        owner = f"{label} deck {number}"
+        seed = book.take(owner) if first_seed is None else book.claim(first_seed + index, owner)
+        decks.append(Deck(label=label, number=number, seed=seed, scale=scale, schedule=schedule,
+                          count=min(DECK_SAMPLES, samples - start), save_preamp=save_preamp))
     return decks
 
 
@@ -397,9 +411,9 @@ class Runner:
         result, preamp = decisions(vectors, deck.count, len(deck.schedule), self.setting.vdd)
         return result, preamp, fallback, cpu
 
-    def batch(self, label, scale, schedule, samples, save_preamp):
+    def batch(self, label, scale, schedule, samples, save_preamp, first_seed=None, first_number=0):
         """Decisions and preamp outputs of samples comparators, in deck order whatever the pool width."""
-        decks = plan_decks(self.seeds, label, scale, schedule, samples, save_preamp)
+        decks = plan_decks(self.seeds, label, scale, schedule, samples, save_preamp, first_seed, first_number)
         folders = queue.Queue()
         for worker in range(self.workers):
             folders.put(os.path.join(self.setting.folder, f"worker{worker}"))
@@ -465,11 +479,6 @@ def tap_volts(name):
 
 # scaled runs
 
-def record_scale(rows, scale, decided, preamp):
-    for sample in range(len(decided)):
-        rows.append([scale, sample, decided[sample, 0], decided[sample, 1], preamp[sample, 0], preamp[sample, 1]])
-
-
 def write_run(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -478,15 +487,73 @@ def write_run(path, rows):
             writer.writerow([f"{row[0]:g}", row[1], row[2], row[3], f"{row[4]:.5f}", f"{row[5]:.5f}"])
 
 
-def scaled_runs(runner, label, tap, threshold_mv, scales, samples):
-    rows = []
-    schedule = [(tap, threshold_mv), (tap, -threshold_mv)]
-    for number, scale in enumerate(scales):
-        decided, preamp = runner.batch(f"{label}_s{number}", scale, schedule, samples, save_preamp=True)
-        record_scale(rows, scale, decided, preamp)
-    path = os.path.join(runner.setting.folder, f"{label}_run.csv")
-    write_run(path, rows)
-    return sss.read_run(path, threshold_mv)
+class ScaledRuns:
+    """Samples at +/- threshold_mv around tap at each scale, which fill can top up later.
+
+    Each scale keeps a block of seeds for up to most samples, so its decks take the same seeds
+    whether the scale is run at once or in stages.
+    """
+
+    def __init__(self, runner, label, tap, threshold_mv, scales, most):
+        self.runner = runner
+        self.label = label
+        self.threshold_mv = threshold_mv
+        self.schedule = [(tap, threshold_mv), (tap, -threshold_mv)]
+        self.scales = list(scales)
+        self.most = most
+        self.blocks = [runner.seeds.reserve(math.ceil(most / DECK_SAMPLES)) for _ in self.scales]
+        self.rows = []
+        self.samples = 0
+
+    def fill(self, samples):
+        """Tally of every scale once each holds samples, adding new decks on new seeds."""
+        if not self.samples < samples <= self.most:
+            raise MeasureError(f"cannot fill {self.samples} samples a scale to {samples} (at most {self.most})")
+        if self.samples % DECK_SAMPLES:
+            raise MeasureError(f"{self.samples} samples a scale do not end on a whole deck")
+        decks_done = self.samples // DECK_SAMPLES
+        for number, (scale, first) in enumerate(zip(self.scales, self.blocks)):
+            decided, preamp = self.runner.batch(f"{self.label}_s{number}", scale, self.schedule,
+                                                samples - self.samples, True, first + decks_done, decks_done)
+            for index in range(len(decided)):
+                self.rows.append([scale, self.samples + index, decided[index, 0], decided[index, 1],
+                                  preamp[index, 0], preamp[index, 1]])
+        self.samples = samples
+        path = os.path.join(self.runner.setting.folder, f"{self.label}_run.csv")
+        write_run(path, self.rows)
+        return sss.read_run(path, self.threshold_mv)
+
+
+@dataclass
+class Verdict:
+    estimate: sss.Estimate
+    tallies: list
+    samples: int
+    stopped: bool
+    first_bound: float
+
+    @property
+    def p_fail(self):
+        """The figure to judge: the bound where the corner stopped, else the estimate."""
+        return self.estimate.p_fail_upper if self.stopped else self.estimate.p_fail
+
+
+def stops(bound):
+    return bound < STOP_BOUND
+
+
+def verify(fill, reference=(), replicates=2000):
+    """Estimate at VERIFY_SAMPLES a scale, filled to TAIL_SAMPLES unless its bound already stops the corner.
+
+    fill(samples) tops every scale up to samples and returns the tallies.
+    """
+    tallies = fill(VERIFY_SAMPLES)
+    estimate = sss.estimate(tallies, reference, replicates=replicates)
+    if stops(estimate.p_fail_upper):
+        return Verdict(estimate, tallies, VERIFY_SAMPLES, True, estimate.p_fail_upper)
+    tallies = fill(TAIL_SAMPLES)
+    return Verdict(sss.estimate(tallies, reference, replicates=replicates), tallies, TAIL_SAMPLES, False,
+                   estimate.p_fail_upper)
 
 
 def describe(tallies, reference, estimate):
@@ -504,8 +571,8 @@ def describe(tallies, reference, estimate):
     return lines
 
 
-def tail_bench(setting, workers, gate=None):
-    runner = Runner(setting, TAIL_SEED, workers, gate=gate)
+def tail_bench(setting, workers, gate=None, simulate_deck=None):
+    runner = Runner(setting, TAIL_SEED, workers, simulate_deck, gate)
     taps, spreads = pilot(runner)
     worse = sss.worse_tap(taps, THRESHOLD_MV)
     mean, sigma = taps[worse]
@@ -513,12 +580,22 @@ def tail_bench(setting, workers, gate=None):
     notes = [f"pilot at {name} tap: mean {m:+.3f} mV, sigma {s:.3f} mV" for name, (m, s) in taps.items()]
     notes.append(f"worse tap: {worse} ({tap_volts(worse)} V), scales {' '.join(f'{s:g}' for s in scales)}")
 
-    tallies = scaled_runs(runner, "tail", tap_volts(worse), THRESHOLD_MV, scales, TAIL_SAMPLES)
+    runs = ScaledRuns(runner, "tail", tap_volts(worse), THRESHOLD_MV, scales, TAIL_SAMPLES)
     reference = [(1.0, spreads[worse])]
-    estimate = sss.estimate(tallies, reference)
-    notes += describe(tallies, reference, estimate)
+    verdict = verify(runs.fill, reference)
+    estimate = verdict.estimate
+    notes += describe(verdict.tallies, reference, estimate)
+    if verdict.stopped:
+        sun = "not fitted" if estimate.p_sun is None else f"{estimate.p_sun:.3e}"
+        notes.append(f"verify mode stopped at {verdict.samples} samples a scale: p_fail is the bootstrap 95% "
+                     f"bound {estimate.p_fail_upper:.3e}, under {STOP_BOUND:g}; point estimate "
+                     f"{estimate.p_fail:.3e}, three-parameter check {sun}")
+    else:
+        notes.append(f"verify mode filled to {verdict.samples} samples a scale, since the bound at "
+                     f"{VERIFY_SAMPLES} was {verdict.first_bound:.3e}: p_fail is the point estimate")
     notes += cpu_notes(runner)
-    figures = {"p_fail": estimate.p_fail, "p_fail_upper": estimate.p_fail_upper, "sigma_mv": sigma}
+    figures = {"p_fail": verdict.p_fail, "p_fail_upper": estimate.p_fail_upper, "sigma_mv": sigma,
+               "scale_samples": verdict.samples}
     return figures, notes
 
 
@@ -543,7 +620,7 @@ def mc_bench(setting, workers, gate=None):
     plain = plain_failures / MC_PLAIN_SAMPLES
     notes.append(f"plain Monte Carlo: {plain_failures} failures in {MC_PLAIN_SAMPLES} samples, P {plain:.3e}")
 
-    tallies = scaled_runs(runner, "mc", tap, threshold, scales, MC_SCALED_SAMPLES)
+    tallies = ScaledRuns(runner, "mc", tap, threshold, scales, MC_SCALED_SAMPLES).fill(MC_SCALED_SAMPLES)
     reference = [(1.0, spreads[worse])]
     estimate = sss.estimate(tallies, reference)
     notes += describe(tallies, reference, estimate)
@@ -551,13 +628,19 @@ def mc_bench(setting, workers, gate=None):
     return {"ratio": estimate.p_fail / plain}, notes
 
 
+def seed_ranges(seeds):
+    present = set(seeds)
+    starts = [seed for seed in sorted(present) if seed - 1 not in present]
+    ends = [seed for seed in sorted(present) if seed + 1 not in present]
+    return ", ".join(f"{start} to {end}" for start, end in zip(starts, ends))
+
+
 def cpu_notes(runner):
     total = sum(runner.cpu.values())
-    seeds = sorted(runner.seeds.owners)
     parts = ", ".join(f"{label} {seconds:.0f}" for label, seconds in runner.cpu.items())
     width = f"{runner.workers} worker(s)" if runner.gate is None else \
         f"up to {runner.workers} worker(s) as CPUs came free ({runner.gate.waits} waits)"
-    lines = [f"{runner.decks} decks on {width}, seeds {seeds[0]} to {seeds[-1]}, all distinct; "
+    lines = [f"{runner.decks} decks on {width}, seeds {seed_ranges(runner.seeds.owners)}, all distinct; "
              f"wall {time.monotonic() - runner.started:.0f} s",
              f"ngspice CPU seconds: {parts}; total {total:.0f}"]
     if runner.fallbacks:
