@@ -429,15 +429,18 @@ class Runner:
                 folders.put(folder)
 
         results = []
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = [pool.submit(run, deck) for deck in decks]
-            try:
-                for future in futures:
-                    results.append(future.result())
-            except BaseException:
-                for future in futures:
-                    future.cancel()
-                raise
+        if self.workers == 1 and self.gate is None:
+            results = [run(deck) for deck in decks]
+        else:
+            with ThreadPoolExecutor(max_workers=self.workers) as pool:
+                futures = [pool.submit(run, deck) for deck in decks]
+                try:
+                    for future in futures:
+                        results.append(future.result())
+                except BaseException:
+                    for future in futures:
+                        future.cancel()
+                    raise
 
         for _, _, fallback, cpu in results:
             self.cpu[label] = self.cpu.get(label, 0.0) + cpu
@@ -571,17 +574,23 @@ def describe(tallies, reference, estimate):
     return lines
 
 
-def tail_bench(setting, workers, gate=None, simulate_deck=None):
-    runner = Runner(setting, TAIL_SEED, workers, simulate_deck, gate)
+def tail_plan(runner):
+    """Pilot of offset_tail, then its scaled runs at the worse tap, set up but not yet run."""
     taps, spreads = pilot(runner)
     worse = sss.worse_tap(taps, THRESHOLD_MV)
     mean, sigma = taps[worse]
     scales = sss.choose_scales(mean, sigma, THRESHOLD_MV, TAIL_SAMPLES, count=TAIL_SCALES)
-    notes = [f"pilot at {name} tap: mean {m:+.3f} mV, sigma {s:.3f} mV" for name, (m, s) in taps.items()]
-    notes.append(f"worse tap: {worse} ({tap_volts(worse)} V), scales {' '.join(f'{s:g}' for s in scales)}")
-
     runs = ScaledRuns(runner, "tail", tap_volts(worse), THRESHOLD_MV, scales, TAIL_SAMPLES)
-    reference = [(1.0, spreads[worse])]
+    return taps, worse, runs, [(1.0, spreads[worse])]
+
+
+def tail_bench(setting, workers, gate=None, simulate_deck=None):
+    runner = Runner(setting, TAIL_SEED, workers, simulate_deck, gate)
+    taps, worse, runs, reference = tail_plan(runner)
+    sigma = taps[worse][1]
+    notes = [f"pilot at {name} tap: mean {m:+.3f} mV, sigma {s:.3f} mV" for name, (m, s) in taps.items()]
+    notes.append(f"worse tap: {worse} ({tap_volts(worse)} V), scales {' '.join(f'{s:g}' for s in runs.scales)}")
+
     verdict = verify(runs.fill, reference)
     estimate = verdict.estimate
     notes += describe(verdict.tallies, reference, estimate)
@@ -632,7 +641,7 @@ def seed_ranges(seeds):
     present = set(seeds)
     starts = [seed for seed in sorted(present) if seed - 1 not in present]
     ends = [seed for seed in sorted(present) if seed + 1 not in present]
-    return ", ".join(f"{start} to {end}" for start, end in zip(starts, ends))
+    return ", ".join(f"{start} to {end}" if end > start else f"{start}" for start, end in zip(starts, ends))
 
 
 def cpu_notes(runner):

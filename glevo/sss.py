@@ -63,25 +63,34 @@ def read_run(path, overdrive_mv=18.0):
     if tuple(name.strip() for name in rows[0]) != RUN_COLUMNS:
         raise MeasureError(f"run {path} has header {rows[0]}, expected {list(RUN_COLUMNS)}")
 
-    by_scale = {}
-    for number, row in enumerate(rows[1:], start=2):
+    body = rows[1:]
+    for number, row in enumerate(body, start=2):
         if len(row) != len(RUN_COLUMNS):
             raise MeasureError(f"run {path} line {number}: {len(row)} fields, expected {len(RUN_COLUMNS)}")
-        try:
-            scale, _, high, low, pre_high, pre_low = (float(field) for field in row)
-        except ValueError as error:
-            raise MeasureError(f"run {path} line {number}: {error}") from error
-        if not all(math.isfinite(value) for value in (scale, pre_high, pre_low)):
-            raise MeasureError(f"run {path} line {number}: value not finite")
-        if high not in (0.0, 1.0) or low not in (0.0, 1.0):
-            raise MeasureError(f"run {path} line {number}: decisions must be 0 or 1")
-        if scale <= 0:
-            raise MeasureError(f"run {path} line {number}: scale {scale} is not positive")
-        by_scale.setdefault(scale, []).append((high, low, pre_high, pre_low))
-
-    if not by_scale:
+    if not body:
         raise MeasureError(f"run {path} holds no samples")
-    return [tally(scale, by_scale[scale], overdrive_mv) for scale in sorted(by_scale)]
+    try:
+        values = np.array(body, dtype=float)
+    except ValueError:
+        for number, row in enumerate(body, start=2):
+            try:
+                [float(field) for field in row]
+            except ValueError as error:
+                raise MeasureError(f"run {path} line {number}: {error}") from error
+        raise MeasureError(f"run {path} holds a field that is not a number")
+
+    scales = values[:, 0]
+    decisions = values[:, 2:4]
+    problems = [
+        (~np.all(np.isfinite(values[:, [0, 4, 5]]), axis=1), "value not finite"),
+        (~np.all((decisions == 0) | (decisions == 1), axis=1), "decisions must be 0 or 1"),
+        (~(scales > 0), "scale is not positive"),
+    ]
+    bad = [(int(np.argmax(mask)), message) for mask, message in problems if mask.any()]
+    if bad:
+        index, message = min(bad, key=lambda item: item[0])
+        raise MeasureError(f"run {path} line {index + 2}: {message} ({', '.join(body[index])})")
+    return [tally(scale, values[scales == scale, 2:], overdrive_mv) for scale in np.unique(scales)]
 
 
 def tally(scale, samples, overdrive_mv=18.0):

@@ -1,13 +1,12 @@
 """The offset_tail flow run on synthetic Gaussian offsets, whose tail is known exactly.
 
-It checks the estimator at the counts and scales that offset_tail uses: the pilot of 120 samples
-quantized to the ramp's 3 mV steps, the scale choice, TAIL_SAMPLES a scale and the bootstrap.
-Offsets are drawn deck by deck from the bench's own seed plan, so every deck and scale draws
-afresh as in the bench. A share is the fraction of fixed seeds whose estimate lands within a
-factor of 2 of the truth.
+The bench's own pilot, scale choice, seed plan, run record and verify mode run here, with each
+deck's comparators drawn from a Gaussian in place of ngspice. A share is the fraction of fixed
+seeds that meet the case's test.
 """
 
 import sys
+import tempfile
 
 import numpy as np
 
@@ -23,6 +22,10 @@ CASES = {
     "nonzero_mean": (3.0, 4.2),
     "deep_tail": (0.0, 3.0),
 }
+
+# Verify mode on a tail that stops in about four seeds of five and fills in the rest, where the
+# judged figure is the bound or the estimate and must cover the truth.
+STOPPING = (0.0, 3.22)
 
 
 def preamp_rows(offsets, gain=6.0):
@@ -43,45 +46,54 @@ def pilot_reference(sigma, generator, samples=offset_bench.PILOT_SAMPLES):
     return [(1.0, sss.preamp_spread(rows[:, 2], rows[:, 3]))]
 
 
-def deck_draws(seed, book, label, samples):
-    """Unit draws of samples comparators, deck by deck, each deck from its own seed in book.
+def gaussian_deck(mean, sigma, seed, gain=6.0):
+    """Stand-in for ngspice: a deck of comparators whose offsets are mean + scale * sigma * a unit draw.
 
-    ngspice draws the same unit mismatch for the same seed whatever the scale, so a deck's
-    unit draws depend on its seed alone, as they do here.
+    The unit draws follow the run's seed and the deck's own, so a deck draws the same whatever
+    its scale, as ngspice does for the same deck seed.
     """
-    draws = []
-    for number, start in enumerate(range(0, samples, offset_bench.DECK_SAMPLES)):
-        deck_seed = book.take(f"{label} deck {number}")
-        count = min(offset_bench.DECK_SAMPLES, samples - start)
-        draws.append(np.random.default_rng([seed, deck_seed]).standard_normal(count))
-    return np.concatenate(draws)
+    def simulate_deck(folder, deck):
+        unit = np.random.default_rng([seed, deck.seed]).standard_normal(deck.count)
+        offsets = mean + deck.scale * sigma * unit
+        overdrives = np.array([overdrive for _, overdrive in deck.schedule])
+        decided = (overdrives[None, :] > offsets[:, None]).astype(int)
+        preamp = gain * (overdrives[None, :] - 0.8 * offsets[:, None])
+        return decided, preamp, False, 0.0
+    return simulate_deck
 
 
-def bench_flow(mean, sigma, seed, samples=offset_bench.TAIL_SAMPLES, count=offset_bench.TAIL_SCALES,
-               replicates=BOOTSTRAP, book=None):
-    """Estimate over truth, and upper bound over truth, for one seed of the offset_tail flow."""
+def true_tail(mean, sigma):
     if sigma <= 0:
         raise MeasureError(f"sigma {sigma} mV is not positive")
-    book = offset_bench.SeedBook(offset_bench.TAIL_SEED) if book is None else book
+    return sss.tail_probability(mean, sigma, THRESHOLD_MV)
 
-    # pilot, quantized to the ramp's steps
-    step = offset_bench.RAMP_STEP_MV
-    pilot = mean + sigma * deck_draws(seed, book, "pilot", offset_bench.PILOT_SAMPLES)
-    quantized = np.floor(pilot / step) * step + step / 2
-    pilot_mean, pilot_sigma = sss.offset_statistics(quantized, step)
-    rows = preamp_rows(pilot)
-    reference = [(1.0, sss.preamp_spread(rows[:, 2], rows[:, 3]))]
 
-    # scaled runs
-    scales = sss.choose_scales(pilot_mean, pilot_sigma, THRESHOLD_MV, samples, count=count)
-    tallies = []
-    for number, scale in enumerate(scales):
-        offsets = mean + scale * sigma * deck_draws(seed, book, f"tail_s{number}", samples)
-        tallies.append(sss.tally(scale, preamp_rows(offsets)))
+def planned_runs(mean, sigma, seed, folder, book=None):
+    """The offset_tail plan (pilot, worse tap, scales) on Gaussian decks, with its scaled runs still empty."""
+    setting = offset_bench.Setting(folder=folder, header="", netlist="", vdd=0.0, corner="synthetic")
+    runner = offset_bench.Runner(setting, offset_bench.TAIL_SEED, 1, gaussian_deck(mean, sigma, seed))
+    if book is not None:
+        runner.seeds = book
+    _, _, runs, reference = offset_bench.tail_plan(runner)
+    return runs, reference
 
-    estimate = sss.estimate(tallies, reference=reference, replicates=replicates)
-    truth = sss.tail_probability(mean, sigma, THRESHOLD_MV)
+
+def bench_flow(mean, sigma, seed, replicates=BOOTSTRAP, book=None):
+    """Estimate over truth, and upper bound over truth, at TAIL_SAMPLES a scale for one seed."""
+    truth = true_tail(mean, sigma)
+    with tempfile.TemporaryDirectory(prefix="sss_synthetic_") as folder:
+        runs, reference = planned_runs(mean, sigma, seed, folder, book)
+        estimate = sss.estimate(runs.fill(offset_bench.TAIL_SAMPLES), reference, replicates=replicates)
     return estimate.p_fail / truth, estimate.p_fail_upper / truth
+
+
+def verify_flow(mean, sigma, seed, replicates=BOOTSTRAP):
+    """The figure that offset_tail would judge over truth, and whether verify mode stopped, for one seed."""
+    truth = true_tail(mean, sigma)
+    with tempfile.TemporaryDirectory(prefix="sss_synthetic_") as folder:
+        runs, reference = planned_runs(mean, sigma, seed, folder)
+        verdict = offset_bench.verify(runs.fill, reference, replicates)
+    return verdict.p_fail / truth, verdict.stopped
 
 
 def shares(mean, sigma, seeds=SEEDS, **options):
@@ -94,6 +106,14 @@ def shares(mean, sigma, seeds=SEEDS, **options):
     return within, covered
 
 
+def verify_shares(mean, sigma, seeds=SEEDS, **options):
+    """Share of seeds whose judged figure covers the truth, and share that verify mode stopped."""
+    if seeds < 1:
+        raise MeasureError("no seeds")
+    outcomes = np.array([verify_flow(mean, sigma, seed, **options) for seed in range(seeds)])
+    return float(np.mean(outcomes[:, 0] >= 1.0)), float(np.mean(outcomes[:, 1]))
+
+
 def main(argv):
     if argv:
         print("usage: python3 -m glevo.sss_synthetic", file=sys.stderr)
@@ -102,11 +122,20 @@ def main(argv):
     try:
         for name, (mean, sigma) in CASES.items():
             within, covered = shares(mean, sigma)
-            truth = sss.tail_probability(mean, sigma, THRESHOLD_MV)
+            truth = true_tail(mean, sigma)
             print(f"{name}: mean {mean:+.1f} mV, sigma {sigma:.1f} mV, true P {truth:.3e}, "
                   f"{SEEDS} seeds at {offset_bench.TAIL_SAMPLES} samples a scale")
             figures[f"{name}_within"] = within
             figures[f"{name}_covered"] = covered
+
+        mean, sigma = STOPPING
+        covered, stopped = verify_shares(mean, sigma)
+        truth = true_tail(mean, sigma)
+        print(f"stopping: mean {mean:+.1f} mV, sigma {sigma:.2f} mV, true P {truth:.3e}, {SEEDS} seeds in "
+              f"verify mode ({offset_bench.VERIFY_SAMPLES} samples a scale, {offset_bench.TAIL_SAMPLES} "
+              f"where the bound is not under {offset_bench.STOP_BOUND:g})")
+        figures["stopping_covered"] = covered
+        figures["stopping_stopped"] = stopped
     except MeasureError as error:
         print(f"glevo.sss_synthetic: error: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ import time
 import numpy as np
 import pytest
 
-from glevo import MeasureError, cpu_gate, offset_bench as bench
+from glevo import MeasureError, cpu_gate, offset_bench as bench, sss, sss_synthetic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
@@ -304,3 +304,133 @@ def test_gated_pool_gives_the_same_results_and_holds_decks_back(tmp_path):
     alone = bench.Runner(setting(tmp_path), 1000, 1, fake_deck([])).batch("tail_s0", 3.0, schedule, 83, True)
     assert peak[0] == 3
     assert np.array_equal(gated[0], alone[0]) and np.array_equal(gated[1], alone[1])
+
+
+# verify mode
+
+def gaussian_tail(tmp_path, mean, sigma, simulate_deck=None, seed=3):
+    seen = []
+    plain = sss_synthetic.gaussian_deck(mean, sigma, seed)
+
+    def recorded(folder, deck):
+        seen.append(deck)
+        return (simulate_deck or plain)(folder, deck)
+
+    figures, notes = bench.tail_bench(setting(tmp_path), 2, simulate_deck=recorded)
+    return figures, notes, seen
+
+
+def test_verify_stops_and_judges_the_bound(tmp_path):
+    figures, notes, seen = gaussian_tail(tmp_path, -0.1, 2.8)
+    assert figures["scale_samples"] == bench.VERIFY_SAMPLES
+    assert figures["p_fail"] == figures["p_fail_upper"] < bench.STOP_BOUND
+    stopped = next(note for note in notes if note.startswith("verify mode stopped"))
+    point = float(stopped.split("point estimate ")[1].split(",")[0])
+    assert point < figures["p_fail"]
+    assert "three-parameter check" in stopped
+    tail_decks = [deck for deck in seen if deck.label.startswith("tail_s")]
+    assert len(tail_decks) == bench.TAIL_SCALES * bench.VERIFY_SAMPLES // bench.DECK_SAMPLES
+    assert "ngspice CPU seconds: pilot" in notes[-1]
+
+
+def test_verify_fills_on_new_seeds_at_the_same_scales(tmp_path):
+    figures, notes, seen = gaussian_tail(tmp_path, -0.6, 3.6)
+    assert figures["scale_samples"] == bench.TAIL_SAMPLES
+    assert figures["p_fail"] < figures["p_fail_upper"]
+    assert any(note.startswith("verify mode filled") for note in notes)
+    seeds = [deck.seed for deck in seen]
+    assert len(seeds) == len(set(seeds)) == 15 + bench.TAIL_SCALES * bench.TAIL_SAMPLES // bench.DECK_SAMPLES
+
+    # the fill keeps each scale and carries on the deck numbers and seeds where the first stage stopped
+    first = bench.VERIFY_SAMPLES // bench.DECK_SAMPLES
+    for number in range(bench.TAIL_SCALES):
+        decks = [deck for deck in seen if deck.label == f"tail_s{number}"]
+        assert len({deck.scale for deck in decks}) == 1
+        assert [deck.number for deck in decks] == list(range(len(decks)))
+        assert [deck.seed for deck in decks] == list(range(decks[0].seed, decks[0].seed + len(decks)))
+        assert decks[first].seed == decks[0].seed + first
+    with open(tmp_path / "tail_run.csv") as handle:
+        assert sum(1 for _ in handle) == 1 + bench.TAIL_SCALES * bench.TAIL_SAMPLES
+
+
+def test_filled_run_reads_as_one_run_at_full_count(tmp_path):
+    def runs(folder):
+        folder.mkdir()
+        runner = bench.Runner(setting(folder), bench.TAIL_SEED, 1, sss_synthetic.gaussian_deck(0.0, 3.6, 9))
+        return bench.tail_plan(runner)[2]
+
+    staged = runs(tmp_path / "staged")
+    staged.fill(bench.VERIFY_SAMPLES)
+    assert staged.fill(bench.TAIL_SAMPLES) == runs(tmp_path / "whole").fill(bench.TAIL_SAMPLES)
+    with pytest.raises(MeasureError, match="cannot fill"):
+        staged.fill(bench.TAIL_SAMPLES)
+
+
+class FakeFill:
+    def __init__(self):
+        self.asked = []
+
+    def __call__(self, samples):
+        self.asked.append(samples)
+        return samples
+
+
+@pytest.mark.parametrize("bound, stopped", [
+    (bench.STOP_BOUND, False),
+    (math.nextafter(bench.STOP_BOUND, 0.0), True),
+])
+def test_stopping_bound_is_strict(monkeypatch, bound, stopped):
+    def estimate(tallies, reference, replicates):
+        return sss.Estimate(p_fail=bound / 3, p_fail_upper=bound, p_high=bound / 6, p_low=bound / 6,
+                            z_high=6.0, z_low=6.0, p_sun=None)
+
+    monkeypatch.setattr(bench.sss, "estimate", estimate)
+    fill = FakeFill()
+    verdict = bench.verify(fill)
+    assert verdict.stopped is stopped
+    assert fill.asked == ([bench.VERIFY_SAMPLES] if stopped else [bench.VERIFY_SAMPLES, bench.TAIL_SAMPLES])
+    assert verdict.p_fail == (bound if stopped else bound / 3)
+    assert verdict.first_bound == bound
+
+
+def spoiled(mean, sigma, spoil):
+    plain = sss_synthetic.gaussian_deck(mean, sigma, 3)
+
+    def simulate_deck(folder, deck):
+        decided, preamp, fallback, cpu = plain(folder, deck)
+        if deck.label.startswith("tail_s"):
+            decided, preamp = spoil(deck, decided, preamp)
+        return decided, preamp, fallback, cpu
+    return simulate_deck
+
+
+def test_verify_refuses_garbled_and_empty_runs(tmp_path):
+    def garbled(deck, decided, preamp):
+        decided = decided.copy()
+        decided[0, 0] = 2
+        return decided, preamp
+
+    def empty(deck, decided, preamp):
+        return decided[:0], preamp[:0]
+
+    def garbled_fill(deck, decided, preamp):
+        return garbled(deck, decided, preamp) if deck.number >= 125 else (decided, preamp)
+
+    for mean, sigma, spoil, message in [(-0.1, 2.8, garbled, "decisions must be 0 or 1"),
+                                        (-0.1, 2.8, empty, "no samples"),
+                                        (-0.6, 3.6, garbled_fill, "decisions must be 0 or 1")]:
+        with pytest.raises(MeasureError, match=message):
+            bench.tail_bench(setting(tmp_path), 1, simulate_deck=spoiled(mean, sigma, spoil))
+
+
+def test_verify_does_not_stop_on_a_scale_without_failures(tmp_path):
+    # a tail too deep for the scales is refused, never judged by a bound
+    def no_failures(deck, decided, preamp):
+        return np.column_stack([np.ones(deck.count), np.zeros(deck.count)]).astype(int), preamp
+
+    with pytest.raises(MeasureError, match="no failures"):
+        bench.tail_bench(setting(tmp_path), 1, simulate_deck=spoiled(-0.1, 2.8, no_failures))
+
+
+def test_seed_ranges():
+    assert bench.seed_ranges([5, 1, 2, 3, 7, 8]) == "1 to 3, 5, 7 to 8"

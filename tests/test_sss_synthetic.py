@@ -46,17 +46,34 @@ def test_refuses_arguments():
     assert sss_synthetic.main(["extra"]) == 2
 
 
-def test_draws_follow_the_bench_seed_plan():
-    book = offset_bench.SeedBook(offset_bench.TAIL_SEED)
-    first = sss_synthetic.deck_draws(5, book, "tail_s0", 100)
-    second = sss_synthetic.deck_draws(5, book, "tail_s1", 100)
-    decks = -(-100 // offset_bench.DECK_SAMPLES)
-    assert len(book.owners) == 2 * decks
-    assert len(first) == len(second) == 100
-    # each scale draws afresh, so its unit draws are not the last scale's again
-    assert abs(np.corrcoef(first, second)[0, 1]) < 0.3
-    again = sss_synthetic.deck_draws(5, offset_bench.SeedBook(offset_bench.TAIL_SEED), "tail_s0", 100)
-    assert np.array_equal(first, again)
+def test_gaussian_deck_scales_its_own_unit_draws():
+    simulate_deck = sss_synthetic.gaussian_deck(1.0, 3.0, seed=5)
+    schedule = [(offset_bench.LOW_TAP, 18.0), (offset_bench.LOW_TAP, -18.0)]
+
+    def deck(seed, scale):
+        return offset_bench.Deck(label="tail_s0", number=0, seed=seed, scale=scale, schedule=schedule, count=400,
+                                 save_preamp=True)
+
+    decided, preamp, _, _ = simulate_deck("unused", deck(1015, 2.0))
+    offsets = (preamp[:, 0] / 6.0 - 18.0) / -0.8
+    assert np.std(offsets) == pytest.approx(6.0, rel=0.1)
+    assert np.array_equal(decided[:, 0], (offsets < 18.0).astype(int))
+    assert np.array_equal(decided[:, 1], (offsets < -18.0).astype(int))
+
+    # the same deck seed draws the same units at another scale, and another seed draws afresh
+    _, wider, _, _ = simulate_deck("unused", deck(1015, 4.0))
+    assert (wider[:, 0] / 6.0 - 18.0) / -0.8 - 1.0 == pytest.approx(2.0 * (offsets - 1.0))
+    _, other, _, _ = simulate_deck("unused", deck(1016, 2.0))
+    assert abs(np.corrcoef(preamp[:, 0], other[:, 0])[0, 1]) < 0.3
+
+
+def test_verify_flow_stops_on_a_deep_tail_and_fills_near_the_limit():
+    judged, stopped = sss_synthetic.verify_flow(0.0, 3.0, seed=1)
+    assert stopped and judged >= 1.0
+    judged, stopped = sss_synthetic.verify_flow(-1.0, 3.6, seed=1)
+    assert not stopped and 0.5 <= judged <= 2.0
+    with pytest.raises(MeasureError):
+        sss_synthetic.verify_shares(0.0, 3.0, seeds=0)
 
 
 def test_flow_refuses_a_repeated_seed():
