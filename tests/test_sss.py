@@ -186,6 +186,17 @@ def test_refuses_garbled_run(tmp_path, row):
         sss.read_run(tmp_path / "run.csv")
 
 
+def test_refuses_the_first_garbled_line(tmp_path):
+    good = [["3", str(n), "1", "0", "10.0", "-10.0"] for n in range(20)]
+    rows = good[:4] + [["3", "4", "1", "0", "inf", "-10.0"]] + good[5:8] + [["3", "8", "1", "5", "10.0", "-10.0"]]
+    write_run(tmp_path / "run.csv", rows + good[9:])
+    with pytest.raises(MeasureError, match="line 6: value not finite"):
+        sss.read_run(tmp_path / "run.csv")
+    write_run(tmp_path / "run.csv", good[:8] + [["3", "8", "1", "5", "10.0", "-10.0"]] + good[9:])
+    with pytest.raises(MeasureError, match="line 10: decisions must be 0 or 1"):
+        sss.read_run(tmp_path / "run.csv")
+
+
 def test_refuses_wrong_header(tmp_path):
     write_run(tmp_path / "run.csv", [["3", "0", "1", "0", "1", "1"]], header=("scale", "sample", "t"))
     with pytest.raises(MeasureError, match="header"):

@@ -188,6 +188,21 @@ on an earlier comparator. It is printed as a check and not judged.
 device instance, about 9 ms a device, and this grows faster than the deck. Decks of 8 comparators
 run fastest, at about 0.19 CPU seconds a sample.
 
+**Verify mode.** offset_tail spent a pilot and 4 × 3000 samples at every corner, about 26 to 32
+CPU minutes, also at slow_cold, whose bound of 1.1e-10 was four orders under the stretch limit.
+It now runs 1000 samples a scale first and stops when the bootstrap bound is under 1e-7, which
+it judges as p_fail. Otherwise it fills every scale to 3000. On the first version the fill took
+the next seeds after the first stage, so scales 1 to 3 of a filled corner would have drawn other
+samples than a run of 3000 from the start, and its figures would have moved within their error.
+Each scale now sets aside a block of 375 seeds, and a filled corner reads exactly as before.
+
+**Synthetic flow as a copy of the bench.** The synthetic check had its own pilot, seed plan and
+scaled draws beside the bench's. It now runs the bench's own plan, run record and stopping rule
+on stand-in decks that draw Gaussian offsets, and read the same shares as before. It costs 74 CPU
+seconds against 20 s, mostly in the stand-in decks and in the run file that the bench writes and
+reads back, even with the file now read in one pass of numpy and a pool of one worker running
+its decks without threads.
+
 ## Sampling instant, clock drivers and noise
 
 **Sampling instant set by the floor delay.** A whole-circuit probe of the sampler's gate showed

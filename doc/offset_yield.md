@@ -43,7 +43,7 @@ The timestep was left as it is, because the decisions move with it. In 200 sampl
 
 ### Seeds
 
-Every deck draws its own seed. The decks of a bench take consecutive seeds from its first seed (1000 for `offset_tail`, 5000 for `offset_mc`) in the order they are planned: the pilot, then the plain run of `offset_mc`, then the scales. The bench keeps every seed it has handed out and stops with an error if a deck would draw one again. This matters because ngspice draws the same unit mismatch for the same `.option seed` whatever `mismatch_factor` is, so a repeated seed repeats its samples multiplied by another factor. The bench prints the range of seeds it used.
+Every deck draws its own seed. The decks of a bench take consecutive seeds from its first seed (1000 for `offset_tail`, 5000 for `offset_mc`) in the order they are planned: the pilot, then the plain run of `offset_mc`, then the scales. Each scale sets aside a block of seeds for all the decks it may run (375 for 3000 samples in `offset_tail`), and its decks take them in order, so a scale draws the same samples whether it runs at once or is filled later in verify mode. The bench keeps every seed it has handed out and stops with an error if a deck would draw one again. This matters because ngspice draws the same unit mismatch for the same `.option seed` whatever `mismatch_factor` is, so a repeated seed repeats its samples multiplied by another factor. The bench prints the ranges of seeds it used.
 
 ### Workers
 
@@ -53,7 +53,15 @@ The decks run in a pool of single-threaded ngspice processes, one folder each (`
 
 A pilot of 120 comparators at s = 1 ramps vin from −21 to +21 mV around the lowest tap (0.9375 V) and then the highest (1.4625 V), in 3 mV steps with one decision each. A sample's offset is placed after as many steps as it decided 0. For a monotonic record this is the usual transition midpoint, and for a non-monotonic one it is the code-density transition. The mean and sigma of the offsets follow at each tap, with the step's quantization (step²/12) taken out of the variance. The tap with the larger two-sided tail at 18 mV is the worse tap, and its sigma is printed as `sigma_mv`.
 
-The scales are set from the pilot so that the first one expects 30 failures in the nearer tail alone. That is twice the 15 that the fit needs, because the pilot's own sigma is uncertain by several percent. Four scales are spaced geometrically up to at least 1.5 times the first. Each scale runs 3000 samples, with two decisions each, at +18 mV and −18 mV around the worse tap.
+The scales are set from the pilot so that the first one expects 30 failures in the nearer tail alone. That is twice the 15 that the fit needs, because the pilot's own sigma is uncertain by several percent. Four scales are spaced geometrically up to at least 1.5 times the first. Every sample makes two decisions, at +18 mV and −18 mV around the worse tap. The scales are chosen for 3000 samples a scale, whether or not the corner gets that many.
+
+## Verify mode
+
+`offset_tail` first runs 1000 samples at each scale and makes the estimate below on them. If the bootstrap 95% bound is then under 1e-7, ten times under the 1e-6 stretch limit, no further sample could move the corner past either row, so the bench stops there and prints that bound as `p_fail`. The log then has a line starting `verify mode stopped`, which gives the bound, the point estimate and the three-parameter check. Otherwise every scale is filled to 3000 samples by new decks on the next seeds of its block, at the same scale, and the estimate is made again on all 12000 samples. `p_fail` is then the point estimate and the log says `verify mode filled`, with the bound that the first 1000 gave. Either way the bench also prints `p_fail_upper`, `sigma_mv` and `scale_samples`, the samples a scale behind the figure.
+
+We judge the bound of a stopped corner, not its estimate, because 1000 samples a scale are too few for the estimate. On synthetic tails the share within a factor of 2 fell from 0.93 to 0.76 at a tail like typical's and from 0.785 to 0.545 at one like slow_cold's. The bound errs on the safe side and is still far under both limits at such a corner. A stopped corner costs about a third of a filled one (515 decks against 1515).
+
+Since a filled scale's first 125 decks are the decks of the first stage, and the rest take the seeds that a single run of 3000 would give them, a filled corner reads exactly as a corner run at 3000 samples a scale from the start.
 
 ## Estimator
 
@@ -82,7 +90,7 @@ The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)
 
 ## Tests
 
-`tests/test_sss.py` runs the estimator on synthetic Gaussian offsets through the same pilot, quantization, scale choice and counts as the bench. A share is the fraction of seeds whose estimate lands within a factor of 2 of the true tail.
+`tests/test_sss.py` and the `sss_synthetic` bench (`glevo/sss_synthetic.py`) run the bench's own pilot, scale choice, seed plan, run record and verify mode on synthetic Gaussian offsets, with each deck's comparators drawn from a Gaussian in place of ngspice. A deck's unit draws follow its seed, as in ngspice, and are multiplied by the deck's scale. A share is the fraction of seeds whose estimate lands within a factor of 2 of the true tail.
 
 | Offset (mean, sigma) | True P | Samples a scale | Seeds | Within 2x (required) | Upper bound covers the truth (required) |
 |---|---|---|---|---|---|
@@ -92,7 +100,17 @@ The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)
 | 0, 2.6 mV | 4.4e-12 | 3000 | 200 | not required (0.845 measured) | at least 0.90 (0.975 measured) |
 | cross-check flow, 0.3 mV, 2.6 mV | 1e-2 | 3000 plain, 2 × 1000 | 100 | ratio within 1/3 to 3 in at least 97 | |
 
-An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 26 ngspice CPU minutes a corner. The measured shares above come from one run of `shares` over seeds 0 to 199, with the offsets drawn deck by deck from the bench's own seed plan. Before that change, when one generator drew the pilot and each scale in turn, the four rows read 1.00 and 0.95, 0.97 and 0.985, 0.99 and 0.95, and 0.90 and 0.985. Fewer samples leave too little margin. With that earlier draw, 3 scales of 3000 brought the centred 2e-9 case down to 0.935 within 2x, and 4 scales of 2400 left the 3 mV mean case's upper bound covering the truth in 0.91 of the seeds.
+The rows `sss_nonzero_mean`, `sss_deep_tail` and `sss_upper_bound` judge the first two cases at 3000 samples a scale, as above. One more case runs verify mode itself on a centred tail of 2.3e-8 (sigma 3.22 mV). There the judged figure is the bound where the bench would stop and the estimate where it would fill, and the row `sss_stopping` asks that it cover the truth in at least 0.9 of 200 seeds. The tail was chosen so that both branches run. It stopped in 0.815 of the seeds, and the judged figure covered the truth in 0.97. Two more tails show where the rule acts:
+
+| Offset (mean, sigma) | True P | Stopped at 1000 a scale | Judged figure covers the truth | Least bound at 1000 a scale |
+|---|---|---|---|---|
+| 0, 3.0 mV | 2.0e-9 | 1.00 | 0.985 | 1.6e-9 |
+| 0, 3.22 mV | 2.3e-8 | 0.815 | 0.97 | |
+| −1 mV, 3.6 mV | 1.2e-6 | 0.00 | 0.54 | 6.3e-7 |
+
+A tail near the stretch limit never stopped. Its least bound at 1000 samples a scale was 0.51 times the truth, still six times the stopping bound. Where it fills, the judged figure is the estimate, which covers the truth about half the time, as a point estimate does. These figures come from 200 seeds each with 300 bootstrap fits, on commit COMMIT. The `sss_synthetic` bench took 74 CPU seconds under `signoff sim`, against 20 s for the two cases alone before the flow went through the bench's plan. Most of the rise is the stand-in decks and the run file that the bench writes and reads back.
+
+An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 26 ngspice CPU minutes a corner. The measured shares above come from one run of `shares` over seeds 0 to 199, with the offsets drawn deck by deck from the bench's own seed plan, and the bench's own flow read the same shares again. Before that change, when one generator drew the pilot and each scale in turn, the four rows read 1.00 and 0.95, 0.97 and 0.985, 0.99 and 0.95, and 0.90 and 0.985. Fewer samples leave too little margin. With that earlier draw, 3 scales of 3000 brought the centred 2e-9 case down to 0.935 within 2x, and 4 scales of 2400 left the 3 mV mean case's upper bound covering the truth in 0.91 of the seeds.
 
 Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error, that every deck of a whole plan draws its own seed and a repeated one is refused, that the results at 1, 3 and 5 workers and behind a gate are the same, that a worker folder holds one deck at a time, and that a failed deck stops the batch.
 
