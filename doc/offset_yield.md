@@ -108,7 +108,7 @@ The rows `sss_nonzero_mean`, `sss_deep_tail` and `sss_upper_bound` judge the fir
 | 0, 3.22 mV | 2.3e-8 | 0.815 | 0.97 | |
 | −1 mV, 3.6 mV | 1.2e-6 | 0.00 | 0.54 | 6.3e-7 |
 
-A tail near the stretch limit never stopped. Its least bound at 1000 samples a scale was 0.51 times the truth, still six times the stopping bound. Where it fills, the judged figure is the estimate, which covers the truth about half the time, as a point estimate does. These figures come from 200 seeds each with 300 bootstrap fits, on commit COMMIT. The `sss_synthetic` bench took 74 CPU seconds under `signoff sim`, against 20 s for the two cases alone before the flow went through the bench's plan. Most of the rise is the stand-in decks and the run file that the bench writes and reads back.
+A tail near the stretch limit never stopped. Its least bound at 1000 samples a scale was 0.51 times the truth, still six times the stopping bound. Where it fills, the judged figure is the estimate, which covers the truth about half the time, as a point estimate does. These figures come from 200 seeds each with 300 bootstrap fits, on commit 1ce2ad6. The `sss_synthetic` bench took 74 CPU seconds under `signoff sim`, against 20 s for the two cases alone before the flow went through the bench's plan. Most of the rise is the stand-in decks and the run file that the bench writes and reads back.
 
 An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 26 ngspice CPU minutes a corner. The measured shares above come from one run of `shares` over seeds 0 to 199, with the offsets drawn deck by deck from the bench's own seed plan, and the bench's own flow read the same shares again. Before that change, when one generator drew the pilot and each scale in turn, the four rows read 1.00 and 0.95, 0.97 and 0.985, 0.99 and 0.95, and 0.90 and 0.985. Fewer samples leave too little margin. With that earlier draw, 3 scales of 3000 brought the centred 2e-9 case down to 0.935 within 2x, and 4 scales of 2400 left the 3 mV mean case's upper bound covering the truth in 0.91 of the seeds.
 
@@ -121,6 +121,30 @@ Other tests check exact counts (the probit slope to 1e-3), a mean of either sign
 Every run in this section simulates the comparator extracted from its layout (capacitance only)
 with the schematic bias block, except the older runs at the end, which used the schematic
 comparator. Each figure comes from the bench's own log of a `signoff sim` run.
+
+### Verify mode
+
+These runs were made one corner at a time with `GLEVO_WORKERS=2 signoff sim signoff/glevo.toml
+offset_tail --corner CORNER` on two cores, typical on commit d9a7fd8 and the others on 1ce2ad6,
+which run the bench alike. They draw the same pilots and scales as the runs below on commit
+130a309 and the CI run on 3d4f993. The CPU is the bench's own `ngspice CPU seconds` total.
+
+| Corner | Verify mode | p_fail (judged) | p_fail_upper | Point estimate | Three-parameter check | sigma_mv | ngspice CPU (min) |
+|---|---|---|---|---|---|---|---|
+| typical | stopped at 1000 a scale | 1.08e-9, the bound | 1.08e-9 | 3.1e-10 | 3.8e-16 | 2.804 | 12.3 |
+| slow_cold | stopped at 1000 a scale | 3.1e-11, the bound | 3.1e-11 | 6.7e-12 | 7.4e-20 | 2.707 | 11.6 |
+
+At 1000 samples a scale typical counted 13 / 8, 21 / 16, 45 / 45 and 65 / 50 failures above and
+below at its four scales, and slow_cold 6 / 6, 9 / 12, 35 / 38 and 42 / 56. Both stopped far under
+1e-7, as expected, in about 12 CPU minutes each against 26 at 3000 samples a scale. Their point
+estimates read 3 and 7 times under the estimates of all 12000 samples (1.0e-9 and 4.6e-11 below),
+which is why a stopped corner is judged by its bound. At slow_cold even the bound, 3.1e-11, fell
+under the 12000-sample estimate, which is itself within a factor of 2 of the truth in only about
+79% of synthetic seeds at such a tail (the Glevo design review, finding 29). Both figures are
+more than four orders under the stretch limit. At slow_cold 16 decks reached their operating
+point by the transient fallback, as the bench's log says.
+
+fast_hot had not finished when this was written.
 
 ### Hold node and one subcircuit a size
 
