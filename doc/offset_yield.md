@@ -125,7 +125,7 @@ comparator. Each figure comes from the bench's own log of a `signoff sim` run.
 ### Verify mode
 
 These runs were made one corner at a time with `GLEVO_WORKERS=2 signoff sim signoff/glevo.toml
-offset_tail --corner CORNER` on two cores, typical on commit d9a7fd8 and the others on 1ce2ad6,
+offset_tail --corner CORNER` on two cores, typical on commit d9a7fd8, slow_cold on 1ce2ad6 and fast_hot on 87a1221,
 which run the bench alike. They draw the same pilots and scales as the runs below on commit
 130a309 and the CI run on 3d4f993. The CPU is the bench's own `ngspice CPU seconds` total.
 
@@ -133,6 +133,7 @@ which run the bench alike. They draw the same pilots and scales as the runs belo
 |---|---|---|---|---|---|---|---|
 | typical | stopped at 1000 a scale | 1.08e-9, the bound | 1.08e-9 | 3.1e-10 | 3.8e-16 | 2.804 | 12.3 |
 | slow_cold | stopped at 1000 a scale | 3.1e-11, the bound | 3.1e-11 | 6.7e-12 | 7.4e-20 | 2.707 | 11.6 |
+| fast_hot | filled to 3000 a scale (bound at 1000 was 9.1e-7) | 8.05e-7, the estimate | 1.3e-6 | 8.05e-7 | 1.6e-5 | 4.061 | 30.5 |
 
 At 1000 samples a scale typical counted 13 / 8, 21 / 16, 45 / 45 and 65 / 50 failures above and
 below at its four scales, and slow_cold 6 / 6, 9 / 12, 35 / 38 and 42 / 56. Both stopped far under
@@ -144,7 +145,12 @@ under the 12000-sample estimate, which is itself within a factor of 2 of the tru
 more than four orders under the stretch limit. At slow_cold 16 decks reached their operating
 point by the transient fallback, as the bench's log says.
 
-fast_hot had not finished when this was written.
+fast_hot's bound at 1000 samples a scale, 9.1e-7, was far above 1e-7, so it filled. Its 12000
+samples counted 9 / 24, 28 / 38, 52 / 82 and 108 / 122 failures, exactly the counts of the run on
+130a309 below, and it read the same p_fail and p_fail_upper. This is so because each scale's
+decks, in the first stage and in the fill, take the seeds that a single run of 3000 gave them.
+The fill cost 30.5 CPU minutes in all, against 25.3 on 130a309 and 31 to 32 in the CI run, and
+the difference is the load on the machine, since the decks are the same.
 
 ### Hold node and one subcircuit a size
 
