@@ -351,3 +351,53 @@ were worked for that change with the clock buffer's own deck and the whole-circu
        corner, sample count and resolution is kept.
      - CI run once under two cores and once under six, each bench's CPU printed (README). What is
        still missed stands in ``signoff/pending`` as ci_time.
+   * - The ramp decks start awake from the operating point and the wake deck starts powered down
+       from it, but only ladder_wake and powerdown refused an operating point that fell back to a
+       transient one, which would leave latches metastable while the record is still read.
+     - Serious
+     - Every bench that starts from the operating point refuses the fallback: both passes of the
+       ramp, wake, sndr, sndr_400, powerdown and ladder_wake. The wake deck saves the 15 taps, and
+       its post refuses a record in which a tap is more than 1 LSB from vrefn when en rises.
+     - ``tests/test_post.py`` (each deck bench's post fed a log with the fallback line, and wake
+       records with a tap 0.9 LSB and 1.2 LSB above or below vrefn) and
+       ``tests/test_ramp_bench.py`` (a fallback in either pass). The wake row at typical
+       (``signoff sim``, 23.75 ns, the tap check passed).
+   * - At fast_hot the stretch offset row read 8.1e-7 against its 1e-6 limit, while the same
+       run's bootstrap 95% bound was 1.3e-6 and the three-parameter check 1.6e-5, and the
+       datasheet called the row met.
+     - Serious
+     - The README and the datasheet state the stretch row as not shown with 95% confidence, with
+       the bound and the check beside the estimate, and the own pending row
+       offset_tail_stretch_confidence holds it until the bound is under 1e-6. Bringing the
+       fast_hot sigma under the 3.0 mV budget belongs to the preamp repair of the triode input
+       devices, which is not done yet.
+     - The offset_tail log at fast_hot (filled in verify mode: 8.05e-7, bound 1.3e-6, check
+       1.6e-5) and the datasheet's offset table.
+   * - RAMP_REREAD_ROW
+   * - A stopping bound of 1e-8 at 1000 samples a scale would stop only tails under about 3e-9,
+       so typical would usually fill and the run would need about 175 CPU minutes.
+     - Serious
+     - A corner stops when its 1000-sample bound is under 1e-7, ten times under the stretch
+       limit. In 200 synthetic seeds a 2.0e-9 tail stopped in every seed and a 1.2e-6 tail in
+       none. Its lowest bound there was 0.51 times the truth, not the 0.82 quoted in the review,
+       and still six times over the stopping bound.
+     - offset_tail at the three corners (``signoff sim``): typical and slow_cold stopped at 1000
+       a scale (12.3 and 11.6 CPU minutes), fast_hot filled (30.5). The sss_stopping row and
+       doc/offset_yield.md.
+   * - At 1000 samples a scale the estimate lands within 2x of the truth far less often (0.76
+       against 0.93 at the typical tail), so a stopped corner's point estimate is not a figure
+       to sign with.
+     - Serious
+     - A stopped corner prints its bootstrap bound as p_fail and its log says so, with the point
+       estimate and the three-parameter check beside it. The synthetic rows stay at 3000 a scale
+       and read as before (1.00, 0.96, 0.98), and the stopping rule gets its own case.
+     - The sss_stopping row: a 2.3e-8 tail (sigma 3.22 mV) stopped in 0.815 of 200 seeds, and
+       the judged figure covered the truth in 0.97 (at least 0.9). At typical the stopped
+       corner printed 1.08e-9 against 1.0e-9 from 3000 a scale.
+   * - Sixty coarse levels end at 1.4731 V, 10.6 mV above tap 15, so at fast_hot a transition
+       would land above the ramp in about 0.2% of samples.
+     - Minor
+     - 61 coarse levels, to 1.4825 V, which keeps the old staircase's 17.7 mV of margin above
+       tap 15 within 2.3 mV.
+     - The ramp bench's refusal of a transition outside the ramp, and its test in
+       ``tests/test_ramp_bench.py``.
