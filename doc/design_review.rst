@@ -397,7 +397,7 @@ were worked for that change with the clock buffer's own deck and the whole-circu
    * - Sixty coarse levels end at 1.4731 V, 10.6 mV above tap 15, so at fast_hot a transition
        would land above the ramp in about 0.2% of samples.
      - Minor
-     - 61 coarse levels, to 1.4825 V, which keeps the old staircase's 17.7 mV of margin above
-       tap 15 within 2.3 mV.
+     - 61 coarse levels, to 1.4825 V, 20 mV above tap 15, where the 240-level staircase ended
+       17.7 mV above it.
      - The ramp bench's refusal of a transition outside the ramp, and its test in
        ``tests/test_ramp_bench.py``.
