@@ -391,14 +391,22 @@ def plan_decks(book, label, scale, schedule, samples, save_preamp, first_seed=No
 
 
 class Runner:
-    """Runs the decks of a bench in a pool of single-threaded ngspice workers, one folder each."""
+    """Runs the decks of a bench in a pool of single-threaded ngspice workers, one folder each.
 
-    def __init__(self, setting, first_seed, workers, simulate_deck=None, gate=None):
+    A stand-in for ngspice can take one deck at a time (simulate_deck, through the pool) or a
+    whole batch's decks at once (simulate_batch, returning their decisions and preamp outputs in
+    deck order). Scaled runs are written to a run file and read back unless run_files is off.
+    """
+
+    def __init__(self, setting, first_seed, workers, simulate_deck=None, gate=None, simulate_batch=None,
+                 run_files=True):
         self.setting = setting
         self.seeds = SeedBook(first_seed)
         self.workers = workers
         self.gate = gate
         self.simulate_deck = simulate_deck or self.run_deck
+        self.simulate_batch = simulate_batch
+        self.run_files = run_files
         self.cpu = {}
         self.decks = 0
         self.fallbacks = 0
@@ -414,6 +422,11 @@ class Runner:
     def batch(self, label, scale, schedule, samples, save_preamp, first_seed=None, first_number=0):
         """Decisions and preamp outputs of samples comparators, in deck order whatever the pool width."""
         decks = plan_decks(self.seeds, label, scale, schedule, samples, save_preamp, first_seed, first_number)
+        if self.simulate_batch is not None:
+            self.cpu.setdefault(label, 0.0)
+            self.decks += len(decks)
+            return self.simulate_batch(decks)
+
         folders = queue.Queue()
         for worker in range(self.workers):
             folders.put(os.path.join(self.setting.folder, f"worker{worker}"))
@@ -505,8 +518,18 @@ class ScaledRuns:
         self.scales = list(scales)
         self.most = most
         self.blocks = [runner.seeds.reserve(math.ceil(most / DECK_SAMPLES)) for _ in self.scales]
-        self.rows = []
+        self.parts = []
         self.samples = 0
+
+    def rows(self):
+        for scale, first, decided, preamp in self.parts:
+            for index in range(len(decided)):
+                yield [scale, first + index, decided[index, 0], decided[index, 1], preamp[index, 0], preamp[index, 1]]
+
+    def values(self):
+        return np.concatenate([np.column_stack([np.full(len(decided), scale), first + np.arange(len(decided)),
+                                                decided[:, :2], preamp[:, :2]])
+                               for scale, first, decided, preamp in self.parts])
 
     def fill(self, samples):
         """Tally of every scale once each holds samples, adding new decks on new seeds."""
@@ -518,12 +541,12 @@ class ScaledRuns:
         for number, (scale, first) in enumerate(zip(self.scales, self.blocks)):
             decided, preamp = self.runner.batch(f"{self.label}_s{number}", scale, self.schedule,
                                                 samples - self.samples, True, first + decks_done, decks_done)
-            for index in range(len(decided)):
-                self.rows.append([scale, self.samples + index, decided[index, 0], decided[index, 1],
-                                  preamp[index, 0], preamp[index, 1]])
+            self.parts.append((scale, self.samples, decided, preamp))
         self.samples = samples
+        if not self.runner.run_files:
+            return sss.run_tallies(self.values(), self.threshold_mv, f"{self.label} run")
         path = os.path.join(self.runner.setting.folder, f"{self.label}_run.csv")
-        write_run(path, self.rows)
+        write_run(path, self.rows())
         return sss.read_run(path, self.threshold_mv)
 
 

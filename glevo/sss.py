@@ -79,6 +79,17 @@ def read_run(path, overdrive_mv=18.0):
                 raise MeasureError(f"run {path} line {number}: {error}") from error
         raise MeasureError(f"run {path} holds a field that is not a number")
 
+    return run_tallies(values, overdrive_mv, f"run {path}", body)
+
+
+def run_tallies(values, overdrive_mv=18.0, name="run", text=None):
+    """One Tally a scale, lowest first, from run rows as numbers in the order of RUN_COLUMNS.
+
+    A refused row is named by its line in the run file and shown as text[row] where given.
+    """
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise MeasureError(f"{name} holds no samples")
     scales = values[:, 0]
     decisions = values[:, 2:4]
     problems = [
@@ -89,7 +100,8 @@ def read_run(path, overdrive_mv=18.0):
     bad = [(int(np.argmax(mask)), message) for mask, message in problems if mask.any()]
     if bad:
         index, message = min(bad, key=lambda item: item[0])
-        raise MeasureError(f"run {path} line {index + 2}: {message} ({', '.join(body[index])})")
+        fields = text[index] if text is not None else [f"{value:g}" for value in values[index]]
+        raise MeasureError(f"{name} line {index + 2}: {message} ({', '.join(fields)})")
     return [tally(scale, values[scales == scale, 2:], overdrive_mv) for scale in np.unique(scales)]
 
 

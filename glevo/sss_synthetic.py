@@ -9,6 +9,7 @@ import sys
 import tempfile
 
 import numpy as np
+from numpy.random.bit_generator import ISeedSequence
 
 from glevo import MeasureError, offset_bench, sss
 
@@ -46,18 +47,91 @@ def pilot_reference(sigma, generator, samples=offset_bench.PILOT_SAMPLES):
     return [(1.0, sss.preamp_spread(rows[:, 2], rows[:, 3]))]
 
 
-def gaussian_deck(mean, sigma, seed, gain=6.0):
-    """Stand-in for ngspice: a deck of comparators whose offsets are mean + scale * sigma * a unit draw.
+# numpy's SeedSequence hash, a stable and documented algorithm, on many entropy pairs at once
+POOL_HASH = (0x43b0d7e5, 0x931e8875)
+STATE_HASH = (0x8b51f9dd, 0x58f38ded)
+MIX_LEFT = 0xca01f9dd
+MIX_RIGHT = 0x4973f715
 
-    The unit draws follow the run's seed and the deck's own, so a deck draws the same whatever
-    its scale, as ngspice does for the same deck seed.
+
+def hash_steps(first, multiplier, count):
+    """(xor, multiplier) pairs of count hash steps, whose constant advances by multiplier each step."""
+    steps = []
+    constant = first
+    for _ in range(count):
+        following = constant * multiplier & 0xFFFFFFFF
+        steps.append((np.uint32(constant), np.uint32(following)))
+        constant = following
+    return steps
+
+
+def scramble(words, step):
+    words = (words ^ step[0]) * step[1]
+    return words ^ (words >> np.uint32(16))
+
+
+def mix(left, right):
+    result = np.uint32(MIX_LEFT) * left - np.uint32(MIX_RIGHT) * right
+    return result ^ (result >> np.uint32(16))
+
+
+def seed_states(run_seed, deck_seeds):
+    """The four PCG64 seed words of numpy.random.default_rng([run_seed, deck_seed]), one row a deck seed.
+
+    numpy hashes one seed at a time for about 10 us, more than a deck's own draws cost.
     """
-    def simulate_deck(folder, deck):
-        unit = np.random.default_rng([seed, deck.seed]).standard_normal(deck.count)
-        offsets = mean + deck.scale * sigma * unit
-        overdrives = np.array([overdrive for _, overdrive in deck.schedule])
+    deck_seeds = np.asarray(deck_seeds, dtype=np.int64)
+    if not (0 <= run_seed < 2**32 and np.all((deck_seeds >= 0) & (deck_seeds < 2**32))):
+        raise MeasureError("a synthetic seed does not fit in 32 bits")
+    zeros = np.zeros(len(deck_seeds), dtype=np.uint32)
+    entropy = [zeros + np.uint32(run_seed), deck_seeds.astype(np.uint32), zeros, zeros]
+
+    steps = iter(hash_steps(*POOL_HASH, 16))
+    pool = [scramble(word, next(steps)) for word in entropy]
+    for source in range(4):
+        for target in range(4):
+            if source != target:
+                pool[target] = mix(pool[target], scramble(pool[source], next(steps)))
+
+    words = [scramble(pool[index % 4], step) for index, step in enumerate(hash_steps(*STATE_HASH, 8))]
+    return np.ascontiguousarray(np.column_stack(words)).view(np.uint64)
+
+
+class DeckSeed(ISeedSequence):
+    def __init__(self, state):
+        self.state = state
+
+    def generate_state(self, n_words, dtype=np.uint32):
+        if n_words != 4 or np.dtype(dtype) != np.uint64:
+            raise MeasureError(f"a deck seed holds 4 words of 64 bits, not {n_words} of {np.dtype(dtype)}")
+        return self.state
+
+
+def gaussian_decks(mean, sigma, seed, gain=6.0):
+    """Stand-in for ngspice on a batch of decks: comparators whose offsets are mean + scale * sigma * a unit draw.
+
+    Each deck's unit draws follow the run's seed and the deck's own, so a deck draws the same
+    whatever its scale and whatever batch it is in, as ngspice does for the same deck seed.
+    """
+    def simulate_batch(decks):
+        states = seed_states(seed, [deck.seed for deck in decks])
+        unit = np.concatenate([np.random.Generator(np.random.PCG64(DeckSeed(state))).standard_normal(deck.count)
+                               for deck, state in zip(decks, states)])
+        scales = np.repeat([deck.scale * sigma for deck in decks], [deck.count for deck in decks])
+        offsets = mean + scales * unit
+        overdrives = np.array([overdrive for _, overdrive in decks[0].schedule])
         decided = (overdrives[None, :] > offsets[:, None]).astype(int)
         preamp = gain * (overdrives[None, :] - 0.8 * offsets[:, None])
+        return decided, preamp
+    return simulate_batch
+
+
+def gaussian_deck(mean, sigma, seed, gain=6.0):
+    """The same stand-in one deck at a time, for the pool."""
+    simulate_batch = gaussian_decks(mean, sigma, seed, gain)
+
+    def simulate_deck(folder, deck):
+        decided, preamp = simulate_batch([deck])
         return decided, preamp, False, 0.0
     return simulate_deck
 
@@ -71,7 +145,8 @@ def true_tail(mean, sigma):
 def planned_runs(mean, sigma, seed, folder, book=None):
     """The offset_tail plan (pilot, worse tap, scales) on Gaussian decks, with its scaled runs still empty."""
     setting = offset_bench.Setting(folder=folder, header="", netlist="", vdd=0.0, corner="synthetic")
-    runner = offset_bench.Runner(setting, offset_bench.TAIL_SEED, 1, gaussian_deck(mean, sigma, seed))
+    runner = offset_bench.Runner(setting, offset_bench.TAIL_SEED, 1,
+                                 simulate_batch=gaussian_decks(mean, sigma, seed), run_files=False)
     if book is not None:
         runner.seeds = book
     _, _, runs, reference = offset_bench.tail_plan(runner)

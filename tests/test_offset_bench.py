@@ -366,6 +366,46 @@ def test_filled_run_reads_as_one_run_at_full_count(tmp_path):
         staged.fill(bench.TAIL_SAMPLES)
 
 
+def test_batch_stand_in_and_memory_run_match_the_pool_and_run_file(tmp_path):
+    def runs(folder, **stand_in):
+        folder.mkdir()
+        runner = bench.Runner(setting(folder), bench.TAIL_SEED, 2, **stand_in)
+        return runner, bench.tail_plan(runner)[2]
+
+    pooled, on_file = runs(tmp_path / "file", simulate_deck=sss_synthetic.gaussian_deck(0.0, 3.6, 9))
+    batched, in_memory = runs(tmp_path / "memory", simulate_batch=sss_synthetic.gaussian_decks(0.0, 3.6, 9),
+                              run_files=False)
+    for samples in (bench.VERIFY_SAMPLES, bench.TAIL_SAMPLES):
+        read, held = on_file.fill(samples), in_memory.fill(samples)
+        assert [(item.scale, item.samples, item.high_failures, item.low_failures) for item in held] == \
+            [(item.scale, item.samples, item.high_failures, item.low_failures) for item in read]
+        # the run file holds preamp outputs to 10 nV
+        assert [item.spread_mv for item in held] == pytest.approx([item.spread_mv for item in read], rel=1e-6)
+    assert os.listdir(tmp_path / "memory") == []
+    assert batched.seeds.owners == pooled.seeds.owners and batched.decks == pooled.decks
+    assert set(batched.cpu) == set(pooled.cpu)
+
+
+def test_memory_run_refuses_garbled_and_empty_batches(tmp_path):
+    plain = sss_synthetic.gaussian_decks(-0.1, 2.8, 3)
+
+    def garbled(decks):
+        decided, preamp = plain(decks)
+        if decks[0].label.startswith("tail_s"):
+            decided[9, 1] = 2
+        return decided, preamp
+
+    def empty(decks):
+        decided, preamp = plain(decks)
+        return (decided[:0], preamp[:0]) if decks[0].label.startswith("tail_s") else (decided, preamp)
+
+    for simulate_batch, message in [(garbled, r"tail run line 11: decisions must be 0 or 1 \([\d.]+, 9, 1, 2, "),
+                                    (empty, "tail run holds no samples")]:
+        runner = bench.Runner(setting(tmp_path), bench.TAIL_SEED, 1, simulate_batch=simulate_batch, run_files=False)
+        with pytest.raises(MeasureError, match=message):
+            bench.verify(bench.tail_plan(runner)[2].fill, replicates=50)
+
+
 class FakeFill:
     def __init__(self):
         self.asked = []

@@ -67,6 +67,33 @@ def test_gaussian_deck_scales_its_own_unit_draws():
     assert abs(np.corrcoef(preamp[:, 0], other[:, 0])[0, 1]) < 0.3
 
 
+def test_seed_states_are_numpys_own():
+    deck_seeds = [0, 1, 999, 1000, 2614, 65535, 65536, 2**31, 2**32 - 1]
+    for run_seed in (0, 7, 199, 2**32 - 1):
+        expected = [np.random.SeedSequence([run_seed, seed]).generate_state(4, np.uint64) for seed in deck_seeds]
+        assert np.array_equal(sss_synthetic.seed_states(run_seed, deck_seeds), expected)
+    with pytest.raises(MeasureError, match="32 bits"):
+        sss_synthetic.seed_states(1, [2**32])
+    with pytest.raises(MeasureError, match="32 bits"):
+        sss_synthetic.seed_states(-1, [5])
+
+
+def test_a_batch_draws_each_deck_from_its_own_seed():
+    schedule = [(offset_bench.LOW_TAP, 18.0), (offset_bench.LOW_TAP, -18.0)]
+    decks = offset_bench.plan_decks(offset_bench.SeedBook(1000), "tail_s1", 2.5, schedule, 45, True)
+    decided, preamp = sss_synthetic.gaussian_decks(-1.0, 3.0, seed=11)(decks)
+
+    # every deck's offsets are numpy's own draws for the pair of seeds, in deck order
+    units = np.concatenate([np.random.default_rng([11, deck.seed]).standard_normal(deck.count) for deck in decks])
+    offsets = -1.0 + 2.5 * 3.0 * units
+    assert [deck.count for deck in decks] == [8] * 5 + [5]
+    assert np.array_equal(preamp, 6.0 * (np.array([18.0, -18.0])[None, :] - 0.8 * offsets[:, None]))
+    assert np.array_equal(decided, np.column_stack([offsets < 18.0, offsets < -18.0]).astype(int))
+    for start, deck in zip(range(0, 45, 8), decks):
+        alone, _, _, _ = sss_synthetic.gaussian_deck(-1.0, 3.0, seed=11)("unused", deck)
+        assert np.array_equal(alone, decided[start:start + deck.count])
+
+
 def test_verify_flow_stops_on_a_deep_tail_and_fills_near_the_limit():
     judged, stopped = sss_synthetic.verify_flow(0.0, 3.0, seed=1)
     assert stopped and judged >= 1.0
