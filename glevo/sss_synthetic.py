@@ -1,8 +1,8 @@
 """The offset_tail flow run on synthetic Gaussian offsets, whose tail is known exactly.
 
-The bench's own pilot, scale choice, seed plan, run record and verify mode run here, with each
-deck's comparators drawn from a Gaussian in place of ngspice. A share is the fraction of fixed
-seeds that meet the case's test.
+The bench's own pilot, scale choice, seed plan, staged fill and verify mode run here, with each
+deck's comparators drawn from a Gaussian in place of ngspice and the run tallied in memory. A
+share is the fraction of fixed seeds that meet the case's test.
 """
 
 import sys

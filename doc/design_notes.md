@@ -203,6 +203,15 @@ seconds against 20 s, mostly in the stand-in decks and in the run file that the 
 reads back, even with the file now read in one pass of numpy and a pool of one worker running
 its decks without threads.
 
+**Synthetic flow back to its former cost.** Of the 74 CPU seconds, the 1515 stand-in decks of
+each seed took about 40%: each was a job of the pool, and numpy spent about 10 µs hashing its
+pair of seeds, more than the draws. The Runner now hands a stand-in the whole batch at once, the
+batch's seeds are hashed together in numpy arrays (numpy's own SeedSequence algorithm, tested
+against it), and each deck still gets its own PCG64 generator. The synthetic run is tallied in
+memory by the checks that read_run applies to the bench's file, and only the real bench writes
+and reads its run file. The bench takes 25 CPU seconds, the six estimator tests of 200 seeds 8 to
+12 s each against 28 to 35 s, and every seed's estimate and bound is unchanged.
+
 ## Sampling instant, clock drivers and noise
 
 **Sampling instant set by the floor delay.** A whole-circuit probe of the sampler's gate showed

@@ -90,7 +90,7 @@ The spread check uses the preamp's input-referred offset, 18 mV × (d₊ + d₋)
 
 ## Tests
 
-`tests/test_sss.py` and the `sss_synthetic` bench (`glevo/sss_synthetic.py`) run the bench's own pilot, scale choice, seed plan, run record and verify mode on synthetic Gaussian offsets, with each deck's comparators drawn from a Gaussian in place of ngspice. A deck's unit draws follow its seed, as in ngspice, and are multiplied by the deck's scale. A share is the fraction of seeds whose estimate lands within a factor of 2 of the true tail.
+`tests/test_sss.py` and the `sss_synthetic` bench (`glevo/sss_synthetic.py`) run the bench's own pilot, scale choice, seed plan, staged fill and verify mode on synthetic Gaussian offsets, with each deck's comparators drawn from a Gaussian in place of ngspice. A deck's unit draws follow its seed, as in ngspice, and are multiplied by the deck's scale. The stand-in is handed a whole batch of decks at once rather than one deck a job of the pool, and the synthetic run's rows are tallied in memory by the same checks that read the bench's run file, which only the bench writes. A share is the fraction of seeds whose estimate lands within a factor of 2 of the true tail.
 
 | Offset (mean, sigma) | True P | Samples a scale | Seeds | Within 2x (required) | Upper bound covers the truth (required) |
 |---|---|---|---|---|---|
@@ -108,11 +108,11 @@ The rows `sss_nonzero_mean`, `sss_deep_tail` and `sss_upper_bound` judge the fir
 | 0, 3.22 mV | 2.3e-8 | 0.815 | 0.97 | |
 | −1 mV, 3.6 mV | 1.2e-6 | 0.00 | 0.54 | 6.3e-7 |
 
-A tail near the stretch limit never stopped. Its least bound at 1000 samples a scale was 0.51 times the truth, still six times the stopping bound. Where it fills, the judged figure is the estimate, which covers the truth about half the time, as a point estimate does. These figures come from 200 seeds each with 300 bootstrap fits, on commit 1ce2ad6. The `sss_synthetic` bench took 74 CPU seconds under `signoff sim`, against 20 s for the two cases alone before the flow went through the bench's plan. Most of the rise is the stand-in decks and the run file that the bench writes and reads back.
+A tail near the stretch limit never stopped. Its least bound at 1000 samples a scale was 0.51 times the truth, still six times the stopping bound. Where it fills, the judged figure is the estimate, which covers the truth about half the time, as a point estimate does. These figures come from 200 seeds each with 300 bootstrap fits, on commit 1ce2ad6. The `sss_synthetic` bench first took 74 CPU seconds under `signoff sim`, against 20 s for the two cases alone before the flow went through the bench's plan. Most of the rise was the stand-in decks (each a job of the pool, with numpy hashing its pair of seeds for about 10 µs) and the run file written and read back. With the batch hashed at once in numpy arrays and the run tallied in memory, it takes 25 CPU seconds and reads the same shares, and every seed's estimate and bound is unchanged to the last digit. About half of what is left is the estimator's own fits.
 
 An earlier version ran 800 samples a scale. There the deep-tail case (`test_recovers_deep_tail_at_bench_counts`) landed within a factor of 2 in only 77% of 200 seeds, and the 2.6 mV case in 62%. At 3000 samples a scale all of them pass, which costs about 26 ngspice CPU minutes a corner. The measured shares above come from one run of `shares` over seeds 0 to 199, with the offsets drawn deck by deck from the bench's own seed plan, and the bench's own flow read the same shares again. Before that change, when one generator drew the pilot and each scale in turn, the four rows read 1.00 and 0.95, 0.97 and 0.985, 0.99 and 0.95, and 0.90 and 0.985. Fewer samples leave too little margin. With that earlier draw, 3 scales of 3000 brought the centred 2e-9 case down to 0.935 within 2x, and 4 scales of 2400 left the 3 mV mean case's upper bound covering the truth in 0.91 of the seeds.
 
-Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error, that every deck of a whole plan draws its own seed and a repeated one is refused, that the results at 1, 3 and 5 workers and behind a gate are the same, that a worker folder holds one deck at a time, and that a failed deck stops the batch.
+Other tests check exact counts (the probit slope to 1e-3), a mean of either sign (the tails come out in the right order), the Sun model on its own data, the threshold for 1e-2, the worse tap in both orders, the ramp offset, and each refusal in the table above. `tests/test_offset_bench.py` checks the deck (seed ahead of the header, parameters after it, loads, overdrive sign), the binary raw reader and the decision timing. It also checks that a failed ngspice run and a missing environment both stop the command with an error, that every deck of a whole plan draws its own seed and a repeated one is refused, that the results at 1, 3 and 5 workers and behind a gate are the same, that a worker folder holds one deck at a time, and that a failed deck stops the batch. A batch handed to the stand-in at once must give the same seeds, decisions and tallies as the pool and the run file, and a run tallied in memory must refuse a garbled or empty batch. `tests/test_sss_synthetic.py` checks that the batch's seed hash is numpy's own, and that each deck of a batch draws exactly what `default_rng` gives for its seeds.
 
 `tests/test_kit_models.py` builds the sized library from a synthetic one (one subcircuit a size, the bins kept, the sheet resistance written in, refusals of a size outside every bin, a card without its limits and a card on a parameter the size does not fix) and runs small decks on the kit both ways: without mismatch the waveforms agree to 1 µV, with it two equal inverters differ, 200 diode-connected devices spread as widely as on the kit's library (within 0.8 to 1.25 times), and doubling `mismatch_factor` doubles every device's shift. `tests/test_cpu_gate.py` reads a made-up `/proc` (a command name with a parenthesis, our own threads and child, a sleeping task, a task on another CPU, a garbled line) and checks that the gate keeps the runs at the CPUs the others leave, lets one run go on a full machine and widens as the others end. `tests/test_deck_cost.py` reads a known report and refuses missing, repeated and garbled lines.
 
