@@ -8,7 +8,7 @@ ENCODER_LIB := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/glevo.toml
 BENCHES := sndr sndr_400 ramp wake powerdown ladder_wake offset_tail offset_mc
 
-.PHONY: all build encoder test signoff ramp-source blocks plots $(addprefix bench-,$(BENCHES))
+.PHONY: all build encoder test signoff blocks plots $(addprefix bench-,$(BENCHES))
 
 all: build
 
@@ -23,10 +23,6 @@ build/encoder/glevo_encoder.json: rtl/glevo_encoder.sv synth/encoder.tcl
 
 build/encoder/glevo_encoder.spice: build/encoder/glevo_encoder.json scripts/encoder_spice.py
 	$(PYTHON) scripts/encoder_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
-
-# generated staircase of the ramp bench, committed
-ramp-source:
-	$(PYTHON) scripts/write_ramp_source.py
 
 test:
 	$(PYTHON) -m pytest -q tests

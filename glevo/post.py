@@ -16,10 +16,6 @@ SNDR_CODES = 64
 SNDR_CONVERSIONS = 72
 SIGNAL_BIN = 31
 WAKE_CODE = 7
-# The ramp bench holds en high from its operating point on and the staircase's first level up to
-# this sampling edge, which flushes the latches, the encoder's flops and the boost capacitor.
-# scripts/write_ramp_source.py writes the staircase from it.
-RAMP_LEAD_EDGES = 6
 WAKE_LIMIT = 100e-9
 # the wake-up budget gives the ladder 25 ns to come within 1 LSB
 LADDER_SETTLE = 25e-9
@@ -194,47 +190,6 @@ def linearity(transitions):
     return dnl, inl
 
 
-def check_awake(wave, first, vdd):
-    """Refuse a staircase whose first sample, at time first, may come before the converter is awake."""
-    # With en high at every point the record starts from the operating point of the running
-    # converter, where the ladder taps, bias and preamp loads that the wake-up limit waits for have
-    # settled. Only clocked state is left (latches, the encoder's flops, the boost capacitor), and
-    # the conversions ahead of RAMP_LEAD_EDGES flush it. A record in which en rises or dips anywhere
-    # must sample its whole staircase at least the wake-up limit after en's last rise.
-    enable = wave["v(en)"]
-    if np.all(enable > vdd / 2):
-        return
-    enables = crossings(wave["time"], enable, vdd / 2)
-    if len(enables) == 0 or enable[-1] < vdd / 2:
-        raise MeasureError("v(en) is neither high from the start nor rises through vdd/2 and stays high")
-    lead = first - enables[-1]
-    if lead < WAKE_LIMIT:
-        raise MeasureError(f"the staircase's first conversion is sampled {lead * 1e9:.2f} ns after en rises, "
-                           f"before the wake-up limit of {WAKE_LIMIT * 1e9:g} ns")
-
-
-def ramp_record(wave, vdd):
-    """Input level and code of each conversion of the staircase."""
-    # Conversions ahead of the staircase are dropped, since their codes come from the operating
-    # point and the encoder's reset, and would place T1 at the first level.
-    edges = clock_edges(wave, vdd)
-    if len(edges) <= RAMP_LEAD_EDGES + LATENCY:
-        raise MeasureError(f"{len(edges)} rising clk edges hold no conversion of the staircase")
-
-    check_awake(wave, edges[RAMP_LEAD_EDGES], vdd)
-    codes = codes_at(wave, edges[RAMP_LEAD_EDGES + LATENCY:], vdd)
-    levels = value_at(wave, "v(vsrc)", edges[RAMP_LEAD_EDGES:-LATENCY])
-    return levels, codes
-
-
-def measure_ramp(wave, vdd):
-    dnl, inl = linearity(transition_levels(*ramp_record(wave, vdd)))
-    missing = [k for k in range(1, 15) if dnl[k - 1] <= -1.0 + 1e-9]
-    notes = [f"missing codes: {' '.join(str(k) for k in missing)}"] if missing else []
-    notes.append("dnl by code 1..14: " + " ".join(f"{value:+.3f}" for value in dnl))
-    return {"dnl_lsb": float(np.max(np.abs(dnl))), "inl_lsb": float(np.max(np.abs(inl)))}, notes
-
-
 # wake
 
 def measure_wake(wave, vdd):
@@ -360,7 +315,6 @@ def measure_powerup(wave, vdd):
 BENCHES = {
     "sndr": ("v(clk)",) + BITS + ("psupply",),
     "sndr_400": ("v(clk)",) + BITS,
-    "ramp": ("v(clk)",) + BITS + ("v(vsrc)", "v(en)"),
     "wake": ("v(clk)",) + BITS + ("v(en)",),
     "powerdown": ("v(clk)",) + BITS + ("v(en)", "iavdd"),
     "powerup": ("v(clk)",) + BITS + ("v(en)", "v(vsrc)", "v(avdd)", "boost"),
@@ -377,8 +331,6 @@ def measure(bench, folder, vdd):
         figures = measure_sndr(wave, vdd, with_power=True)
     elif bench == "sndr_400":
         figures = measure_sndr(wave, vdd, with_power=False)
-    elif bench == "ramp":
-        figures, notes = measure_ramp(wave, vdd)
     elif bench == "wake":
         figures, notes = measure_wake(wave, vdd)
     elif bench == "powerup":

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from glevo import MeasureError, post, sss  # noqa: E402
+from glevo import MeasureError, post, ramp_bench, sss  # noqa: E402
 
 OUT = Path(__file__).resolve().parent.parent / "doc" / "plots"
 VDD = 1.8
@@ -41,8 +41,7 @@ def spectrum(folder):
 def linearity(folders):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
     for number, folder in enumerate(folders, start=1):
-        wave = post.read_wave(folder / "wave.txt", ["time", "v(clk)", "v(vsrc)", "v(en)", *post.BITS])
-        dnl, inl = post.linearity(post.transition_levels(*post.ramp_record(wave, VDD)))
+        _, dnl, inl = ramp_bench.linearity_of(ramp_bench.read_record(folder / "record.csv"))
         upper.plot(range(1, 15), dnl, marker="o", label=f"sample {number}")
         lower.plot(range(1, 16), inl, marker="o")
     upper.set_ylabel("DNL (LSB)")
