@@ -26,6 +26,10 @@ LEAD_EDGES = 6
 COMPARATORS = 15
 PREAMP_TOLERANCE = 1e-6
 LEVEL_TOLERANCE = 1e-6
+# Fine levels converted below each window after the jump into it. The ladder taps take a few
+# periods to recover from the jump, which can move a transition up by one fine step; three levels
+# remove that, at 30 more periods a run.
+SETTLE = 1
 BITS = ("d3", "d2", "d1", "d0")
 SAVED = ("clk",) + BITS + ("vsrc", "en")
 
@@ -221,9 +225,9 @@ def merge(intervals):
 
 
 def window_indices(window):
-    """Fine levels of a window: one fine step below it, its lower coarse level and every level above up to the next coarse one."""
+    """Fine levels of a window: SETTLE levels below it, its lower coarse level and every level above up to the next coarse one."""
     first, last = window
-    low = COARSE * first - 1 if first > 0 else 0
+    low = COARSE * first - SETTLE if first > 0 else 0
     return list(range(low, COARSE * last + COARSE))
 
 

@@ -140,6 +140,19 @@ def test_agrees_with_the_full_staircase(tmp_path, seed):
     assert figures["inl_lsb"] == pytest.approx(np.max(np.abs(inl)), abs=1e-9)
 
 
+def test_longer_settling_keeps_the_result(tmp_path, monkeypatch):
+    monkeypatch.setattr(ramp_bench, "SETTLE", 3)
+    transitions = ideal_transitions()
+    transitions[4] += 0.3 * post.LSB
+    transitions = on_midpoints(transitions)
+    figures, notes, _, _ = ramp_bench.ramp(setting(tmp_path), Converter(transitions))
+    assert "periods: coarse 69, fine 113; total 182" in notes
+    dnl, inl = staircase_linearity(transitions)
+    assert figures["dnl_lsb"] == pytest.approx(np.max(np.abs(dnl)), abs=1e-9)
+    assert ramp_bench.window_indices((5, 5)) == list(range(17, 24))
+    assert ramp_bench.window_indices((0, 1)) == list(range(0, 8))
+
+
 def test_missing_code(tmp_path):
     transitions = ideal_transitions()
     transitions[6] = transitions[5]

@@ -666,3 +666,56 @@ One that counted the Nyquist bin twice passed them, because these records have n
 | INL, slow_cold sample 3 | 0.16 LSB | 0.19 LSB | a change smaller than one staircase step, not traced to its conversion |
 | model offset_sigma_v | 3.08 mV | 2.96 mV | the model bench's offset decks are the offset benches' |
 | wake codes after en, slow_cold | 0 0 11 10 9 9 8 8 7 | 0 0 12 10 9 9 8 8 7 | taps at vrefn from the operating point rather than 0.6 to 5.5 mV above after 150 ns; wake_ns the same 27.75 ns |
+
+## Ramp in two passes
+
+**Coarse staircase and fine windows.** The ramp bench is now a command bench
+(`python3 -m glevo.ramp_bench`) that writes and runs two decks a sample from the same awake
+operating point. The coarse deck converts 61 levels at 1/4 LSB from 0.92 to 1.4825 V. The fine
+deck visits, in rising order, every coarse interval whose code changed, converting one level a
+fine step (1/16 LSB) below the interval, the interval's lower coarse level again and its three
+inner levels. Adjacent changed intervals form one wider window, so a sparkle is converted again
+rather than dropped. The transitions come from the record of all 241 fine levels, where a level
+no window visited takes the code of its coarse interval, whose two ends read alike. A re-read
+coarse level that differs is printed. A window whose lowest level reads another code than the
+level below it is widened one coarse step down and run again whole in a third deck from the same
+operating point, whose codes replace the window's. Both decks save every comparator's pre_p and
+pre_n, and the bench stops when any differs at time zero by more than 1 uV between the passes.
+That check caught a real difference once: a fine deck run outside signoff, without its start-up
+file's `ngbehavior=hsa`, started 45 mV away on comparator 10.
+
+**Side by side with the 240-level staircase.** We ran the old deck (`signoff sim` on 47f2f45) and
+the new bench on the same samples. The preamp outputs at time zero match the old deck's printed
+operating point to its printed digits (within 5e-6 relative), so both draw the same mismatch.
+
+| Run | DNL old / new (LSB) | INL old / new (LSB) | ngspice seconds old / new (coarse + fine) | Periods old / new |
+|---|---|---|---|---|
+| typical sample 1 | 0.1875 / 0.1875 | 0.1875 / 0.1875 | 330 / 113 + 114 = 227 | 248 / 152 |
+| typical sample 2 | 0.250 / 0.3125 | 0.1875 / 0.1875 | 327 / 120 + 105 = 226 | 248 / 152 |
+| typical sample 3 | 0.256 / 0.318 | 0.283 / 0.283 | 326 / 105 + 117 = 222 | 248 / 152 |
+| slow_cold sample 1 | 0.180 / 0.180 | 0.216 / 0.216 | 310 / 91 + 113 = 204 | 248 / 152 |
+| slow_cold sample 2 | 0.243 / 0.243 | 0.207 / 0.207 | 374 / 78 + 103 = 181 | 248 / 152 |
+| fast_hot sample 1 | 0.316 / 0.316 | 0.204 / 0.204 | 342 / 149 + 129 = 278 | 248 / 152 |
+
+The old figures are ngspice's printed analysis time, which is elapsed time, for decks that ran
+alone on their cores (ps showed their CPU within 4% of it). The new ones are kernel CPU. The new
+bench took 53 to 84% of the old deck's time, and not the 60% that the period count suggests,
+because the coarse deck's 9.4 mV steps cost about 1.6 s a period against 1.35 s and each deck
+parses and solves its own operating point.
+
+**Transitions one fine step high after a jump.** DNL and INL agree within one fine step in every
+run, but the 10 transitions that moved (of 90) all moved up, each by exactly one fine step: on
+typical sample 2 T6, T7, T10 and T13, on sample 3 T7, T9 and T13, on slow_cold sample 2 T9, and
+on fast_hot sample 1 T7 and T10. In each, the fine deck read the lower code at the window's second,
+third or fourth level, where the staircase had read the upper one (on typical sample 3 the coarse
+deck had read the lower code at that coarse level too). The hold node is not the cause. In a deck that saved vhold, the ladder taps and vbn,
+vhold at the decision matched a slow staircase through the same levels within 0.015 mV from the
+window's second level on. The taps did not. Each tap carries 1 pF and the string about 9 kOhm,
+and the comparators' average load on the taps depends on the input, so after the jump of about
+37 mV into a window r6 and r7 sat 0.88, 0.43, 0.24 and 0.15 mV above the staircase's values on the
+window's first four levels, decaying by about 0.55 a period. A threshold that is 0.1 to 0.4 mV
+high moves a transition that lies that close to a level by one fine step. With three fine levels
+below each interval in place of one (182 periods), typical sample 2 read all 15 transitions of the
+staircase again and sample 3 moved two by one step, one up and one down. The bench keeps one
+settling level (`SETTLE` in glevo/ramp_bench.py), which meets the agreement within one fine step at
+152 periods.
