@@ -1,5 +1,6 @@
 """Two-pass ramp on made-up converters, whose decks are read back by a stand-in for ngspice."""
 
+import os
 import re
 
 import numpy as np
@@ -397,3 +398,36 @@ def test_deck_text(tmp_path):
     assert levels[2] == pytest.approx(ramp_bench.volts(23))
     unseeded = ramp_bench.deck_text(ramp_bench.Setting("/tmp", "/h", "/n", 1.8, 1.8, ""), "coarse", [0, 4])
     assert ".option seed" not in unseeded and "mc_mm_switch" not in unseeded
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors["time"])
+    header = ["Title: ramp", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {points}", "Variables:"]
+    header += [f"\t{number}\t{name if name == 'time' else f'v({name})'}\tvoltage" for number, name in enumerate(names)]
+    data = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+
+
+@pytest.mark.parametrize("fallback", [True, False])
+def test_fallback_line_in_the_log_refused(tmp_path, monkeypatch, fallback):
+    # a stand-in ngspice on PATH hands back the coarse record of a good converter, with or without the fallback line
+    vectors, _, _ = Converter(ideal_transitions())(str(tmp_path / "made" / "coarse"),
+                                                   ramp_bench.deck_text(setting(tmp_path), "coarse", list(range(0, 241, 4))),
+                                                   ramp_bench.pass_periods(61))
+    write_raw(tmp_path / "coarse.raw", vectors)
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    script = binary / "ngspice"
+    line = "echo 'Warning: Transient op started'" if fallback else "echo 'Note: operating point found'"
+    script.write_text(f"#!/bin/sh\ncp {tmp_path / 'coarse.raw'} wave.raw\n{line}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    with pytest.raises(MeasureError) as error:
+        ramp_bench.ramp(setting(tmp_path / "run"))
+    if fallback:
+        assert "coarse pass: the operating point fell back" in str(error.value)
+    else:
+        # the coarse pass is read, and the fine deck, handed the same shorter record, is refused
+        assert "run/fine: the transient stopped" in str(error.value)

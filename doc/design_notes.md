@@ -696,24 +696,26 @@ operating point to its printed digits (within 5e-6 relative), so both draw the s
 | slow_cold sample 1 | 0.180 / 0.180 | 0.216 / 0.216 | 310 / 91 + 113 = 204 | 248 / 152 |
 | slow_cold sample 2 | 0.243 / 0.243 | 0.207 / 0.207 | 374 / 78 + 103 = 181 | 248 / 152 |
 | fast_hot sample 1 | 0.316 / 0.316 | 0.204 / 0.204 | 342 / 149 + 129 = 278 | 248 / 152 |
+| fast_hot sample 2 | 0.309 / 0.309 | 0.242 / 0.242 | 346 / 117 + 156 = 273 | 248 / 152 |
 
 The old figures are ngspice's printed analysis time, which is elapsed time, for decks that ran
 alone on their cores (ps showed their CPU within 4% of it). The new ones are kernel CPU. The new
-bench took 53 to 84% of the old deck's time, and not the 60% that the period count suggests,
+bench took 48 to 81% of the old deck's time, and not the 60% that the period count suggests,
 because the coarse deck's 9.4 mV steps cost about 1.6 s a period against 1.35 s and each deck
 parses and solves its own operating point.
 
 **Transitions one fine step high after a jump.** DNL and INL agree within one fine step in every
-run, but the 10 transitions that moved (of 90) all moved up, each by exactly one fine step: on
+run, but the 10 transitions that moved (of 105) all moved up, each by exactly one fine step: on
 typical sample 2 T6, T7, T10 and T13, on sample 3 T7, T9 and T13, on slow_cold sample 2 T9, and
 on fast_hot sample 1 T7 and T10. In each, the fine deck read the lower code at the window's second,
 third or fourth level, where the staircase had read the upper one (on typical sample 3 the coarse
 deck had read the lower code at that coarse level too). The hold node is not the cause. In a deck that saved vhold, the ladder taps and vbn,
-vhold at the decision matched a slow staircase through the same levels within 0.015 mV from the
-window's second level on. The taps did not. Each tap carries 1 pF and the string about 9 kOhm,
+vhold at the decision matched a slow staircase through the same levels within 0.021 mV from the
+window's second level on (typical sample 2, window of T6). The taps did not. Each tap carries 1 pF and the string about 9 kOhm,
 and the comparators' average load on the taps depends on the input, so after the jump of about
-37 mV into a window r6 and r7 sat 0.88, 0.43, 0.24 and 0.15 mV above the staircase's values on the
-window's first four levels, decaying by about 0.55 a period. A threshold that is 0.1 to 0.4 mV
+37 mV into that window r6 sat 0.89, 0.44, 0.25 and 0.15 mV above the staircase's value on the
+window's first four levels, decaying by about 0.55 a period, and r7 alike. T6 moved at the third
+level, where r6 was 0.25 mV high. A threshold that is 0.1 to 0.4 mV
 high moves a transition that lies that close to a level by one fine step. With three fine levels
 below each interval in place of one (182 periods), typical sample 2 read all 15 transitions of the
 staircase again and sample 3 moved two by one step, one up and one down. The bench keeps one
