@@ -707,17 +707,35 @@ parses and solves its own operating point.
 **Transitions one fine step high after a jump.** DNL and INL agree within one fine step in every
 run, but the 10 transitions that moved (of 105) all moved up, each by exactly one fine step: on
 typical sample 2 T6, T7, T10 and T13, on sample 3 T7, T9 and T13, on slow_cold sample 2 T9, and
-on fast_hot sample 1 T7 and T10. In each, the fine deck read the lower code at the window's second,
-third or fourth level, where the staircase had read the upper one (on typical sample 3 the coarse
-deck had read the lower code at that coarse level too). The hold node is not the cause. In a deck that saved vhold, the ladder taps and vbn,
-vhold at the decision matched a slow staircase through the same levels within 0.021 mV from the
-window's second level on (typical sample 2, window of T6). The taps did not. Each tap carries 1 pF and the string about 9 kOhm,
-and the comparators' average load on the taps depends on the input, so after the jump of about
-37 mV into that window r6 sat 0.89, 0.44, 0.25 and 0.15 mV above the staircase's value on the
-window's first four levels, decaying by about 0.55 a period, and r7 alike. T6 moved at the third
-level, where r6 was 0.25 mV high. A threshold that is 0.1 to 0.4 mV
-high moves a transition that lies that close to a level by one fine step. With three fine levels
-below each interval in place of one (182 periods), typical sample 2 read all 15 transitions of the
-staircase again and sample 3 moved two by one step, one up and one down. The bench keeps one
-settling level (`SETTLE` in glevo/ramp_bench.py), which meets the agreement within one fine step at
-152 periods.
+on fast_hot sample 1 T7 and T10. In each, the fine deck read the lower code at the window's
+second, third or fourth level, where the staircase had read the upper one (on typical sample 3
+the coarse deck had read the lower code at that coarse level too).
+
+The hold node is not the cause, the ladder is. We reran the fine deck of typical sample 2 and a
+slow staircase through the same levels with vhold, the taps and vbn saved. At the decision, vhold
+matched within 0.021 mV from the window's second level on. The taps did not. A jump of the input
+kicks every tap up by about 2% of the jump through the preamps' input pairs, and each tap carries
+1 pF on a string of about 4 kOhm, so the kick decays with a time constant of about 1.5 periods. After the 37 mV jump into the
+window of T6, r6 sat 0.89, 0.44, 0.25 and 0.15 mV above the staircase's value on the window's
+first four levels (r7 alike), and T6 moved at the third level, where r6 was 0.25 mV high. A level
+that lies that close to a threshold reads the lower code.
+
+With more settling levels below each interval the bias goes. With two (167 periods), typical
+sample 2 moved two transitions, sample 3 four (three up) and fast_hot sample 1 one. With three
+(182 periods), typical sample 2 and slow_cold sample 2 read all 15 transitions of the staircase
+again, typical sample 3 moved two, one up and one down, as a time grid tips them, and fast_hot
+sample 1 moved T7 up, at a level that also reads differently between the staircase decks of
+70bd998 and 47f2f45 (below). The bench keeps one settling level (`SETTLE`
+in glevo/ramp_bench.py), which meets the agreement within one fine step at 152 periods. Three
+levels would cost about 40 CPU seconds more a run.
+
+**fast_hot sample 1 at 0.316 LSB.** The staircase deck of 70bd998 read 0.253 LSB there and the
+one of 47f2f45 0.316 LSB. Of the 240 conversions, two differ: conversion 105 (1.166094 V) reads
+7 for 6 and conversion 183 (1.348906 V) 12 for 11 on 47f2f45, which moves T7 and T12 down by one
+fine step, and the T12 move takes code 11's DNL from -0.253 to -0.316 LSB. A deck of 47f2f45 with
+the kit-cell encoder put back (same awake start, same mismatch, its operating point equal to the
+printed digits) read all of its 185 conversions as 70bd998 did. The change is therefore the
+encoder's model, its RTL in d_cosim behind the kit cells' pin capacitance in place of the kit
+cells, and not the awake start. Both levels lie within a small fraction of a millivolt of their
+thresholds. The two-pass bench reads conversion 183 as 47f2f45 (DNL 0.316 LSB) and conversion 105
+as 70bd998. We did not trace how the encoder's input load reaches a comparator's next decision.
