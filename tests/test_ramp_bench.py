@@ -213,6 +213,19 @@ def test_lowest_level_reading_the_upper_code_runs_again_lower(tmp_path):
     assert figures["dnl_lsb"] == pytest.approx(np.max(np.abs(dnl)), abs=1e-9)
 
 
+def test_widening_stops_at_the_bottom_of_the_ramp(tmp_path):
+    # T1 half a fine step above 0.92 V with the coarse pass tipping at its second level
+    transitions = ideal_transitions()
+    transitions[0] = ramp_bench.volts(0.5)
+    converter = Converter(transitions, tips={("coarse", ramp_bench.COARSE): 0})
+    figures, notes, codes, reads = ramp_bench.ramp(setting(tmp_path), converter)
+    assert list(converter.decks) == ["coarse", "fine", "extension1"]
+    assert "0.9200-0.9364" in next(note for note in notes if note.startswith("extension1"))
+    assert codes[0] == 0 and codes[1] == 1
+    dnl, inl = staircase_linearity(transitions)
+    assert figures["inl_lsb"] == pytest.approx(np.max(np.abs(inl)), abs=1e-9)
+
+
 def test_differing_reread_is_printed_not_refused(tmp_path):
     # the fine pass tips at a re-read coarse level inside a window, and its own code counts
     transitions = ideal_transitions()

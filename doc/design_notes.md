@@ -736,6 +736,6 @@ fine step, and the T12 move takes code 11's DNL from -0.253 to -0.316 LSB. A dec
 the kit-cell encoder put back (same awake start, same mismatch, its operating point equal to the
 printed digits) read all of its 185 conversions as 70bd998 did. The change is therefore the
 encoder's model, its RTL in d_cosim behind the kit cells' pin capacitance in place of the kit
-cells, and not the awake start. Both levels lie within a small fraction of a millivolt of their
+cells, and not the awake start. So small a change in the load moves them, so both levels must lie very near their
 thresholds. The two-pass bench reads conversion 183 as 47f2f45 (DNL 0.316 LSB) and conversion 105
 as 70bd998. We did not trace how the encoder's input load reaches a comparator's next decision.
