@@ -713,3 +713,76 @@ and wake now check run.log for the transient fallback, as powerdown and ladder_w
 The wake deck saves the 15 taps (v(xadc.r1) to v(xadc.r15)), and its post refuses a record in
 which a tap is more than 1 LSB from vrefn when en rises, the same check as ladder_wake's. The
 model bench's own wake deck saves the taps too, and goes through the same check.
+
+## Ramp in two passes
+
+**Coarse staircase and fine windows.** The ramp bench is now a command bench
+(`python3 -m glevo.ramp_bench`) that writes and runs two decks a sample from the same awake
+operating point. The coarse deck converts 61 levels at 1/4 LSB from 0.92 to 1.4825 V. The fine
+deck visits, in rising order, every coarse interval whose code changed, converting one level a
+fine step (1/16 LSB) below the interval, the interval's lower coarse level again and its three
+inner levels. Adjacent changed intervals form one wider window, so a sparkle is converted again
+rather than dropped. The transitions come from the record of all 241 fine levels, where a level
+no window visited takes the code of its coarse interval, whose two ends read alike. A re-read
+coarse level that differs is printed. A window whose lowest level reads another code than the
+level below it is widened one coarse step down and run again whole in a third deck from the same
+operating point, whose codes replace the window's. Both decks save every comparator's pre_p and
+pre_n, and the bench stops when any differs at time zero by more than 1 uV between the passes.
+That check caught a real difference once: a fine deck run outside signoff, without its start-up
+file's `ngbehavior=hsa`, started 45 mV away on comparator 10.
+
+**Side by side with the 240-level staircase.** We ran the old deck (`signoff sim` on 47f2f45) and
+the new bench on the same samples. The preamp outputs at time zero match the old deck's printed
+operating point to its printed digits (within 5e-6 relative), so both draw the same mismatch.
+
+| Run | DNL old / new (LSB) | INL old / new (LSB) | ngspice seconds old / new (coarse + fine) | Periods old / new |
+|---|---|---|---|---|
+| typical sample 1 | 0.1875 / 0.1875 | 0.1875 / 0.1875 | 330 / 113 + 114 = 227 | 248 / 152 |
+| typical sample 2 | 0.250 / 0.3125 | 0.1875 / 0.1875 | 327 / 120 + 105 = 226 | 248 / 152 |
+| typical sample 3 | 0.256 / 0.318 | 0.283 / 0.283 | 326 / 105 + 117 = 222 | 248 / 152 |
+| slow_cold sample 1 | 0.180 / 0.180 | 0.216 / 0.216 | 310 / 91 + 113 = 204 | 248 / 152 |
+| slow_cold sample 2 | 0.243 / 0.243 | 0.207 / 0.207 | 374 / 78 + 103 = 181 | 248 / 152 |
+| fast_hot sample 1 | 0.316 / 0.316 | 0.204 / 0.204 | 342 / 149 + 129 = 278 | 248 / 152 |
+| fast_hot sample 2 | 0.309 / 0.309 | 0.242 / 0.242 | 346 / 117 + 156 = 273 | 248 / 152 |
+
+The old figures are ngspice's printed analysis time, which is elapsed time, for decks that ran
+alone on their cores (ps showed their CPU within 4% of it). The new ones are kernel CPU. The new
+bench took 48 to 81% of the old deck's time, and not the 60% that the period count suggests,
+because the coarse deck's 9.4 mV steps cost about 1.6 s a period against 1.35 s and each deck
+parses and solves its own operating point.
+
+**Transitions one fine step high after a jump.** DNL and INL agree within one fine step in every
+run, but the 10 transitions that moved (of 105) all moved up, each by exactly one fine step: on
+typical sample 2 T6, T7, T10 and T13, on sample 3 T7, T9 and T13, on slow_cold sample 2 T9, and
+on fast_hot sample 1 T7 and T10. In each, the fine deck read the lower code at the window's
+second, third or fourth level, where the staircase had read the upper one (on typical sample 3
+the coarse deck had read the lower code at that coarse level too).
+
+The hold node is not the cause, the ladder is. We reran the fine deck of typical sample 2 and a
+slow staircase through the same levels with vhold, the taps and vbn saved. At the decision, vhold
+matched within 0.021 mV from the window's second level on. The taps did not. A jump of the input
+kicks every tap up by about 2% of the jump through the preamps' input pairs, and each tap carries
+1 pF on a string of about 4 kOhm, so the kick decays with a time constant of about 1.5 periods. After the 37 mV jump into the
+window of T6, r6 sat 0.89, 0.44, 0.25 and 0.15 mV above the staircase's value on the window's
+first four levels (r7 alike), and T6 moved at the third level, where r6 was 0.25 mV high. A level
+that lies that close to a threshold reads the lower code.
+
+With more settling levels below each interval the bias goes. With two (167 periods), typical
+sample 2 moved two transitions, sample 3 four (three up) and fast_hot sample 1 one. With three
+(182 periods), typical sample 2 and slow_cold sample 2 read all 15 transitions of the staircase
+again, typical sample 3 moved two, one up and one down, as a time grid tips them, and fast_hot
+sample 1 moved T7 up, at a level that also reads differently between the staircase decks of
+70bd998 and 47f2f45 (below). The bench keeps one settling level (`SETTLE`
+in glevo/ramp_bench.py), which meets the agreement within one fine step at 152 periods. Three
+levels would cost about 40 CPU seconds more a run.
+
+**fast_hot sample 1 at 0.316 LSB.** The staircase deck of 70bd998 read 0.253 LSB there and the
+one of 47f2f45 0.316 LSB. Of the 240 conversions, two differ: conversion 105 (1.166094 V) reads
+7 for 6 and conversion 183 (1.348906 V) 12 for 11 on 47f2f45, which moves T7 and T12 down by one
+fine step, and the T12 move takes code 11's DNL from -0.253 to -0.316 LSB. A deck of 47f2f45 with
+the kit-cell encoder put back (same awake start, same mismatch, its operating point equal to the
+printed digits) read all of its 185 conversions as 70bd998 did. The change is therefore the
+encoder's model, its RTL in d_cosim behind the kit cells' pin capacitance in place of the kit
+cells, and not the awake start. So small a change in the load moves them, so both levels must lie very near their
+thresholds. The two-pass bench reads conversion 183 as 47f2f45 (DNL 0.316 LSB) and conversion 105
+as 70bd998. We did not trace how the encoder's input load reaches a comparator's next decision.
