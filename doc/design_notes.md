@@ -719,9 +719,9 @@ model bench's own wake deck saves the taps too, and goes through the same check.
 **Coarse staircase and fine windows.** The ramp bench is now a command bench
 (`python3 -m glevo.ramp_bench`) that writes and runs two decks a sample from the same awake
 operating point. The coarse deck converts 61 levels at 1/4 LSB from 0.92 to 1.4825 V. The fine
-deck visits, in rising order, every coarse interval whose code changed, converting one level a
-fine step (1/16 LSB) below the interval, the interval's lower coarse level again and its three
-inner levels. Adjacent changed intervals form one wider window, so a sparkle is converted again
+deck visits, in rising order, every coarse interval whose code changed, converting three levels
+a fine step (1/16 LSB) apart below the interval, the interval's lower coarse level again and its
+three inner levels. Adjacent changed intervals form one wider window, so a sparkle is converted again
 rather than dropped. The transitions come from the record of all 241 fine levels, where a level
 no window visited takes the code of its coarse interval, whose two ends read alike. A re-read
 coarse level that differs is printed. A window whose lowest level reads another code than the
@@ -772,9 +772,10 @@ sample 2 moved two transitions, sample 3 four (three up) and fast_hot sample 1 o
 (182 periods), typical sample 2 and slow_cold sample 2 read all 15 transitions of the staircase
 again, typical sample 3 moved two, one up and one down, as a time grid tips them, and fast_hot
 sample 1 moved T7 up, at a level that also reads differently between the staircase decks of
-70bd998 and 47f2f45 (below). The bench keeps one settling level (`SETTLE`
-in glevo/ramp_bench.py), which meets the agreement within one fine step at 152 periods. Three
-levels would cost about 40 CPU seconds more a run.
+70bd998 and 47f2f45 (below). One settling level met the agreement within one fine step at 152
+periods, but its error leans one way, and the row asks for a slow static ramp, which the taps of
+a window after one level are not. The bench therefore converts three settling levels below each
+interval (`SETTLE` in glevo/ramp_bench.py), at 182 periods and about 40 CPU seconds more a run.
 
 **fast_hot sample 1 at 0.316 LSB.** The staircase deck of 70bd998 read 0.253 LSB there and the
 one of 47f2f45 0.316 LSB. Of the 240 conversions, two differ: conversion 105 (1.166094 V) reads
