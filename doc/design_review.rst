@@ -373,7 +373,21 @@ were worked for that change with the clock buffer's own deck and the whole-circu
        devices, which is not done yet.
      - The offset_tail log at fast_hot (filled in verify mode: 8.05e-7, bound 1.3e-6, check
        1.6e-5) and the datasheet's offset table.
-   * - RAMP_REREAD_ROW
+   * - A coarse level read again by the fine deck must not have to match the coarse pass: a
+       decision within a fraction of a millivolt of a threshold tips with the time grid, and with
+       135 re-reads a sign-off at least one stop would come in about half of the runs.
+     - Serious
+     - The settling levels below each window are its lowest levels, transitions come from the fine
+       codes alone, a differing re-read is printed, only a window whose lowest level already reads
+       another code than the level below is run again one coarse step lower, and equal preamp
+       outputs at time zero (within 1 uV) show that both passes draw the same mismatch.
+       The side-by-side runs found that a jump of the input kicks the ladder taps by about 2% of
+       its size for about 1.5 periods, which moved 10 of 105 transitions up by one fine step with
+       one settling level, so each window has three.
+     - ``tests/test_ramp_bench.py`` (a transition at each window edge, a sparkle, a missing code,
+       a differing re-read, a window run again lower, unequal preamp outputs). The old and new
+       ramp side by side on seven samples at the three corners (doc/design_notes.md, Ramp in two
+       passes): DNL and INL within one fine step, with two re-reads printed and none refused.
    * - A stopping bound of 1e-8 at 1000 samples a scale would stop only tails under about 3e-9,
        so typical would usually fill and the run would need about 175 CPU minutes.
      - Serious
