@@ -34,21 +34,26 @@ CLOSING = 0.4
 LEAD_CYCLES = 2
 
 # Transfer levels are the ends of the range and the midpoints between taps. They are first
-# climbed in order, each held two periods, for the static transfer. Then they are visited once
-# each in mirror pairs about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on), so that each is
-# reached by a step to the far side as a sine near Nyquist takes them, for the track time.
+# climbed in order, each held two periods, for the static transfer. Then the outer seven pairs
+# are visited once each in mirror order about 1.2 V (0.9, 1.5, 0.91875, 1.48125 and so on, down
+# to 1.29375), so that each is reached by a step to the far side as a sine near Nyquist takes
+# them, for the track time. The inner pairs' steps are under TRACK_STEP and would not be timed.
 TRANSFER_LEVELS = [VREFN] + [VREFN + LSB * (k + 0.5) for k in range(16)] + [VREFP]
-MIRROR_ORDER = [level for pair in zip(TRANSFER_LEVELS[:9], TRANSFER_LEVELS[::-1][:9]) for level in pair]
+MIRROR_ORDER = [level for pair in zip(TRANSFER_LEVELS[:7], TRANSFER_LEVELS[::-1][:7]) for level in pair]
 TRANSFER_REPEAT = 2
 # steps below this leave too small a residual to time
 TRACK_STEP = 0.15
 
-# Refining rounds place levels evenly over each comparator's search window, four in the first
-# round and three after. The decision sits up to 2 mV off the preamp's zero, so the first window
-# spans 4 mV either side of it.
+# Threshold search. Every comparator's decision sits about the same distance from its preamp's
+# zero, since the comparators are alike, so the first round probes comparator k at its zero plus
+# an offset that steps evenly across SEARCH_WINDOW either side, from comparator 1 to 15, and the
+# offsets that decided 0 and 1 give that distance. Later rounds probe PROBE_STEP apart about the
+# predicted threshold, then split what is left of each bracket.
 SEARCH_WINDOW = 4e-3
-ROUND_LEVELS = [4, 3, 3, 3]
 BRACKET_LIMIT = 0.6e-3
+PROBE_STEP = 0.5e-3
+SPLIT_WIDTH = 4 * PROBE_STEP
+SEARCH_ROUNDS = 6
 # A decision leans on the ones before by up to 0.8 mV at slow_cold, so the highest 0 and the lowest 1
 # may cross by this much, and the threshold is then the middle of the band.
 CROSSING_LIMIT = 1e-3
@@ -517,75 +522,142 @@ def measure_track(result, levels):
     return coefficients, residual, tau, slope, constants
 
 
-def comparator_samples(results):
-    """Input level, held value, decisions and preamp outputs of every counted cycle."""
-    level = np.concatenate([result["levels"][result["counted"]] for result in results])
-    held = np.concatenate([result["held"][result["counted"]] for result in results])
-    decided = np.concatenate([result["decided"][:, result["counted"]] for result in results], axis=1)
-    preamp = np.concatenate([result["preamp"][:, result["counted"]] for result in results], axis=1)
-    return level, held, decided, preamp
-
-
-def threshold_state(level, held, decided, preamp, coefficients):
-    """For each comparator its decision bracket in held volts, and in input volts with an estimate.
-
-    The search runs on the input level, which the deck sets exactly, while the threshold is
-    read from the held values that the decisions saw. The estimate is the preamp's zero, taken
-    back to the input through the static transfer.
-    """
-    state = []
-    for k in range(15):
-        try:
-            low, high = decision_bracket(held, decided[k])
-        except MeasureError as error:
-            raise MeasureError(f"comparator {k + 1}: {error}") from error
-        level_low = float(np.max(level[decided[k] == 0]))
-        level_high = float(np.min(level[decided[k] == 1]))
-        if level_high - level_low < BRACKET_LIMIT / 4:
-            level_low, level_high = (float(value) for value in inverse_transfer(coefficients, sorted((low, high))))
-        level_low, level_high = min(level_low, level_high), max(level_low, level_high)
-        try:
-            estimate = float(inverse_transfer(coefficients, preamp_crossing(held, preamp[k])))
-        except MeasureError:
-            estimate = 0.5 * (level_low + level_high)
-        state.append((low, high, level_low, level_high, estimate))
-    return state
-
-
-def refine_levels(state, count):
-    """Input levels of a round, count of them spread evenly over each unresolved comparator's window.
-
-    The window is the input bracket, or SEARCH_WINDOW either side of the estimate, moved to lie
-    inside the bracket, while the bracket is wider than that.
-    """
-    levels = []
-    for low, high, level_low, level_high, estimate in state:
-        if high - low <= BRACKET_LIMIT:
+def climb_share(levels, held):
+    """Median share of a climb step still missing in its first period, from the two periods at each level."""
+    shares = []
+    for cycle in range(LEAD_CYCLES + 2 * TRANSFER_REPEAT - 1, MIRROR_START, TRANSFER_REPEAT):
+        if levels[cycle] != levels[cycle - 1] or levels[cycle] == levels[cycle - TRANSFER_REPEAT]:
+            raise MeasureError(f"cycle {cycle} is not the second period of a climb level")
+        step = held[cycle] - held[cycle - TRANSFER_REPEAT]
+        if abs(step) < LSB / 4:
             continue
-        if level_high - level_low > 2 * SEARCH_WINDOW:
-            centre = min(max(estimate, level_low + SEARCH_WINDOW), level_high - SEARCH_WINDOW)
-            level_low, level_high = centre - SEARCH_WINDOW, centre + SEARCH_WINDOW
-        levels += [level_low + (level_high - level_low) * (number + 1) / (count + 1) for number in range(count)]
+        shares.append((held[cycle] - held[cycle - 1]) / step)
+    if len(shares) < 3 or not np.all(np.isfinite(shares)):
+        raise MeasureError(f"{len(shares)} climb steps to time, at least 3 are needed")
+    share = float(np.median(shares))
+    if not 0 <= share < 0.1:
+        raise MeasureError(f"a climb step leaves {share * 100:.3g}% of itself in its first period")
+    return share
+
+
+def plan_levels(targets, coefficients, share):
+    """Input levels whose held values land on targets, with lead cycles at the first.
+
+    Each level's held value still lacks share of the step from the held value before, so the
+    level is set past its target by that much.
+    """
+    if len(targets) == 0:
+        raise MeasureError("a round with no levels")
+    levels, held = [], targets[0]
+    for target in targets:
+        settled = (target - share * held) / (1 - share)
+        levels.append(float(inverse_transfer(coefficients, settled)))
+        held = target
     return [levels[0]] * LEAD_CYCLES + levels
 
 
-def search_thresholds(first, simulate_round, coefficients):
-    """Refining rounds after the first run until every comparator is bracketed within BRACKET_LIMIT.
+def comparator_samples(results):
+    """Held value, decisions and preamp outputs of every counted cycle."""
+    held = np.concatenate([result["held"][result["counted"]] for result in results])
+    decided = np.concatenate([result["decided"][:, result["counted"]] for result in results], axis=1)
+    preamp = np.concatenate([result["preamp"][:, result["counted"]] for result in results], axis=1)
+    return held, decided, preamp
 
-    A comparator whose decisions cross is done, since more levels would not narrow its band.
+
+def decision_brackets(held, decided):
+    brackets = []
+    for k in range(15):
+        try:
+            brackets.append(decision_bracket(held, decided[k]))
+        except MeasureError as error:
+            raise MeasureError(f"comparator {k + 1}: {error}") from error
+    return brackets
+
+
+def preamp_zeros(held, preamp, brackets):
+    """Held value of each preamp's zero, or the middle of its bracket where the preamp does not cross."""
+    zeros = []
+    for (low, high), differential in zip(brackets, preamp):
+        try:
+            zeros.append(preamp_crossing(held, differential))
+        except MeasureError:
+            zeros.append(0.5 * (low + high))
+    return np.array(zeros)
+
+
+def first_offsets():
+    return SEARCH_WINDOW * np.linspace(-1, 1, 15)
+
+
+def zero_to_threshold(offsets, decided):
+    """Offset from the preamp's zero to the decision threshold, between the highest offset that decided 0 and the lowest that decided 1.
+
+    Where every probe decided alike, the threshold is taken PROBE_STEP past the last of them.
     """
-    results = [first]
-    for number, count in enumerate(ROUND_LEVELS, start=1):
-        state = threshold_state(*comparator_samples(results), coefficients)
-        if all(high - low <= BRACKET_LIMIT for low, high, *_ in state):
+    offsets = np.asarray(offsets, dtype=float)
+    decided = np.asarray(decided)
+    if offsets.shape != decided.shape or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise MeasureError("first-round offsets and decisions differ in number or are not finite")
+    if not np.all((decided == 0) | (decided == 1)):
+        raise MeasureError("first-round decisions must be 0 or 1")
+    if not np.any(decided == 1):
+        return float(np.max(offsets)) + PROBE_STEP
+    if not np.any(decided == 0):
+        return float(np.min(offsets)) - PROBE_STEP
+    return 0.5 * (float(np.max(offsets[decided == 0])) + float(np.min(offsets[decided == 1])))
+
+
+def probe_targets(brackets, predicted):
+    """Held values to probe for every comparator not yet bracketed within BRACKET_LIMIT.
+
+    A bracket up to SPLIT_WIDTH wide is split into steps of PROBE_STEP at most. A wider one gets
+    a pair PROBE_STEP apart about the predicted threshold or, where the prediction lies outside
+    the bracket, a probe at PROBE_STEP and at SPLIT_WIDTH in from the edge nearest to it.
+    """
+    targets = []
+    for (low, high), centre in zip(brackets, predicted):
+        width = high - low
+        if width <= BRACKET_LIMIT:
+            continue
+        if width <= SPLIT_WIDTH:
+            count = math.ceil(width / PROBE_STEP) - 1
+            targets += [low + width * (number + 1) / (count + 1) for number in range(count)]
+        elif centre - PROBE_STEP / 2 <= low:
+            targets += [low + PROBE_STEP, low + SPLIT_WIDTH]
+        elif centre + PROBE_STEP / 2 >= high:
+            targets += [high - SPLIT_WIDTH, high - PROBE_STEP]
+        else:
+            targets += [centre - PROBE_STEP / 2, centre + PROBE_STEP / 2]
+    return targets
+
+
+def search_thresholds(first, simulate_round, coefficients, share):
+    """Rounds after the climb until every comparator is bracketed within BRACKET_LIMIT.
+
+    Returns the brackets in held volts, the runs, and the offset from the preamp's zero to the
+    threshold that the first round found. A comparator whose decisions cross is done, since more
+    levels would not narrow its band.
+    """
+    held, decided, preamp = comparator_samples([first])
+    zeros = preamp_zeros(held, preamp, decision_brackets(held, decided))
+    probe = simulate_round(1, plan_levels(zeros + first_offsets(), coefficients, share))
+    results = [first, probe]
+    cycles = np.arange(15)
+    offset = zero_to_threshold(probe["held"][probe["counted"]][cycles] - zeros,
+                               probe["decided"][:, probe["counted"]][cycles, cycles])
+
+    for number in range(2, SEARCH_ROUNDS + 1):
+        brackets = decision_brackets(*comparator_samples(results)[:2])
+        targets = probe_targets(brackets, zeros + offset)
+        if not targets:
             break
-        results.append(simulate_round(number, refine_levels(state, count)))
-    state = threshold_state(*comparator_samples(results), coefficients)
-    wide = [k + 1 for k, (low, high, *_) in enumerate(state) if high - low > BRACKET_LIMIT]
+        results.append(simulate_round(number, plan_levels(targets, coefficients, share)))
+    brackets = decision_brackets(*comparator_samples(results)[:2])
+    wide = [k + 1 for k, (low, high) in enumerate(brackets) if high - low > BRACKET_LIMIT]
     if wide:
         raise MeasureError(f"comparators {' '.join(map(str, wide))} are not bracketed within "
-                           f"{BRACKET_LIMIT * 1e3:g} mV after {len(ROUND_LEVELS)} rounds")
-    return state, results
+                           f"{BRACKET_LIMIT * 1e3:g} mV after {SEARCH_ROUNDS} rounds")
+    return brackets, results, offset
 
 
 def offset_schedule():
@@ -637,7 +709,8 @@ def run(setting, root, workers, gate=None):
             job = bench.staircase_job(f"threshold round {number}", round_levels)
             return pool.submit(f"round{number}", job).result()
 
-        state, results = search_thresholds(result, simulate_round, coefficients)
+        share = climb_share(levels, result["held"])
+        brackets, results, zero_offset = search_thresholds(result, simulate_round, coefficients, share)
 
         wake_ns, wake_notes = wake.result()
         decided = np.concatenate([future.result() for future in offsets])
@@ -663,20 +736,22 @@ def run(setting, root, workers, gate=None):
         "offset_sigma_v": 1e-3 * max(sigma for _, sigma in taps.values()),
         "wake_ns": wake_ns,
     })
-    parameters.update({f"threshold_{k + 1}": 0.5 * (low + high) for k, (low, high, *_) in enumerate(state)})
+    parameters.update({f"threshold_{k + 1}": 0.5 * (low + high) for k, (low, high) in enumerate(brackets)})
 
     notes.append(f"transfer residual {residual * 1e3:.3f} mV, track time constants "
                  + " ".join(f"{value * 1e9:.3f}" for value in constants) + " ns")
     notes.append(f"decision delay {np.min(delays) * 1e9:.3f} to {np.max(delays) * 1e9:.3f} ns over {len(delays)} edges")
+    notes.append(f"climb step share left in its first period {share * 100:.3f}%, "
+                 f"decision {zero_offset * 1e3:+.2f} mV from the preamp's zero")
     notes.append("threshold brackets mV (negative where decisions cross): "
-                 + " ".join(f"{(high - low) * 1e3:.2f}" for low, high, *_ in state))
+                 + " ".join(f"{(high - low) * 1e3:.2f}" for low, high in brackets))
     notes.append("thresholds less tap mV: " + " ".join(f"{(0.5 * (low + high) - tap) * 1e3:+.2f}"
-                                                         for (low, high, *_), tap in zip(state, TAPS)))
+                                                         for (low, high), tap in zip(brackets, TAPS)))
     notes += [f"offset at the {name} tap: mean {mean:+.3f} mV, sigma {sigma:.3f} mV" for name, (mean, sigma) in taps.items()]
     notes += wake_notes
     if bench.fallbacks:
         notes.append(f"operating point by the transient fallback in: {', '.join(bench.fallbacks)}")
-    notes.append(f"{len(pool.cpu)} runs on {pool.width} worker(s), {len(results) - 1} refining round(s), "
+    notes.append(f"{len(pool.cpu)} runs on {pool.width} worker(s), {len(results) - 1} search round(s), "
                  f"offset seeds {OFFSET_SEED} to {OFFSET_SEED + len(decks) - 1}")
     return parameters, notes, pool.cpu
 

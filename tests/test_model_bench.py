@@ -181,6 +181,7 @@ class FakeBank:
 
     def __init__(self, truth):
         self.truth = np.asarray(truth)
+        self.zero_offset = np.full(15, 0.0015)
         self.cycles = 0
 
     def run(self, levels):
@@ -191,11 +192,16 @@ class FakeBank:
         for cycle, value in enumerate(held):
             decided[:, cycle] = value > self.truth + 1e-4 * (0.5 - previous)
             previous = decided[:, cycle]
-        preamp = 6.0 * (held[None, :] - self.truth[:, None] - 0.0015)
+        preamp = 6.0 * (held[None, :] - self.truth[:, None] - self.zero_offset[:, None])
         self.cycles += len(levels)
         counted = bench.MIRROR_START if len(levels) == len(bench.static_levels()) else None
         return {"levels": levels, "held": held, "decided": decided, "preamp": preamp,
                 "counted": slice(bench.LEAD_CYCLES, counted)}
+
+
+def climb(fake):
+    first = fake.run(bench.static_levels())
+    return first, bench.climb_share(bench.static_levels(), first["held"])
 
 
 @pytest.mark.parametrize("shift", [0.004, -0.003])
@@ -205,35 +211,129 @@ def test_search_finds_known_thresholds(shift):
     rounds = []
 
     def simulate_round(number, levels):
+        rounds.append(len(levels))
+        return fake.run(levels)
+
+    first, share = climb(fake)
+    brackets, _, offset = bench.search_thresholds(first, simulate_round, [0.0045, 1.0, 0.0, 0.0], share)
+    found = np.array([0.5 * (low + high) for low, high in brackets])
+    assert np.max(np.abs(found - truth)) < bench.BRACKET_LIMIT / 2 + 0.1e-3
+    assert offset == pytest.approx(-0.0015, abs=0.3e-3)
+    assert rounds == [bench.LEAD_CYCLES + 15, bench.LEAD_CYCLES + 30]
+
+
+def test_search_reaches_comparators_whose_zero_lies_apart():
+    truth = np.array(bench.TAPS) + 0.002
+    fake = FakeBank(truth)
+    fake.zero_offset = np.where(np.arange(15) % 4 == 0, 0.0025, 0.0015)
+    first, share = climb(fake)
+    rounds = []
+
+    def simulate_round(number, levels):
         rounds.append(number)
         return fake.run(levels)
 
-    state, _ = bench.search_thresholds(fake.run(bench.static_levels()), simulate_round, [0.0045, 1.0, 0.0, 0.0])
-    found = np.array([0.5 * (low + high) for low, high, *_ in state])
+    brackets, _, _ = bench.search_thresholds(first, simulate_round, [0.0045, 1.0, 0.0, 0.0], share)
+    found = np.array([0.5 * (low + high) for low, high in brackets])
     assert np.max(np.abs(found - truth)) < bench.BRACKET_LIMIT / 2 + 0.1e-3
-    assert len(rounds) <= 3
+    assert len(rounds) <= 4
 
 
 def test_search_refuses_a_comparator_with_swapped_inputs():
     fake = FakeBank(np.array(bench.TAPS))
-    first = fake.run(bench.static_levels())
+    first, share = climb(fake)
     first["decided"][7] = 1 - first["decided"][7]
     with pytest.raises(MeasureError, match="comparator 8"):
-        bench.search_thresholds(first, lambda number, levels: fake.run(levels), [0.0045, 1.0, 0.0, 0.0])
+        bench.search_thresholds(first, lambda number, levels: fake.run(levels), [0.0045, 1.0, 0.0, 0.0], share)
 
 
-def test_refine_levels_spread_over_the_window():
-    # resolved, then a bracket narrower than the search window, then a wide one around its estimate,
-    # and one whose estimate lies at the bracket's edge
-    window = bench.SEARCH_WINDOW
-    state = [(1.0, 1.0004, 1.0, 1.0004, 1.0002),
-             (1.1, 1.104, 1.1, 1.104, 1.102),
-             (1.2, 1.24, 1.2, 1.24, 1.21),
-             (1.3, 1.34, 1.3, 1.34, 1.3)]
-    levels = bench.refine_levels(state, 3)
-    expected = [1.101, 1.102, 1.103, 1.21 - window / 2, 1.21, 1.21 + window / 2,
-                1.3 + window / 2, 1.3 + window, 1.3 + 1.5 * window]
-    assert levels == pytest.approx([expected[0]] * bench.LEAD_CYCLES + expected)
+def test_search_refuses_a_comparator_that_runs_out_of_rounds():
+    fake = FakeBank(np.array(bench.TAPS))
+    first, share = climb(fake)
+
+    # comparator 3's threshold creeps up 2.5 mV a round, faster than the probes march after it
+    def simulate_round(number, levels):
+        fake.truth[2] += 2.5e-3
+        return fake.run(levels)
+
+    with pytest.raises(MeasureError, match="comparators 3 are not bracketed"):
+        bench.search_thresholds(first, simulate_round, [0.0045, 1.0, 0.0, 0.0], share)
+
+
+def test_climb_share_of_a_known_settling():
+    levels = np.array(bench.static_levels())
+    held = levels + 0.0045 - 0.006 * np.diff(levels, prepend=levels[0])
+    assert bench.climb_share(levels, held) == pytest.approx(0.006, rel=1e-6)
+
+
+def test_climb_share_refuses_a_garbled_climb():
+    levels = bench.static_levels()
+    held = np.array(levels) + 0.0045
+    with pytest.raises(MeasureError):
+        bench.climb_share(levels[1:], held[1:])
+    with pytest.raises(MeasureError):
+        bench.climb_share(levels, held - 0.2 * np.diff(held, prepend=held[0]))
+
+
+def test_planned_levels_land_on_their_targets():
+    coefficients = [0.004, 0.99, 0.002, 0.01]
+    share = 0.006
+    targets = [1.0, 1.0005, 1.04, 1.0395, 0.95]
+    levels = bench.plan_levels(targets, coefficients, share)
+    assert levels[:bench.LEAD_CYCLES + 1] == pytest.approx([levels[0]] * (bench.LEAD_CYCLES + 1))
+    settled = bench.transfer(coefficients, levels)
+    held = [settled[0]]
+    for value in settled[1:]:
+        held.append(value - share * (value - held[-1]))
+    assert held[bench.LEAD_CYCLES:] == pytest.approx(targets, abs=1e-9)
+    # the step up to 1.04 is set 0.24 mV past its settled target
+    assert settled[bench.LEAD_CYCLES + 2] - float(bench.transfer(coefficients, levels[bench.LEAD_CYCLES + 2])) == 0
+    assert (settled[bench.LEAD_CYCLES + 2] - 1.04) * 1e3 == pytest.approx(0.0395 * share / (1 - share) * 1e3, rel=1e-6)
+
+
+def test_plan_of_no_targets_fails():
+    with pytest.raises(MeasureError):
+        bench.plan_levels([], [0.0, 1.0, 0.0, 0.0], 0.005)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_zero_to_threshold_between_the_last_0_and_first_1(order):
+    offsets = np.linspace(-4e-3, 4e-3, 15)[::order]
+    decided = (offsets > -1.7e-3).astype(int)
+    # the 0 at -1.71 mV and the 1 at -1.14 mV
+    assert bench.zero_to_threshold(offsets, decided) == pytest.approx(-4e-3 + 4.5 * 8e-3 / 14)
+
+
+def test_zero_to_threshold_of_crossing_or_one_sided_probes():
+    offsets = np.array([-2e-3, -1e-3, 0.0, 1e-3])
+    assert bench.zero_to_threshold(offsets, np.array([0, 1, 0, 1])) == pytest.approx(-0.5e-3)
+    assert bench.zero_to_threshold(offsets, np.ones(4, dtype=int)) == pytest.approx(-2e-3 - bench.PROBE_STEP)
+    assert bench.zero_to_threshold(offsets, np.zeros(4, dtype=int)) == pytest.approx(1e-3 + bench.PROBE_STEP)
+
+
+@pytest.mark.parametrize("offsets, decided", [
+    (np.zeros(3), np.array([0, 1])),
+    (np.array([0.0, np.nan]), np.array([0, 1])),
+    (np.array([0.0, 1e-3]), np.array([0, 2])),
+])
+def test_zero_to_threshold_refuses_garbled_probes(offsets, decided):
+    with pytest.raises(MeasureError):
+        bench.zero_to_threshold(offsets, decided)
+
+
+def test_probe_targets():
+    # resolved, a crossing, narrow brackets to split, a pair about the prediction, and predictions
+    # under and over a wide bracket
+    step = bench.PROBE_STEP
+    brackets = [(1.0, 1.0004), (1.05, 1.0496), (1.1, 1.1009), (1.15, 1.1518),
+                (1.2, 1.21), (1.25, 1.26), (1.3, 1.31)]
+    predicted = [1.0002, 1.05, 1.1, 1.15, 1.205, 1.24, 1.32]
+    expected = [1.10045,
+                1.15 + 0.0018 / 4, 1.15 + 0.0018 / 2, 1.15 + 0.0018 * 3 / 4,
+                1.205 - step / 2, 1.205 + step / 2,
+                1.25 + step, 1.25 + bench.SPLIT_WIDTH,
+                1.31 - bench.SPLIT_WIDTH, 1.31 - step]
+    assert bench.probe_targets(brackets, predicted) == pytest.approx(expected)
 
 
 # reading a run
@@ -370,8 +470,10 @@ def test_transfer_levels_climb_then_come_in_mirror_pairs():
     assert climb[::2] == climb[1::2] == sorted(climb[::2])
     order = levels[bench.LEAD_CYCLES + 2 * len(bench.TRANSFER_LEVELS):]
     assert order == bench.MIRROR_ORDER
-    assert sorted(order) == pytest.approx(bench.TRANSFER_LEVELS)
     assert order[:4] == pytest.approx([0.9, 1.5, 0.91875, 1.48125])
+    assert order[-1] == pytest.approx(1.29375)
+    steps = np.abs(np.diff(levels[bench.LEAD_CYCLES + 2 * len(bench.TRANSFER_LEVELS) - 1:]))
+    assert len(steps) == 14 and np.min(steps) > bench.TRACK_STEP
     assert all(a + b == pytest.approx(2.4) for a, b in zip(order[0::2], order[1::2]))
 
 
