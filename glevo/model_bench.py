@@ -44,11 +44,16 @@ TRANSFER_REPEAT = 2
 # steps below this leave too small a residual to time
 TRACK_STEP = 0.15
 
-# Threshold search. Every comparator's decision sits about the same distance from its preamp's
-# zero, since the comparators are alike, so the first round probes comparator k at its zero plus
-# an offset that steps evenly across SEARCH_WINDOW either side, from comparator 1 to 15, and the
-# offsets that decided 0 and 1 give that distance. Later rounds probe PROBE_STEP apart about the
-# predicted threshold, then split what is left of each bracket.
+# Threshold search. A decision follows the preamp's output read just ahead of the latch edge:
+# every comparator decides 1 once that output passes about the same level, whatever the cycles
+# before. The held value at which it does so moves with them, by about 1.3 mV after a step of one
+# LSB, because the preamp still carries part of the previous cycle. So the first round probes
+# comparator k once, about its preamp's zero, at an offset that steps evenly across SEARCH_WINDOW
+# either side from comparator 1 to 15, and reads that level from the decisions against the preamp
+# outputs alone. Each later round enters every comparator's probes through one uncounted cycle at
+# the first of them, so that every counted decision follows a step of under a millivolt, as on a
+# slow ramp. Its probes are a pair PROBE_STEP apart about the held value where the settled preamp
+# output reaches the decision level, or they split what is left of the bracket.
 SEARCH_WINDOW = 4e-3
 BRACKET_LIMIT = 0.6e-3
 PROBE_STEP = 0.5e-3
@@ -442,8 +447,8 @@ class Bench:
     def title(self, what):
         return f"Glevo model parameters, {what}, {self.setting.corner}"
 
-    def staircase_job(self, label, levels, counted=None):
-        """A staircase run, whose cycles from LEAD_CYCLES up to counted take part in the threshold search."""
+    def staircase_job(self, label, levels, counted, settled):
+        """A staircase run whose counted cycles take part in the threshold brackets and whose settled ones in the predictions."""
         def job(folder):
             text = staircase_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
             vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels))
@@ -452,7 +457,7 @@ class Bench:
             rows = cycle_timing(vectors, len(levels), self.setting.vdd)
             held, decided, preamp = sample_cycles(vectors, rows, self.setting.vdd)
             return {"vectors": vectors, "rows": rows, "levels": np.array(levels), "held": held, "decided": decided,
-                    "preamp": preamp, "counted": slice(LEAD_CYCLES, counted)}, cpu
+                    "preamp": preamp, "counted": counted, "settled": settled}, cpu
         return job
 
     def wake_job(self):
@@ -540,27 +545,34 @@ def climb_share(levels, held):
     return share
 
 
-def plan_levels(targets, coefficients, share):
-    """Input levels whose held values land on targets, with lead cycles at the first.
+def plan_levels(groups, coefficients, share, enter=True):
+    """Input levels whose held values land on the targets of each group, with lead cycles at the first.
 
     Each level's held value still lacks share of the step from the held value before, so the
-    level is set past its target by that much.
+    level is set past its target by that much. With enter, each group starts with an extra,
+    uncounted cycle at its first target. Returns the levels and the indices of the counted cycles.
     """
-    if len(targets) == 0:
+    targets, counted = [], []
+    for group in groups:
+        if enter and group:
+            targets.append(group[0])
+        counted += range(LEAD_CYCLES + len(targets), LEAD_CYCLES + len(targets) + len(group))
+        targets += list(group)
+    if not targets:
         raise MeasureError("a round with no levels")
     levels, held = [], targets[0]
     for target in targets:
         settled = (target - share * held) / (1 - share)
         levels.append(float(inverse_transfer(coefficients, settled)))
         held = target
-    return [levels[0]] * LEAD_CYCLES + levels
+    return [levels[0]] * LEAD_CYCLES + levels, np.array(counted, dtype=int)
 
 
-def comparator_samples(results):
-    """Held value, decisions and preamp outputs of every counted cycle."""
-    held = np.concatenate([result["held"][result["counted"]] for result in results])
-    decided = np.concatenate([result["decided"][:, result["counted"]] for result in results], axis=1)
-    preamp = np.concatenate([result["preamp"][:, result["counted"]] for result in results], axis=1)
+def comparator_samples(results, cycles="counted"):
+    """Held value, decisions and preamp outputs of every counted (or settled) cycle."""
+    held = np.concatenate([result["held"][result[cycles]] for result in results])
+    decided = np.concatenate([result["decided"][:, result[cycles]] for result in results], axis=1)
+    preamp = np.concatenate([result["preamp"][:, result[cycles]] for result in results], axis=1)
     return held, decided, preamp
 
 
@@ -574,90 +586,93 @@ def decision_brackets(held, decided):
     return brackets
 
 
-def preamp_zeros(held, preamp, brackets):
-    """Held value of each preamp's zero, or the middle of its bracket where the preamp does not cross."""
-    zeros = []
+def preamp_levels(held, preamp, brackets, level=0.0):
+    """Held value where each preamp's output passes level, or the middle of its bracket where it does not."""
+    found = []
     for (low, high), differential in zip(brackets, preamp):
         try:
-            zeros.append(preamp_crossing(held, differential))
+            found.append(preamp_crossing(held, differential - level))
         except MeasureError:
-            zeros.append(0.5 * (low + high))
-    return np.array(zeros)
+            found.append(0.5 * (low + high))
+    return np.array(found)
 
 
 def first_offsets():
     return SEARCH_WINDOW * np.linspace(-1, 1, 15)
 
 
-def zero_to_threshold(offsets, decided):
-    """Offset from the preamp's zero to the decision threshold, between the highest offset that decided 0 and the lowest that decided 1.
+def decision_level(preamp, decided):
+    """Preamp output at which the decisions turn, between the highest that decided 0 and the lowest that decided 1.
 
-    Where every probe decided alike, the threshold is taken PROBE_STEP past the last of them.
+    Where every probe decided alike, the level is taken at the last of them.
     """
-    offsets = np.asarray(offsets, dtype=float)
+    preamp = np.asarray(preamp, dtype=float)
     decided = np.asarray(decided)
-    if offsets.shape != decided.shape or offsets.size < 2 or not np.all(np.isfinite(offsets)):
-        raise MeasureError("first-round offsets and decisions differ in number or are not finite")
+    if preamp.shape != decided.shape or preamp.size < 2 or not np.all(np.isfinite(preamp)):
+        raise MeasureError("first-round preamp outputs and decisions differ in number or are not finite")
     if not np.all((decided == 0) | (decided == 1)):
         raise MeasureError("first-round decisions must be 0 or 1")
     if not np.any(decided == 1):
-        return float(np.max(offsets)) + PROBE_STEP
+        return float(np.max(preamp))
     if not np.any(decided == 0):
-        return float(np.min(offsets)) - PROBE_STEP
-    return 0.5 * (float(np.max(offsets[decided == 0])) + float(np.min(offsets[decided == 1])))
+        return float(np.min(preamp))
+    return 0.5 * (float(np.max(preamp[decided == 0])) + float(np.min(preamp[decided == 1])))
 
 
-def probe_targets(brackets, predicted):
-    """Held values to probe for every comparator not yet bracketed within BRACKET_LIMIT.
+def probe_groups(brackets, predicted):
+    """Held values to probe for each comparator not yet bracketed within BRACKET_LIMIT.
 
     A bracket up to SPLIT_WIDTH wide is split into steps of PROBE_STEP at most. A wider one gets
     a pair PROBE_STEP apart about the predicted threshold or, where the prediction lies outside
     the bracket, a probe at PROBE_STEP and at SPLIT_WIDTH in from the edge nearest to it.
     """
-    targets = []
+    groups = []
     for (low, high), centre in zip(brackets, predicted):
         width = high - low
         if width <= BRACKET_LIMIT:
             continue
         if width <= SPLIT_WIDTH:
             count = math.ceil(width / PROBE_STEP) - 1
-            targets += [low + width * (number + 1) / (count + 1) for number in range(count)]
+            groups.append([low + width * (number + 1) / (count + 1) for number in range(count)])
         elif centre - PROBE_STEP / 2 <= low:
-            targets += [low + PROBE_STEP, low + SPLIT_WIDTH]
+            groups.append([low + PROBE_STEP, low + SPLIT_WIDTH])
         elif centre + PROBE_STEP / 2 >= high:
-            targets += [high - SPLIT_WIDTH, high - PROBE_STEP]
+            groups.append([high - SPLIT_WIDTH, high - PROBE_STEP])
         else:
-            targets += [centre - PROBE_STEP / 2, centre + PROBE_STEP / 2]
-    return targets
+            groups.append([centre - PROBE_STEP / 2, centre + PROBE_STEP / 2])
+    return groups
 
 
 def search_thresholds(first, simulate_round, coefficients, share):
     """Rounds after the climb until every comparator is bracketed within BRACKET_LIMIT.
 
-    Returns the brackets in held volts, the runs, and the offset from the preamp's zero to the
-    threshold that the first round found. A comparator whose decisions cross is done, since more
-    levels would not narrow its band.
+    simulate_round(number, levels, counted) runs a round. Returns the brackets in held volts, the
+    runs, and the preamp output at which the decisions turn. A comparator whose decisions cross is
+    done, since more levels would not narrow its band.
     """
     held, decided, preamp = comparator_samples([first])
-    zeros = preamp_zeros(held, preamp, decision_brackets(held, decided))
-    probe = simulate_round(1, plan_levels(zeros + first_offsets(), coefficients, share))
-    results = [first, probe]
+    brackets = decision_brackets(held, decided)
+    zeros = preamp_levels(*comparator_samples([first], "settled")[::2], brackets)
+    levels, counted = plan_levels([[value] for value in zeros + first_offsets()], coefficients, share, enter=False)
+    probe = simulate_round(1, levels, counted)
     cycles = np.arange(15)
-    offset = zero_to_threshold(probe["held"][probe["counted"]][cycles] - zeros,
-                               probe["decided"][:, probe["counted"]][cycles, cycles])
+    level = decision_level(probe["preamp"][:, counted][cycles, cycles], probe["decided"][:, counted][cycles, cycles])
 
+    # the first round's decisions follow a step of an LSB, so they serve the decision level alone
+    results = [first]
     for number in range(2, SEARCH_ROUNDS + 1):
         brackets = decision_brackets(*comparator_samples(results)[:2])
-        targets = probe_targets(brackets, zeros + offset)
-        if not targets:
+        predicted = preamp_levels(*comparator_samples(results, "settled")[::2], brackets, level)
+        groups = probe_groups(brackets, predicted)
+        if not groups:
             break
-        results.append(simulate_round(number, plan_levels(targets, coefficients, share)))
+        results.append(simulate_round(number, *plan_levels(groups, coefficients, share)))
     brackets = decision_brackets(*comparator_samples(results)[:2])
     wide = [k + 1 for k, (low, high) in enumerate(brackets) if high - low > BRACKET_LIMIT]
     if wide:
         raise MeasureError(f"comparators {' '.join(map(str, wide))} are not bracketed within "
                            f"{BRACKET_LIMIT * 1e3:g} mV after {SEARCH_ROUNDS} rounds")
-    return brackets, results, offset
+    return brackets, [first, probe] + results[1:], level
 
 
 def offset_schedule():
@@ -694,7 +709,9 @@ def run(setting, root, workers, gate=None):
     notes = []
     try:
         levels = static_levels()
-        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels, MIRROR_START))
+        static = pool.submit("static", bench.staircase_job("transfer and coarse thresholds", levels,
+                                                           slice(LEAD_CYCLES, MIRROR_START),
+                                                           slice(LEAD_CYCLES + 1, MIRROR_START, TRANSFER_REPEAT)))
         wake = pool.submit("wake", bench.wake_job())
         runner = offset_bench.Runner(offset_bench.with_sized_models(setting), OFFSET_SEED, 1)
         decks = offset_bench.plan_decks(runner.seeds, "model_offset", 1, offset_schedule(), OFFSET_SAMPLES,
@@ -705,12 +722,12 @@ def run(setting, root, workers, gate=None):
         coefficients, residual, tau, slope, constants = measure_track(result, levels)
         rows = result["rows"][LEAD_CYCLES:]
 
-        def simulate_round(number, round_levels):
-            job = bench.staircase_job(f"threshold round {number}", round_levels)
+        def simulate_round(number, round_levels, counted):
+            job = bench.staircase_job(f"threshold round {number}", round_levels, counted, counted)
             return pool.submit(f"round{number}", job).result()
 
         share = climb_share(levels, result["held"])
-        brackets, results, zero_offset = search_thresholds(result, simulate_round, coefficients, share)
+        brackets, results, decision_turn = search_thresholds(result, simulate_round, coefficients, share)
 
         wake_ns, wake_notes = wake.result()
         decided = np.concatenate([future.result() for future in offsets])
@@ -742,7 +759,7 @@ def run(setting, root, workers, gate=None):
                  + " ".join(f"{value * 1e9:.3f}" for value in constants) + " ns")
     notes.append(f"decision delay {np.min(delays) * 1e9:.3f} to {np.max(delays) * 1e9:.3f} ns over {len(delays)} edges")
     notes.append(f"climb step share left in its first period {share * 100:.3f}%, "
-                 f"decision {zero_offset * 1e3:+.2f} mV from the preamp's zero")
+                 f"decisions turn at a preamp output of {decision_turn * 1e3:+.1f} mV")
     notes.append("threshold brackets mV (negative where decisions cross): "
                  + " ".join(f"{(high - low) * 1e3:.2f}" for low, high in brackets))
     notes.append("thresholds less tap mV: " + " ".join(f"{(0.5 * (low + high) - tap) * 1e3:+.2f}"

@@ -175,28 +175,30 @@ def test_preamp_without_a_sign_change_fails():
 class FakeBank:
     """Fifteen comparators on a held node that sits 4.5 mV above the input and keeps 0.5% of each step.
 
-    Each decision leans 0.1 mV towards the one before, and the preamp's zero is 1.5 mV above the
-    decision threshold, as the StrongARM's own offset puts it.
+    Each preamp has a gain of 6 and its zero 1.5 mV above the threshold, and still carries 3.5% of
+    the held value's last step, so a step of an LSB up moves the decision 1.3 mV up. A comparator
+    decides 1 once its preamp passes -9 mV, leaning 0.1 mV towards the decision before.
     """
 
     def __init__(self, truth):
-        self.truth = np.asarray(truth)
+        self.truth = np.asarray(truth, dtype=float)
         self.zero_offset = np.full(15, 0.0015)
-        self.cycles = 0
 
-    def run(self, levels):
+    def run(self, levels, counted=None, settled=None):
         levels = np.asarray(levels, dtype=float)
         held = levels + 0.0045 - 0.005 * np.diff(levels, prepend=levels[0])
+        step = np.diff(held, prepend=held[0])
+        preamp = 6.0 * (held[None, :] - self.truth[:, None] - self.zero_offset[:, None] - 0.035 * step[None, :])
         decided = np.zeros((15, len(levels)), dtype=int)
         previous = np.zeros(15, dtype=int)
-        for cycle, value in enumerate(held):
-            decided[:, cycle] = value > self.truth + 1e-4 * (0.5 - previous)
+        for cycle in range(len(levels)):
+            decided[:, cycle] = preamp[:, cycle] > 6.0 * (-self.zero_offset + 1e-4 * (0.5 - previous))
             previous = decided[:, cycle]
-        preamp = 6.0 * (held[None, :] - self.truth[:, None] - self.zero_offset[:, None])
-        self.cycles += len(levels)
-        counted = bench.MIRROR_START if len(levels) == len(bench.static_levels()) else None
+        if counted is None:
+            counted = slice(bench.LEAD_CYCLES, bench.MIRROR_START)
+            settled = slice(bench.LEAD_CYCLES + 1, bench.MIRROR_START, bench.TRANSFER_REPEAT)
         return {"levels": levels, "held": held, "decided": decided, "preamp": preamp,
-                "counted": slice(bench.LEAD_CYCLES, counted)}
+                "counted": counted, "settled": counted if settled is None else settled}
 
 
 def climb(fake):
@@ -210,16 +212,17 @@ def test_search_finds_known_thresholds(shift):
     fake = FakeBank(truth)
     rounds = []
 
-    def simulate_round(number, levels):
+    def simulate_round(number, levels, counted):
         rounds.append(len(levels))
-        return fake.run(levels)
+        return fake.run(levels, counted)
 
     first, share = climb(fake)
-    brackets, _, offset = bench.search_thresholds(first, simulate_round, [0.0045, 1.0, 0.0, 0.0], share)
+    brackets, runs, level = bench.search_thresholds(first, simulate_round, [0.0045, 1.0, 0.0, 0.0], share)
     found = np.array([0.5 * (low + high) for low, high in brackets])
     assert np.max(np.abs(found - truth)) < bench.BRACKET_LIMIT / 2 + 0.1e-3
-    assert offset == pytest.approx(-0.0015, abs=0.3e-3)
-    assert rounds == [bench.LEAD_CYCLES + 15, bench.LEAD_CYCLES + 30]
+    assert level == pytest.approx(-0.009, abs=3e-3)
+    assert rounds[:2] == [bench.LEAD_CYCLES + 15, bench.LEAD_CYCLES + 45]
+    assert len(runs) == len(rounds) + 1 <= 4
 
 
 def test_search_reaches_comparators_whose_zero_lies_apart():
@@ -229,9 +232,9 @@ def test_search_reaches_comparators_whose_zero_lies_apart():
     first, share = climb(fake)
     rounds = []
 
-    def simulate_round(number, levels):
+    def simulate_round(number, levels, counted):
         rounds.append(number)
-        return fake.run(levels)
+        return fake.run(levels, counted)
 
     brackets, _, _ = bench.search_thresholds(first, simulate_round, [0.0045, 1.0, 0.0, 0.0], share)
     found = np.array([0.5 * (low + high) for low, high in brackets])
@@ -244,7 +247,8 @@ def test_search_refuses_a_comparator_with_swapped_inputs():
     first, share = climb(fake)
     first["decided"][7] = 1 - first["decided"][7]
     with pytest.raises(MeasureError, match="comparator 8"):
-        bench.search_thresholds(first, lambda number, levels: fake.run(levels), [0.0045, 1.0, 0.0, 0.0], share)
+        bench.search_thresholds(first, lambda number, levels, counted: fake.run(levels, counted),
+                                [0.0045, 1.0, 0.0, 0.0], share)
 
 
 def test_search_refuses_a_comparator_that_runs_out_of_rounds():
@@ -252,9 +256,9 @@ def test_search_refuses_a_comparator_that_runs_out_of_rounds():
     first, share = climb(fake)
 
     # comparator 3's threshold creeps up 2.5 mV a round, faster than the probes march after it
-    def simulate_round(number, levels):
+    def simulate_round(number, levels, counted):
         fake.truth[2] += 2.5e-3
-        return fake.run(levels)
+        return fake.run(levels, counted)
 
     with pytest.raises(MeasureError, match="comparators 3 are not bracketed"):
         bench.search_thresholds(first, simulate_round, [0.0045, 1.0, 0.0, 0.0], share)
@@ -278,17 +282,26 @@ def test_climb_share_refuses_a_garbled_climb():
 def test_planned_levels_land_on_their_targets():
     coefficients = [0.004, 0.99, 0.002, 0.01]
     share = 0.006
-    targets = [1.0, 1.0005, 1.04, 1.0395, 0.95]
-    levels = bench.plan_levels(targets, coefficients, share)
-    assert levels[:bench.LEAD_CYCLES + 1] == pytest.approx([levels[0]] * (bench.LEAD_CYCLES + 1))
+    groups = [[1.0, 1.0005], [1.04, 1.0395], [0.95]]
+    levels, counted = bench.plan_levels(groups, coefficients, share)
+    lead = bench.LEAD_CYCLES
+    # each group entered through one uncounted cycle at its first target
+    assert list(counted) == [lead + 1, lead + 2, lead + 4, lead + 5, lead + 7]
+    targets = [1.0, 1.0, 1.0005, 1.04, 1.04, 1.0395, 0.95, 0.95]
     settled = bench.transfer(coefficients, levels)
     held = [settled[0]]
     for value in settled[1:]:
         held.append(value - share * (value - held[-1]))
-    assert held[bench.LEAD_CYCLES:] == pytest.approx(targets, abs=1e-9)
-    # the step up to 1.04 is set 0.24 mV past its settled target
-    assert settled[bench.LEAD_CYCLES + 2] - float(bench.transfer(coefficients, levels[bench.LEAD_CYCLES + 2])) == 0
-    assert (settled[bench.LEAD_CYCLES + 2] - 1.04) * 1e3 == pytest.approx(0.0395 * share / (1 - share) * 1e3, rel=1e-6)
+    assert held[:lead] == pytest.approx([1.0] * lead, abs=1e-9)
+    assert held[lead:] == pytest.approx(targets, abs=1e-9)
+    # the step up to 1.04 is set 0.24 mV past its settled value
+    assert (settled[lead + 3] - 1.04) * 1e3 == pytest.approx(0.0395 * share / (1 - share) * 1e3, rel=1e-6)
+
+
+def test_planned_levels_without_entry_cycles():
+    levels, counted = bench.plan_levels([[1.0], [1.1]], [0.0, 1.0, 0.0, 0.0], 0.0, enter=False)
+    assert levels == pytest.approx([1.0] * bench.LEAD_CYCLES + [1.0, 1.1])
+    assert list(counted) == [bench.LEAD_CYCLES, bench.LEAD_CYCLES + 1]
 
 
 def test_plan_of_no_targets_fails():
@@ -297,43 +310,54 @@ def test_plan_of_no_targets_fails():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_zero_to_threshold_between_the_last_0_and_first_1(order):
-    offsets = np.linspace(-4e-3, 4e-3, 15)[::order]
-    decided = (offsets > -1.7e-3).astype(int)
-    # the 0 at -1.71 mV and the 1 at -1.14 mV
-    assert bench.zero_to_threshold(offsets, decided) == pytest.approx(-4e-3 + 4.5 * 8e-3 / 14)
+def test_decision_level_between_the_last_0_and_first_1(order):
+    preamp = np.linspace(-0.03, 0.03, 15)[::order]
+    decided = (preamp > -0.008).astype(int)
+    # the 0 at -8.57 mV and the 1 at -4.29 mV
+    assert bench.decision_level(preamp, decided) == pytest.approx(-0.03 + 5.5 * 0.06 / 14)
 
 
-def test_zero_to_threshold_of_crossing_or_one_sided_probes():
-    offsets = np.array([-2e-3, -1e-3, 0.0, 1e-3])
-    assert bench.zero_to_threshold(offsets, np.array([0, 1, 0, 1])) == pytest.approx(-0.5e-3)
-    assert bench.zero_to_threshold(offsets, np.ones(4, dtype=int)) == pytest.approx(-2e-3 - bench.PROBE_STEP)
-    assert bench.zero_to_threshold(offsets, np.zeros(4, dtype=int)) == pytest.approx(1e-3 + bench.PROBE_STEP)
+def test_decision_level_of_crossing_or_one_sided_probes():
+    preamp = np.array([-0.02, -0.01, 0.0, 0.01])
+    assert bench.decision_level(preamp, np.array([0, 1, 0, 1])) == pytest.approx(-0.005)
+    assert bench.decision_level(preamp, np.ones(4, dtype=int)) == pytest.approx(-0.02)
+    assert bench.decision_level(preamp, np.zeros(4, dtype=int)) == pytest.approx(0.01)
 
 
-@pytest.mark.parametrize("offsets, decided", [
+@pytest.mark.parametrize("preamp, decided", [
     (np.zeros(3), np.array([0, 1])),
     (np.array([0.0, np.nan]), np.array([0, 1])),
     (np.array([0.0, 1e-3]), np.array([0, 2])),
 ])
-def test_zero_to_threshold_refuses_garbled_probes(offsets, decided):
+def test_decision_level_refuses_garbled_probes(preamp, decided):
     with pytest.raises(MeasureError):
-        bench.zero_to_threshold(offsets, decided)
+        bench.decision_level(preamp, decided)
 
 
-def test_probe_targets():
+def test_preamp_levels_pass_the_decision_level():
+    held = np.array([1.19, 1.21])
+    preamp = np.array([[-0.06, 0.06], [0.1, 0.2]])
+    found = bench.preamp_levels(held, preamp, [(1.19, 1.21), (1.0, 1.4)], level=-0.009)
+    # 6 V/V through 1.2 V, so -9 mV is reached 1.5 mV below; the second never crosses
+    assert found == pytest.approx([1.1985, 1.2])
+
+
+def test_probe_groups():
     # resolved, a crossing, narrow brackets to split, a pair about the prediction, and predictions
     # under and over a wide bracket
     step = bench.PROBE_STEP
     brackets = [(1.0, 1.0004), (1.05, 1.0496), (1.1, 1.1009), (1.15, 1.1518),
                 (1.2, 1.21), (1.25, 1.26), (1.3, 1.31)]
     predicted = [1.0002, 1.05, 1.1, 1.15, 1.205, 1.24, 1.32]
-    expected = [1.10045,
-                1.15 + 0.0018 / 4, 1.15 + 0.0018 / 2, 1.15 + 0.0018 * 3 / 4,
-                1.205 - step / 2, 1.205 + step / 2,
-                1.25 + step, 1.25 + bench.SPLIT_WIDTH,
-                1.31 - bench.SPLIT_WIDTH, 1.31 - step]
-    assert bench.probe_targets(brackets, predicted) == pytest.approx(expected)
+    expected = [[1.10045],
+                [1.15 + 0.0018 / 4, 1.15 + 0.0018 / 2, 1.15 + 0.0018 * 3 / 4],
+                [1.205 - step / 2, 1.205 + step / 2],
+                [1.25 + step, 1.25 + bench.SPLIT_WIDTH],
+                [1.31 - bench.SPLIT_WIDTH, 1.31 - step]]
+    groups = bench.probe_groups(brackets, predicted)
+    assert len(groups) == len(expected)
+    for group, values in zip(groups, expected):
+        assert group == pytest.approx(values)
 
 
 # reading a run
@@ -493,6 +517,7 @@ def test_static_deck_probes_and_title():
     assert lines.index(".include /kit/header.spice") < lines.index(".include /cells/cells.spice")
     assert "set num_threads=1" in lines
     assert "v(xcore.xcomparator15.pre_n)" in text and "v(xcore.xsampler.gate)" in text
+    assert "tran 10p 9.20000e-09 0 20p" in lines
 
 
 def test_pool_plan():
