@@ -448,7 +448,7 @@ class Bench:
         return f"Glevo model parameters, {what}, {self.setting.corner}"
 
     def staircase_job(self, label, levels, counted, settled):
-        """A staircase run whose counted cycles take part in the threshold brackets and whose settled ones in the predictions."""
+        """A staircase run; its counted cycles go into the brackets and its settled ones into the predictions."""
         def job(folder):
             text = staircase_deck(self.title(label), self.setting.header, self.setting.netlist, self.core, levels)
             vectors, fallback, cpu = offset_bench.simulate(folder, text, len(levels))
