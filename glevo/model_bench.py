@@ -46,7 +46,7 @@ TRACK_STEP = 0.15
 
 # Threshold search. A decision follows the preamp's output read just ahead of the latch edge:
 # every comparator decides 1 once that output passes about the same level, whatever the cycles
-# before. The held value at which it does so moves with them, by about 1.3 mV after a step of one
+# before. The held value at which it does so moves with them, by about 1 mV after a step of one
 # LSB, because the preamp still carries part of the previous cycle. So the first round probes
 # comparator k once, about its preamp's zero, at an offset that steps evenly across SEARCH_WINDOW
 # either side from comparator 1 to 15, and reads that level from the decisions against the preamp

@@ -543,12 +543,12 @@ edge that reads its code, two clk edges after its own, comes at or after en plus
 first round, at an offset from its preamp's zero that stepped from -4 to +4 mV across the bank,
 and took the offset where the decisions turned as the distance from the zero to every threshold.
 It then probed pairs 0.5 mV apart about the predicted thresholds. The first round read -0.27 mV,
-while the thresholds sit 1.4 to 2.1 mV below the zero on a slow ramp, and the pairs missed for
+while the earlier search's thresholds sat 1.4 to 2.1 mV below the zero, and the pairs missed for
 most comparators, so the search took four rounds (107 periods against 126) and comparators 5 to
 8 came out 0.5 to 1.4 mV higher than before. The cause is that the preamp still carries part of
-the previous cycle. At the same held value its output read 8 to 10 mV lower in a cycle entered
-by a step of an LSB than in one entered by a step of 0.4 mV, which moves the threshold up by about
-1.3 mV, while the preamp output at which the decisions turn stays within about 1 mV of -8.7 mV
+the previous cycle. About 0.2 mV below the threshold its output read -14 to -18 mV in a cycle
+entered by a step of an LSB and -8 to -11 mV in one entered by a step of 0.4 mV, which moves the
+threshold up by about 1 mV, while the preamp output at which the decisions turn stays within about 1 mV of -8.7 mV
 either way. The first round now reads only that preamp level, and each later round enters a
 comparator through an uncounted cycle at its first probe (on the fake bank of
 `tests/test_model_bench.py` the search without those cycles missed by 0.9 mV).

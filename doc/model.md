@@ -308,7 +308,7 @@ Since the sndr record now starts with en high, wake_ns does not enter model.sndr
 The threshold search was then rebuilt, and the mirror steps were cut to the seven pairs whose
 steps are timed (the inner four levels stepped less than 0.15 V and gave no time constant). Every
 comparator decides 1 once its preamp's output, read just ahead of the latch edge, passes about
-the same level, but the held value at which that happens rises by about 1.3 mV after a step of
+the same level, but the held value at which that happens rises by about 1 mV after a step of
 one LSB, because the preamp still carries part of the previous cycle. So the first round probes
 each comparator once near its preamp's zero, at offsets that step from -4 to +4 mV across the
 bank, and reads only the preamp level at which the decisions turn (-8.7 mV at typical). The held
@@ -321,31 +321,36 @@ targets by the share of a step that the climb shows is still missing in the firs
 
 The runs below are `GLEVO_WORKERS=2 signoff sim signoff/glevo.toml model --corner typical` on
 the schematic blocks, each at the commit named. The machine ran other benches at the same time,
-and a period of the converter core cost 2.2 to 2.8 CPU seconds in them against 1.8 s at 47f2f45,
+and a period of the converter core cost 2.1 to 3.1 CPU seconds in them against 1.8 s at 47f2f45,
 so the count of staircase periods is the steadier measure. The base run of c36ef2e also shared
 its two cores with the first attempt for most of its time.
 
 | Run | Staircase periods, static + rounds | Static | Rounds | Offset decks | Wake | Total CPU s | model.sndr_db | Largest threshold change |
 |---|---|---|---|---|---|---|---|---|
 | Base, c36ef2e | 56 + 126 (62, 47, 17) | 137 | 319 | 35 | 48 | 539 | 23.943 | |
-BASE_RERUN_ROW| First attempt, 2d6a80e | 52 + 107 (17, 32, 30, 28) | 155 | 220 | 37 | 50 | 462 | 23.939 | +1.38 mV, comparator 7 |
+| Base again, c36ef2e, alone on its cores | 56 + 126 (62, 47, 17) | 129 | 265 | 30 | 49 | 473 | 23.943 | none |
+| First attempt, 2d6a80e | 52 + 107 (17, 32, 30, 28) | 155 | 220 | 37 | 50 | 462 | 23.939 | +1.38 mV, comparator 7 |
 | Second attempt, 59f39ed (kept) | 52 + 80 (17, 47, 8, 8) | 113 | 229 | 32 | 42 | 416 | 24.084 | -1.09 mV, comparator 11 |
 
 The first attempt probed in pairs without the entry cycle, so the first probe of each pair
-followed a step of an LSB and the second did not, and its first round read the turn as an offset
-in held volts under the first kind of history. Its pairs missed for most comparators (the
-design notes give the figures). In the kept version the thresholds lie within 0.32 mV of the base
-run's, except comparator 11, 1.09 mV lower, and comparator 12, 0.39 mV lower. A deck that held
-the input at comparator 11's tap plus 4.58 mV for 13 periods read 1 on every one of them, with
-the preamp at -4.9 mV in the first period and -7.0 mV from the eighth, so the base run's bracket
+followed a step of an LSB and the second did not. Its first round took the distance from each
+preamp's zero to the threshold in held volts, -0.27 mV in cycles entered by an LSB step, which
+does not hold for the second probe, and its pairs missed for most comparators (the design notes
+give the figures). In the kept version the thresholds lie within 0.32 mV of the base
+run's, except comparator 11, 1.09 mV lower, and comparator 12, 0.39 mV lower. A staircase deck of
+this bench, run by hand with the same files, that held vhold at comparator 11's tap plus 4.58 mV
+for 13 periods read 1 on every one of them, with the preamp at -4.9 mV in the first period and
+-7.0 mV from the eighth, so the base run's bracket
 of +5.00 to +5.54 mV above the tap cannot hold on a slow ramp. The old search entered each
 comparator's window with a step of about an LSB, which we take to have read 0 above the
 threshold there, although that run's records were not kept to show it. The model then reads
 24.08 dB, 0.14 dB above the base run and 0.07 dB above the transistors' 24.01 dB in the CI run
 of commit 4863214.
 
-The kept version uses 27% fewer staircase periods than the base, and its total of 416 CPU
-seconds is about 8% under the 452 s of 47f2f45 on a busier machine. That falls well short of half.
+The kept version uses 27% fewer staircase periods than the base but only 12% less CPU, 416
+against 473 s in the base run made alone on its cores, and 8% under the 452 s of 47f2f45. That
+falls well short of half. Its round periods cost 2.9 s against 2.1 s in the base rerun, and these
+runs do not separate a cost of probing closer to the thresholds from the machine's load.
 The entry cycles cost 15 periods a round, but without them the thresholds move with the
 history (the first attempt). A 50 ps time-step cap on the rounds alone was not run, because the
 rounds' levels are planned on the 20 ps transfer and a 50 ps deck's held values sit about 0.4 mV
