@@ -563,6 +563,21 @@ wake run of the model would have come about 8 ns late. The model now passes a co
 edge that reads its code, two clk edges after its own, comes at or after en plus wake_ns
 (`tests/test_model.py`, the wake test).
 
+**Decisions that follow a step of an LSB.** A faster search for the model bench probed each
+comparator once in a first round, at an offset from its preamp's zero that stepped from -4 to
++4 mV across the bank, and took the offset where the decisions turned as the distance from the
+zero to every threshold. It then probed pairs 0.5 mV apart about the predicted thresholds. The
+first round read -0.27 mV, while the bench's thresholds sat 1.4 to 2.1 mV below the zero, and the
+pairs missed for most comparators, so the search took four rounds (107 periods against 126) and
+comparators 5 to 8 came out 0.5 to 1.4 mV higher than before. The cause is that the preamp still
+carries part of the previous cycle. About 0.2 mV below the threshold its output read -14 to
+-18 mV in a cycle entered by a step of an LSB and -8 to -11 mV in one entered by a step of
+0.4 mV, which moves the threshold up by about 1 mV, while the preamp output at which the
+decisions turn stays within about 1 mV of -8.7 mV either way. A second search that read only
+that preamp level and entered each comparator through an uncounted cycle found the thresholds
+within 0.32 mV of the bench's but two (1.09 and 0.39 mV lower), and saved 12% of the bench's
+CPU. Neither search was adopted (doc/model.md, Cost of the bench).
+
 ## CI time
 
 The CI run on 70bd998 took 52 minutes on 8 cores and printed 373 ngspice minutes, and on a

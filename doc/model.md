@@ -252,6 +252,7 @@ capacitors with the sampling switch open (doc/offset_yield.md), and model.sndr_d
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typical | +3.16 | +3.56 | +3.99 | +3.72 | +4.38 | +4.46 | +4.72 | +4.99 | +5.16 | +5.26 | +5.27 | +5.16 | +4.88 | +4.44 | +3.97 |
 | slow_cold | +4.63 | +4.97 | +4.59 | +5.02 | +5.32 | +5.56 | +5.72 | +5.80 | +5.84 | +6.16 | +6.19 | +6.82 | +7.10 | +6.83 | +7.32 |
+| typical, search of the second attempt (not adopted) | +3.04 | +3.35 | +3.71 | +4.04 | +4.35 | +4.62 | +4.86 | +5.07 | +5.23 | +5.32 | +4.19 | +4.77 | +4.98 | +4.63 | +4.27 |
 
 At typical the model reads 23.94 dB on the sndr record, and the transistors read 24.06 dB
 (`signoff sim signoff/glevo.toml sndr --corner typical`, 24.055 dB), 0.11 dB apart. The CI run
@@ -264,9 +265,15 @@ line carries that difference. The offset sigma at typical is 0.42 mV above the 2
 120-sample pilot of offset_tail read there, about one and a half times the sampling error of 48
 samples (about 10%).
 
+The first two threshold rows come from the bench's search. The last row is the search of the
+second attempt at a cheaper bench, at typical (commit 59f39ed, Cost of the bench below), which was
+not adopted. There every other parameter reads as in the first column to the digits given, but
+offset_sigma_v reads 3.19 mV from the 24 samples now run, and the model reads 24.08 dB.
+
 With the planted fault `tests/faults/ladder_segment_length.patch` applied to a copy of the
-project, the same command reads 13.06 dB. The measured thresholds then sit 7.6 to 70.3 mV below
-their taps under the long segment and 14.8 to 92.2 mV above them over it.
+project, the same command reads 13.06 dB, with the bench's search and with the one of the second
+attempt (59f39ed). The measured thresholds then sit 7.5 to 70.7 mV below their taps under the long
+segment and 14.5 to 91.7 mV above them over it, and the search takes four rounds.
 
 ### Cost of the bench
 
@@ -292,12 +299,72 @@ side moved the sndr record by up to 0.13 dB in 12 draws (`typical` parameters, i
 change in the levels that the search visits moves the figure by about as much as the present gap
 to the transistors.
 
-Two changes are kept. The offset run has 24 samples in three decks, which reads the sigma within
-about 14% rather than 10%. Only the model's drawn offsets use that sigma (the long ramp records
-over 1000 draws), so neither model.sndr_db nor the fault's figure depends on it. The wake deck
-first runs to 48 ns after en, and runs to 130 ns only when that record does not settle. Since
-the sndr record now starts with en high, wake_ns does not enter model.sndr_db either. Together
-these take about 64 CPU seconds off the bench, which leaves it near 390 s at typical.
+Two changes came first. The offset run has 24 samples in three decks, which reads the sigma
+within about 14% rather than 10%. Only the model's drawn offsets use that sigma (the long ramp
+records over 1000 draws), so neither model.sndr_db nor the fault's figure depends on it. The wake
+deck first runs to 48 ns after en, and runs to 130 ns only when that record does not settle.
+Since the sndr record now starts with en high, wake_ns does not enter model.sndr_db either.
+
+A second attempt rebuilt the threshold search and cut the mirror steps to the seven pairs whose
+steps are timed (the inner four levels stepped less than 0.15 V and gave no time constant). Every
+comparator decides 1 once its preamp's output, read just ahead of the latch edge, passes about
+the same level, but the held value at which that happens rises by about 1 mV after a step of
+one LSB, because the preamp still carries part of the previous cycle. So the first round probes
+each comparator once near its preamp's zero, at offsets that step from -4 to +4 mV across the
+bank, and reads only the preamp level at which the decisions turn (-8.7 mV at typical). The held
+value where each settled preamp passes that level predicts the threshold. Each later round
+enters a comparator through one uncounted cycle at its first probe and then probes a pair 0.5 mV
+apart about the prediction, or splits what is left of its bracket, so every counted decision
+follows a step of under a millivolt, as on a slow ramp. The round levels are set past their
+targets by the share of a step that the climb shows is still missing in the first period
+(0.44% at typical), and the pairs at typical landed 0.48 to 0.50 mV apart in held volts.
+
+The runs below are `GLEVO_WORKERS=2 signoff sim signoff/glevo.toml model --corner typical` on
+the schematic blocks, each at the commit named. The machine ran other benches at the same time,
+and a period of the converter core cost 2.1 to 3.1 CPU seconds in them against 1.8 s at 47f2f45,
+so the count of staircase periods is the steadier measure. The base run of c36ef2e also shared
+its two cores with the first attempt for most of its time.
+
+| Run | Staircase periods, static + rounds | Static | Rounds | Offset decks | Wake | Total CPU s | model.sndr_db | Largest threshold change |
+|---|---|---|---|---|---|---|---|---|
+| Base, c36ef2e | 56 + 126 (62, 47, 17) | 137 | 319 | 35 | 48 | 539 | 23.943 | |
+| Base again, c36ef2e, alone on its cores | 56 + 126 (62, 47, 17) | 129 | 265 | 30 | 49 | 473 | 23.943 | none |
+| First attempt, 2d6a80e | 52 + 107 (17, 32, 30, 28) | 155 | 220 | 37 | 50 | 462 | 23.939 | +1.38 mV, comparator 7 |
+| Second attempt, 59f39ed (not adopted) | 52 + 80 (17, 47, 8, 8) | 113 | 229 | 32 | 42 | 416 | 24.084 | -1.09 mV, comparator 11 |
+
+The first attempt probed in pairs without the entry cycle, so the first probe of each pair
+followed a step of an LSB and the second did not. Its first round took the distance from each
+preamp's zero to the threshold in held volts, -0.27 mV in cycles entered by an LSB step, which
+does not hold for the second probe, and its pairs missed for most comparators (the design notes
+give the figures). In the second attempt the thresholds lie within 0.32 mV of the base
+run's, except comparator 11, 1.09 mV lower, and comparator 12, 0.39 mV lower. A staircase deck of
+this bench, run by hand with the same files, that held vhold at comparator 11's tap plus 4.58 mV
+for 13 periods read 1 on every one of them, with the preamp at -4.9 mV in the first period and
+-7.0 mV from the eighth, so the base run's bracket
+of +5.00 to +5.54 mV above the tap cannot hold on a slow ramp. The old search entered each
+comparator's window with a step of about an LSB, which we take to have read 0 above the
+threshold there, although that run's records were not kept to show it. The model then reads
+24.08 dB, 0.14 dB above the base run and 0.07 dB above the transistors' 24.01 dB in the CI run
+of commit 4863214.
+
+The second attempt uses 27% fewer staircase periods than the base but only 12% less CPU, 416
+against 473 s in the base run made alone on its cores, and 8% under the 452 s of 47f2f45. That
+falls well short of half. Its round periods cost 2.9 s against 2.1 s in the base rerun, and these
+runs do not separate a cost of probing closer to the thresholds from the machine's load.
+The entry cycles cost 15 periods a round, but without them the thresholds move with the
+history (the first attempt). A 50 ps time-step cap on the rounds alone was not run, because the
+rounds' levels are planned on the 20 ps transfer and a 50 ps deck's held values sit about 0.4 mV
+away from it, more than half the pair's spacing. The search was run at typical only, and
+slow_cold, where decisions crossed by up to 0.76 mV in the old search, has not been run with it.
+
+The second attempt was not adopted. It saves about a minute of CPU a run for a new search that
+has been run at one corner only, and it moves two thresholds by 0.4 to 1.1 mV and the model's
+SNDR by 0.14 dB, a change as large as the agreement it is judged on. The bench keeps the search
+above with the two changes that came first, and its CPU is left at about 470 s at typical, about
+the 452 s of 47f2f45 (the CI runs give its figure on two cores). The threshold's dependence on
+the step into a comparator's window is a finding of its own: a sine near Nyquist enters every
+window with a large step, so it is not clear which history the model's thresholds should carry,
+and that question is left open.
 
 A static staircase that held each mirror level for two periods, without the climb, was tried
 and dropped. Its second period after a step of 0.6 V is not settled (transfer residual 1.03 mV
