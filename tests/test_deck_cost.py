@@ -1,8 +1,16 @@
 """Phases of a deck's CPU from ngspice's rusage report."""
 
+import importlib.util
+from pathlib import Path
+
 import pytest
 
-from glevo import MeasureError, deck_cost
+from glevo import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("deck_cost", ROOT / "scripts" / "deck_cost.py")
+deck_cost = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(deck_cost)
 
 REPORT = """Circuit: offset deck
 Total elapsed time (seconds) = 1.273

@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """CPU of one ngspice deck, split into its phases by ngspice's own rusage report."""
 
 import argparse
@@ -7,8 +8,10 @@ import shutil
 import statistics
 import subprocess
 import sys
+from pathlib import Path
 
-from glevo import MeasureError
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from glevo import MeasureError  # noqa: E402
 
 PHASES = {
     "loading": "Netlist loading time",
@@ -124,7 +127,7 @@ def table(label, runs):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m glevo.deck_cost",
+    parser = argparse.ArgumentParser(prog="scripts/deck_cost.py",
                                      description="median and range of each phase's CPU seconds of decks")
     parser.add_argument("decks", nargs="*", help="decks as the benches wrote them")
     parser.add_argument("--from-run", metavar="FOLDER",
@@ -134,7 +137,7 @@ def main(argv):
     parser.add_argument("--folder", default="deck_cost", help="scratch folder, emptied first")
     arguments = parser.parse_args(argv)
     if "SPICE_USERINIT_DIR" not in os.environ:
-        print("glevo.deck_cost: set SPICE_USERINIT_DIR to the folder of signoff's .spiceinit", file=sys.stderr)
+        print("deck_cost: set SPICE_USERINIT_DIR to the folder of signoff's .spiceinit", file=sys.stderr)
         return 2
     print("| Deck | " + " | ".join(COLUMNS) + " |")
     print("|---" * (len(COLUMNS) + 1) + "|")
@@ -148,7 +151,7 @@ def main(argv):
         for deck, runs in zip(decks, measure(decks, arguments.folder, arguments.repeats)):
             print(table(deck, runs))
     except MeasureError as error:
-        print(f"glevo.deck_cost: error: {error}", file=sys.stderr)
+        print(f"deck_cost: error: {error}", file=sys.stderr)
         return 1
     return 0
 

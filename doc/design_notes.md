@@ -595,7 +595,7 @@ file, on this machine while other jobs ran.
 | Ramp before the staircase | 2973 of 30431 accepted timepoints (10%), 82.4 of about 1000 CPU s (8%) | cut to the 26 run-in periods |
 | Ramp timepoints and the step limit | 114 accepted a period under `.tran 50p`, 88 without the limit (12% less CPU), but T1 and T2 of sample 1 then came one level lower, and a 100 ps limit moved them too | 56-period cuts with and without the limit |
 | Encoder's kit cells in the ramp | 438 transistors against 900 in the comparators, and about a third of the CPU: 56.5 s over 16 periods with the cells, 35.0 s with only their pin capacitance, 33.2 s with the RTL in d_cosim | 16-period cuts run side by side |
-| One offset deck of 8 samples | 1.13 CPU s: loading 0.09, expansion with the per-instance mismatch 0.36, parsing 0.21, operating point 0.05, transient 0.62 (ngspice's phase timers, which add up to more than the process's CPU under load) | `python3 -m glevo.deck_cost --repeats 5`, median of five, deck of seed 1522 |
+| One offset deck of 8 samples | 1.13 CPU s: loading 0.09, expansion with the per-instance mismatch 0.36, parsing 0.21, operating point 0.05, transient 0.62 (ngspice's phase timers, which add up to more than the process's CPU under load) | `scripts/deck_cost.py --repeats 5`, median of five, deck of seed 1522 |
 
 So contention added only about 5% to the ramp in CI. The cost is the deck's own, and it is the
 transistors and their timepoints. ngspice's printed time is elapsed time, and it counts the

@@ -26,7 +26,7 @@ In the converter the sampling switch is open while the comparators decide, so ea
 
 Almost all of the benches' time goes into 2-cycle decks of 8 comparators, about 1500 a corner for `offset_tail`. The FET library is cut to one subcircuit for each size the decks use (`glevo/kit_models.py`), named after its device and size, for example `sky130_fd_pr__nfet_01v8__l0p15_w2_nf1`. Each holds the kit's subcircuit with its parameters and mismatch expressions, and the kit's model cards of its bin sit outside it under a name of their own, with the one parameter they take from the instance (the sheet resistance, from w and nf) written in as a number. The bench renames the devices of signoff's netlist and of its own latch drivers to match. The kit's library copies all 40 to 48 cards of a device into every instance, and the earlier cut, which kept the bins in use inside each device's subcircuit, still copied 2 to 14 into every instance, so that expansion and parsing took about half of a deck. Now every instance of a size shares one copy. Without mismatch a deck gives the kit's waveforms to within a microvolt, the last digits moving because ngspice loads the devices in another order. With mismatch the draws are as many and as wide (a test compares 200 devices' spread with the kit's), but ngspice hands them out in another order, so a seed gives other samples than before and the figures move within their sampling error.
 
-The table splits one deck's CPU at typical, taking ngspice's own `rusage all` and the process's CPU time, in medians of five runs on a machine that other jobs kept busy (`python3 -m glevo.deck_cost --repeats 5 DECKS --from-run FOLDER`, with `SPICE_USERINIT_DIR` set to the folder of signoff's start-up file). ngspice's phase times add up to more than the process's CPU under load, so they show where the time goes and the whole deck's CPU is the figure to compare.
+The table splits one deck's CPU at typical, taking ngspice's own `rusage all` and the process's CPU time, in medians of five runs on a machine that other jobs kept busy (`scripts/deck_cost.py --repeats 5 DECKS --from-run FOLDER`, with `SPICE_USERINIT_DIR` set to the folder of signoff's start-up file). ngspice's phase times add up to more than the process's CPU under load, so they show where the time goes and the whole deck's CPU is the figure to compare.
 
 | Deck of 8 comparators, 2 cycles | Whole deck | Loading | Expansion | Parsing | Operating point | Transient |
 |---|---|---|---|---|---|---|
