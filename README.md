@@ -110,13 +110,16 @@ python3 -m pip install pytest numpy && make signoff
 make test
 ```
 
-CI (`bash .ci/run`) runs both, then prints `signoff/pending` and the CPU and wall time of each
-bench.
+CI (`bash .ci/run`) runs both, then prints `signoff/pending`, each bench's process CPU time,
+ngspice's printed analysis time and wall time, and the user and system time of the whole run.
 Single benches run at one corner with `make bench-sndr CORNER=slow_cold`, and the block benches
-with `make track-hold` and `make comparator`. The ramp bench runs the encoder as its RTL in
-ngspice's d_cosim with Icarus (`benches/ramp_encoder.sv`), behind the kit cells' input
+with `make track-hold` and `make comparator`. The ramp is a command bench (`glevo/ramp_bench.py`)
+that converts a coarse staircase at 1/4 LSB and then 1/16 LSB windows over the coarse intervals
+where the code changed, both from the same awake operating point. It runs the encoder as its RTL
+in ngspice's d_cosim with Icarus (`benches/ramp_encoder.sv`), behind the kit cells' input
 capacitance, and `make build` compiles it into build/ramp; every other whole-circuit bench runs
-the kit-cell encoder. The ladder_wake bench is a short deck of the ladder, bias, clock buffer and
+the kit-cell encoder. offset_tail runs in verify mode: 1000 samples a scale, and 3000 only where
+the first 1000 cannot bound the tail under 1e-7. The ladder_wake bench is a short deck of the ladder, bias, clock buffer and
 comparator bank, and the planted open ladder switch is aimed at its row. `make logic` runs the encoder's testbench, reset test
 and flow on their own, and `make model-records MODEL_PARAMETERS=FILE` the model's long records
 (spectrum, SNDR against frequency, DNL over 1000 offset draws). `make powerup` runs the first
