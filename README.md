@@ -21,48 +21,59 @@ bubbles, converts the thermometer code to binary and registers it. Only 1.8 V de
 ## Results
 
 Results of the CI run (`bash .ci/run`, which runs `signoff run` on signoff/glevo.toml and
-signoff/glevo_comparator.toml) on a clean clone of commit 3d4f993 under `taskset -c 2-7`, with an
-empty HOME, from spec/table.md and the bench logs of that run. Both configurations read SIGNOFF
-PASS, and the four planted faults were caught. The whole-circuit rows come from schematic
-transistors with estimated wire loads between the blocks, the encoder as kit cells (in the ramp as
-its RTL in d_cosim behind the cells' input capacitance) and the comparator extracted from its
-layout (capacitance only). The offset rows, the noise estimate and the model's parameters simulate
-the extracted comparator with the other blocks on their schematics, which is why signoff's table
-labels them "on the schematic". doc/datasheet.md gives every corner.
+signoff/glevo_comparator.toml) on a clean clone of commit RESULTCOMMIT under `taskset -c 0,1`, with an
+empty HOME and a read-only copy of shared/ beside it, from spec/table.md and the bench logs of that
+run. Both configurations read SIGNOFF PASS, and the four planted faults were caught. The all-core
+run on ALLCOMMIT read the same table. The whole-circuit rows come from schematic transistors with
+estimated wire loads between the blocks, the encoder as kit cells (in the ramp as its RTL in
+d_cosim behind the cells' input capacitance) and the comparator extracted from its layout
+(capacitance only). The offset rows, the noise estimate and the model's parameters simulate the
+extracted comparator with the other blocks on their schematics, which is why signoff's table labels
+them "on the schematic". doc/datasheet.md gives every corner.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.78 dB | fast_hot | 23.78 to 24.27 dB | met |
 | DNL, static ramp, 3 fixed-seed samples a corner | at most 0.5 LSB | 0.375 LSB | fast_hot sample 3 | 0.18 to 0.375 LSB | met |
-| Offset above 18 mV, scaled-sigma sampling, extracted comparator | at most 1e-4 | 8.1e-7 | fast_hot | 4.6e-11 to 8.1e-7 | met |
+| Offset above 18 mV, scaled-sigma sampling, extracted comparator | at most 1e-4 | 8.1e-7 | fast_hot | 3.1e-11 (bound) to 8.1e-7 | met |
 | Wake-up | at most 100 ns | 27.75 ns | slow_cold | 19.75 to 27.75 ns | met |
 | avdd current in power-down | at most 10 uA | 1.58 uA | fast_hot | | met |
-| Active power at 250 MS/s | at most 8 mW | 5.16 mW | typical | | met |
-| SNDR at typical | at least 22 dB | 24.01 dB | typical | | met |
+| Active power at 250 MS/s | at most 8 mW | 5.15 mW | typical | | met |
+| SNDR at typical | at least 22 dB | 23.96 dB | typical | | met |
 | Scaled-sigma over plain Monte Carlo near 1e-2, extracted comparator | 1/3 to 3 | 1.00 | typical | | met |
 | SNDR of the real-number model (model) | at least 22 dB | 23.94 dB | typical | | met |
-| Model against transistors at typical (goal) | at most 1.5 dB | 0.07 dB | typical | | met |
+| Model against transistors at typical (goal) | at most 1.5 dB | 0.02 dB | typical | | met |
 | Encoder testbench around the model, failures | 0 | 0 | | | met |
 | Encoder reset test in Icarus, unknown outputs | 0 | 0 | | | met |
 | Encoder setup and hold slack, 5% derate, routed | at least 0 ns | 0.204 ns setup, 0.215 ns hold | | | met |
 | Encoder routing violations | 0 | 0 | | | met |
 | SNDR at 400 MS/s (stretch) | at least 20 dB | 23.91 dB | slow_cold | | met |
-| Offset above 18 mV (stretch) | at most 1e-6 | 8.1e-7 | fast_hot | | met |
+| Offset above 18 mV (stretch) | at most 1e-6 | 8.1e-7, bound 1.3e-6 | fast_hot | | not shown with 95% confidence |
 | Device noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0087 LSB | fast_hot | 0.0047 to 0.0087 LSB | met |
 | Ladder taps 25 ns after en, short ladder deck (own row) | at most 37.5 mV | 19.10 mV | slow_cold | 2.66 to 19.10 mV | met |
 | Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | met |
 | Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.96 | | | met |
 | Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.98 | | | met |
+| Verify mode's judged figure covers a synthetic 2.3e-8 tail (own row) | at least 0.9 | 0.97 | | | met |
 | Comparator decision time at 1 mV, 400 MS/s latch window, extracted (own configuration) | at most 1.16 ns | 1.04 ns | slow_cold | 0.51 to 1.04 ns | met, with DRC, LVS, extraction and the layout fault |
 
-Against the CI run on 70bd998, every figure is the same but these. The offset decks now give each
-comparator's input the hold node's capacitors with the sampling switch open, which removed about
--1.3 mV of the decks' own offset, so the offset rows moved from 6.4e-9, 3.8e-10 and 1.7e-6 to
-1.0e-9, 4.6e-11 and 8.1e-7 and the stretch row is now met. Their model library is shared by size
-and draws other samples, and offset_mc read 1.00 in place of 0.60. The ramp's fast_hot sample 1
-read 0.316 LSB in place of 0.25, one staircase step at one transition, as the ramp's encoder and
-start changed (doc/design_notes.md). The model bench's offset sigma read 2.96 mV in place of
-3.08 mV.
+offset_tail runs in verify mode. At typical and slow_cold the bootstrap 95% bound at 1000 samples
+a scale was under 1e-7, so those corners stopped there and their figure is that bound (1.08e-9 and
+3.1e-11), not a point estimate. fast_hot filled to 3000 samples a scale, and its figure is the
+point estimate. The stretch row is not shown with 95% confidence: at fast_hot the estimate of
+8.05e-7 is under its 1e-6, but the bootstrap bound of the same run is 1.3e-6 and the
+three-parameter check reads 1.6e-5. signoff judges the estimate and prints the row as met, and
+the own pending row offset_tail_stretch_confidence keeps it open until the bound is under 1e-6.
+
+Against the CI run on 3d4f993 (the figures of 47f2f45), every figure is the same but these. sndr
+and sndr_400 now start awake from the operating point and read the same 64 input levels, and
+the SNDR at typical read 23.96 dB in place of 24.01 dB and the power 5.15 mW in place of 5.16 mW.
+The old record's first sample came 48 ns after en, when the taps could still be a fraction of a
+millivolt off (doc/design_notes.md, Awake sndr records). The model's SNDR is unchanged, so its
+distance to the transistors fell from 0.07 to 0.02 dB. The offset rows at typical and slow_cold
+are now bounds at 1000 samples a scale (1.08e-9 and 3.1e-11 in place of the estimates 1.0e-9 and
+4.6e-11 at 3000), and fast_hot reads as before, since each scale keeps its own block of seeds.
+offset_mc read 0.999, and the two-pass ramp read every DNL figure of the 240-level staircase.
 
 ### CI time
 

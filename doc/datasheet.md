@@ -8,7 +8,7 @@ Only 1.8 V devices are used.
 
 Unless a figure names another run, it comes from the CI run (`bash .ci/run`, which runs
 `signoff run` on signoff/glevo.toml and signoff/glevo_comparator.toml) on a clean clone of commit
-3d4f993 under `taskset -c 2-7`, read from spec/table.md, spec/values.csv and the bench logs of that
+RESULTCOMMIT under `taskset -c 0,1`, read from spec/table.md, spec/values.csv and the bench logs of that
 run. Both
 configurations read SIGNOFF PASS. The whole-circuit figures come from schematic transistors with
 estimated wire loads between the blocks, the encoder as kit cells (as its RTL in d_cosim, behind
@@ -66,38 +66,42 @@ fixed-seed mismatch samples a corner. Margin is the distance from the worst figu
 
 | Row | Limit | typical | slow_cold | fast_hot | Margin | From |
 |---|---|---|---|---|---|---|
-| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 24.01 dB | 24.27 dB | 23.78 dB | 1.78 dB | schematic, extracted comparator |
+| SNDR, 121.1 MHz at -0.5 dBFS, 250 MS/s | at least 22 dB | 23.96 dB | 24.27 dB | 23.78 dB | 1.78 dB | schematic, extracted comparator |
 | DNL, static ramp, samples 1 to 3 | at most 0.5 LSB | 0.19, 0.25, 0.26 | 0.18, 0.24, 0.24 | 0.32, 0.31, 0.38 | 0.125 LSB | schematic, extracted comparator |
-| Offset above 18 mV, scaled-sigma sampling | at most 1e-4 | 1.0e-9 | 4.6e-11 | 8.1e-7 | factor 124 | extracted comparator |
+| Offset above 18 mV, scaled-sigma sampling | at most 1e-4 | 1.1e-9 (bound) | 3.1e-11 (bound) | 8.1e-7 | factor 124 | extracted comparator |
 | Wake-up | at most 100 ns | 23.8 ns | 27.8 ns | 19.8 ns | 72 ns | schematic, extracted comparator |
 | avdd current in power-down | at most 10 uA | | | 1.58 uA | 8.4 uA | schematic, extracted comparator |
-| Active power at 250 MS/s, ladder current excluded | at most 8 mW | 5.16 mW | | | 2.84 mW | schematic, extracted comparator |
-| SNDR at typical | at least 22 dB | 24.01 dB | | | 2.01 dB | schematic, extracted comparator |
+| Active power at 250 MS/s, ladder current excluded | at most 8 mW | 5.15 mW | | | 2.85 mW | schematic, extracted comparator |
+| SNDR at typical | at least 22 dB | 23.96 dB | | | 1.96 dB | schematic, extracted comparator |
 | Scaled-sigma over plain Monte Carlo near 1e-2 | 1/3 to 3 | 1.00 | | | factor 3.0 | extracted comparator |
 | SNDR of the model, parameters from the blocks at the same corner | at least 22 dB | 23.94 dB | | | 1.94 dB | model |
-| Model against transistors, SNDR at typical (goal) | at most 1.5 dB | 0.07 dB | | | 1.43 dB | model and schematic |
+| Model against transistors, SNDR at typical (goal) | at most 1.5 dB | 0.02 dB | | | 1.48 dB | model and schematic |
 | Failures of the encoder's testbench around the model | 0 | 0 of 1525 checks | | | | Icarus, RTL in the model |
 | Unknown outputs after reset | 0 | 0 of 4096 checks | | | | Icarus, RTL and kit-cell netlist |
 | Encoder setup slack, slow corner, 5% derate | at least 0 ns | 0.204 ns | | | 0.204 ns | routed encoder |
 | Encoder hold slack, fast corner, 5% derate | at least 0 ns | 0.215 ns | | | 0.215 ns | routed encoder |
 | Violations in the routed encoder | 0 | 0 | | | | routed encoder |
 | SNDR at 400 MS/s (stretch) | at least 20 dB | | 23.91 dB | | 3.91 dB | schematic, extracted comparator |
-| Offset above 18 mV (stretch) | at most 1e-6 | 1.0e-9 | 4.6e-11 | 8.1e-7 | factor 1.2 | extracted comparator |
+| Offset above 18 mV (stretch) | at most 1e-6 | 1.1e-9 (bound) | 3.1e-11 (bound) | 8.1e-7, bound 1.3e-6 | not shown with 95% confidence | extracted comparator |
 | Noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0063 | 0.0047 | 0.0087 LSB | 0.19 LSB | extracted comparator |
 | Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | 0.10 | synthetic |
 | Estimator on a synthetic 2e-9 tail, share within 2x | at least 0.9 | 0.96 | | | 0.06 | synthetic |
 | Estimator's upper bound covers a synthetic 2e-9 tail | at least 0.9 | 0.98 | | | 0.08 | synthetic |
+| Verify mode's judged figure covers a synthetic 2.3e-8 tail (own row) | at least 0.9 | 0.97 | | | 0.07 | synthetic |
 | Ladder taps within 1 LSB 25 ns after en, short ladder deck (own row) | at most 37.5 mV | 8.58 mV | 19.10 mV | 2.66 mV | 18.4 mV | schematic, extracted comparator |
 | Comparator decision time at 1 mV, 400 MS/s latch window (own configuration) | at most 1.16 ns | 0.64 ns | 1.04 ns | 0.51 ns | 0.12 ns | extracted layout |
 
 Rows with one column hold at the corner the specification names for them, and the logic rows run
-in Icarus and the flow, where no transistor corner applies. Every row is met, the two stretch
-rows too. The drawn comparator's own configuration
+in Icarus and the flow, where no transistor corner applies. Every row is met, and the 400 MS/s
+stretch row too. The offset stretch row reads 8.05e-7 at fast_hot against its 1e-6, which signoff
+prints as met, but the same run's bootstrap 95% bound is 1.3e-6 and the three-parameter check
+1.6e-5, so the row is not shown with 95% confidence and stays open in signoff/pending. The drawn
+comparator's own configuration
 also passed DRC in Magic and KLayout, LVS and the capacitance extraction.
 
 | Other figures of the same run | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| avdd power at 250 MS/s | 5.16 mW | 4.24 mW | 6.25 mW |
+| avdd power at 250 MS/s | 5.15 mW | 4.24 mW | 6.24 mW |
 | INL, samples 1 to 3 | 0.19, 0.19, 0.28 LSB | 0.22, 0.21, 0.19 LSB | 0.20, 0.24, 0.31 LSB |
 
 Four planted faults, each a patch applied by signoff to a copy of the project, were caught in the
@@ -137,27 +141,34 @@ and every code from 30.1 ns after avdd reaches 90% of its value is within 1 LSB 
 
 The comparator's untrimmed offset tail is found by scaled-sigma sampling on the extracted cell.
 A pilot of 120 comparators at each end tap gives the sigma that sets four mismatch scales, then
-3000 comparators are decided at +18 and -18 mV at each scale. Each tail is fitted as a straight
+1000 comparators are decided at +18 and -18 mV at each scale. Each tail is fitted as a straight
 line of the probit of its failure share against 1/s through the origin, and the two tails are
-added at s = 1. A bootstrap over the samples gives the 95% upper bound.
+added at s = 1. A bootstrap over the samples gives the 95% upper bound. Where that bound is under
+1e-7, the corner stops and the bound is its figure. Otherwise every scale is filled to 3000
+comparators and the figure is the estimate on all of them (verify mode, doc/offset_yield.md).
 
 | offset_tail | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Pilot at the low tap, mean and sigma | -0.10, 2.80 mV | -0.63, 2.71 mV | -0.03, 4.06 mV |
 | Pilot at the high tap, mean and sigma | -0.08, 2.78 mV | -0.63, 2.71 mV | +0.05, 3.67 mV |
 | Scales (low tap) | 2.74 to 4.12 | 2.76 to 4.23 | 1.90 to 2.85 |
-| Probit slope, tail above +18 mV | z = 6.08 | z = 7.02 | z = 5.18 |
-| Probit slope, tail below -18 mV | z = 6.15 | z = 6.48 | z = 4.83 |
-| P above +18 mV, P below -18 mV | 6.2e-10, 3.8e-10 | 1.1e-12, 4.5e-11 | 1.1e-7, 7.0e-7 |
-| p_fail, sum of both tails | 1.0e-9 | 4.6e-11 | 8.1e-7 |
-| Bootstrap 95% upper bound | 1.8e-9 | 1.1e-10 | 1.3e-6 |
-| Three-parameter check (Sun et al.) | 1.7e-7 | 8.3e-10 | 1.6e-5 |
+| Comparators a scale | 1000, stopped | 1000, stopped | 3000, filled |
+| Probit slope, tail above +18 mV | z = 6.21 | z = 7.07 | z = 5.18 |
+| Probit slope, tail below -18 mV | z = 6.52 | z = 6.78 | z = 4.83 |
+| P above +18 mV, P below -18 mV | 2.7e-10, 3.5e-11 | 7.9e-13, 6.0e-12 | 1.1e-7, 7.0e-7 |
+| Point estimate, sum of both tails | 3.1e-10 | 6.7e-12 | 8.1e-7 |
+| Bootstrap 95% upper bound | 1.1e-9 | 3.1e-11 | 1.3e-6 |
+| Figure judged (p_fail) | 1.1e-9, the bound | 3.1e-11, the bound | 8.1e-7, the estimate |
+| Three-parameter check (Sun et al.) | 3.8e-16 | 7.4e-20 | 1.6e-5 |
 
 Each comparator's input sees the hold node's capacitors with the sampling switch open while it
 decides, as in the converter. The tails are now about even at typical, and a mean of about
 -0.6 mV is left at slow_cold and fast_hot. At fast_hot the pilot sigma is 4.06 mV, and the tails'
-slopes give 3.60 mV, against the 3.0 mV of the offset budget. The row holds with a factor of 124
-and the 1e-6 stretch limit with a factor of 1.2. doc/offset_yield.md gives the failure counts at
+slopes give 3.60 mV, against the 3.0 mV of the offset budget. The row holds with a factor of 124.
+The stretch limit of 1e-6 is met by the estimate but not by its 95% bound, so it is not shown
+with 95% confidence. At typical and slow_cold the point estimates of the stopped runs lie 3 and 7
+times under those of the 3000-comparator runs before verify mode (1.0e-9 and 4.6e-11), which is
+why a stopped corner is judged by its bound. doc/offset_yield.md gives the failure counts at
 each scale and the runs before the decks got the hold node.
 
 ![Probit of the failure share against 1/s at each corner](plots/offset_probit.png)
@@ -188,9 +199,9 @@ it at fast_hot.
 The real-number model (model/glevo_adc_model.sv, doc/model.md) takes its parameters from the model
 bench, which simulates the track-and-hold, the ladder and the comparator bank at the corner being
 judged. In the CI run at typical it measured a track time constant of 0.41 ns, thresholds 3.2 to
-5.3 mV above their taps on the held node, an offset sigma of 2.96 mV from 48 extracted comparators
+5.3 mV above their taps on the held node, an offset sigma of 3.19 mV from 24 extracted comparators
 and a wake time of 23.75 ns, and the model read 23.94 dB on the sndr record against the
-transistors' 24.01 dB. The committed parameter file comes from the CI run of commit 4863214,
+transistors' 23.96 dB. The committed parameter file comes from the CI run of commit 4863214,
 which read the same figures but an offset sigma of 3.08 mV, measured before the offset decks got
 the hold node. That parameter file is committed as model/parameters/typical.txt, and the
 long records below were run on it with `make model-records MODEL_PARAMETERS=model/parameters/typical.txt`.
@@ -258,5 +269,4 @@ listed in signoff/pending with their best figures and attempts: the track-and-ho
 after a full-scale step, its largest device voltage at fast_hot (2.06 V for a few tens of
 picoseconds against 1.98 V) and its settling at 400 MS/s, the comparator's input-referred sigma
 at fast_hot against the 3.0 mV budget, and one mismatch run of the extracted comparator at
-slow_cold. CI on commit 3d4f993 took 68.8 minutes on six cores and 141.4 minutes on two, against
-the aims of 30 minutes on eight and 100 on two, and that miss is also listed.
+slow_cold. The offset stretch row is listed too, until its bound is under 1e-6. CI_TIME_SENTENCE
