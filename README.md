@@ -21,10 +21,10 @@ bubbles, converts the thermometer code to binary and registers it. Only 1.8 V de
 ## Results
 
 Results of the CI run (`bash .ci/run`, which runs `signoff run` on signoff/glevo.toml and
-signoff/glevo_comparator.toml) on a clean clone of commit RESULTCOMMIT under `taskset -c 0,1`, with an
+signoff/glevo_comparator.toml) on a clean clone of commit cc72481 under `taskset -c 0,1`, with an
 empty HOME and a read-only copy of shared/ beside it, from spec/table.md and the bench logs of that
 run. Both configurations read SIGNOFF PASS, and the four planted faults were caught. The all-core
-run on ALLCOMMIT read the same table. The whole-circuit rows come from schematic transistors with
+run on a4ac187 read the same table. The whole-circuit rows come from schematic transistors with
 estimated wire loads between the blocks, the encoder as kit cells (in the ramp as its RTL in
 d_cosim behind the cells' input capacitance) and the comparator extracted from its layout
 (capacitance only). The offset rows, the noise estimate and the model's parameters simulate the
@@ -77,38 +77,51 @@ offset_mc read 0.999, and the two-pass ramp read every DNL figure of the 240-lev
 
 ### CI time
 
-CI was run twice on clean clones of 3d4f993 with an empty HOME, as two pinned runs side by side,
-one under `taskset -c 2-7` (six cores) and one under `taskset -c 0,1` (two cores). The six-core
-run took 68.8 minutes and the two-core run 141.4 minutes, both exit 0 with SIGNOFF PASS for the
-two configurations, 299 tests passed and the same table of figures. A first two-core run was stopped after
-29 minutes, because this machine, a virtual one, was then losing 62 to 71% of its CPU time to the
-host (steal in vmstat), and the two-core run that counts started a minute later on a fresh clone and shared the
-machine with the six-core run for its first 39 minutes.
-Steal read about a third of the machine a few minutes later and under 1% from the six-core run's
-50th minute on, so the decks of its first half hour, the ramp's nine runs most, waited for their
-cores. The aims are 30 minutes on 8 cores, 100 minutes on 2 and 150 ngspice minutes, and all three
-are missed (signoff/pending, ci_time).
+Each run below is `bash .ci/run` on a clean clone with an empty HOME, timed by `/usr/bin/time`,
+with vmstat's steal recorded every 30 s. The process CPU is the user and system time of every
+process of the run, the tests, the flow and Python included. The runs of 3d4f993 were made side by
+side, and the VM lost 62 to 71% of its CPU to the host in their first half hour. In the runs of
+a4ac187 and cc72481 steal read 0 throughout, and the two-core run had the machine to itself.
+Between a4ac187 and cc72481 only the order of the benches in signoff/glevo.toml, which does not
+change signoff's schedule, a script's folder and documents changed, and both read the same table
+of figures.
 
-| Bench | Runs | Six cores, ngspice minutes | Two cores, ngspice minutes | 70bd998 on 8 cores |
-|---|---|---|---|---|
-| ramp | 9 | 167.1 | 74.1 | 164.7 |
-| offset_tail | 3 | 94.0 | 86.9 | 121.2 |
-| sndr | 3 | 21.2 | 28.0 | 16.5 |
-| wake | 3 | 13.3 | 6.1 | 22.3 |
-| offset_mc | 1 | 13.2 | 14.8 | 22.4 |
-| model | 1 | 13.2 | 14.0 | 12.1 |
-| sndr_400 | 1 | 4.5 | 4.8 | 9.3 |
-| powerdown | 1 | 3.0 | 2.7 | 4.6 |
-| ladder_wake | 3 | 0.6 | 0.6 | |
-| all benches | | 330.0 | 232.0 | 373 |
+| Cores | Wall minutes | Process CPU minutes | Commit |
+|---|---|---|---|
+| 6 (`taskset -c 2-7`) | 68.8 | 267 | 3d4f993 |
+| 2 (`taskset -c 0,1`) | 141.4 | 237 | 3d4f993 |
+| 8 | 26.9 | 164.2 | a4ac187 |
+| 2 (`taskset -c 0,1`) | 82.3 | 156.5 | cc72481 |
+FINALROW
+The all-core run meets the aim of 30 minutes. On two cores the run took 82.3 minutes against the
+80 that it should take and the 100 that it must, and 156.5 CPU minutes against the 140 of the
+plan's budget, so both stay in signoff/pending (ci_time). On two cores the sign-off's rows took
+76.4 minutes, the faults 5.7 (mostly the model bench run again under the long ladder segment, whose
+threshold rounds run one after another) and the comparator's configuration under a minute.
 
-The figures are what CI prints. For a deck that is ngspice's own "Total analysis time", which this
-build takes from a wall clock, so it counts the time a deck waits for a core. The two-core run's
-ramp decks took 349 to 634 s each, the six-core run's, beside the steal, 980 to 1270 s. The offset
-benches take each deck's CPU time from the kernel. The processes used 267 CPU minutes in the
-six-core run and 237 in the two-core run, tests, flow and Python included (`/usr/bin/time`). The
-faults took 7.7 and 11.6 minutes of wall time, the comparator's configuration under a minute. On
-two cores the offset_tail corners alone took 68 minutes of wall time and the ramp 54.
+The bench table gives the kernel's CPU time of each bench's ngspice processes, as CI now prints it.
+The column before is the six-core CI run of 47f2f45 as the Glevo architecture (Benches and
+figures) gives it, the same kind of figure.
+
+| Bench | Runs | 47f2f45, 6 cores | a4ac187, 8 cores | cc72481, 2 cores | What changed |
+|---|---|---|---|---|---|
+| offset_tail | 3 | 95.4 | 57.9 | 56.5 | verify mode: typical and slow_cold stop at 1000 samples a scale |
+| ramp | 9 | 56.7 | 46.2 | 43.2 | two passes, 182 periods a run against 248 |
+| offset_mc | 1 | 14.2 | 15.4 | 15.2 | unchanged |
+| sndr | 3 | 12.9 | 11.8 | 11.2 | awake start, 72 periods against 80 |
+| model | 1 | 9.3 | 8.6 | 8.2 | 24 offset samples and a shorter wake deck; run again by its fault |
+| wake | 3 | 5.4 | 5.0 | 4.4 | unchanged |
+| sndr_400 | 1 | 3.6 | 2.9 | 2.7 | awake start |
+| powerdown | 1 | 2.2 | 1.9 | 1.5 | unchanged |
+| ladder_wake | 3 | 0.3 | 0.4 | 0.4 | unchanged |
+| all benches | | 200.0 | 150.1 | 143.3 | |
+
+The ramp fell less than its periods, because its coarse deck's larger steps and each deck's own
+operating point cost more a period, and three fine levels settle the ladder taps below each window
+(doc/design_notes.md, Ramp in two passes). The model bench kept its threshold search after three
+attempts at half its CPU (doc/model.md, Cost of the bench). ngspice's own "Total analysis time",
+printed beside the CPU for the decks, is taken from a wall clock in this build and counts the time
+a deck waits for a core.
 
 ## Running it
 

@@ -8,7 +8,7 @@ Only 1.8 V devices are used.
 
 Unless a figure names another run, it comes from the CI run (`bash .ci/run`, which runs
 `signoff run` on signoff/glevo.toml and signoff/glevo_comparator.toml) on a clean clone of commit
-RESULTCOMMIT under `taskset -c 0,1`, read from spec/table.md, spec/values.csv and the bench logs of that
+cc72481 under `taskset -c 0,1`, read from spec/table.md, spec/values.csv and the bench logs of that
 run. Both
 configurations read SIGNOFF PASS. The whole-circuit figures come from schematic transistors with
 estimated wire loads between the blocks, the encoder as kit cells (as its RTL in d_cosim, behind
@@ -269,4 +269,6 @@ listed in signoff/pending with their best figures and attempts: the track-and-ho
 after a full-scale step, its largest device voltage at fast_hot (2.06 V for a few tens of
 picoseconds against 1.98 V) and its settling at 400 MS/s, the comparator's input-referred sigma
 at fast_hot against the 3.0 mV budget, and one mismatch run of the extracted comparator at
-slow_cold. The offset stretch row is listed too, until its bound is under 1e-6. CI_TIME_SENTENCE
+slow_cold. The offset stretch row is listed too, until its bound is under 1e-6. CI on commit cc72481 took 82.3 minutes
+on two cores, against the 80 it should take, and 156.5 process CPU minutes against a budget of 140,
+and that miss is also listed. The all-core run on a4ac187 took 26.9 minutes.

@@ -802,3 +802,25 @@ encoder's model, its RTL in d_cosim behind the kit cells' pin capacitance in pla
 cells, and not the awake start. So small a change in the load moves them, so both levels must lie very near their
 thresholds. The two-pass bench reads conversion 183 as 47f2f45 (DNL 0.316 LSB) and conversion 105
 as 70bd998. We did not trace how the encoder's input load reaches a comparator's next decision.
+
+## CI on two cores
+
+**Where the two-core run goes.** The CI run on cc72481 under `taskset -c 0,1` took 82.3 minutes
+and 156.5 CPU minutes, with no steal. signoff starts its runs in the order of the rows that read
+them, not of the benches in the configuration: the three sndr corners first, then the nine ramp
+runs, offset_tail, wake, powerdown, sndr_400, offset_mc and the model, and the project's own rows
+last. The rows took 76.4 minutes, during which vmstat showed both cores busy, so their wall time
+is their CPU time over two. The faults took 5.7 minutes, most of it the model bench run again
+under the long ladder segment, whose static staircase and threshold rounds run one after another
+on one core. The tests ran beside the sign-off in 2.5 minutes of one core.
+
+**Why the budget of 140 CPU minutes was missed.** The plan counted on 3.8 CPU minutes a ramp run,
+12 for a stopped offset_tail corner and 5 for the model bench. The ramp took 4.8 (the coarse
+deck's larger steps cost more a period, each deck solves its own operating point, and three
+settling levels a window add 30 periods), the stopped corners 12 each as planned, fast_hot's fill
+32, and the model bench 8.2, twice. The process CPU of the whole run is also about 13 minutes over
+the benches' own ngspice time (Python, signoff, the tests, the flow and the extraction). A cut of
+2.3 minutes of wall time would meet the 80 minutes, and the next candidates are the model bench's
+second run under its fault, which costs 5.7 minutes of wall time on one core, and the sndr decks,
+whose kit-cell encoder costs about a third of a period, as it did in the ramp before its encoder
+became RTL.
