@@ -818,8 +818,9 @@ on one core. The tests ran beside the sign-off in 2.5 minutes of one core.
 12 for a stopped offset_tail corner and 5 for the model bench. The ramp took 4.8 (the coarse
 deck's larger steps cost more a period, each deck solves its own operating point, and three
 settling levels a window add 30 periods), the stopped corners 12 each as planned, fast_hot's fill
-32, and the model bench 8.2, twice. The process CPU of the whole run is also about 13 minutes over
-the benches' own ngspice time (Python, signoff, the tests, the flow and the extraction). A cut of
+32, and the model bench 8.2, twice. The process CPU of the whole run is also 13.2 minutes over
+the ngspice time of the rows' benches (the faults' reruns, Python, signoff, the tests, the flow
+and the extraction). A cut of
 2.3 minutes of wall time would meet the 80 minutes, and the next candidates are the model bench's
 second run under its fault, which costs 5.7 minutes of wall time on one core, and the sndr decks,
 whose kit-cell encoder costs about a third of a period, as it did in the ramp before its encoder
