@@ -251,7 +251,9 @@ draws its own mismatch. The other blocks are not drawn.
 
 The plots in doc/plots are written by `make plots` (scripts/plots.py, scripts/layout_plot.py) from
 the waves of the sign-off run in build/signoff and the power-up run, and by `make model-plots`
-from the model's long records. The ones in this page and below come from the runs named above.
+from the model's long records. The spectrum, ramp and probit plots come from the two-core CI run
+on cc72481, the wake plot from the same run and the power-up plot from `make powerup` on c735636,
+both of which read as in the runs named above, and the others from the runs named above.
 
 ![Spectrum of the sndr bench at typical](plots/sndr_spectrum.png)
 
