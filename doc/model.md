@@ -361,7 +361,7 @@ The second attempt was not adopted. It saves about a minute of CPU a run for a n
 has been run at one corner only, and it moves two thresholds by 0.4 to 1.1 mV and the model's
 SNDR by 0.14 dB, a change as large as the agreement it is judged on. The bench keeps the search
 above with the two changes that came first, and its CPU is left at about 470 s at typical, about
-the 452 s of 47f2f45 (the CI runs give its figure on two cores). The threshold's dependence on
+the 452 s of 47f2f45. In the CI runs it took 515 s on a4ac187 (eight cores) and 489 s on cc72481 (two cores), and read 23.94 dB in both. The threshold's dependence on
 the step into a comparator's window is a finding of its own: a sine near Nyquist enters every
 window with a large step, so it is not clear which history the model's thresholds should carry,
 and that question is left open.

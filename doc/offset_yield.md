@@ -152,6 +152,10 @@ decks, in the first stage and in the fill, take the seeds that a single run of 3
 The fill cost 30.5 CPU minutes in all, against 25.3 on 130a309 and 31 to 32 in the CI run, and
 the difference is the load on the machine, since the decks are the same.
 
+The CI runs on a4ac187 (eight cores) and cc72481 (two cores) read every figure of this table
+again. The three corners took 57.9 and 56.5 CPU minutes, of which typical and slow_cold about 12.4
+each and fast_hot about 32.
+
 ### Hold node and one subcircuit a size
 
 These runs were made on commit 130a309 with `GLEVO_WORKERS=N signoff sim signoff/glevo.toml
