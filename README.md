@@ -24,7 +24,7 @@ Results of the CI run (`bash .ci/run`, which runs `signoff run` on signoff/glevo
 signoff/glevo_comparator.toml) on a clean clone of commit cc72481 under `taskset -c 0,1`, with an
 empty HOME and a read-only copy of shared/ beside it, from spec/table.md and the bench logs of that
 run. Both configurations read SIGNOFF PASS, and the four planted faults were caught. The all-core
-run on a4ac187 read the same table. The whole-circuit rows come from schematic transistors with
+runs on a4ac187 and c735636 read the same table. The whole-circuit rows come from schematic transistors with
 estimated wire loads between the blocks, the encoder as kit cells (in the ramp as its RTL in
 d_cosim behind the cells' input capacitance) and the comparator extracted from its layout
 (capacitance only). The offset rows, the noise estimate and the model's parameters simulate the
@@ -81,7 +81,9 @@ Each run below is `bash .ci/run` on a clean clone with an empty HOME, timed by `
 with vmstat's steal recorded every 30 s. The process CPU is the user and system time of every
 process of the run, the tests, the flow and Python included. The runs of 3d4f993 were made side by
 side, and the VM lost 62 to 71% of its CPU to the host in their first half hour. In the runs of
-a4ac187 and cc72481 steal read 0 throughout, and the two-core run had the machine to itself.
+a4ac187, cc72481 and c735636 steal read 0 throughout. The two-core run and the run of c735636
+had the machine to themselves, while the run of a4ac187 shared two cores with model bench runs
+in its first minutes.
 Between a4ac187 and cc72481 only the order of the benches in signoff/glevo.toml, which does not
 change signoff's schedule, a script's folder and documents changed, and both read the same table
 of figures.
@@ -92,8 +94,10 @@ of figures.
 | 2 (`taskset -c 0,1`) | 141.4 | 237 | 3d4f993 |
 | 8 | 26.9 | 164.2 | a4ac187 |
 | 2 (`taskset -c 0,1`) | 82.3 | 156.5 | cc72481 |
-FINALROW
-The all-core run meets the aim of 30 minutes. On two cores the run took 82.3 minutes against the
+| 8 | 25.5 | 153.0 | c735636 |
+
+The all-core runs meet the aim of 30 minutes. c735636 differs from cc72481 only in documents and
+a comment of the configuration. On two cores the run took 82.3 minutes against the
 80 that it should take and the 100 that it must, and 156.5 CPU minutes against the 140 of the
 plan's budget, so both stay in signoff/pending (ci_time). On two cores the sign-off's rows took
 76.4 minutes, the faults 5.7 (mostly the model bench run again under the long ladder segment, whose
