@@ -58,11 +58,8 @@ CROSSING_LIMIT = 1e-3
 OFFSET_SAMPLES = 24
 OFFSET_SEED = 9000
 
-# Wake-up: en rises just after the third rising clk edge, as the wake bench raises it after an edge.
-# The record first runs 48 ns past en, and runs again to 130 ns, past the wake-up limit, only when
-# the short one does not settle.
+# wake-up: en rises just after the third rising clk edge, as the wake bench raises it after an edge
 WAKE_ENABLE = CLOCK_DELAY + 2 * PERIOD + 0.25e-9
-WAKE_SHORT = 48e-9
 WAKE_AFTER = 130e-9
 WAKE_LEVEL = 1.181
 
@@ -155,9 +152,9 @@ def staircase_deck(title, header, netlist, core, levels):
     return "\n".join(lines) + "\n"
 
 
-def wake_deck(title, header, netlist, root, cells, after=WAKE_AFTER):
+def wake_deck(title, header, netlist, root, cells):
     """Whole converter from the power-down operating point, woken just after a clk edge."""
-    stop = WAKE_ENABLE + after
+    stop = WAKE_ENABLE + WAKE_AFTER
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {os.path.join(root, 'cells', 'glevo_adc.spice')}",
              f".include {os.path.join(root, 'build', 'encoder', 'glevo_encoder.spice')}",
@@ -460,22 +457,12 @@ class Bench:
             for path in (cells, encoder):
                 if not os.path.isfile(path):
                     raise MeasureError(f"{path} is missing (make build writes the encoder)")
-            cpu = 0.0
-            for after in (WAKE_SHORT, WAKE_AFTER):
-                text = wake_deck(self.title("wake-up"), self.setting.header, self.setting.netlist, self.root, cells,
-                                 after)
-                vectors, fallback, seconds = offset_bench.simulate(folder, text, int((WAKE_ENABLE + after) / PERIOD))
-                cpu += seconds
-                if fallback:
-                    raise MeasureError("the wake deck's power-down operating point fell back to a transient one")
-                wave = {("time" if name == "time" else f"v({name})"): values for name, values in vectors.items()}
-                try:
-                    figures, notes = post.measure_wake(wave, self.setting.vdd)
-                    break
-                except MeasureError:
-                    if after == WAKE_AFTER:
-                        raise
-            notes = [f"wake record {after * 1e9:g} ns after en"] + notes
+            text = wake_deck(self.title("wake-up"), self.setting.header, self.setting.netlist, self.root, cells)
+            vectors, fallback, cpu = offset_bench.simulate(folder, text, int((WAKE_ENABLE + WAKE_AFTER) / PERIOD))
+            if fallback:
+                raise MeasureError("the wake deck's power-down operating point fell back to a transient one")
+            wave = {("time" if name == "time" else f"v({name})"): values for name, values in vectors.items()}
+            figures, notes = post.measure_wake(wave, self.setting.vdd)
             return (figures["wake_ns"], notes), cpu
         return job
 

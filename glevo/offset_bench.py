@@ -500,7 +500,7 @@ def write_run(path, rows):
         writer = csv.writer(handle)
         writer.writerow(sss.RUN_COLUMNS)
         for row in rows:
-            writer.writerow([f"{row[0]:g}", row[1], row[2], row[3], f"{row[4]:.5f}", f"{row[5]:.5f}"])
+            writer.writerow([f"{row[0]:g}", int(row[1]), int(row[2]), int(row[3]), f"{row[4]:.5f}", f"{row[5]:.5f}"])
 
 
 class ScaledRuns:
@@ -520,11 +520,6 @@ class ScaledRuns:
         self.blocks = [runner.seeds.reserve(math.ceil(most / DECK_SAMPLES)) for _ in self.scales]
         self.parts = []
         self.samples = 0
-
-    def rows(self):
-        for scale, first, decided, preamp in self.parts:
-            for index in range(len(decided)):
-                yield [scale, first + index, decided[index, 0], decided[index, 1], preamp[index, 0], preamp[index, 1]]
 
     def values(self):
         return np.concatenate([np.column_stack([np.full(len(decided), scale), first + np.arange(len(decided)),
@@ -546,7 +541,7 @@ class ScaledRuns:
         if not self.runner.run_files:
             return sss.run_tallies(self.values(), self.threshold_mv, f"{self.label} run")
         path = os.path.join(self.runner.setting.folder, f"{self.label}_run.csv")
-        write_run(path, self.rows())
+        write_run(path, self.values())
         return sss.read_run(path, self.threshold_mv)
 
 

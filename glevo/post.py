@@ -324,10 +324,10 @@ def measure_powerup(wave, vdd):
 BENCHES = {
     "sndr": ("v(clk)",) + BITS + ("psupply",),
     "sndr_400": ("v(clk)",) + BITS,
-    "wake": ("v(clk)",) + BITS + ("v(en)",) + tuple(f"v(xadc.r{k})" for k in range(1, TAPS + 1)),
+    "wake": ("v(clk)",) + BITS + ("v(en)",) + tuple(tap_names("xadc.")),
     "powerdown": ("v(clk)",) + BITS + ("v(en)", "iavdd"),
     "powerup": ("v(clk)",) + BITS + ("v(en)", "v(vsrc)", "v(avdd)", "boost"),
-    "ladder_wake": ("v(en)",) + tuple(f"v(r{k})" for k in range(1, TAPS + 1)),
+    "ladder_wake": ("v(en)",) + tuple(tap_names("")),
 }
 
 # Each of these starts its record from the operating point, with en high or low, so a transient

@@ -20,9 +20,9 @@ FINE = post.LSB / 16
 COARSE = 4
 COARSE_LEVELS = 61
 TOP = COARSE * (COARSE_LEVELS - 1)
-# En is high from the operating point on, and the first level of a pass is held up to this
-# sampling edge, which flushes the latches, the encoder's flops and the boost capacitor.
-LEAD_EDGES = 6
+# En is high from the operating point on, and the first level of a pass is held for this many
+# sampling edges, which flush the latches, the encoder's flops and the boost capacitor.
+FLUSH_EDGES = 6
 COMPARATORS = 15
 PREAMP_TOLERANCE = 1e-6
 LEVEL_TOLERANCE = 1e-6
@@ -45,24 +45,19 @@ class Setting:
 
 
 def setting_from_environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DVDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[name]):
-            raise MeasureError(f"{name}={os.environ[name]} is not a file")
-    supplies = []
-    for name in ("SIGNOFF_VDD", "SIGNOFF_DVDD"):
-        try:
-            supplies.append(float(os.environ[name]))
-        except ValueError as error:
-            raise MeasureError(f"{name}={os.environ[name]!r} is not a number") from error
+    """The offset benches' setting, with the digital supply and the sample's seed."""
+    common = offset_bench.setting_from_environment()
+    text = os.environ.get("SIGNOFF_DVDD")
+    if not text:
+        raise MeasureError("SIGNOFF_DVDD not set")
+    try:
+        dvdd = float(text)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_DVDD={text!r} is not a number") from error
     seed = os.environ.get("SIGNOFF_SEED", "")
     if seed and not seed.isdigit():
         raise MeasureError(f"SIGNOFF_SEED={seed!r} is not a seed")
-    return Setting(folder=os.environ["SIGNOFF_DIR"], header=os.path.abspath(os.environ["SIGNOFF_HEADER"]),
-                   netlist=os.path.abspath(os.environ["SIGNOFF_NETLIST"]), vdd=supplies[0], dvdd=supplies[1],
+    return Setting(folder=common.folder, header=common.header, netlist=common.netlist, vdd=common.vdd, dvdd=dvdd,
                    seed=seed)
 
 
@@ -73,18 +68,18 @@ def volts(index):
 
 
 def pass_periods(count):
-    return LEAD_EDGES + count + post.LATENCY
+    return FLUSH_EDGES + count + post.LATENCY
 
 
 def staircase(indices):
-    """PWL points holding START up to the lead edge, then one level a conversion."""
+    """PWL points holding START over the flushing conversions, then one level a conversion."""
     points = [f"0 {START:.7f}"]
     previous = START
     for number, index in enumerate(indices):
         level = volts(index)
         if abs(level - previous) > 1e-9:
             # each new level starts at the falling clk edge, in the middle of its track phase
-            change = CLOCK_DELAY + (LEAD_EDGES + number - 1) * PERIOD + PERIOD / 2
+            change = CLOCK_DELAY + (FLUSH_EDGES + number - 1) * PERIOD + PERIOD / 2
             points.append(f"{change * 1e9:.4f}n {previous:.7f} {(change + EDGE) * 1e9:.4f}n {level:.7f}")
             previous = level
     return points
@@ -171,14 +166,14 @@ def read_pass(label, vectors, indices, vdd):
     needed = pass_periods(len(indices))
     if len(edges) < needed:
         raise MeasureError(f"{label} pass: {len(edges)} rising clk edges, {needed} are needed")
-    samples = edges[LEAD_EDGES:LEAD_EDGES + len(indices)]
+    samples = edges[FLUSH_EDGES:FLUSH_EDGES + len(indices)]
     levels = post.value_at(wave, "v(vsrc)", samples)
     planned = volts(np.asarray(indices))
     wrong = np.nonzero(np.abs(levels - planned) > LEVEL_TOLERANCE)[0]
     if len(wrong):
         raise MeasureError(f"{label} pass: conversion {wrong[0]} samples {levels[wrong[0]]:.6f} V "
                            f"where {planned[wrong[0]]:.6f} V was planned")
-    codes = post.codes_at(wave, edges[LEAD_EDGES + post.LATENCY:needed], vdd)
+    codes = post.codes_at(wave, edges[FLUSH_EDGES + post.LATENCY:needed], vdd)
     preamps = np.array([vectors[name][0] for name in preamp_nodes()])
     return codes, preamps
 

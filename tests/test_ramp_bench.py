@@ -64,7 +64,7 @@ class Converter:
         codes = [int(np.sum(self.transitions <= level)) for level in sampled]
         for number, level in enumerate(sampled):
             index = int(round((level - ramp_bench.START) / FINE))
-            if number >= ramp_bench.LEAD_EDGES and (label, index) in self.tips:
+            if number >= ramp_bench.FLUSH_EDGES and (label, index) in self.tips:
                 codes[number] = self.tips[(label, index)]
         shown = np.zeros(len(time), dtype=int)
         for number, code in enumerate(codes):

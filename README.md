@@ -113,7 +113,7 @@ figures) gives it, the same kind of figure.
 | ramp | 9 | 56.7 | 46.2 | 43.2 | two passes, 182 periods a run against 248 |
 | offset_mc | 1 | 14.2 | 15.4 | 15.2 | unchanged |
 | sndr | 3 | 12.9 | 11.8 | 11.2 | awake start, 72 periods against 80 |
-| model | 1 | 9.3 | 8.6 | 8.2 | 24 offset samples and a shorter wake deck; run again by its fault |
+| model | 1 | 9.3 | 8.6 | 8.2 | 24 offset samples and a shorter wake deck (since put back to 130 ns); run again by its fault |
 | wake | 3 | 5.4 | 5.0 | 4.4 | unchanged |
 | sndr_400 | 1 | 3.6 | 2.9 | 2.7 | awake start |
 | powerdown | 1 | 2.2 | 1.9 | 1.5 | unchanged |

@@ -302,8 +302,11 @@ to the transistors.
 Two changes came first. The offset run has 24 samples in three decks, which reads the sigma
 within about 14% rather than 10%. Only the model's drawn offsets use that sigma (the long ramp
 records over 1000 draws), so neither model.sndr_db nor the fault's figure depends on it. The wake
-deck first runs to 48 ns after en, and runs to 130 ns only when that record does not settle.
-Since the sndr record now starts with en high, wake_ns does not enter model.sndr_db either.
+deck first ran to 48 ns after en, and ran again to 130 ns only when that record did not settle.
+That judged every later code within 1 LSB over 48 ns rather than past the wake-up limit, a weaker
+check than the wake row's, for about 15 CPU seconds, so the deck again runs to 130 ns at once
+(the CI runs on a4ac187, cc72481 and c735636 were made with the short deck). Since the sndr record
+now starts with en high, wake_ns does not enter model.sndr_db.
 
 A second attempt rebuilt the threshold search and cut the mirror steps to the seven pairs whose
 steps are timed (the inner four levels stepped less than 0.15 V and gave no time constant). Every
