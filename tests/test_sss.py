@@ -6,15 +6,13 @@ import numpy as np
 import pytest
 
 from glevo import MeasureError, offset_bench, sss, sss_synthetic
+from synthetic_offsets import pilot_reference, preamp_rows, synthetic_tallies
 
 THRESHOLD = 18.0
 
 
 # synthetic runs, as the sss_synthetic bench makes them
 
-preamp_rows = sss_synthetic.preamp_rows
-synthetic_tallies = sss_synthetic.synthetic_tallies
-pilot_reference = sss_synthetic.pilot_reference
 bench_flow = sss_synthetic.bench_flow
 shares = sss_synthetic.shares
 

@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from glevo import MeasureError, offset_bench, sss, sss_synthetic
+from synthetic_offsets import preamp_rows
 
 
 def test_preamp_rows_fail_on_the_right_side():
-    rows = sss_synthetic.preamp_rows([20.0, -20.0, 0.0])
+    rows = preamp_rows([20.0, -20.0, 0.0])
     # decision_high is 0 only above +18 mV, decision_low is 1 only below -18 mV
     assert rows[:, 0].tolist() == [0.0, 1.0, 1.0]
     assert rows[:, 1].tolist() == [0.0, 1.0, 0.0]
@@ -17,7 +18,7 @@ def test_preamp_rows_fail_on_the_right_side():
 
 def test_preamp_rows_give_back_the_offset():
     offsets = np.array([-5.0, 0.0, 2.0, 7.0, -1.0, 3.0, 4.0, -6.0])
-    rows = sss_synthetic.preamp_rows(offsets)
+    rows = preamp_rows(offsets)
     # 18 (d+ + d-)/(d+ - d-) is 0.8 of the offset, since the preamp holds 0.8 of it
     spread = sss.preamp_spread(rows[:, 2], rows[:, 3])
     assert spread == pytest.approx(0.8 * np.std(offsets, ddof=1), rel=1e-9)
