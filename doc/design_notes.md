@@ -825,3 +825,11 @@ and the extraction). A cut of
 second run under its fault, which costs 5.7 minutes of wall time on one core, and the sndr decks,
 whose kit-cell encoder costs about a third of a period, as it did in the ramp before its encoder
 became RTL.
+
+**Offset decks that reach their operating point by the fallback.** At slow_cold 16 of the offset
+decks of offset_tail reached their operating point by the transient fallback in every CI run of
+this round, and the bench counts and prints them without refusing them, as it did before. The
+whole-circuit benches refuse such a run, because their latches and taps start from it. In an
+offset deck latch is low at time zero, so every StrongARM starts in reset and each decision
+follows a reset, but we have not run those decks again with another start to show that their
+decisions do not move, and the check is left open.
