@@ -81,7 +81,7 @@ Each run below is `bash .ci/run` on a clean clone with an empty HOME, timed by `
 with vmstat's steal recorded every 30 s. The process CPU is the user and system time of every
 process of the run, the tests, the flow and Python included. The runs of 3d4f993 were made side by
 side, and the VM lost 62 to 71% of its CPU to the host in their first half hour. In the runs of
-a4ac187, cc72481 and c735636 steal read 0 throughout. The two-core run and the run of c735636
+a4ac187, cc72481, c735636 and 81530c6 steal read 0 throughout. The two-core run and the run of c735636
 had the machine to themselves, while the run of a4ac187 shared two cores with model bench runs
 in its first minutes.
 Between a4ac187 and cc72481 only the order of the benches in signoff/glevo.toml, which does not
@@ -95,9 +95,14 @@ of figures.
 | 8 | 26.9 | 164.2 | a4ac187 |
 | 2 (`taskset -c 0,1`) | 82.3 | 156.5 | cc72481 |
 | 8 | 25.5 | 153.0 | c735636 |
+| 8 | 26.2 | 162.1 | 81530c6 |
 
 The all-core runs meet the aim of 30 minutes. c735636 differs from cc72481 only in documents and
-a comment of the configuration. On two cores the run took 82.3 minutes against the
+a comment of the configuration. 81530c6 came after a review of the change: the model bench's wake
+record runs to 130 ns after en again in place of 48 ns (about 1 CPU minute more a model run, twice
+with its fault), and the rest moved code without changing what runs. It read the same table of
+figures, with steal 0. The two-core run was not repeated on it, so the two-core figure below is
+that of cc72481, and the wake record would add about a minute to it. On two cores the run took 82.3 minutes against the
 80 that it should take and the 100 that it must, and 156.5 CPU minutes against the 140 of the
 plan's budget, so both stay in signoff/pending (ci_time). On two cores the sign-off's rows took
 76.4 minutes, the faults 5.7 (mostly the model bench run again under the long ladder segment, whose

@@ -273,5 +273,5 @@ picoseconds against 1.98 V) and its settling at 400 MS/s, the comparator's input
 at fast_hot against the 3.0 mV budget, and one mismatch run of the extracted comparator at
 slow_cold. The offset stretch row is listed too, until its bound is under 1e-6. CI on commit cc72481 took 82.3 minutes
 on two cores, against the 80 it should take, and 156.5 process CPU minutes against a budget of 140,
-and that miss is also listed. The all-core runs on a4ac187 and c735636 took 26.9 and 25.5
-minutes.
+and that miss is also listed. The all-core runs on a4ac187, c735636 and 81530c6 took 26.9,
+25.5 and 26.2 minutes.
