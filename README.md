@@ -47,7 +47,7 @@ them "on the schematic". doc/datasheet.md gives every corner.
 | Encoder reset test in Icarus, unknown outputs | 0 | 0 | | | met |
 | Encoder setup and hold slack, 5% derate, routed | at least 0 ns | 0.204 ns setup, 0.215 ns hold | | | met |
 | Encoder routing violations | 0 | 0 | | | met |
-| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.91 dB | slow_cold | | met |
+| SNDR at 400 MS/s (stretch) | at least 20 dB | 23.91 dB | slow_cold | | met on schematic cells; encoder timed for 250 MHz, so 400 MS/s is not supported |
 | Offset above 18 mV (stretch) | at most 1e-6 | 8.1e-7, bound 1.3e-6 | fast_hot | | not shown with 95% confidence |
 | Device noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0087 LSB | fast_hot | 0.0047 to 0.0087 LSB | met |
 | Ladder taps 25 ns after en, short ladder deck (own row) | at most 37.5 mV | 19.10 mV | slow_cold | 2.66 to 19.10 mV | met |

@@ -81,7 +81,7 @@ fixed-seed mismatch samples a corner. Margin is the distance from the worst figu
 | Encoder setup slack, slow corner, 5% derate | at least 0 ns | 0.204 ns | | | 0.204 ns | routed encoder |
 | Encoder hold slack, fast corner, 5% derate | at least 0 ns | 0.215 ns | | | 0.215 ns | routed encoder |
 | Violations in the routed encoder | 0 | 0 | | | | routed encoder |
-| SNDR at 400 MS/s (stretch) | at least 20 dB | | 23.91 dB | | 3.91 dB | schematic, extracted comparator |
+| SNDR at 400 MS/s (stretch) | at least 20 dB | | 23.91 dB | | 3.91 dB | schematic, schematic kit cells, extracted comparator |
 | Offset above 18 mV (stretch) | at most 1e-6 | 1.1e-9 (bound) | 3.1e-11 (bound) | 8.1e-7, bound 1.3e-6 | not shown with 95% confidence | extracted comparator |
 | Noise of one decision, estimate from .noise (own row) | at most 0.2 LSB | 0.0063 | 0.0047 | 0.0087 LSB | 0.19 LSB | extracted comparator |
 | Estimator on a synthetic 3 mV, 4.2 mV offset, share within 2x | at least 0.9 | 1.00 | | | 0.10 | synthetic |
@@ -91,13 +91,15 @@ fixed-seed mismatch samples a corner. Margin is the distance from the worst figu
 | Ladder taps within 1 LSB 25 ns after en, short ladder deck (own row) | at most 37.5 mV | 8.58 mV | 19.10 mV | 2.66 mV | 18.4 mV | schematic, extracted comparator |
 | Comparator decision time at 1 mV, 400 MS/s latch window (own configuration) | at most 1.16 ns | 0.64 ns | 1.04 ns | 0.51 ns | 0.12 ns | extracted layout |
 
-Rows with one column hold at the corner the specification names for them, and the logic rows run
-in Icarus and the flow, where no transistor corner applies. Every row is met, and the 400 MS/s
-stretch row too. The offset stretch row reads 8.05e-7 at fast_hot against its 1e-6, which signoff
-prints as met, but the same run's bootstrap 95% bound is 1.3e-6 and the three-parameter check
-1.6e-5, so the row is not shown with 95% confidence and stays open in signoff/pending. The drawn
-comparator's own configuration
-also passed DRC in Magic and KLayout, LVS and the capacitance extraction.
+Rows with one column hold at the corner the specification names for them, and the logic rows run in
+Icarus and the flow, where no transistor corner applies. Every row is met. The 400 MS/s stretch row
+is met with the encoder's kit cells on their schematic netlists, as the row asks. The encoder is
+timed for 250 MHz only, and with the cells' layout-extracted netlists its code fails at 400 MS/s
+and slow_cold, so 400 MS/s is not a supported rate. The offset stretch row reads 8.05e-7 at
+fast_hot against its 1e-6, which signoff prints as met, but the same run's bootstrap 95% bound is
+1.3e-6 and the three-parameter check 1.6e-5, so the row is not shown with 95% confidence and stays
+open in signoff/pending. The drawn comparator's own configuration also passed DRC in Magic and
+KLayout, LVS and the capacitance extraction.
 
 | Other figures of the same run | typical | slow_cold | fast_hot |
 |---|---|---|---|
