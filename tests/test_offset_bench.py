@@ -341,10 +341,12 @@ def test_verify_fills_on_new_seeds_at_the_same_scales(tmp_path):
     seeds = [deck.seed for deck in seen]
     assert len(seeds) == len(set(seeds)) == 15 + bench.TAIL_SCALES * bench.TAIL_SAMPLES // bench.DECK_SAMPLES
 
-    # the fill keeps each scale and carries on the deck numbers and seeds where the first stage stopped
+    # the fill keeps each scale and carries on the deck numbers and seeds where the first stage stopped;
+    # the two pool threads record their decks in the order they start, which the host may swap, so
+    # the decks are put in their numbers' order before the numbers and seeds are compared
     first = bench.VERIFY_SAMPLES // bench.DECK_SAMPLES
     for number in range(bench.TAIL_SCALES):
-        decks = [deck for deck in seen if deck.label == f"tail_s{number}"]
+        decks = sorted((deck for deck in seen if deck.label == f"tail_s{number}"), key=lambda deck: deck.number)
         assert len({deck.scale for deck in decks}) == 1
         assert [deck.number for deck in decks] == list(range(len(decks)))
         assert [deck.seed for deck in decks] == list(range(decks[0].seed, decks[0].seed + len(decks)))
