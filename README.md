@@ -97,7 +97,7 @@ of figures.
 | 8 | 25.5 | 153.0 | c735636 |
 | 8 | 26.2 | 162.1 | 81530c6 |
 
-The all-core runs meet the aim of 30 minutes. c735636 differs from cc72481 only in documents and
+The all-core runs up to 81530c6 met the aim of 30 minutes. c735636 differs from cc72481 only in documents and
 a comment of the configuration. 81530c6 came after a review of the change: the model bench's wake
 record runs to 130 ns after en again in place of 48 ns (about 1 CPU minute more a model run, twice
 with its fault), and the rest moved code without changing what runs. It read the same table of
@@ -108,22 +108,33 @@ plan's budget, so both stay in signoff/pending (ci_time). On two cores the sign-
 76.4 minutes, the faults 5.7 (mostly the model bench run again under the long ladder segment, whose
 threshold rounds run one after another) and the comparator's configuration under a minute.
 
+Between 81530c6 and 93c5bc5 only documents and the pending list changed, yet the runs on them cost
+far more. The all-core runs on d0e1805 and 93c5bc5 took 40.4 and 40.6 minutes, 10.4 and 10.6 over
+the aim of 30, and 245.4 and 236.1 CPU minutes. The two-core run on 93c5bc5 took 145.2 minutes
+and 276.9 CPU minutes, past the 100 that it must take and CI's 120. Every figure was the same as
+before and steal read 0 throughout, but each bench's ngspice CPU was 1.1 to 1.8 times that of the
+all-core run on a4ac187 and 1.5 to 2.3 times that of the two-core run on cc72481 (bench table). Nothing that runs changed, and why the same
+decks cost more on this host was not found, so ci_time stays in signoff/pending. The run of
+d0e1805 was timed by the script's own `times` line, with steal read every 60 s. The two-core run
+also failed one test, whose recorder compared decks in the order two threads started them; the
+test now compares them in number order (32a3ee4), and that fix has not been run on two cores.
+
 The bench table gives the kernel's CPU time of each bench's ngspice processes, as CI now prints it.
 The column before is the six-core CI run of 47f2f45 as the Glevo architecture (Benches and
 figures) gives it, the same kind of figure.
 
-| Bench | Runs | 47f2f45, 6 cores | a4ac187, 8 cores | cc72481, 2 cores | What changed |
-|---|---|---|---|---|---|
-| offset_tail | 3 | 95.4 | 57.9 | 56.5 | verify mode: typical and slow_cold stop at 1000 samples a scale |
-| ramp | 9 | 56.7 | 46.2 | 43.2 | two passes, 182 periods a run against 248 |
-| offset_mc | 1 | 14.2 | 15.4 | 15.2 | unchanged |
-| sndr | 3 | 12.9 | 11.8 | 11.2 | awake start, 72 periods against 80 |
-| model | 1 | 9.3 | 8.6 | 8.2 | 24 offset samples and a shorter wake deck (since put back to 130 ns); run again by its fault |
-| wake | 3 | 5.4 | 5.0 | 4.4 | unchanged |
-| sndr_400 | 1 | 3.6 | 2.9 | 2.7 | awake start |
-| powerdown | 1 | 2.2 | 1.9 | 1.5 | unchanged |
-| ladder_wake | 3 | 0.3 | 0.4 | 0.4 | unchanged |
-| all benches | | 200.0 | 150.1 | 143.3 | |
+| Bench | Runs | 47f2f45, 6 cores | a4ac187, 8 cores | cc72481, 2 cores | 93c5bc5, 8 cores | 93c5bc5, 2 cores | What changed |
+|---|---|---|---|---|---|---|---|
+| offset_tail | 3 | 95.4 | 57.9 | 56.5 | 69.0 | 89.7 | verify mode: typical and slow_cold stop at 1000 samples a scale |
+| ramp | 9 | 56.7 | 46.2 | 43.2 | 78.4 | 79.1 | two passes, 182 periods a run against 248 |
+| offset_mc | 1 | 14.2 | 15.4 | 15.2 | 17.6 | 23.8 | unchanged |
+| sndr | 3 | 12.9 | 11.8 | 11.2 | 17.3 | 16.6 | awake start, 72 periods against 80 |
+| model | 1 | 9.3 | 8.6 | 8.2 | 15.2 | 18.6 | 24 offset samples and a shorter wake deck (since put back to 130 ns); run again by its fault |
+| wake | 3 | 5.4 | 5.0 | 4.4 | 7.7 | 10.0 | unchanged |
+| sndr_400 | 1 | 3.6 | 2.9 | 2.7 | 4.4 | 5.5 | awake start |
+| powerdown | 1 | 2.2 | 1.9 | 1.5 | 3.1 | 3.5 | unchanged |
+| ladder_wake | 3 | 0.3 | 0.4 | 0.4 | 0.7 | 0.9 | unchanged |
+| all benches | | 200.0 | 150.1 | 143.3 | 213.5 | 247.9 | |
 
 The ramp fell less than its periods, because its coarse deck's larger steps and each deck's own
 operating point cost more a period, and three fine levels settle the ladder taps below each window

@@ -276,4 +276,6 @@ at fast_hot against the 3.0 mV budget, and one mismatch run of the extracted com
 slow_cold. The offset stretch row is listed too, until its bound is under 1e-6. CI on commit cc72481 took 82.3 minutes
 on two cores, against the 80 it should take, and 156.5 process CPU minutes against a budget of 140,
 and that miss is also listed. The all-core runs on a4ac187, c735636 and 81530c6 took 26.9,
-25.5 and 26.2 minutes.
+25.5 and 26.2 minutes. Later runs with only documents changed took 40.4 and 40.6 minutes on all
+cores and 145.2 minutes on two, with the same figures and no steal; every bench cost 1.1 to
+2.3 times its earlier CPU, for a reason not found (README, CI time).

@@ -826,6 +826,20 @@ second run under its fault, which costs 5.7 minutes of wall time on one core, an
 whose kit-cell encoder costs about a third of a period, as it did in the ramp before its encoder
 became RTL.
 
+**The same decks at 1.1 to 2.3 times their CPU.** The CI runs on d0e1805 and 93c5bc5, after
+only documents changed since 81530c6, took 40.4 and 40.6 minutes on all cores and 145.2 on two,
+with every figure as before and steal 0. Each bench's ngspice CPU rose by 1.1 to 1.8 times on all
+cores and 1.5 to 2.3 times on two, the offset pools least and the model, wake and powerdown decks
+most. The cause was not found: nothing that runs changed, and steal does not show it. No fix is
+made, and ci_time stays open with these runs.
+
+**A test that read the pool's start order.** The two-core run on 93c5bc5 failed
+test_verify_fills_on_new_seeds_at_the_same_scales. Its recorder appends each deck as a pool thread
+starts it, and under load deck 27 of one scale was recorded after deck 61. The bench gathers its
+results in submission order, so no figure depended on it. The test now puts each scale's decks in
+number order before it checks that the numbers have no gap, the seeds follow them and the fill
+starts where the first stage stopped (32a3ee4).
+
 **Offset decks that reach their operating point by the fallback.** At slow_cold 16 of the offset
 decks of offset_tail reached their operating point by the transient fallback in every CI run of
 this round, and the bench counts and prints them without refusing them, as it did before. The
